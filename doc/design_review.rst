@@ -1,0 +1,294 @@
+Design review
+=============
+
+The architecture of epoxy-seam was reviewed before it was built. The table
+below gives each finding with its severity, the fix that was taken into the
+plan, and the unit test, run or pending row that covers it. Numbers follow the
+sections of *Design review of the architecture*. A finding whose part is not
+built yet names the row of ``signoff/pending`` that holds it until the part
+exists.
+
+The CI run is ``.ci/run``, which calls ``tests/run``. It builds the project,
+runs the unit tests, characterises inv_2 and nand2_4 of both kits at
+tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and then runs ``signoff run`` on
+``signoff/hd.toml`` and ``signoff/hdll.toml``. Unit tests are named as
+GoogleTest names them (``Suite.Test``).
+
+Findings on the architecture
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 7 24 17
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - CI built some cells only at tt
+     - The plan built all six cells at tt but only two at ss and ff. Because
+       ``signoff`` judges every listed cell at every corner, 16 pairs of cell
+       and corner would fail ``liberty:CELL/CORNER/present`` in CI.
+     - high
+     - CI builds every cell of both kits at all three corners and samples only
+       receiver pins and routes.
+     - The CI run (``tests/run`` and ``signoff run``) for inv_2 and nand2_4.
+       The other four cells (a21oi_2, mux2i_1, ebufn_2, dfrtp_1) stand at all
+       three corners on the ``hd:liberty:...present`` and
+       ``hdll:liberty:...present`` rows.
+   * - 2
+     - Fixed grid of glitch widths
+     - Eight widths at a ratio of 2.13 let a chord miss the curve by up to
+       0.099 of its rise above the DC value. With the knee at 40 ps the table
+       reads 0.950 VDD where the true immunity is VDD, a 5% miss against the
+       3% playback bound.
+     - high
+     - Refine the width axis by midpoint bisection against 1.5% of VDD, keep
+       the knee as a grid point, and play back off the grid in width, in load,
+       in both and in the last interval.
+     - ``epoxy:noise:immunity`` and ``epoxy:noise:playback``. The same
+       midpoint rule on the timing grid is tested by
+       Grid.MissJustPastTheBoundAddsAnIndex and Table.LastIntervalOfBothAxes.
+   * - 3
+     - Solver window too short
+     - A fixed window of 40,000 steps of 0.25 ps ends at 10 ns. On 1000 um at
+       ss with opposite switching, dfrtp_1 crosses 80% at about 15 to 17 ns
+       and mux2i_1 at about 40 to 47 ns, so the run finds no crossing.
+     - high
+     - Each case and switching mode gets its own end time and step from an
+       Elmore estimate with a Miller factor of 2. A missing crossing fails as
+       "window exceeded", and one test case sits just past 10 ns.
+     - ``epoxy:solver:drivers``
+   * - 4
+     - Liberty ranges sized for tt
+     - The slew axis ended at 1.5 ns, although the kit's ss header gives
+       ``default_max_transition : 5.0``. The ss max_capacitance came out 3.4
+       times below the kit's (inv_2 107 fF against 363 fF), so 1000 um routes
+       fell off the table and OpenSTA extrapolated 7 to 21% high.
+     - medium
+     - The slew axis and max_capacitance follow each corner's
+       ``default_max_transition``. The report flags every static-view point
+       that OpenSTA takes from outside a table.
+     - Header.DefaultMaxTransitionDependsOnCorner and the ``signoff`` arcs
+       check at ss_n40C_1v44 in the CI run. The static-view flag is on
+       ``epoxy:sta:static_view``.
+   * - 5
+     - Technology LEF lacks width and spacing
+     - The technology LEF has no MINWIDTH, gives metal spacing only as a
+       SPACINGTABLE, and puts met2 at 0.35 um thick where the Magic tech file
+       says 0.36 um. hdll ships no technology LEF.
+     - medium
+     - Read all geometry from the Magic tech file, with width and spacing
+       from its DRC rules (met2.1, met2.2). A layer with no rule fails by
+       name.
+     - ``epoxy:wire:geometry``
+   * - 6
+     - hdll slew derate missing from the boundary views
+     - hdll has ``slew_derate_from_library : 0.75``, which characterisation
+       applied but the solver and reference decks did not. Every hdll slew in
+       the gap histogram would be off by a third, biasing the twin comparison
+       against hdll.
+     - medium
+     - Every input ramp is built from slew times derate over the threshold
+       span, and every reported slew is divided by the derate, in every view.
+     - Characterisation by Ramp.HdllSlewCarriesTheDerate and
+       Header.DerateComesFromKitFiles. The boundary views are on
+       ``epoxy:solver:drivers`` and ``epoxy:bench:coupled``.
+   * - 7
+     - Planted faults do not rebuild
+     - A fault is planted in a copy of the project, but the copied CMake tree
+       still points at the original sources, so the clean binary stays and
+       the fault goes uncaught. A fresh configure works but misses ccache on
+       every file, about 3 to 4 min a fault.
+     - high
+     - Configure ``build/fault`` inside the copy by a relative path, install
+       over ``build/bin/epoxy-seam``, and build under ccache with paths made
+       relative.
+     - The ccache settings in ``.ci/setup`` (``CCACHE_BASEDIR`` at the project
+       root, ``CCACHE_NOHASHDIR=true``, ``CCACHE_DIR`` inside ``build/``). The
+       fault builds are on ``epoxy:fault:grounded_coupling``,
+       ``epoxy:fault:single_segment``, ``epoxy:fault:wrong_twin_curve`` and
+       ``epoxy:fault:spef_capacitance_unit``.
+   * - 8
+     - Verdict bound used up by its inputs
+     - The margin is an immunity allowed 3% of VDD minus a glitch height that
+       no row bounded, yet the verdict held the margin to 3%. A curve 3% low
+       and a glitch 10% high flip a +5% margin while every other row passes.
+     - high
+     - A spec row holds the solver's glitch height to the transistor-level run
+       within 3% of VDD. The verdict calls safe or failing only beyond 6% of
+       VDD and marginal in between, and the transistor-level run must agree
+       with each call.
+     - ``epoxy:bench:coupled`` (glitch height row) and
+       ``epoxy:verdict:per_pin``
+   * - 9
+     - Wrong-twin-curve fault not caught
+     - The twins differ only in pfet length (0.15 against 0.18 um), so their
+       immunity curves lie within about 1% of VDD away from the knee. That is
+       inside the 3% bound, so the fault shows only where the clean model
+       misses as well.
+     - high
+     - Hold the curves that the verdict uses to fresh bisections of that
+       twin's receiver within two steps (0.2% of VDD). Place the fault's case
+       where the twins differ by at least five steps and record the
+       difference.
+     - ``epoxy:verdict:curves_used`` and ``epoxy:fault:wrong_twin_curve``
+   * - 10
+     - Flip-flop receiver state not set
+     - A glitch on CLK or RESET_B of dfrtp_1 either flips Q for good or
+       hardly moves it, so the output has no second crossing to measure. The
+       input levels leave the stored bit open, and with Q already equal to D
+       no CLK glitch flips Q and the pin is taken as immune.
+     - high
+     - Set the stored state by a reset pulse and a clock edge before each
+       glitch and check it, judge a flip by Q after the glitch, and write
+       propagation tables only for arcs whose output returns. The rule for D
+       is case 3 of the next section.
+     - ``epoxy:noise:immunity``, ``epoxy:noise:propagation`` and
+       ``epoxy:noise:flip_flop_d``, with dfrtp_1 itself on its
+       ``hd:liberty`` and ``hdll:liberty`` present rows
+   * - 11
+     - Single-segment fault caught only by an open row
+     - One L segment in place of the ladder adds about 0.31 RC, 69 ps on
+       1000 um of met2 with nand2_4 (11 to 15% at the receiver input). The 5%
+       solver row catches it only if its reference is the SPEF network, and
+       on met3 or met4 the effect drops to 2 to 3%.
+     - high
+     - Two rows at 5% or 2 ps, one against the solver's own ladder written as
+       a deck and one against the SPEF's 50-segment network written element
+       by element. The fault's case stays on met1 or met2.
+     - ``epoxy:solver:drivers`` and ``epoxy:fault:single_segment``
+   * - 12
+     - SPEF unit fault invisible
+     - Every SPEF in the plan was written in 1 FF, so a reader that ignores
+       ``*C_UNIT`` still reads each one correctly. OpenSTA's ``report_net``
+       also prints too few digits for a 1% comparison.
+     - medium
+     - Hold the same route in femtofarads and ohms and in picofarads and
+       kilohms, and compare with ``report_net -digits 6``.
+     - ``epoxy:spef:reader``, ``epoxy:spef:opensta_totals`` and
+       ``epoxy:fault:spef_capacitance_unit``
+   * - 13
+     - ``*L_UNIT`` missing
+     - OpenSTA's SPEF grammar requires ``*T_UNIT``, ``*C_UNIT``, ``*R_UNIT``
+       and ``*L_UNIT`` in that order. The planned header had no ``*L_UNIT``,
+       so OpenSTA would reject every file.
+     - low
+     - The writer emits all four unit lines in order.
+     - ``epoxy:spef:writer``
+   * - 14
+     - mux2i_1 from S has two stages
+     - The path from S to Y runs through an inner inverter, so a current
+       table against the S pin does not describe the output stage.
+     - low
+     - mux2i_1 from S is a two-stage driver like ebufn_2 and dfrtp_1. Case 4
+       of the next section adds the edge that S gates directly.
+     - ``epoxy:driver:ccsn_stages`` and ``epoxy:driver:select_and_enable``
+   * - 15
+     - Twin fallback tested on a made-up kit
+     - The plan tested the nearest-drive fallback with the kit name
+       ``nokit``, although an unknown kit must fail and never fall back.
+     - low
+     - ``nokit`` fails with a clear error. The fallback is tested on hdll
+       nand2_6, nand2_12 and nand2_16, which hd does not ship.
+     - Twin.HdllDrivesMissingFromHdFallBack and Kit.UnknownKitFailsClearly,
+       with Twin.CommonCellsMapBothWaysWithoutFallback for the six cells
+
+Cases from a second reading of the plan
+---------------------------------------
+
+Issue 4 lists six further cases, found by reading the plan and its
+specification a second time. Nothing was simulated for these cases yet. Each
+concerns a part that is not built, so each stands on a pending row, and the
+rule in the table is the one that part must follow when it is built. The case
+then becomes a row of the project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 34 8 23 17
+
+   * - No.
+     - Case
+     - Failing case
+     - Status
+     - Rule for the part
+     - Covered by
+   * - 1
+     - Solver loses where the coupling sits
+     - On a 1000 um met2 victim (about 900 ohm) with a 700 ohm holding
+       driver, the coupled current returns through about 1500 ohm when the
+       aggressor runs beside the last 200 um and about 800 ohm beside the
+       first 200 um. The solver spreads the coupling
+       evenly, sees about 1150 ohm in both, and reports a true 0.30 VDD
+       far-end glitch as about 0.23 VDD, 7% of VDD on the unsafe side.
+     - not built yet
+     - The solver network keeps the position of the coupling along the route,
+       either from the SPEF's own nodes and elements or by a reduction that
+       preserves it. Spec cases place the coupling only near the driver and
+       only near the receiver.
+     - ``epoxy:wire:coupling_position``
+   * - 2
+     - Solver window ignores the input edges
+     - At ss a 5 ns hd slew is an 8.3 ns ramp with its midpoint at 4.2 ns, but
+       a route with a 100 ps time constant gets a window ending at 0.64 ns,
+       before the aggressor's driver switches. The glitch reads near zero and
+       the pin is called safe, because a safe receiver never crosses and the
+       window check cannot tell that from truncation.
+     - not built yet
+     - The settling window starts after the last input ramp of victim and
+       aggressors has ended, plus the driver's internal delay. A glitch run
+       ends when the aggressors have settled and the victim has decayed, not
+       on a receiver crossing.
+     - ``epoxy:solver:drivers``
+   * - 3
+     - dfrtp_1 D always called safe
+     - A 0.8 VDD glitch on D as CLK rises makes dfrtp_1 capture 1 where D
+       should stay 0. With D's immunity written as VDD the margin is +20% of
+       VDD and the verdict says safe, and the confirming run places the glitch
+       between clock edges, so it agrees.
+     - not built yet
+     - D's immunity is bisected with the glitch at its worst position around
+       the capture edge and judged by the captured Q. Until that exists no D
+       immunity table is written and D is reported as not judged, never as
+       safe.
+     - ``epoxy:noise:flip_flop_d``
+   * - 4
+     - Driver and noise tables judged for the sample only
+     - The plan compares noise in CI on nand2_4 A alone, so other cells'
+       driver and noise tables would ship with no SPICE comparison. For mux2i_1 with A0 at 0, A1 at
+       1 and S rising, Y falls through the nfet gated by S itself, while the
+       plan drives the last stage from the inner inverter's node, which is
+       falling.
+     - not built yet
+     - Every cell's driver and noise arcs are compared with SPICE at one
+       unseen point a corner, and only tables that pass are written, the rest
+       listed with their measured error. Select and enable arcs are indexed by
+       the gate that drives each edge.
+     - ``epoxy:driver:select_and_enable``
+   * - 5
+     - Setup and hold taken at the metastable limit
+     - A trial passes when Q is within 10% of the rail by a deadline that the
+       plan leaves open, so bisection finds dfrtp_1's metastable limit, where Q arrives about
+       200 ps late on a normal clock-to-Q of about 300 ps. A path with zero
+       setup slack then passes STA with a late Q, and a fresh bisection by the
+       same rule agrees with the table.
+     - not built yet
+     - The setup or hold limit is the data edge at which clock-to-Q exceeds
+       its early-data value by a fixed share (10%, for example), with Q at the
+       correct rail.
+     - ``epoxy:characterise:constraint_pushout``
+   * - 6
+     - Glitches wider than the width axis
+     - At ss transitions up to 5 ns allow glitches wider than the 2 ns end of
+       the width axis. A receiver at max_capacitance has a time constant near
+       3.6 ns, so every tabulated width is immune at VDD, and holding the last
+       value calls a 5 ns glitch immune while its true immunity falls toward
+       the DC threshold.
+     - not built yet
+     - The width axis extends at each corner and load until immunity settles
+       at its DC value. A glitch outside the axis is reported as not judged,
+       and a playback point sits at the widest allowed glitch.
+     - ``epoxy:noise:wide_glitch``

@@ -1,0 +1,271 @@
+// Transient benches
+#include "characterise/bench.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/deck.hpp"
+#include "spice/output.hpp"
+
+namespace epoxy::characterise {
+
+using spice::number;
+
+namespace {
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+double supply_level(const Setup& setup, const std::string& port)
+{
+    for (const kit::PgPin& pg : setup.cell.pg_pins)
+        if (pg.name == port) {
+            if (pg.pg_type == "primary_power" || pg.pg_type == "nwell")
+                return setup.corner.voltage;
+            if (pg.pg_type == "primary_ground" || pg.pg_type == "pwell")
+                return 0.0;
+            throw std::runtime_error(setup.cell.name + " pg_pin " + port + " has pg_type " + pg.pg_type);
+        }
+    throw std::runtime_error(setup.cell.name + " port " + port + " is no pg_pin");
+}
+
+bool is_input(const Setup& setup, const std::string& port)
+{
+    for (const kit::Pin& pin : setup.cell.pins)
+        if (pin.name == port)
+            return pin.direction == "input";
+    return false;
+}
+
+bool is_pin(const Setup& setup, const std::string& port)
+{
+    for (const kit::Pin& pin : setup.cell.pins)
+        if (pin.name == port)
+            return true;
+    return false;
+}
+
+// supplies, a ramp source on `driven`, and a dc source on every other input
+std::string sources(const Setup& setup, const std::string& driven)
+{
+    std::ostringstream text;
+    for (const std::string& port : setup.ports) {
+        if (is_pin(setup, port)) {
+            if (!is_input(setup, port))
+                continue;
+            if (port == driven)
+                text << "vin " << port << " 0 pwl(0 0 1e-9 0)\n";
+            else
+                text << "vside_" << lower(port) << " " << port << " 0 dc 0\n";
+        } else {
+            text << "vsupply_" << lower(port) << " " << port << " 0 dc " << number(supply_level(setup, port))
+                 << "\n";
+        }
+    }
+    return text.str();
+}
+
+std::string pwl(const Setup& setup, double slew, bool rising)
+{
+    double start = 10e-12;
+    double ramp = ramp_seconds(setup.header, slew, rising);
+    double from = rising ? 0.0 : setup.corner.voltage;
+    double to = rising ? setup.corner.voltage : 0.0;
+    return "alter @vin[pwl] = [ 0 " + number(from) + " " + number(start) + " " + number(from) + " " +
+           number(start + ramp) + " " + number(to) + " ]\n";
+}
+
+std::string side_levels(const Setup& setup, const std::map<std::string, bool>& levels)
+{
+    std::string text;
+    for (const auto& [pin, high] : levels)
+        text += "alter @vside_" + lower(pin) + "[dc] = " + number(high ? setup.corner.voltage : 0.0) + "\n";
+    return text;
+}
+
+// cap the step at a 300th of the window; finer caps cost more than they change
+std::string transient(double stop)
+{
+    double step = stop / 300;
+    return "tran " + number(step) + " " + number(stop) + " 0 " + number(step) + "\n";
+}
+
+std::map<std::string, std::string> common_fields(const Setup& setup)
+{
+    std::string ports;
+    for (const std::string& port : setup.ports)
+        ports += (ports.empty() ? "" : " ") + port;
+    return {{"cell", setup.cell.name},
+            {"corner", setup.corner.name},
+            {"models", kit::device_models().string()},
+            {"process", setup.corner.process},
+            {"netlist", std::filesystem::absolute(setup.netlist).string()},
+            {"temperature", number(setup.corner.temperature)},
+            {"ports", ports}};
+}
+
+}
+
+std::vector<std::string> subckt_ports(const std::filesystem::path& netlist, const std::string& cell)
+{
+    std::ifstream file(netlist);
+    if (!file)
+        throw std::runtime_error("cannot read netlist " + netlist.string());
+    std::string line, joined;
+    bool inside = false;
+    while (std::getline(file, line)) {
+        if (inside) {
+            if (!line.empty() && line[0] == '+') {
+                joined += " " + line.substr(1);
+                continue;
+            }
+            break;
+        }
+        std::istringstream words(line);
+        std::string keyword, name;
+        words >> keyword >> name;
+        if (lower(keyword) == ".subckt" && lower(name) == lower(cell)) {
+            inside = true;
+            joined = line;
+        }
+    }
+    if (!inside)
+        throw std::runtime_error(netlist.string() + " has no subckt " + cell);
+    std::istringstream words(joined);
+    std::string word;
+    std::vector<std::string> ports;
+    words >> word >> word;
+    while (words >> word)
+        if (word.find('=') == std::string::npos)
+            ports.push_back(word);
+    return ports;
+}
+
+double ramp_seconds(const kit::Header& header, double slew, bool rising)
+{
+    double span = rising ? header.slew_upper_rise - header.slew_lower_rise
+                         : header.slew_upper_fall - header.slew_lower_fall;
+    if (span <= 0)
+        throw std::runtime_error("slew thresholds leave no span");
+    return slew * header.seconds_per_time_unit * header.slew_derate / (span / 100.0);
+}
+
+std::vector<Outcome> run_arc(spice::Pool& pool, const Setup& setup, const Arc& arc,
+                             const std::vector<Run>& runs, const std::filesystem::path& folder)
+{
+    const kit::Header& header = setup.header;
+    double vdd = setup.corner.voltage;
+    std::ostringstream control;
+
+    // write one transient a run
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        const Run& run = runs[k];
+        const SideState& state = arc.states.at(run.state);
+        bool output_rising = run.input_rising != state.inverting;
+        std::string in_edge = run.input_rising ? "rise=1" : "fall=1";
+        std::string out_edge = output_rising ? "rise=1" : "fall=1";
+        double in_threshold = vdd * (run.input_rising ? header.input_threshold_rise : header.input_threshold_fall) / 100;
+        double out_threshold = vdd * (output_rising ? header.output_threshold_rise : header.output_threshold_fall) / 100;
+        double lower_level = vdd * (output_rising ? header.slew_lower_rise : header.slew_lower_fall) / 100;
+        double upper_level = vdd * (output_rising ? header.slew_upper_rise : header.slew_upper_fall) / 100;
+
+        control << "* run " << k << "\n"
+                << pwl(setup, run.slew, run.input_rising) << side_levels(setup, state.levels)
+                << "alter cload = " << number(run.load * header.farads_per_capacitance_unit) << "\n"
+                << transient(run.stop)
+                << "meas tran d_" << k << " trig v(" << arc.related_pin << ") val=" << number(in_threshold) << " "
+                << in_edge << " targ v(" << arc.output_pin << ") val=" << number(out_threshold) << " " << out_edge
+                << "\n"
+                << "meas tran lo_" << k << " when v(" << arc.output_pin << ")=" << number(lower_level) << " "
+                << out_edge << "\n"
+                << "meas tran hi_" << k << " when v(" << arc.output_pin << ")=" << number(upper_level) << " "
+                << out_edge << "\n"
+                << "destroy all\n";
+    }
+
+    auto fields = common_fields(setup);
+    fields["related"] = arc.related_pin;
+    fields["output"] = arc.output_pin;
+    fields["sources"] = sources(setup, arc.related_pin);
+    fields["runs"] = control.str();
+    std::string deck = spice::render(spice::read_template("arc"), fields);
+    spice::RunResult result = pool.run(folder, deck);
+
+    // read every run's measurements
+    auto values = spice::measurements(result.output);
+    std::vector<Outcome> outcomes(runs.size());
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        Outcome& outcome = outcomes[k];
+        if (result.exit_code != 0) {
+            outcome.reason = "ngspice exited with " + std::to_string(result.exit_code) + " in " + folder.string();
+            continue;
+        }
+        try {
+            std::string index = std::to_string(k);
+            double delay = spice::require(values, "d_" + index, result.output);
+            double low = spice::require(values, "lo_" + index, result.output);
+            double high = spice::require(values, "hi_" + index, result.output);
+            outcome.delay = delay / header.seconds_per_time_unit;
+            outcome.slew = std::fabs(high - low) / header.slew_derate / header.seconds_per_time_unit;
+            outcome.ok = true;
+        } catch (const spice::RunFailed& failure) {
+            outcome.reason = std::string(failure.what()) + " in " + folder.string();
+        }
+    }
+    return outcomes;
+}
+
+std::vector<double> run_capacitance(spice::Pool& pool, const Setup& setup, double load,
+                                    const std::vector<ChargeRun>& runs, const std::filesystem::path& folder)
+{
+    if (runs.empty())
+        return {};
+    const kit::Header& header = setup.header;
+    std::ostringstream control;
+
+    // measure charge over each swing
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        const ChargeRun& run = runs[k];
+        if (run.pin != runs.front().pin)
+            throw std::invalid_argument("one capacitance deck drives one pin");
+        control << "* run " << k << "\n"
+                << pwl(setup, run.slew, run.rising) << side_levels(setup, run.levels)
+                << transient(run.stop)
+                << "meas tran q_" << k << " integ i(vin) from=0 to=" << number(run.stop) << "\n"
+                << "destroy all\n";
+    }
+
+    std::string loads;
+    for (const kit::Pin& pin : setup.cell.pins)
+        if (pin.direction == "output")
+            loads += "cload_" + lower(pin.name) + " " + pin.name + " 0 " +
+                     number(load * header.farads_per_capacitance_unit) + "\n";
+
+    auto fields = common_fields(setup);
+    fields["sources"] = sources(setup, runs.front().pin);
+    fields["loads"] = loads;
+    fields["runs"] = control.str();
+    std::string deck = spice::render(spice::read_template("capacitance"), fields);
+    spice::RunResult result = pool.run(folder, deck);
+    if (result.exit_code != 0)
+        throw spice::RunFailed("ngspice exited with " + std::to_string(result.exit_code) + " in " +
+                               folder.string());
+
+    auto values = spice::measurements(result.output);
+    std::vector<double> capacitances;
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        double charge = spice::require(values, "q_" + std::to_string(k), result.output);
+        capacitances.push_back(std::fabs(charge) / setup.corner.voltage / header.farads_per_capacitance_unit);
+    }
+    return capacitances;
+}
+
+}

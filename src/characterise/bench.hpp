@@ -1,0 +1,62 @@
+// Transient benches
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/arc.hpp"
+#include "kit/header.hpp"
+#include "kit/kit.hpp"
+#include "spice/pool.hpp"
+
+namespace epoxy::characterise {
+
+struct Setup {
+    const kit::Kit* kit = nullptr;
+    kit::Corner corner;
+    kit::Header header;
+    kit::Cell cell;
+    std::filesystem::path netlist;        // extracted, with the kit schematic's port order
+    std::vector<std::string> ports;       // the netlist's subckt ports
+};
+
+std::vector<std::string> subckt_ports(const std::filesystem::path& netlist, const std::string& cell);
+
+// seconds of a full-swing straight ramp whose library slew is `slew` (time units)
+double ramp_seconds(const kit::Header& header, double slew, bool rising);
+
+struct Run {
+    std::size_t state = 0;     // index into the arc's side states
+    bool input_rising = true;
+    double slew = 0;           // time units
+    double load = 0;           // capacitance units
+    double stop = 0;           // seconds simulated
+};
+
+struct Outcome {
+    bool ok = false;
+    double delay = 0;          // time units
+    double slew = 0;           // time units, after slew_derate_from_library
+    std::string reason;
+};
+
+// one deck for all runs of one arc
+std::vector<Outcome> run_arc(spice::Pool& pool, const Setup& setup, const Arc& arc,
+                             const std::vector<Run>& runs, const std::filesystem::path& folder);
+
+struct ChargeRun {
+    std::string pin;
+    std::map<std::string, bool> levels;   // the other inputs
+    bool rising = true;
+    double slew = 0;
+    double stop = 0;                      // seconds
+};
+
+// input charge over swing, in capacitance units; throws spice::RunFailed
+std::vector<double> run_capacitance(spice::Pool& pool, const Setup& setup, double load,
+                                    const std::vector<ChargeRun>& runs,
+                                    const std::filesystem::path& folder);
+
+}

@@ -1,0 +1,53 @@
+// Cell characterisation
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <vector>
+
+#include "characterise/arc.hpp"
+#include "characterise/bench.hpp"
+#include "characterise/grid.hpp"
+#include "characterise/table.hpp"
+
+namespace epoxy::characterise {
+
+struct ArcTables {
+    Arc arc;
+    bool ok = false;
+    std::string reason;
+    Table cell_rise, rise_transition, cell_fall, fall_transition;
+    int simulated = 0;                     // transient runs spent on this arc
+};
+
+struct PinCapacitance {
+    std::string pin;
+    double rise = 0, fall = 0;             // capacitance units
+};
+
+struct CellResult {
+    std::string cell;
+    bool ok = false;
+    std::vector<std::string> failures;     // reasons that keep the cell out of the library
+    std::vector<PinCapacitance> capacitances;
+    std::map<std::string, double> max_capacitance;
+    std::vector<ArcTables> arcs;
+};
+
+struct Options {
+    int axis_points = 8;
+    std::size_t axis_limit = 14;
+    double first_slew = 0.005;             // ns
+    double first_load = 0.0005;            // pF
+    Tolerance tolerance;
+};
+
+CellResult characterise_cell(spice::Pool& pool, const Setup& setup, const Options& options,
+                             const std::filesystem::path& folder);
+
+// the load at which the slew sweep first reaches `limit`, by log-log interpolation; throws
+// when no pair of simulated loads brackets it
+double load_at_slew(const std::vector<double>& loads, const std::vector<double>& slews, double limit);
+
+}

@@ -1,0 +1,62 @@
+// Pending list
+#include "kit/pending.hpp"
+
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace epoxy::kit {
+
+namespace {
+
+// every row's key and reason
+std::vector<std::pair<std::string, std::string>> rows(const std::filesystem::path& pending)
+{
+    std::ifstream file(pending);
+    if (!file)
+        throw std::runtime_error("cannot read " + pending.string());
+    std::vector<std::pair<std::string, std::string>> found;
+    std::string line;
+    for (int number = 1; std::getline(file, line); ++number) {
+        std::istringstream words(line);
+        std::string key;
+        if (!(words >> key) || key[0] == '#')
+            continue;
+        std::string reason;
+        std::getline(words >> std::ws, reason);
+        if (reason.empty())
+            throw std::runtime_error(pending.string() + ":" + std::to_string(number) + ": row " + key +
+                                     " has no reason");
+        found.push_back({key, reason});
+    }
+    return found;
+}
+
+}
+
+LeftOut left_out_cells(const std::filesystem::path& pending)
+{
+    static const std::regex present(R"(^[A-Za-z0-9_*-]+:liberty:([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/present$)");
+    LeftOut cells;
+    for (const auto& [key, reason] : rows(pending)) {
+        std::smatch match;
+        if (std::regex_match(key, match, present))
+            cells[{match[1], match[2]}] = reason;
+    }
+    return cells;
+}
+
+std::vector<LeftOutCorner> left_out_corners(const std::filesystem::path& pending)
+{
+    static const std::regex present(R"(^([A-Za-z0-9_-]+):liberty:([A-Za-z0-9_]+)/present$)");
+    std::vector<LeftOutCorner> corners;
+    for (const auto& [key, reason] : rows(pending)) {
+        std::smatch match;
+        if (std::regex_match(key, match, present))
+            corners.push_back({match[1], match[2], reason});
+    }
+    return corners;
+}
+
+}

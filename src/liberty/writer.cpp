@@ -1,0 +1,197 @@
+// Liberty writer
+#include "liberty/writer.hpp"
+
+#include <cstdio>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace epoxy::liberty {
+
+std::string format_number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.7g", value);
+    return text;
+}
+
+namespace {
+
+std::string quoted_list(const std::vector<double>& values)
+{
+    std::string text = "\"";
+    for (std::size_t k = 0; k < values.size(); ++k)
+        text += (k ? ", " : "") + format_number(values[k]);
+    return text + "\"";
+}
+
+std::string template_name(const characterise::Table& table)
+{
+    return "delay_template_" + std::to_string(table.index1.size()) + "x" + std::to_string(table.index2.size());
+}
+
+void write_table(std::ostringstream& out, const std::string& kind, const characterise::Table& table)
+{
+    if (table.values.empty())
+        return;
+    out << "            " << kind << " (\"" << template_name(table) << "\") {\n"
+        << "                index_1(" << quoted_list(table.index1) << ");\n"
+        << "                index_2(" << quoted_list(table.index2) << ");\n"
+        << "                values(";
+    for (std::size_t i = 0; i < table.index1.size(); ++i) {
+        std::vector<double> row(table.values.begin() + i * table.index2.size(),
+                                table.values.begin() + (i + 1) * table.index2.size());
+        out << (i ? ", \\\n                       " : "") << quoted_list(row);
+    }
+    out << ");\n            }\n";
+}
+
+std::string supply_of(const kit::Cell& cell, const std::string& type)
+{
+    for (const kit::PgPin& pg : cell.pg_pins)
+        if (pg.pg_type == type)
+            return pg.name;
+    throw std::runtime_error(cell.name + " has no " + type + " pg_pin");
+}
+
+}
+
+std::string write_cell(const kit::Cell& cell, double area, const characterise::CellResult& result,
+                       const kit::Header& header)
+{
+    if (!result.ok)
+        throw std::invalid_argument(cell.name + " failed characterisation and cannot be written");
+    std::string power = supply_of(cell, "primary_power");
+    std::string ground = supply_of(cell, "primary_ground");
+    std::ostringstream out;
+
+    out << "    cell (\"" << cell.name << "\") {\n"
+        << "        area : " << format_number(area) << ";\n";
+    for (const kit::PgPin& pg : cell.pg_pins) {
+        out << "        pg_pin (\"" << pg.name << "\") {\n"
+            << "            pg_type : \"" << pg.pg_type << "\";\n"
+            << "            voltage_name : \"" << pg.name << "\";\n";
+        if (pg.pg_type == "nwell" || pg.pg_type == "pwell")
+            out << "            physical_connection : \"device_layer\";\n";
+        out << "        }\n";
+    }
+
+    // write input pins
+    for (const kit::Pin& pin : cell.pins) {
+        if (pin.direction != "input")
+            continue;
+        const characterise::PinCapacitance* measured = nullptr;
+        for (const auto& capacitance : result.capacitances)
+            if (capacitance.pin == pin.name)
+                measured = &capacitance;
+        if (!measured)
+            throw std::runtime_error(cell.name + " pin " + pin.name + " has no measured capacitance");
+        out << "        pin (\"" << pin.name << "\") {\n"
+            << "            direction : \"input\";\n"
+            << "            capacitance : " << format_number(0.5 * (measured->rise + measured->fall)) << ";\n"
+            << "            rise_capacitance : " << format_number(measured->rise) << ";\n"
+            << "            fall_capacitance : " << format_number(measured->fall) << ";\n"
+            << "            max_transition : " << format_number(header.default_max_transition) << ";\n"
+            << "            related_power_pin : \"" << power << "\";\n"
+            << "            related_ground_pin : \"" << ground << "\";\n"
+            << "        }\n";
+    }
+
+    // write output pins with their arcs
+    for (const kit::Pin& pin : cell.pins) {
+        if (pin.direction != "output")
+            continue;
+        out << "        pin (\"" << pin.name << "\") {\n"
+            << "            direction : \"output\";\n"
+            << "            function : \"" << pin.function << "\";\n";
+        auto max_load = result.max_capacitance.find(pin.name);
+        if (max_load != result.max_capacitance.end())
+            out << "            max_capacitance : " << format_number(max_load->second) << ";\n"
+                << "            max_transition : " << format_number(header.default_max_transition) << ";\n";
+        out << "            related_power_pin : \"" << power << "\";\n"
+            << "            related_ground_pin : \"" << ground << "\";\n";
+        for (const auto& arc : result.arcs) {
+            if (arc.arc.output_pin != pin.name)
+                continue;
+            std::ostringstream timing;
+            write_table(timing, "cell_rise", arc.cell_rise);
+            write_table(timing, "rise_transition", arc.rise_transition);
+            write_table(timing, "cell_fall", arc.cell_fall);
+            write_table(timing, "fall_transition", arc.fall_transition);
+            out << "            timing () {\n"
+                << "            related_pin : \"" << arc.arc.related_pin << "\";\n"
+                << "            timing_sense : \"" << arc.arc.timing_sense << "\";\n"
+                << "            timing_type : \"combinational\";\n"
+                << timing.str() << "            }\n";
+        }
+        out << "        }\n";
+    }
+    out << "    }\n";
+    return out.str();
+}
+
+std::string write_library(const kit::Header& header, const kit::Corner& corner,
+                          const std::vector<std::string>& cell_groups)
+{
+    std::ostringstream out;
+    out << "library (\"" << header.library_name << "\") {\n"
+        << "    technology (\"cmos\");\n"
+        << "    delay_model : \"table_lookup\";\n"
+        << "    time_unit : \"" << header.time_unit << "\";\n"
+        << "    voltage_unit : \"" << header.voltage_unit << "\";\n"
+        << "    current_unit : \"" << header.current_unit << "\";\n"
+        << "    pulling_resistance_unit : \"" << header.pulling_resistance_unit << "\";\n"
+        << "    leakage_power_unit : \"" << header.leakage_power_unit << "\";\n"
+        << "    capacitive_load_unit (" << format_number(header.capacitance_scale) << ", \""
+        << header.capacitance_unit << "\");\n"
+        << "    input_threshold_pct_rise : " << format_number(header.input_threshold_rise) << ";\n"
+        << "    input_threshold_pct_fall : " << format_number(header.input_threshold_fall) << ";\n"
+        << "    output_threshold_pct_rise : " << format_number(header.output_threshold_rise) << ";\n"
+        << "    output_threshold_pct_fall : " << format_number(header.output_threshold_fall) << ";\n"
+        << "    slew_lower_threshold_pct_rise : " << format_number(header.slew_lower_rise) << ";\n"
+        << "    slew_lower_threshold_pct_fall : " << format_number(header.slew_lower_fall) << ";\n"
+        << "    slew_upper_threshold_pct_rise : " << format_number(header.slew_upper_rise) << ";\n"
+        << "    slew_upper_threshold_pct_fall : " << format_number(header.slew_upper_fall) << ";\n"
+        << "    slew_derate_from_library : " << format_number(header.slew_derate) << ";\n"
+        << "    nom_process : " << format_number(header.nom_process) << ";\n"
+        << "    nom_temperature : " << format_number(header.nom_temperature) << ";\n"
+        << "    nom_voltage : " << format_number(header.nom_voltage) << ";\n"
+        << "    default_max_transition : " << format_number(header.default_max_transition) << ";\n"
+        << "    default_operating_conditions : \"" << header.operating_conditions << "\";\n"
+        << "    operating_conditions (\"" << header.operating_conditions << "\") {\n"
+        << "        process : " << format_number(header.nom_process) << ";\n"
+        << "        temperature : " << format_number(corner.temperature) << ";\n"
+        << "        voltage : " << format_number(corner.voltage) << ";\n"
+        << "    }\n";
+    for (const auto& [name, value] : header.voltage_map)
+        out << "    voltage_map (\"" << name << "\", " << format_number(value) << ");\n";
+
+    // declare every table shape the cells use
+    std::set<std::pair<int, int>> shapes;
+    static const std::regex shape_pattern(R"(delay_template_([0-9]+)x([0-9]+))");
+    for (const std::string& group : cell_groups)
+        for (std::sregex_iterator match(group.begin(), group.end(), shape_pattern), end; match != end; ++match)
+            shapes.insert({std::stoi((*match)[1]), std::stoi((*match)[2])});
+    for (auto [rows, columns] : shapes) {
+        auto counting = [](int count) {
+            std::string text = "\"";
+            for (int k = 1; k <= count; ++k)
+                text += (k > 1 ? ", " : "") + std::to_string(k);
+            return text + "\"";
+        };
+        out << "    lu_table_template (\"delay_template_" << rows << "x" << columns << "\") {\n"
+            << "        variable_1 : input_net_transition;\n"
+            << "        variable_2 : total_output_net_capacitance;\n"
+            << "        index_1(" << counting(rows) << ");\n"
+            << "        index_2(" << counting(columns) << ");\n"
+            << "    }\n";
+    }
+
+    for (const std::string& group : cell_groups)
+        out << group;
+    out << "}\n";
+    return out.str();
+}
+
+}

@@ -1,0 +1,35 @@
+// ngspice worker pool
+#pragma once
+
+#include <condition_variable>
+#include <filesystem>
+#include <mutex>
+#include <string>
+
+namespace epoxy::spice {
+
+struct RunResult {
+    int exit_code = -1;
+    std::string output;    // the run's log
+    std::filesystem::path folder;
+};
+
+// at most `workers` ngspice processes run at once, whichever thread asks
+class Pool {
+public:
+    explicit Pool(int workers);
+    int workers() const { return limit; }
+
+    // writes deck.sp into folder, runs ngspice -b there with one thread, returns its log
+    RunResult run(const std::filesystem::path& folder, const std::string& deck);
+
+private:
+    int limit;
+    int running = 0;
+    std::mutex lock;
+    std::condition_variable freed;
+};
+
+int default_workers();
+
+}

@@ -1,0 +1,8 @@
+* hand-written inverter for the gate-area test
+.subckt test_inverter A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+C0 A VGND 0.1f
+.ends

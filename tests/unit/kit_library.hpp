@@ -1,0 +1,31 @@
+// Shared kit fixtures for unit tests
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <string>
+#include <utility>
+
+#include "kit/kit.hpp"
+#include "liberty/group.hpp"
+
+namespace epoxy::test {
+
+// Find the cases beside this header, so the tests run from any working directory.
+inline std::filesystem::path case_file(const std::string& relative)
+{
+    return std::filesystem::path(__FILE__).parent_path().parent_path() / "cases" / relative;
+}
+
+// Cache each parsed kit library, since tests in one binary ask for the same file many times.
+inline const liberty::Group& kit_library(const std::string& kit, const std::string& corner)
+{
+    static std::map<std::pair<std::string, std::string>, liberty::Group> cache;
+    const auto key = std::make_pair(kit, corner);
+    auto found = cache.find(key);
+    if (found == cache.end())
+        found = cache.emplace(key, liberty::read_file(kit::kit(kit).liberty(kit::corner(corner)))).first;
+    return found->second;
+}
+
+}

@@ -1,0 +1,48 @@
+# epoxy-seam
+
+epoxy-seam signs off the nets at a macro's boundary for crosstalk and noise. For each boundary pin it is meant to show how far OpenSTA's static view, which grounds coupling capacitors, lies from a coupled transistor-level run, and how much coupled noise the integrator's first gate can take. It works on the twin libraries sky130_fd_sc_hd and sky130_fd_sc_hdll, and every number comes from its own ngspice runs.
+
+This release builds the foundation: it extracts kit cells from the kits' GDS with Magic, characterises their delay and slew tables and pin capacitance in ngspice, and writes Liberty that `signoff` judges against fresh simulations and against the kits' own tables. The boundary views, noise tables and the verdict are not built yet. `signoff/pending` lists every part of the mission that is still open.
+
+## Commands
+
+Both commands do all set-up on a fresh Debian machine of this kind (they install their Debian packages as root and build with CMake).
+
+| command | what it does |
+|---|---|
+| `.ci/setup && build/bin/epoxy-seam run` | the main job on its embedded default: inv_2 and nand2_4 of both kits at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, written to `build/lib/KIT/KIT__CORNER.lib` |
+| `tests/run` | the tests: build, unit tests, the main job, the pin capacitance check and `signoff run` on both configurations |
+
+`epoxy-seam help` lists the subcommands (`extract`, `characterise`, `library`, `check-capacitance`, `header`, `twin`). Options select kits, corners and cells (`--kit sky130_fd_sc_hdll --corner ss_n40C_1v44 --cells inv_2`) and the number of ngspice workers (`-j`, default all cores).
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| ngspice | every characterisation run, with the kit's `libs.tech/combined/sky130.lib.spice` |
+| Magic | cell extraction with C-only parasitics |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty, inside `signoff` |
+| `signoff` | the project's sign-off |
+| CMake, g++, Eigen, Boost, GoogleTest, zlib, ccache | the build, all served as Debian packages |
+
+`signoff run signoff/hd.toml` and `signoff run signoff/hdll.toml` judge the written libraries. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed stands on `signoff/pending`, which is not a sign-off.
+
+## Cells and twins
+
+The mission's cells are inv_2, nand2_4, a21oi_2, mux2i_1, ebufn_2 and dfrtp_1. Both kits ship all six at these drives, so no twin falls back to another drive. The twin mapping still reports a fallback by name where a kit lacks a drive (sky130_fd_sc_hdll ships nand2_6, nand2_12 and nand2_16, which sky130_fd_sc_hd lacks), and an unknown kit fails with an error.
+
+## Method
+
+Units, thresholds, slew derate and `default_max_transition` are read from each kit's Liberty header at each corner, and the written Liberty carries them. The input is a straight ramp whose full swing takes the library slew times `slew_derate_from_library` over the slew threshold span, so that an hdll slew means what OpenSTA means by it. The slew axis runs from 5 ps to the corner's `default_max_transition`, and the load axis from 0.5 fF to `max_capacitance`, the load at which the output slew reaches that transition. Each table is refined at the midpoints of its intervals until bilinear interpolation agrees with ngspice within 2.5% or 1 ps, up to 14 points an axis. Each arc is one ngspice deck that runs in its own folder under `build/runs/` with one thread.
+
+| folder | contents |
+|---|---|
+| `src/kit` | kit and corner tables, Liberty header reader, twin mapping, LEF sizes |
+| `src/liberty` | Liberty reader and writer |
+| `src/spice` | deck templates, worker pool, ngspice output readers |
+| `src/characterise` | arcs and side states, grids and refinement, benches, pin capacitance |
+| `decks` | ngspice deck templates |
+| `tcl` | the Magic extraction script |
+| `signoff` | sign-off configurations, locked limits and `pending` |
+| `tests` | unit tests, test cases and the test command |
+| `doc` | CI timing (`doc/ci.rst`) and the design review table (`doc/design_review.rst`) |
