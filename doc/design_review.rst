@@ -49,9 +49,7 @@ Findings on the architecture
      - Refine the width axis by midpoint bisection against 1.5% of VDD, keep
        the knee as a grid point, and play back off the grid in width, in load,
        in both and in the last interval.
-     - ``epoxy:noise:immunity`` and ``epoxy:noise:playback``. The same
-       midpoint rule on the timing grid is tested by
-       Grid.MissJustPastTheBoundAddsAnIndex and Table.LastIntervalOfBothAxes.
+     - ``epoxy:noise:immunity`` and ``epoxy:noise:playback``
    * - 3
      - Solver window too short
      - A fixed window of 40,000 steps of 0.25 ps ends at 10 ns. On 1000 um at
@@ -292,3 +290,42 @@ then becomes a row of the project's own configuration.
        at its DC value. A glitch outside the axis is reported as not judged,
        and a playback point sits at the widest allowed glitch.
      - ``epoxy:noise:wide_glitch``
+
+Findings while building
+-----------------------
+
+These were found by ``signoff`` runs on the first libraries, not by a review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 34 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - ngspice ran without the kit's compatibility mode
+     - The characterisation decks ran ngspice with no init file, while the
+       kit's own ngspice set-up asserts ``ngbehavior=hsa``. signoff's arcs check
+       then found sky130_fd_sc_hdll__inv_2 at ss_n40C_1v44 14% slower than the
+       table (1514 ps against 1298 ps at 259 ps and 101.9 fF), and the same
+       deck run without the mode gave 1300 ps.
+     - Every run folder gets a ``.spiceinit`` with ``ngbehavior=hsa`` and
+       ``ng_nomodcheck``, and ngspice reads no other.
+     - The CI run, where signoff's arcs check passes for every written cell
+       at all three corners of both kits.
+   * - B2
+     - The kit's ss and ff tables lie outside the combined models' corners
+     - With tables that fresh ngspice runs confirm, the median error against
+       the kit was 14.0% at ss and 10.5% at ff for sky130_fd_sc_hd, and 13.2%
+       at ss for sky130_fd_sc_hdll. Our falls are about 17% faster than the
+       kit's at ss and about 8% slower at ff, and inv_2's rises are slower at
+       every corner.
+     - Each cell whose own median error exceeds 10% at a corner is left out
+       of that corner's library by a row of ``signoff/pending`` that gives the
+       error, and a corner with no cell left gets no library.
+     - The ``liberty:...present`` rows of ``signoff/pending`` and
+       Pending.PresentRowsLeaveCellsOut, Pending.CornerRowLeavesTheWholeCornerOut.
+       ``doc/accuracy.rst`` gives the figures.

@@ -8,13 +8,15 @@
 
 #include "kit/kit.hpp"
 #include "liberty/group.hpp"
+#include "spice/deck.hpp"
 
 namespace epoxy::test {
 
-// Find the cases beside this header, so the tests run from any working directory.
+// Find the cases from the project root, so the tests run from any working directory
+// (the compiler's __FILE__ is relative when ccache rewrites paths under its base folder).
 inline std::filesystem::path case_file(const std::string& relative)
 {
-    return std::filesystem::path(__FILE__).parent_path().parent_path() / "cases" / relative;
+    return spice::project_root() / "tests" / "cases" / relative;
 }
 
 // Cache each parsed kit library, since tests in one binary ask for the same file many times.
