@@ -1,5 +1,6 @@
 // epoxy-seam command
 #include <algorithm>
+#include <chrono>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
@@ -187,7 +188,13 @@ int library(const Job& job, const std::vector<std::string>& cells, const fs::pat
 int run_jobs(const std::vector<Job>& jobs, const std::vector<std::string>& cells, const fs::path& build,
              int workers, bool extract_first)
 {
+    using clock = std::chrono::steady_clock;
+    auto seconds_since = [](clock::time_point start) {
+        return std::chrono::duration_cast<std::chrono::seconds>(clock::now() - start).count();
+    };
+
     if (extract_first) {
+        auto started = clock::now();
         std::vector<std::string> done;
         for (const Job& job : jobs)
             if (std::find(done.begin(), done.end(), job.kit->name) == done.end()) {
@@ -198,16 +205,20 @@ int run_jobs(const std::vector<Job>& jobs, const std::vector<std::string>& cells
                 extract(*job.kit, wanted, build);
                 done.push_back(job.kit->name);
             }
+        std::cout << "extraction took " << seconds_since(started) << " s" << std::endl;
     }
 
     spice::Pool pool(workers);
     std::cout << "characterise with " << pool.workers() << " ngspice workers" << std::endl;
+    auto started = clock::now();
     std::vector<std::future<bool>> running;
     for (const Job& job : jobs)
         running.push_back(std::async(std::launch::async, [&, job] { return characterise(pool, job, cells, build); }));
     int failed = 0;
     for (auto& future : running)
         failed += future.get() ? 0 : 1;
+    std::cout << "characterisation took " << seconds_since(started) << " s for " << pool.points()
+              << " transient runs in " << pool.decks() << " decks" << std::endl;
 
     int left_out = 0;
     for (const Job& job : jobs)

@@ -197,7 +197,7 @@ std::vector<Outcome> run_arc(spice::Pool& pool, const Setup& setup, const Arc& a
     fields["sources"] = sources(setup, arc.related_pin);
     fields["runs"] = control.str();
     std::string deck = spice::render(spice::read_template("arc"), fields);
-    spice::RunResult result = pool.run(folder, deck);
+    spice::RunResult result = pool.run(folder, deck, static_cast<int>(runs.size()));
 
     // read every run's measurements
     auto values = spice::measurements(result.output);
@@ -254,7 +254,7 @@ std::vector<double> run_capacitance(spice::Pool& pool, const Setup& setup, doubl
     fields["loads"] = loads;
     fields["runs"] = control.str();
     std::string deck = spice::render(spice::read_template("capacitance"), fields);
-    spice::RunResult result = pool.run(folder, deck);
+    spice::RunResult result = pool.run(folder, deck, static_cast<int>(runs.size()));
     if (result.exit_code != 0)
         throw spice::RunFailed("ngspice exited with " + std::to_string(result.exit_code) + " in " +
                                folder.string());

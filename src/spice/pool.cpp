@@ -19,7 +19,19 @@ int default_workers()
     return count > 0 ? static_cast<int>(count) : 1;
 }
 
-RunResult Pool::run(const std::filesystem::path& folder, const std::string& deck)
+int Pool::decks() const
+{
+    std::lock_guard<std::mutex> guard(lock);
+    return decks_run;
+}
+
+long Pool::points() const
+{
+    std::lock_guard<std::mutex> guard(lock);
+    return points_run;
+}
+
+RunResult Pool::run(const std::filesystem::path& folder, const std::string& deck, int points)
 {
     std::filesystem::create_directories(folder);
     {
@@ -52,6 +64,8 @@ RunResult Pool::run(const std::filesystem::path& folder, const std::string& deck
     {
         std::lock_guard<std::mutex> guard(lock);
         --running;
+        ++decks_run;
+        points_run += points;
     }
     freed.notify_one();
 

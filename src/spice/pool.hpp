@@ -21,12 +21,18 @@ public:
     int workers() const { return limit; }
 
     // writes deck.sp into folder, runs ngspice -b there with one thread, returns its log
-    RunResult run(const std::filesystem::path& folder, const std::string& deck);
+    RunResult run(const std::filesystem::path& folder, const std::string& deck, int points = 1);
+
+    // decks run and the analyses they held, for the run's summary
+    int decks() const;
+    long points() const;
 
 private:
     int limit;
     int running = 0;
-    std::mutex lock;
+    int decks_run = 0;
+    long points_run = 0;
+    mutable std::mutex lock;
     std::condition_variable freed;
 };
 
