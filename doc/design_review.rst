@@ -317,12 +317,14 @@ These were found by ``signoff`` runs on the first libraries, not by a review.
      - The CI run, where signoff's arcs check passes for every written cell
        at all three corners of both kits.
    * - B2
-     - The kit's ss and ff tables lie outside the combined models' corners
+     - The kit's ss and ff tables disagree with the combined models
      - With tables that fresh ngspice runs confirm, the median error against
        the kit was 14.0% at ss and 10.5% at ff for sky130_fd_sc_hd, and 13.2%
        at ss for sky130_fd_sc_hdll. Our falls are about 17% faster than the
        kit's at ss and about 8% slower at ff, and inv_2's rises are slower at
-       every corner.
+       every corner. A probe of parasitics, simulator options, input shape,
+       model sections and model files found no choice of ours that explains
+       the pattern.
      - Each cell whose own median error exceeds 10% at a corner is left out
        of that corner's library by a row of ``signoff/pending`` that gives the
        error, and a corner with no cell left gets no library.

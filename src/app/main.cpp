@@ -15,6 +15,7 @@
 #include "characterise/bench.hpp"
 #include "characterise/cell.hpp"
 #include "characterise/hand.hpp"
+#include "characterise/limits.hpp"
 #include "kit/header.hpp"
 #include "kit/kit.hpp"
 #include "kit/lef.hpp"
@@ -266,6 +267,39 @@ int check_capacitance(const std::vector<Job>& jobs, const fs::path& build)
     return checked > 0 && failed == 0 ? 0 : 1;
 }
 
+// max_capacitance of the written libraries against their own transition tables
+int check_max_capacitance(const std::vector<Job>& jobs, const fs::path& build)
+{
+    int checked = 0, failed = 0;
+    auto corners_left_out = kit::left_out_corners(spice::project_root() / "signoff" / "pending");
+    for (const Job& job : jobs) {
+        bool listed = false;
+        for (const kit::LeftOutCorner& row : corners_left_out)
+            listed = listed || ("sky130_fd_sc_" + row.configuration == job.kit->name && row.corner == job.corner.name);
+        if (listed) {
+            std::cout << job.kit->name << " " << job.corner.name << ": no library, left out by signoff/pending"
+                      << std::endl;
+            continue;
+        }
+        fs::path path = build / "lib" / job.kit->name / (job.kit->name + "__" + job.corner.name + ".lib");
+        liberty::Group library = liberty::read_file(path);
+        kit::Header header = kit::read_header(library);
+        for (const liberty::Group* cell : library.children("cell"))
+            for (const auto& check : characterise::check_max_capacitance(*cell, header.default_max_transition)) {
+                std::printf("%-26s %-13s %-3s max_capacitance %.5g: %s reaches %.4g against %.4g, ratio %.3f %s\n",
+                            cell->names.at(0).c_str(), job.corner.name.c_str(), check.pin.c_str(), check.written,
+                            check.worst_table.c_str(), check.worst_slew, header.default_max_transition, check.ratio,
+                            check.pass ? "pass" : "FAIL");
+                ++checked;
+                failed += check.pass ? 0 : 1;
+            }
+    }
+    std::cout << checked << " outputs checked, " << failed
+              << " whose slowest transition at max_capacitance is more than 5% from default_max_transition"
+              << std::endl;
+    return checked > 0 && failed == 0 ? 0 : 1;
+}
+
 void usage()
 {
     std::cout << "usage: epoxy-seam COMMAND [options]\n\n"
@@ -275,6 +309,7 @@ void usage()
                  "  characterise  characterise cells of a kit at corners\n"
                  "  library       write build/lib/KIT/KIT__CORNER.lib from characterised cells\n"
                  "  check-capacitance  compare written pin capacitance with the extracted gate area\n"
+                 "  check-max-capacitance  compare written max_capacitance with the transition tables\n"
                  "  header        print the kit header of a corner\n"
                  "  twin          map a cell to its twin kit\n\n"
                  "options: --kit K[,K] --corner C[,C] --cells A[,B] -j N --build DIR\n";
@@ -330,6 +365,8 @@ int main(int argc, char** argv)
         }
         if (command == "check-capacitance")
             return check_capacitance(jobs, build);
+        if (command == "check-max-capacitance")
+            return check_max_capacitance(jobs, build);
         if (command == "header") {
             for (const Job& job : jobs) {
                 kit::Header header = kit::read_header(liberty::read_file(job.kit->liberty(job.corner)));

@@ -41,8 +41,8 @@ RunResult Pool::run(const std::filesystem::path& folder, const std::string& deck
             throw std::runtime_error("cannot write " + (folder / "deck.sp").string());
     }
 
-    // set the compatibility mode that the kit's own ngspice set-up asserts (BSIM "nf" against "W"),
-    // because without it the sky130 models give delays up to 16% apart
+    // set the compatibility mode that the kit's own ngspice set-up asserts, because without it
+    // hdll inv_2 at ss came out 14% faster than in signoff's own runs of the same netlist
     {
         std::ofstream init(folder / ".spiceinit");
         init << "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";

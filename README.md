@@ -11,9 +11,9 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | command | what it does |
 |---|---|
 | `.ci/setup && build/bin/epoxy-seam run` | the main job on its embedded default: inv_2 and nand2_4 of both kits at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, written to `build/lib/KIT/KIT__CORNER.lib` |
-| `tests/run` | the tests: build, unit tests, the main job, the pin capacitance check and `signoff run` on both configurations |
+| `tests/run` | the tests: build, unit tests, the main job, the own checks of pin capacitance and max_capacitance, and `signoff run` on both configurations |
 
-`epoxy-seam help` lists the subcommands (`extract`, `characterise`, `library`, `check-capacitance`, `header`, `twin`). Options select kits, corners and cells (`--kit sky130_fd_sc_hdll --corner ss_n40C_1v44 --cells inv_2`) and the number of ngspice workers (`-j`, default all cores).
+`epoxy-seam help` lists the subcommands (`extract`, `characterise`, `library`, `check-capacitance`, `check-max-capacitance`, `header`, `twin`). Options select kits, corners and cells (`--kit sky130_fd_sc_hdll --corner ss_n40C_1v44 --cells inv_2`) and the number of ngspice workers (`-j`, default all cores).
 
 ## Tools the project needs
 
@@ -45,4 +45,4 @@ Units, thresholds, slew derate and `default_max_transition` are read from each k
 | `tcl` | the Magic extraction script |
 | `signoff` | sign-off configurations, locked limits and `pending` |
 | `tests` | unit tests, test cases and the test command |
-| `doc` | CI timing (`doc/ci.rst`) and the design review table (`doc/design_review.rst`) |
+| `doc` | CI timing (`doc/ci.rst`), measured accuracy (`doc/accuracy.rst`) and the design review table (`doc/design_review.rst`) |
