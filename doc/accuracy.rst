@@ -9,7 +9,7 @@ the kit's own Liberty. A cell whose tables miss the kit by more than the
 specification's bound is left out of the written library and listed in
 ``signoff/pending`` with its measured error.
 
-The figures below come from the CI run of commit 15cf63a on a clean clone
+The figures below come from the CI run of commit 2a6d2f5 on a clean clone
 (``.ci/run`` on 2 cores, 2026-12-22). They are the medians of the reference
 csv files that ``signoff run signoff/hd.toml`` and ``signoff run
 signoff/hdll.toml`` write under ``build/signoff/NAME/models/``. The error is
@@ -239,5 +239,5 @@ input slew and load from every table of an output, which runs apart from the
 sweep made, and fails when it lies more than 5% from
 ``default_max_transition`` (the bound of signoff's arcs check). It also fails
 when a table's axes do not end at ``default_max_transition`` and
-``max_capacitance``. All seven written outputs passed with ratios from 0.999 to
-1.000, in a run of this command on the libraries of the CI run named above.
+``max_capacitance``. In the same run all seven written outputs passed with
+ratios from 0.999 to 1.000.

@@ -10,7 +10,8 @@ exists.
 
 The CI run is ``.ci/run``, which calls ``tests/run``. It builds the project,
 runs the unit tests, characterises inv_2 and nand2_4 of both kits at
-tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, and then runs ``signoff run`` on
+tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, runs the own checks of pin
+capacitance and max_capacitance, and then runs ``signoff run`` on
 ``signoff/hd.toml`` and ``signoff/hdll.toml``. Unit tests are named as
 GoogleTest names them (``Suite.Test``).
 

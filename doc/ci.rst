@@ -1,0 +1,85 @@
+CI timing
+=========
+
+``.ci/run`` sets an empty HOME and calls the README's test command,
+``tests/run``, which prints a line ``=== STEP (N s)`` as each step starts.
+``epoxy-seam run`` also prints the time of extraction and of
+characterisation, with the number of decks and transient analyses it ran.
+Every figure below comes from those lines.
+
+The runs were made on 2026-12-22 on this machine, each on a fresh clone of
+commit 2a6d2f5 beside a copy of ``../shared``, with an empty ccache. The
+2-core run was started as ``CI=true taskset -c 0,1 bash .ci/run`` and the
+6-core run as ``CI=true taskset -c 2-7 bash .ci/run``. Both ran at the same
+time on separate cores, and both wrote the same libraries. Every Debian package
+that ``.ci/setup`` installs was already present, so no time for apt is in the
+figures.
+
+.. list-table:: Measured step times against the architecture's budget
+   :header-rows: 1
+
+   * - Step
+     - 2 cores
+     - 6 cores
+     - Budget on 2 cores
+   * - apt and build (ccache cold)
+     - 42 s
+     - 17 s
+     - 6 min
+   * - unit tests (80 tests)
+     - 2 s
+     - 1 s
+     - 1 min
+   * - extraction of the 12 cells
+     - 3 s
+     - 3 s
+     - 1 min
+   * - NLDM library
+     - 409 s
+     - 150 s
+     - 14 min
+   * - driver tables
+     - not built
+     - not built
+     - 1 min
+   * - noise sample
+     - not built
+     - not built
+     - 3 min
+   * - own checks (pin capacitance and max_capacitance)
+     - under 1 s
+     - under 1 s
+     - 2 min
+   * - ``signoff run`` on both configurations
+     - 8 s
+     - 7 s
+     - 8 min
+   * - faults
+     - not built
+     - not built
+     - 10 min
+   * - total
+     - 465 s
+     - 180 s
+     - 46 min
+
+The NLDM step characterised two of the six cells (inv_2 and nand2_4) in both
+kits at all three corners. It ran 24,512 transient analyses in 91 decks, where
+the budget allows about 30,000 analyses in about 100 decks for all six cells.
+On 2 cores that is 818 core-seconds. Loading the models takes about 3.9 s a
+deck (one of the capacitance decks, with an operating point in place of its
+analyses, took 3.86 s on one core), so about 350 core-seconds in all, and the
+analyses take about 19 ms each. Most analyses are the refinement's checks at the midpoints of each
+table's intervals, which are needed to show that bilinear interpolation holds.
+
+The other four cells have more arcs and side states, and dfrtp_1 adds
+bisected constraints. At the same cost for each arc the NLDM step for six
+cells would take about three times as long on 2 cores as the two cells take
+now, which is past its 14 minute budget. Before those cells are built, the
+step must be made cheaper (fewer refinement checks in flat parts of a table,
+or side states run in one deck with their arc), as the architecture requires,
+and the figures here measured again.
+
+The ``signoff`` step is short because neither configuration has a spec bench
+yet. Its arcs, logic and reference checks on the written libraries take the
+8 s shown.
