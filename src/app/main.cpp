@@ -6,6 +6,7 @@
 #include <fstream>
 #include <future>
 #include <iostream>
+#include <optional>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -145,22 +146,57 @@ bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::stri
     return all;
 }
 
+fs::path library_path(const Job& job, const fs::path& build)
+{
+    return build / "lib" / job.kit->name / (job.kit->name + "__" + job.corner.name + ".lib");
+}
+
+// the row of signoff/pending that leaves the job's whole corner out
+std::optional<kit::LeftOutCorner> corner_left_out(const Job& job)
+{
+    for (const kit::LeftOutCorner& row : kit::left_out_corners(spice::project_root() / "signoff" / "pending"))
+        if ("sky130_fd_sc_" + row.configuration == job.kit->name && row.corner == job.corner.name)
+            return row;
+    return std::nullopt;
+}
+
+struct Written {
+    const Job* job;
+    liberty::Group library;
+    kit::Header header;
+};
+
+// the written libraries of the jobs, less the corners that signoff/pending leaves out
+std::vector<Written> written_libraries(const std::vector<Job>& jobs, const fs::path& build)
+{
+    std::vector<Written> written;
+    for (const Job& job : jobs) {
+        if (corner_left_out(job)) {
+            std::cout << job.kit->name << " " << job.corner.name << ": no library, left out by signoff/pending"
+                      << std::endl;
+            continue;
+        }
+        liberty::Group library = liberty::read_file(library_path(job, build));
+        kit::Header header = kit::read_header(library);
+        written.push_back({&job, std::move(library), header});
+    }
+    return written;
+}
+
 // assemble the library from the cell groups that characterisation wrote
 int library(const Job& job, const std::vector<std::string>& cells, const fs::path& build)
 {
     liberty::Group shipped = liberty::read_file(job.kit->liberty(job.corner));
     kit::Header header = kit::read_header(shipped);
     fs::path in = build / "char" / job.kit->name / job.corner.name;
-    fs::path pending = spice::project_root() / "signoff" / "pending";
-    fs::path path = build / "lib" / job.kit->name / (job.kit->name + "__" + job.corner.name + ".lib");
-    for (const kit::LeftOutCorner& row : kit::left_out_corners(pending))
-        if ("sky130_fd_sc_" + row.configuration == job.kit->name && row.corner == job.corner.name) {
-            fs::remove(path);
-            std::cout << "left out " << job.kit->name << " at " << job.corner.name
-                      << " by signoff/pending, with no library: " << row.reason << std::endl;
-            return static_cast<int>(cells.size());
-        }
-    kit::LeftOut listed = kit::left_out_cells(pending);
+    fs::path path = library_path(job, build);
+    if (auto row = corner_left_out(job)) {
+        fs::remove(path);
+        std::cout << "left out " << job.kit->name << " at " << job.corner.name
+                  << " by signoff/pending, with no library: " << row->reason << std::endl;
+        return static_cast<int>(cells.size());
+    }
+    kit::LeftOut listed = kit::left_out_cells(spice::project_root() / "signoff" / "pending");
     std::vector<std::string> groups;
     int left_out = 0;
     for (const std::string& short_name : cells) {
@@ -232,19 +268,10 @@ int run_jobs(const std::vector<Job>& jobs, const std::vector<std::string>& cells
 int check_capacitance(const std::vector<Job>& jobs, const fs::path& build)
 {
     int checked = 0, failed = 0;
-    auto corners_left_out = kit::left_out_corners(spice::project_root() / "signoff" / "pending");
-    for (const Job& job : jobs) {
-        bool listed = false;
-        for (const kit::LeftOutCorner& row : corners_left_out)
-            listed = listed || ("sky130_fd_sc_" + row.configuration == job.kit->name && row.corner == job.corner.name);
-        if (listed) {
-            std::cout << job.kit->name << " " << job.corner.name << ": no library, left out by signoff/pending"
-                      << std::endl;
-            continue;
-        }
-        fs::path path = build / "lib" / job.kit->name / (job.kit->name + "__" + job.corner.name + ".lib");
-        liberty::Group library = liberty::read_file(path);
-        kit::Header header = kit::read_header(library);
+    for (const Written& written : written_libraries(jobs, build)) {
+        const Job& job = *written.job;
+        const liberty::Group& library = written.library;
+        const kit::Header& header = written.header;
         for (const liberty::Group* cell : library.children("cell")) {
             std::string name = cell->names.at(0);
             fs::path netlist = build / "extracted" / job.kit->name / (name + ".spice");
@@ -271,19 +298,10 @@ int check_capacitance(const std::vector<Job>& jobs, const fs::path& build)
 int check_max_capacitance(const std::vector<Job>& jobs, const fs::path& build)
 {
     int checked = 0, failed = 0;
-    auto corners_left_out = kit::left_out_corners(spice::project_root() / "signoff" / "pending");
-    for (const Job& job : jobs) {
-        bool listed = false;
-        for (const kit::LeftOutCorner& row : corners_left_out)
-            listed = listed || ("sky130_fd_sc_" + row.configuration == job.kit->name && row.corner == job.corner.name);
-        if (listed) {
-            std::cout << job.kit->name << " " << job.corner.name << ": no library, left out by signoff/pending"
-                      << std::endl;
-            continue;
-        }
-        fs::path path = build / "lib" / job.kit->name / (job.kit->name + "__" + job.corner.name + ".lib");
-        liberty::Group library = liberty::read_file(path);
-        kit::Header header = kit::read_header(library);
+    for (const Written& written : written_libraries(jobs, build)) {
+        const Job& job = *written.job;
+        const liberty::Group& library = written.library;
+        const kit::Header& header = written.header;
         for (const liberty::Group* cell : library.children("cell"))
             for (const auto& check : characterise::check_max_capacitance(*cell, header.default_max_transition)) {
                 std::printf("%-26s %-13s %-3s max_capacitance %.5g: %s reaches %.4g against %.4g, ratio %.3f %s\n",

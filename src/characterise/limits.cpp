@@ -20,7 +20,7 @@ std::runtime_error wrong(const liberty::Group& cell, const std::string& what)
 
 // value at the fastest input slew and the largest load of a table
 double at_max_capacitance(const liberty::Group& cell, const liberty::Group& table, const std::string& label,
-                   double default_max_transition, double max_capacitance)
+                          double default_max_transition, double max_capacitance)
 {
     const liberty::Attribute* index1 = table.attribute("index_1");
     const liberty::Attribute* index2 = table.attribute("index_2");
