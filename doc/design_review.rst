@@ -60,7 +60,7 @@ Findings on the architecture
      - Each case and switching mode gets its own end time and step from an
        Elmore estimate with a Miller factor of 2. A missing crossing fails as
        "window exceeded", and one test case sits just past 10 ns.
-     - ``epoxy:solver:drivers``
+     - ``epoxy:solver:window``
    * - 4
      - Liberty ranges sized for tt
      - The slew axis ended at 1.5 ns, although the kit's ss header gives
@@ -241,7 +241,7 @@ then becomes a row of the project's own configuration.
        aggressors has ended, plus the driver's internal delay. A glitch run
        ends when the aggressors have settled and the victim has decayed, not
        on a receiver crossing.
-     - ``epoxy:solver:drivers``
+     - ``epoxy:solver:window``
    * - 3
      - dfrtp_1 D always called safe
      - A 0.8 VDD glitch on D as CLK rises makes dfrtp_1 capture 1 where D
