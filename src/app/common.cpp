@@ -1,0 +1,91 @@
+// Shared parts of the subcommands
+#include "app/common.hpp"
+
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/deck.hpp"
+
+namespace fs = std::filesystem;
+
+namespace epoxy::app {
+
+const std::vector<std::string> mission_cells = {"inv_2", "nand2_4", "a21oi_2", "mux2i_1", "ebufn_2", "dfrtp_1"};
+
+std::vector<std::string> split_list(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::stringstream stream(text);
+    std::string item;
+    while (std::getline(stream, item, ','))
+        if (!item.empty())
+            items.push_back(item);
+    return items;
+}
+
+std::string full_name(const kit::Kit& kit, const std::string& cell)
+{
+    return cell.rfind(kit.name + "__", 0) == 0 ? cell : kit.name + "__" + cell;
+}
+
+std::string read_all(const fs::path& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path.string());
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void write_all(const fs::path& path, const std::string& text)
+{
+    if (path.has_parent_path())
+        fs::create_directories(path.parent_path());
+    std::ofstream file(path);
+    file << text;
+    if (!file)
+        throw std::runtime_error("cannot write " + path.string());
+}
+
+std::vector<Job> jobs_for(const Context& context)
+{
+    std::vector<Job> jobs;
+    for (const std::string& kit_name : context.kits)
+        for (const std::string& corner_name : context.corners)
+            jobs.push_back({&kit::kit(kit_name), kit::corner(corner_name)});
+    return jobs;
+}
+
+fs::path library_path(const Job& job, const fs::path& build)
+{
+    return build / "lib" / job.kit->name / (job.kit->name + "__" + job.corner.name + ".lib");
+}
+
+std::optional<kit::LeftOutCorner> corner_left_out(const Job& job)
+{
+    for (const kit::LeftOutCorner& row : kit::left_out_corners(spice::project_root() / "signoff" / "pending"))
+        if ("sky130_fd_sc_" + row.configuration == job.kit->name && row.corner == job.corner.name)
+            return row;
+    return std::nullopt;
+}
+
+std::vector<Written> written_libraries(const std::vector<Job>& jobs, const fs::path& build)
+{
+    std::vector<Written> written;
+    for (const Job& job : jobs) {
+        if (corner_left_out(job)) {
+            std::cout << job.kit->name << " " << job.corner.name << ": no library, left out by signoff/pending"
+                      << std::endl;
+            continue;
+        }
+        liberty::Group library = liberty::read_file(library_path(job, build));
+        kit::Header header = kit::read_header(library);
+        written.push_back({&job, std::move(library), header});
+    }
+    return written;
+}
+
+}

@@ -1,0 +1,549 @@
+// Solver against ngspice on linear networks
+#include "boundary/bench_linear.hpp"
+
+#include <algorithm>
+#include <atomic>
+#include <chrono>
+#include <cstdio>
+#include <fstream>
+#include <memory>
+#include <mutex>
+#include <optional>
+#include <stdexcept>
+#include <thread>
+
+#include "spice/output.hpp"
+#include "spice/pool.hpp"
+
+namespace fs = std::filesystem;
+
+namespace epoxy::boundary {
+
+namespace {
+
+std::string format_value(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+bool is_time(Figure figure)
+{
+    return figure == Figure::Delay || figure == Figure::Slew || figure == Figure::Width;
+}
+
+// one switching case of a network
+struct CaseSpec {
+    std::string name;
+    Switching switching = Switching::Quiet;
+    Edge edge = Edge::Rise;
+    bool slow = false;
+};
+
+struct CaseRun {
+    CaseSpec spec;
+    solver::Stimulus stimulus;
+    std::optional<solver::Result> results[2];   // be, trap
+    std::string failure;
+};
+
+struct NetworkRun {
+    wire::Route route;
+    wire::Segment segment = wire::Segment::L;
+    int segments = 0;
+    fs::path folder;
+    wire::Spef network;
+    SpiceNetwork spice;
+    std::vector<CaseRun> cases;
+    std::vector<std::vector<ReferenceNet>> reference;   // by case
+    std::string failure;
+
+    std::string label() const
+    {
+        return route.name + " " + wire::segment_name(segment) + " " + std::to_string(segments);
+    }
+};
+
+const solver::Method methods[] = {solver::Method::BackwardEuler, solver::Method::Trapezoidal};
+
+// runs tasks on `workers` threads, longest first as given
+void run_tasks(std::vector<std::function<void()>>& tasks, int workers)
+{
+    std::atomic<std::size_t> next{0};
+    auto work = [&] {
+        for (std::size_t index = next++; index < tasks.size(); index = next++)
+            tasks[index]();
+    };
+    std::vector<std::thread> threads;
+    for (int count = 0; count < std::max(1, workers); ++count)
+        threads.emplace_back(work);
+    for (std::thread& thread : threads)
+        thread.join();
+}
+
+bool victim_in_middle(const wire::Route& route, const std::string& victim)
+{
+    if (route.lines.size() != 3)
+        return false;
+    std::vector<std::string> neighbours;
+    for (const wire::Coupling& coupling : route.couplings) {
+        if (coupling.first == victim)
+            neighbours.push_back(coupling.second);
+        else if (coupling.second == victim)
+            neighbours.push_back(coupling.first);
+    }
+    std::sort(neighbours.begin(), neighbours.end());
+    neighbours.erase(std::unique(neighbours.begin(), neighbours.end()), neighbours.end());
+    return neighbours.size() == 2;
+}
+
+std::vector<CaseSpec> cases_for(const wire::Route& route, const LinearBenchSettings& settings)
+{
+    std::vector<CaseSpec> cases;
+    const Edge edges[] = {Edge::Rise, Edge::Fall};
+    for (Switching switching : {Switching::Quiet, Switching::Same, Switching::Opposite})
+        for (Edge edge : edges)
+            cases.push_back({switching_name(switching) + " " + edge_name(edge), switching, edge, false});
+    for (Edge edge : edges)
+        cases.push_back({"glitch " + edge_name(edge), Switching::Glitch, edge, false});
+    if (victim_in_middle(route, settings.victim))
+        for (Edge edge : edges)
+            cases.push_back({"floating " + edge_name(edge), Switching::Floating, edge, false});
+    if (route.name == settings.slow_route) {
+        for (Switching switching : {Switching::Same, Switching::Opposite, Switching::Glitch})
+            for (Edge edge : edges)
+                cases.push_back(
+                    {"slow " + switching_name(switching) + " " + edge_name(edge), switching, edge, true});
+    }
+    return cases;
+}
+
+Sources sources_for(const CaseSpec& spec, const LinearBenchSettings& settings)
+{
+    Sources sources;
+    if (spec.slow)
+        sources.aggressor_slew = settings.slow_slew;
+    return sources;
+}
+
+std::string format_figure(Figure figure, double value)
+{
+    char text[32];
+    if (is_time(figure))
+        std::snprintf(text, sizeof text, "%.3f ps", value * 1e12);
+    else
+        std::snprintf(text, sizeof text, "%.2f mV", value * 1e3);
+    return text;
+}
+
+}
+
+std::string figure_name(Figure figure)
+{
+    switch (figure) {
+    case Figure::Delay: return "delay";
+    case Figure::Slew: return "slew";
+    case Figure::Height: return "glitch height";
+    case Figure::Width: return "glitch width";
+    case Figure::FinalLevel: return "final level";
+    case Figure::ChargeSharing: return "charge sharing";
+    }
+    throw std::logic_error("unknown figure");
+}
+
+double error_bound(Figure figure, double reference, double vdd)
+{
+    if (!std::isfinite(reference))
+        throw std::invalid_argument(figure_name(figure) + " reference is " + format_value(reference));
+    double floor = is_time(figure) ? 2e-12 : 0.01 * vdd;
+    if (!(floor > 0))
+        throw std::invalid_argument("supply of " + format_value(vdd) + " V gives no bound");
+    return std::max(0.05 * std::fabs(reference), floor);
+}
+
+double error_share(Figure figure, double solver, double reference, double vdd)
+{
+    if (!std::isfinite(solver))
+        throw std::invalid_argument(figure_name(figure) + " of the solver is " + format_value(solver));
+    return std::fabs(solver - reference) / error_bound(figure, reference, vdd);
+}
+
+std::string Comparison::name() const
+{
+    return route + " " + segment + " " + std::to_string(segments) + ", " + case_name + ", net " + net + ", "
+           + figure_name(figure) + ", " + method;
+}
+
+const Comparison& worst(const std::vector<Comparison>& comparisons)
+{
+    if (comparisons.empty())
+        throw std::runtime_error("no comparison to pick the worst from");
+    const Comparison* found = nullptr;
+    for (const Comparison& comparison : comparisons) {
+        if (!std::isfinite(comparison.share))
+            throw std::runtime_error("share of " + comparison.name() + " is " + format_value(comparison.share));
+        if (!found || comparison.share > found->share)
+            found = &comparison;
+    }
+    return *found;
+}
+
+std::map<std::string, const Comparison*> worst_by(const std::vector<Comparison>& comparisons,
+                                                  const std::function<std::string(const Comparison&)>& key)
+{
+    std::map<std::string, const Comparison*> found;
+    for (const Comparison& comparison : comparisons) {
+        if (!std::isfinite(comparison.share))
+            throw std::runtime_error("share of " + comparison.name() + " is " + format_value(comparison.share));
+        const Comparison*& slot = found[key(comparison)];
+        if (!slot || comparison.share > slot->share)
+            slot = &comparison;
+    }
+    return found;
+}
+
+double charge_sharing_level(const wire::Net& net, double initial, double swing)
+{
+    double coupling = net.coupling_farads();
+    double total = coupling + net.ground_farads();
+    if (!(total > 0))
+        throw std::runtime_error("net " + net.name + " has no capacitance to share charge over");
+    return initial + swing * coupling / total;
+}
+
+void compare_case(const solver::Result& result, const std::vector<ReferenceNet>& reference,
+                  const wire::Spef& network, const solver::Stimulus& stimulus, double vdd, const Comparison& base,
+                  std::vector<Comparison>& comparisons, WidthsLeftOut& widths)
+{
+    auto add = [&](const std::string& net, Figure figure, double solver, double ngspice) {
+        Comparison comparison = base;
+        comparison.net = net;
+        comparison.figure = figure;
+        comparison.solver = solver;
+        comparison.reference = ngspice;
+        try {
+            comparison.bound = error_bound(figure, ngspice, vdd);
+            comparison.share = error_share(figure, solver, ngspice, vdd);
+        } catch (const std::invalid_argument& error) {
+            throw std::runtime_error(base.route + " " + base.segment + " " + std::to_string(base.segments) + ", "
+                                     + base.case_name + ", net " + net + ", " + base.method + ": " + error.what());
+        }
+        comparisons.push_back(comparison);
+    };
+
+    for (const ReferenceNet& expected : reference) {
+        const solver::NetResult& solved = result.net(expected.net);
+        if (solved.switching != expected.switching)
+            throw std::runtime_error("net " + expected.net + " switches in one run and not in the other");
+        if (expected.switching) {
+            add(expected.net, Figure::Delay, solved.delay, expected.delay);
+            add(expected.net, Figure::Slew, solved.slew, expected.slew);
+            continue;
+        }
+        add(expected.net, Figure::Height, solved.glitch_height, expected.height);
+        const bool solver_width = std::isfinite(solved.glitch_width);
+        const bool reference_width = std::isfinite(expected.width);
+        if (solver_width && reference_width)
+            add(expected.net, Figure::Width, solved.glitch_width, expected.width);
+        else if (solver_width || reference_width)
+            ++widths.one;
+        else
+            ++widths.neither;
+
+        bool driven = false;
+        for (const solver::Drive& drive : stimulus.drives)
+            driven = driven || drive.net == expected.net;
+        if (driven)
+            continue;
+
+        // hold a floating net to its reference and to charge sharing
+        add(expected.net, Figure::FinalLevel, solved.final_level - expected.initial,
+            expected.final_level - expected.initial);
+        std::optional<double> swing;
+        for (const solver::Drive& drive : stimulus.drives) {
+            double step = drive.ramp.to - drive.ramp.from;
+            if (swing && *swing != step)
+                throw std::runtime_error("net " + expected.net + " floats between neighbours that swing unlike");
+            swing = step;
+        }
+        if (!swing)
+            throw std::runtime_error("net " + expected.net + " floats with no driven neighbour");
+        double shared = charge_sharing_level(network.net(expected.net), expected.initial, *swing);
+        add(expected.net, Figure::ChargeSharing, solved.final_level - expected.initial, shared - expected.initial);
+    }
+}
+
+LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ostream& progress)
+{
+    std::mutex lock;
+    auto say = [&](const std::string& line) {
+        std::lock_guard<std::mutex> guard(lock);
+        progress << "bench-linear: " << line << std::endl;
+    };
+
+    // read routes
+    std::vector<fs::path> files;
+    if (!fs::is_directory(settings.routes))
+        throw std::runtime_error("route folder " + settings.routes.string() + " does not exist");
+    for (const fs::directory_entry& entry : fs::directory_iterator(settings.routes))
+        if (entry.is_regular_file() && entry.path().extension() == ".toml")
+            files.push_back(entry.path());
+    std::sort(files.begin(), files.end());
+    if (files.empty())
+        throw std::runtime_error("no route case in " + settings.routes.string());
+    std::vector<wire::Route> routes;
+    for (const fs::path& file : files)
+        routes.push_back(wire::read_route(file));
+    for (const std::string& needed : {settings.slow_route, settings.timing_route})
+        if (std::none_of(routes.begin(), routes.end(), [&](const wire::Route& route) { return route.name == needed; }))
+            throw std::runtime_error("route " + needed + " is missing from " + settings.routes.string());
+    if (!(settings.slow_slew > 0))
+        throw std::runtime_error("slow aggressor slew of " + format_value(settings.slow_slew) + " s");
+    say(std::to_string(routes.size()) + " routes, " + std::to_string(settings.segment_types.size())
+        + " segment types, " + std::to_string(settings.counts.size()) + " segment counts, "
+        + std::to_string(settings.workers) + " workers");
+
+    // write, read back and convert every network
+    std::vector<std::unique_ptr<NetworkRun>> runs;
+    for (const wire::Route& route : routes)
+        for (wire::Segment segment : settings.segment_types)
+            for (int count : settings.counts) {
+                auto run = std::make_unique<NetworkRun>();
+                run->route = route;
+                run->segment = segment;
+                run->segments = count;
+                run->folder = settings.folder / route.name / (wire::segment_name(segment) + "_" + std::to_string(count));
+                runs.push_back(std::move(run));
+            }
+
+    std::vector<std::function<void()>> tasks;
+    for (auto& owned : runs) {
+        NetworkRun* run = owned.get();
+        tasks.push_back([run, &settings] {
+            try {
+                fs::remove_all(run->folder);
+                fs::create_directories(run->folder);
+                const fs::path file = run->folder / "network.spef";
+                // write the 10-segment networks in picofarads and kilohms, so both readers see both units
+                wire::SpefUnits units = run->segments == 10 ? wire::units_from_option("pf,kohm") : wire::SpefUnits{};
+                wire::Spef built = wire::build_ladder(run->route, run->segment, run->segments);
+                {
+                    std::ofstream out(file);
+                    out << wire::write_spef(built, units);
+                    if (!out)
+                        throw std::runtime_error("cannot write " + file.string());
+                }
+                run->network = wire::read_spef(file);
+                run->spice = convert_spef(file, run->folder);
+                for (const CaseSpec& spec : cases_for(run->route, settings)) {
+                    CaseRun entry;
+                    entry.spec = spec;
+                    entry.stimulus = stimulus_for(run->network, settings.victim, spec.switching, spec.edge,
+                                                  sources_for(spec, settings), settings.thresholds);
+                    run->cases.push_back(std::move(entry));
+                }
+            } catch (const std::exception& error) {
+                run->failure = error.what();
+            }
+        });
+    }
+    run_tasks(tasks, settings.workers);
+    for (const auto& run : runs)
+        if (!run->failure.empty())
+            throw std::runtime_error(run->label() + ": " + run->failure);
+    say("wrote, read back and converted " + std::to_string(runs.size()) + " networks");
+
+    // queue ngspice decks and solver runs, largest networks first
+    spice::Pool pool(settings.workers);
+    std::mutex failures_lock;
+    std::vector<std::string> failures;
+    auto fail = [&](const std::string& what) {
+        std::lock_guard<std::mutex> guard(failures_lock);
+        failures.push_back(what);
+    };
+    std::vector<NetworkRun*> order;
+    for (auto& run : runs)
+        order.push_back(run.get());
+    std::stable_sort(order.begin(), order.end(),
+                     [](const NetworkRun* left, const NetworkRun* right) { return left->segments > right->segments; });
+
+    tasks.clear();
+    for (NetworkRun* run : order) {
+        run->reference.resize(run->cases.size());
+        for (bool floating : {false, true}) {
+            std::vector<std::size_t> chosen;
+            for (std::size_t index = 0; index < run->cases.size(); ++index)
+                if ((run->cases[index].spec.switching == Switching::Floating) == floating)
+                    chosen.push_back(index);
+            if (chosen.empty())
+                continue;
+            tasks.push_back([run, chosen, floating, &pool, &settings, &fail, &say] {
+                std::vector<ReferenceCase> cases;
+                for (std::size_t index : chosen)
+                    cases.push_back({run->cases[index].spec.name, run->cases[index].stimulus});
+                const std::string what = run->label() + (floating ? " floating" : " driven") + " ngspice deck";
+                try {
+                    std::string deck = render_reference_deck(run->spice, cases, settings.thresholds,
+                                                             run->label() + (floating ? " floating" : " driven"));
+                    spice::RunResult ran = pool.run(run->folder / (floating ? "ngspice_floating" : "ngspice_driven"),
+                                                    deck, static_cast<int>(cases.size()));
+                    if (ran.exit_code != 0)
+                        throw spice::RunFailed("ngspice exited with " + std::to_string(ran.exit_code) + " in "
+                                               + ran.folder.string());
+                    std::vector<std::vector<ReferenceNet>> measured = read_reference(ran.output, run->spice, cases);
+                    for (std::size_t slot = 0; slot < chosen.size(); ++slot)
+                        run->reference[chosen[slot]] = std::move(measured[slot]);
+                } catch (const std::exception& error) {
+                    fail(what + ": " + error.what());
+                }
+            });
+        }
+        for (CaseRun& entry : run->cases)
+            tasks.push_back([run, &entry, &settings, &fail] {
+                for (int which = 0; which < 2; ++which) {
+                    try {
+                        entry.results[which] = solver::simulate(run->network, entry.stimulus,
+                                                                mode_for(entry.spec.switching), methods[which],
+                                                                settings.thresholds);
+                    } catch (const std::exception& error) {
+                        fail(run->label() + ", " + entry.spec.name + ", solver " + solver::method_name(methods[which])
+                             + ": " + error.what());
+                    }
+                }
+            });
+    }
+    say("running " + std::to_string(tasks.size()) + " tasks");
+    auto started = std::chrono::steady_clock::now();
+    run_tasks(tasks, settings.workers);
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    say("ran " + std::to_string(pool.decks()) + " ngspice decks (" + std::to_string(pool.points())
+        + " transients) and the solver cases in " + format_value(seconds) + " s");
+
+    // compare every case
+    LinearBenchResult result;
+    result.failures = failures;
+    for (NetworkRun* run : order) {
+        for (std::size_t index = 0; index < run->cases.size(); ++index) {
+            const CaseRun& entry = run->cases[index];
+            const std::vector<ReferenceNet>& reference = run->reference[index];
+            if (reference.empty() || !entry.results[0] || !entry.results[1])
+                continue;
+            try {
+                for (int which = 0; which < 2; ++which) {
+                    Comparison base;
+                    base.route = run->route.name;
+                    base.segment = wire::segment_name(run->segment);
+                    base.segments = run->segments;
+                    base.method = solver::method_name(methods[which]);
+                    base.case_name = entry.spec.name;
+                    compare_case(*entry.results[which], reference, run->network, entry.stimulus,
+                                 settings.thresholds.vdd, base, result.comparisons, result.widths);
+                }
+                ++result.cases;
+            } catch (const std::exception& error) {
+                result.failures.push_back(run->label() + ", " + entry.spec.name + ": " + error.what());
+            }
+        }
+    }
+    if (!result.failures.empty())
+        return result;
+
+    // time one run of each on the 50-segment three-line case
+    for (NetworkRun* run : order) {
+        if (run->route.name != settings.timing_route || run->segment != wire::Segment::Pi || run->segments != 50)
+            continue;
+        for (const CaseRun& entry : run->cases) {
+            if (entry.spec.name != "opposite rise")
+                continue;
+            auto begin = std::chrono::steady_clock::now();
+            solver::simulate(run->network, entry.stimulus, mode_for(entry.spec.switching),
+                             solver::Method::Trapezoidal, settings.thresholds);
+            result.solver_seconds_50 =
+                std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+
+            std::vector<ReferenceCase> cases = {{entry.spec.name, entry.stimulus}};
+            std::string deck = render_reference_deck(run->spice, cases, settings.thresholds, run->label() + " timing");
+            begin = std::chrono::steady_clock::now();
+            spice::RunResult ran = pool.run(run->folder / "ngspice_timing", deck);
+            result.ngspice_seconds_50 =
+                std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+            if (ran.exit_code != 0)
+                throw spice::RunFailed("ngspice exited with " + std::to_string(ran.exit_code) + " in "
+                                       + ran.folder.string());
+            read_reference(ran.output, run->spice, cases);
+        }
+    }
+    if (std::isnan(result.solver_seconds_50) || std::isnan(result.ngspice_seconds_50))
+        throw std::runtime_error("no opposite rise case on " + settings.timing_route + " pi 50 to time");
+    say("timed one solver and one ngspice run on " + settings.timing_route + " pi 50, opposite rise");
+    return result;
+}
+
+void write_comparisons(const std::vector<Comparison>& comparisons, const fs::path& path)
+{
+    std::ofstream out(path);
+    out << "route,segment,segments,case,net,figure,method,solver,ngspice,bound,share\n";
+    char line[128];
+    for (const Comparison& comparison : comparisons) {
+        std::snprintf(line, sizeof line, ",%.9g,%.9g,%.9g,%.6g\n", comparison.solver, comparison.reference,
+                      comparison.bound, comparison.share);
+        out << comparison.route << "," << comparison.segment << "," << comparison.segments << ","
+            << comparison.case_name << "," << comparison.net << "," << figure_name(comparison.figure) << ","
+            << comparison.method << line;
+    }
+    if (!out)
+        throw std::runtime_error("cannot write " + path.string());
+}
+
+void print_linear_bench(const LinearBenchResult& result, std::ostream& out)
+{
+    if (!result.failures.empty()) {
+        out << "bench-linear: " << result.failures.size() << " failed:\n";
+        for (const std::string& failure : result.failures)
+            out << "  " << failure << "\n";
+        out.flush();
+        return;
+    }
+
+    // print the worst by method and segment type
+    auto by_method = worst_by(result.comparisons, [](const Comparison& comparison) { return comparison.method; });
+    auto by_segment = worst_by(result.comparisons, [](const Comparison& comparison) { return comparison.segment; });
+    char line[512];
+    std::snprintf(line, sizeof line, "%-6s %7s  %-14s %12s %12s %12s  %s\n", "group", "share", "figure", "solver",
+                  "ngspice", "bound", "case");
+    out << "worst case by integration method and segment type\n" << line;
+    auto row = [&](const std::string& group, const Comparison& comparison) {
+        std::snprintf(line, sizeof line, "%-6s %7.4f  %-14s %12s %12s %12s  %s\n", group.c_str(), comparison.share,
+                      figure_name(comparison.figure).c_str(),
+                      format_figure(comparison.figure, comparison.solver).c_str(),
+                      format_figure(comparison.figure, comparison.reference).c_str(),
+                      format_figure(comparison.figure, comparison.bound).c_str(), comparison.name().c_str());
+        out << line;
+    };
+    for (const char* method : {"be", "trap"})
+        if (by_method.count(method))
+            row(method, *by_method.at(method));
+    for (const char* segment : {"L", "pi", "T"})
+        if (by_segment.count(segment))
+            row(segment, *by_segment.at(segment));
+    out << result.comparisons.size() << " figures compared; glitch widths left out: " << result.widths.neither
+        << " where neither run comes back across half height, " << result.widths.one << " where only one does\n";
+
+    // print figures
+    auto figure = [&](const std::string& name, double value) {
+        std::snprintf(line, sizeof line, "%s = %.6g\n", name.c_str(), value);
+        out << line;
+    };
+    figure("worst_share", worst(result.comparisons).share);
+    for (const char* method : {"be", "trap"})
+        figure(std::string("worst_share_") + method, by_method.count(method) ? by_method.at(method)->share : NAN);
+    for (const char* segment : {"L", "pi", "T"})
+        figure(std::string("worst_share_") + segment, by_segment.count(segment) ? by_segment.at(segment)->share : NAN);
+    figure("cases", result.cases);
+    figure("solver_seconds_50", result.solver_seconds_50);
+    figure("ngspice_seconds_50", result.ngspice_seconds_50);
+    out.flush();
+}
+
+}

@@ -1,0 +1,549 @@
+// ngspice reference of linear networks
+#include "boundary/reference.hpp"
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/deck.hpp"
+#include "spice/output.hpp"
+
+namespace fs = std::filesystem;
+
+namespace epoxy::boundary {
+
+namespace {
+
+std::vector<std::string> words_of(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word)
+        words.push_back(word);
+    return words;
+}
+
+std::string read_text(const fs::path& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path.string());
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::string format_value(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+double parse_value(const std::string& word, const std::string& where)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(word, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used != word.size() || !std::isfinite(value))
+        throw std::runtime_error(where + ": value '" + word + "' is not a number");
+    return value;
+}
+
+bool driving(const SpiceNetwork::Connection& connection)
+{
+    return connection.port ? connection.direction == 'I' : connection.direction == 'O';
+}
+
+bool loading(const SpiceNetwork::Connection& connection)
+{
+    return connection.port ? connection.direction == 'O' : connection.direction == 'I';
+}
+
+const solver::Drive* drive_of(const solver::Stimulus& stimulus, const std::string& net)
+{
+    const solver::Drive* found = nullptr;
+    for (const solver::Drive& drive : stimulus.drives)
+        if (drive.net == net) {
+            if (found)
+                throw std::runtime_error("net " + net + " has two drives");
+            found = &drive;
+        }
+    return found;
+}
+
+bool is_switching(const solver::Drive* drive)
+{
+    return drive && drive->ramp.from != drive->ramp.to;
+}
+
+double initial_level(const solver::Stimulus& stimulus, const std::string& net)
+{
+    if (const solver::Drive* drive = drive_of(stimulus, net))
+        return drive->ramp.from;
+    auto level = stimulus.initial.find(net);
+    return level == stimulus.initial.end() ? 0 : level->second;
+}
+
+// a case's deck parameters: one set for each net, by its index
+struct Levels {
+    double from = 0;
+    double to = 0;
+    double start = 0;
+    double end = 0;
+    double initial = 0;
+};
+
+// the lines of a clean run, other than measurements
+bool expected_line(const std::string& line)
+{
+    static const std::regex measurement(
+        R"(^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?(?:\s|$))");
+    static const char* const notes[] = {"Using SPARSE", "Using KLU", "Operating point simulation skipped",
+                                        "now using transient initial conditions", "Doing analysis at TEMP",
+                                        "No. of Data Rows", "Note: Simulation executed from .control section",
+                                        "Note: Compatibility modes selected", "Circuit: ", "Reset re-loads circuit",
+                                        "Reference value"};
+    std::size_t start = line.find_first_not_of(" \t\r");
+    if (start == std::string::npos)
+        return true;
+    for (const char* note : notes)
+        if (line.compare(start, std::string(note).size(), note) == 0)
+            return true;
+    return std::regex_search(line, measurement);
+}
+
+double shortest_ramp(const solver::Stimulus& stimulus)
+{
+    double shortest = INFINITY;
+    for (const solver::Drive& drive : stimulus.drives)
+        if (is_switching(&drive))
+            shortest = std::min(shortest, drive.ramp.duration);
+    return shortest;
+}
+
+}
+
+const std::string& SpiceNetwork::spice_node(const std::string& spef_node) const
+{
+    auto found = spice.find(spef_node);
+    if (found == spice.end())
+        throw std::runtime_error("the converted network has no node " + spef_node);
+    return found->second;
+}
+
+const std::string& SpiceNetwork::driver(const std::string& net) const
+{
+    const Connection* found = nullptr;
+    int count = 0;
+    for (const Connection& connection : connections)
+        if (connection.net == net && driving(connection)) {
+            found = &connection;
+            ++count;
+        }
+    if (count != 1)
+        throw std::runtime_error("net " + net + " has " + std::to_string(count)
+                                 + " driving connections in the converted network, not one");
+    return found->node;
+}
+
+const std::string& SpiceNetwork::load(const std::string& net) const
+{
+    const Connection* found = nullptr;
+    int count = 0;
+    for (const Connection& connection : connections)
+        if (connection.net == net && loading(connection)) {
+            found = &connection;
+            ++count;
+        }
+    if (count != 1)
+        throw std::runtime_error("net " + net + " has " + std::to_string(count)
+                                 + " loads in the converted network, not one");
+    return found->node;
+}
+
+double SpiceNetwork::resistance(const std::string& net) const
+{
+    double sum = 0;
+    for (const Element& element : parsed)
+        if (element.kind == 'R' && net_of.at(element.from) == net)
+            sum += element.value;
+    return sum;
+}
+
+double SpiceNetwork::ground(const std::string& net) const
+{
+    double sum = 0;
+    for (const Element& element : parsed)
+        if (element.kind == 'C' && element.to == "0" && net_of.at(element.from) == net)
+            sum += element.value;
+    return sum;
+}
+
+double SpiceNetwork::coupling(const std::string& net) const
+{
+    double sum = 0;
+    for (const Element& element : parsed) {
+        if (element.kind != 'C' || element.to == "0")
+            continue;
+        const std::string& first = net_of.at(element.from);
+        const std::string& second = net_of.at(element.to);
+        if (first != second && (first == net || second == net))
+            sum += element.value;
+    }
+    return sum;
+}
+
+SpiceNetwork parse_spice_network(const std::string& elements, const std::string& map, const std::string& source)
+{
+    SpiceNetwork network;
+    network.elements = elements;
+
+    // read node map
+    std::istringstream map_lines(map);
+    std::string line;
+    int number = 0;
+    while (std::getline(map_lines, line)) {
+        ++number;
+        const std::string where = source + ".map:" + std::to_string(number);
+        std::vector<std::string> words = words_of(line);
+        if (words.empty() || words[0][0] == '#')
+            continue;
+        if (words[0] == "node" && words.size() == 4) {
+            if (!network.spice.emplace(words[1], words[2]).second)
+                throw std::runtime_error(where + ": node " + words[1] + " appears twice");
+            if (!network.net_of.emplace(words[2], words[3]).second)
+                throw std::runtime_error(where + ": ngspice node " + words[2] + " appears twice");
+            network.nodes[words[3]].push_back(words[2]);
+        } else if (words[0] == "conn" && words.size() == 5 && (words[3] == "P" || words[3] == "I")
+                   && (words[4] == "I" || words[4] == "O" || words[4] == "B")) {
+            network.connections.push_back({words[1], words[2], words[3] == "P", words[4][0]});
+        } else {
+            throw std::runtime_error(where + ": line is not 'node SPEF NGSPICE NET' or 'conn NET SPEF P|I I|O|B': "
+                                     + line);
+        }
+    }
+
+    // read elements
+    std::istringstream element_lines(elements);
+    number = 0;
+    while (std::getline(element_lines, line)) {
+        ++number;
+        const std::string where = source + ".sp:" + std::to_string(number);
+        std::vector<std::string> words = words_of(line);
+        if (words.empty())
+            continue;
+        if (words[0][0] == '*') {
+            if (words.size() == 3 && words[1] == "net")
+                network.nets.push_back(words[2]);
+            continue;
+        }
+        char kind = static_cast<char>(std::toupper(static_cast<unsigned char>(words[0][0])));
+        if (words.size() != 4 || (kind != 'R' && kind != 'C'))
+            throw std::runtime_error(where + ": line is not a resistor or capacitor: " + line);
+        SpiceNetwork::Element element{kind, words[1], words[2], parse_value(words[3], where)};
+        for (const std::string* node : {&element.from, &element.to})
+            if (*node != "0" && !network.net_of.count(*node))
+                throw std::runtime_error(where + ": node " + *node + " is not in the node map");
+        if (element.from == "0")
+            throw std::runtime_error(where + ": element starts at ground: " + line);
+        if (kind == 'R' && element.to == "0")
+            throw std::runtime_error(where + ": resistor to ground: " + line);
+        network.parsed.push_back(element);
+    }
+
+    // check nets against the map
+    if (network.nets.empty())
+        throw std::runtime_error(source + ".sp: no '* net NAME' line");
+    std::set<std::string> named(network.nets.begin(), network.nets.end());
+    for (const auto& [net, nodes] : network.nodes)
+        if (!named.count(net))
+            throw std::runtime_error(source + ".map: net " + net + " has nodes but no elements");
+    for (const SpiceNetwork::Connection& connection : network.connections) {
+        if (!named.count(connection.net))
+            throw std::runtime_error(source + ".map: connection of unknown net " + connection.net);
+        if (network.net_of.at(network.spice_node(connection.node)) != connection.net)
+            throw std::runtime_error(source + ".map: connection " + connection.node + " is not a node of net "
+                                     + connection.net);
+    }
+    return network;
+}
+
+SpiceNetwork convert_spef(const fs::path& spef, const fs::path& folder)
+{
+    fs::create_directories(folder);
+    const fs::path script = spice::project_root() / "tcl" / "spef_to_spice.tcl";
+    const fs::path elements = folder / "network.sp";
+    const fs::path map = folder / "network.map";
+    const fs::path log = folder / "convert.log";
+    for (const fs::path* path : {&script, &spef, &elements, &map, &log})
+        if (path->string().find('\'') != std::string::npos)
+            throw std::runtime_error("path " + path->string() + " holds a quote");
+
+    std::string command = "tclsh '" + script.string() + "' '" + spef.string() + "' '" + elements.string() + "' '"
+                          + map.string() + "' > '" + log.string() + "' 2>&1";
+    int status = std::system(command.c_str());
+    if (status != 0) {
+        std::string reason = "tclsh exited with status " + std::to_string(status);
+        std::istringstream lines(read_text(log));
+        std::string line;
+        while (std::getline(lines, line))
+            if (line.find("error") != std::string::npos)
+                reason = line;
+        throw std::runtime_error("converting " + spef.string() + ": " + reason);
+    }
+    return parse_spice_network(read_text(elements), read_text(map), (folder / "network").string());
+}
+
+double reference_stop(const SpiceNetwork& network, const solver::Stimulus& stimulus)
+{
+    double last_ramp = 0;
+    for (const solver::Drive& drive : stimulus.drives)
+        last_ramp = std::max(last_ramp, drive.ramp.start + drive.ramp.duration);
+
+    double tau = 0;
+    for (const std::string& net : network.nets) {
+        const solver::Drive* drive = drive_of(stimulus, net);
+        double resistance = network.resistance(net) + (drive ? drive->resistance : 0);
+        double capacitance = network.ground(net) + 2 * network.coupling(net);
+        for (const auto& [node, farads] : stimulus.loads)
+            if (network.net_of.at(network.spice_node(node)) == net)
+                capacitance += farads;
+        tau = std::max(tau, resistance * capacitance);
+    }
+    return last_ramp + 12 * tau;
+}
+
+std::string render_reference_deck(const SpiceNetwork& network, const std::vector<ReferenceCase>& cases,
+                                  const solver::Thresholds& thresholds, const std::string& title)
+{
+    if (cases.empty())
+        throw std::runtime_error("reference deck " + title + " has no case");
+    const ReferenceCase& first = cases.front();
+    const double vdd = thresholds.vdd;
+    const double middle = vdd * thresholds.delay_pct / 100;
+    const double lower = vdd * thresholds.slew_lower_pct / 100;
+    const double upper = vdd * thresholds.slew_upper_pct / 100;
+
+    // check the cases share their drives
+    std::set<std::string> known(network.nets.begin(), network.nets.end());
+    for (const ReferenceCase& entry : cases) {
+        for (const solver::Drive& drive : entry.stimulus.drives) {
+            if (!known.count(drive.net))
+                throw std::runtime_error("case " + entry.name + " drives net " + drive.net
+                                         + ", which the network does not have");
+            if (!(drive.ramp.duration > 0) || !(drive.ramp.start >= 0))
+                throw std::runtime_error("case " + entry.name + " ramps net " + drive.net + " from "
+                                         + format_value(drive.ramp.start) + " s for "
+                                         + format_value(drive.ramp.duration) + " s");
+            const solver::Drive* before = drive_of(first.stimulus, drive.net);
+            if (!before || before->resistance != drive.resistance || (before->ramp.start > 0) != (drive.ramp.start > 0))
+                throw std::runtime_error("case " + entry.name + " drives net " + drive.net + " unlike case "
+                                         + first.name + "; the cases of one deck share drives and resistances");
+        }
+        if (entry.stimulus.drives.size() != first.stimulus.drives.size() || entry.stimulus.loads != first.stimulus.loads)
+            throw std::runtime_error("case " + entry.name + " has other drives or loads than case " + first.name);
+        for (const auto& [net, level] : entry.stimulus.initial)
+            if (!known.count(net))
+                throw std::runtime_error("case " + entry.name + " sets the level of unknown net " + net);
+    }
+
+    auto levels_of = [&](const ReferenceCase& entry, const std::string& net) {
+        Levels levels;
+        levels.initial = initial_level(entry.stimulus, net);
+        if (const solver::Drive* drive = drive_of(entry.stimulus, net)) {
+            levels.from = drive->ramp.from;
+            levels.to = drive->ramp.to;
+            levels.start = drive->ramp.start;
+            levels.end = drive->ramp.start + drive->ramp.duration;
+        }
+        return levels;
+    };
+
+    // write parameters, drives and initial levels
+    std::string parameters;
+    std::string drives;
+    std::string initial;
+    for (std::size_t index = 0; index < network.nets.size(); ++index) {
+        const std::string& net = network.nets[index];
+        const std::string tag = std::to_string(index);
+        const Levels levels = levels_of(first, net);
+        parameters += " vinit" + tag + "=" + spice::number(levels.initial);
+        initial += ".ic";
+        for (const std::string& node : network.nodes.at(net))
+            initial += " v(" + node + ")={vinit" + tag + "}";
+        initial += "\n";
+
+        const solver::Drive* drive = drive_of(first.stimulus, net);
+        if (!drive)
+            continue;
+        parameters += " vfrom" + tag + "=" + spice::number(levels.from) + " vto" + tag + "="
+                      + spice::number(levels.to) + " tstart" + tag + "=" + spice::number(levels.start) + " tend"
+                      + tag + "=" + spice::number(levels.end);
+        const std::string& driver = network.spice_node(network.driver(net));
+        const std::string source = drive->resistance > 0 ? "src" + tag : driver;
+        std::string ramp = drive->ramp.start > 0 ? "pwl(0 {vfrom" + tag + "} {tstart" + tag + "} {vfrom" + tag
+                                                       + "} {tend" + tag + "} {vto" + tag + "})"
+                                                 : "pwl(0 {vfrom" + tag + "} {tend" + tag + "} {vto" + tag + "})";
+        drives += "vdrive" + tag + " " + source + " 0 " + ramp + "\n";
+        if (drive->resistance > 0) {
+            drives += "rdrive" + tag + " " + source + " " + driver + " " + spice::number(drive->resistance) + "\n";
+            initial += ".ic v(" + source + ")={vinit" + tag + "}\n";
+        }
+    }
+    int load_index = 0;
+    for (const auto& [node, farads] : first.stimulus.loads)
+        drives += "cload" + std::to_string(load_index++) + " " + network.spice_node(node) + " 0 "
+                  + spice::number(farads) + "\n";
+
+    // write one run for each case
+    std::string runs;
+    for (std::size_t which = 0; which < cases.size(); ++which) {
+        const ReferenceCase& entry = cases[which];
+        runs += "\n* case " + std::to_string(which) + ": " + entry.name + "\n";
+        std::string probes;
+        std::string measures;
+        for (std::size_t index = 0; index < network.nets.size(); ++index) {
+            const std::string& net = network.nets[index];
+            const std::string tag = std::to_string(index);
+            const Levels levels = levels_of(entry, net);
+            const solver::Drive* drive = drive_of(entry.stimulus, net);
+            runs += "alterparam vinit" + tag + "=" + spice::number(levels.initial) + "\n";
+            if (drive)
+                runs += "alterparam vfrom" + tag + "=" + spice::number(levels.from) + "\nalterparam vto" + tag + "="
+                        + spice::number(levels.to) + "\nalterparam tstart" + tag + "=" + spice::number(levels.start)
+                        + "\nalterparam tend" + tag + "=" + spice::number(levels.end) + "\n";
+
+            const std::string far = "v(" + network.spice_node(network.load(net)) + ")";
+            const std::string prefix = "c" + std::to_string(which) + "n" + tag;
+            probes += " " + far;
+            if (is_switching(drive)) {
+                const std::string source = "v(" + (drive->resistance > 0 ? "src" + tag
+                                                                         : network.spice_node(network.driver(net)))
+                                           + ")";
+                probes += " " + source;
+                double low = std::min(levels.from, levels.to), high = std::max(levels.from, levels.to);
+                if (!(low < lower && high > upper))
+                    throw std::runtime_error("case " + entry.name + " ramps net " + net + " from "
+                                             + format_value(levels.from) + " V to " + format_value(levels.to)
+                                             + " V, which does not span the slew thresholds");
+                const bool rise = levels.to > levels.from;
+                const std::string sense = rise ? "rise" : "fall";
+                measures += "meas tran " + prefix + "delay trig " + source + " val=" + spice::number(middle) + " "
+                            + sense + "=1 targ " + far + " val=" + spice::number(middle) + " " + sense + "=last\n";
+                const double start = rise ? lower : upper, stop = rise ? upper : lower;
+                measures += "meas tran " + prefix + "slewtime trig " + far + " val=" + spice::number(start) + " "
+                            + sense + "=last targ " + far + " val=" + spice::number(stop) + " " + sense + "=last\n";
+                measures += "let " + prefix + "slew = " + prefix + "slewtime / " + spice::number(thresholds.slew_derate)
+                            + "\necho \"" + prefix + "slew = $&" + prefix + "slew\"\n";
+            } else {
+                // quiet or floating: largest excursion from the initial level, and its width
+                // when the net comes back across half height
+                const std::string level = spice::number(levels.initial);
+                measures += "meas tran " + prefix + "max max " + far + "\n";
+                measures += "meas tran " + prefix + "min min " + far + "\n";
+                measures += "let " + prefix + "end = " + far + "[length(" + far + ") - 1]\n";
+                measures += "let " + prefix + "up = " + prefix + "max - " + level + "\n";
+                measures += "let " + prefix + "down = " + prefix + "min - " + level + "\n";
+                measures += "if abs(" + prefix + "up) >= abs(" + prefix + "down)\n  let " + prefix + "height = " + prefix
+                            + "up\nelse\n  let " + prefix + "height = " + prefix + "down\nend\n";
+                measures += "let " + prefix + "half = " + level + " + " + prefix + "height / 2\n";
+                measures += "let " + prefix + "back = 0\n";
+                measures += "if abs(" + prefix + "end - " + level + ") < abs(" + prefix + "height) / 2\n";
+                measures += "  let " + prefix + "back = 1\n";
+                measures += "  if " + prefix + "height > 0\n";
+                measures += "    meas tran " + prefix + "width trig " + far + " val=$&" + prefix + "half rise=1 targ "
+                            + far + " val=$&" + prefix + "half fall=1\n";
+                measures += "  else\n";
+                measures += "    meas tran " + prefix + "width trig " + far + " val=$&" + prefix + "half fall=1 targ "
+                            + far + " val=$&" + prefix + "half rise=1\n";
+                measures += "  end\nend\n";
+                measures += "echo \"" + prefix + "height = $&" + prefix + "height\"\n";
+                measures += "echo \"" + prefix + "end = $&" + prefix + "end\"\n";
+                measures += "echo \"" + prefix + "back = $&" + prefix + "back\"\n";
+            }
+        }
+
+        // pick step from stop time and fastest ramp
+        const double stop = reference_stop(network, entry.stimulus);
+        const double step = std::min(stop / 5000, shortest_ramp(entry.stimulus) / 50);
+        runs += "reset\nsave" + probes + "\ntran " + spice::number(step) + " " + spice::number(stop) + " uic\n"
+                + measures;
+    }
+
+    auto trimmed = [](std::string text) {
+        text.erase(0, text.find_first_not_of(" \n"));
+        text.erase(text.find_last_not_of(" \n") + 1);
+        return text;
+    };
+    return spice::render(spice::read_template("linear"), {{"title", title},
+                                                          {"parameters", trimmed(parameters)},
+                                                          {"network", trimmed(network.elements)},
+                                                          {"drives", trimmed(drives)},
+                                                          {"initial", trimmed(initial)},
+                                                          {"runs", trimmed(runs)}});
+}
+
+std::vector<std::vector<ReferenceNet>> read_reference(const std::string& log, const SpiceNetwork& network,
+                                                      const std::vector<ReferenceCase>& cases)
+{
+    // fail on any line that a clean run does not print, such as a warning or an unknown command
+    std::vector<std::string> problems = spice::errors(log);
+    if (!problems.empty())
+        throw spice::RunFailed("ngspice reports: " + problems.front());
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line))
+        if (!expected_line(line))
+            throw spice::RunFailed("ngspice printed a line that a clean run does not: " + line);
+    const std::map<std::string, double> values = spice::measurements(log);
+
+    std::vector<std::vector<ReferenceNet>> results;
+    for (std::size_t which = 0; which < cases.size(); ++which) {
+        const ReferenceCase& entry = cases[which];
+        auto require = [&](const std::string& name) {
+            try {
+                return spice::require(values, name, log);
+            } catch (const spice::RunFailed& failure) {
+                throw spice::RunFailed("case " + entry.name + ": " + failure.what());
+            }
+        };
+
+        std::vector<ReferenceNet> nets;
+        for (std::size_t index = 0; index < network.nets.size(); ++index) {
+            const std::string prefix = "c" + std::to_string(which) + "n" + std::to_string(index);
+            ReferenceNet net;
+            net.net = network.nets[index];
+            net.initial = initial_level(entry.stimulus, net.net);
+            net.switching = is_switching(drive_of(entry.stimulus, net.net));
+            if (net.switching) {
+                net.delay = require(prefix + "delay");
+                net.slew = require(prefix + "slew");
+            } else {
+                net.height = require(prefix + "height");
+                net.final_level = require(prefix + "end");
+                double back = require(prefix + "back");
+                if (back != 0 && back != 1)
+                    throw spice::RunFailed("case " + entry.name + ": " + prefix + "back is "
+                                           + format_value(back) + ", not 0 or 1");
+                if (back == 1)
+                    net.width = require(prefix + "width");
+            }
+            nets.push_back(net);
+        }
+        results.push_back(std::move(nets));
+    }
+    return results;
+}
+
+}

@@ -1,0 +1,250 @@
+// Nodal network of a SPEF and its stimulus
+#include "solver/network.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <set>
+#include <stdexcept>
+#include <utility>
+
+namespace epoxy::solver {
+
+namespace {
+
+std::string format_value(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+void stamp(std::vector<Eigen::Triplet<double>>& entries, int first, int second, double value)
+{
+    entries.emplace_back(first, first, value);
+    if (second < 0)
+        return;
+    entries.emplace_back(second, second, value);
+    entries.emplace_back(first, second, -value);
+    entries.emplace_back(second, first, -value);
+}
+
+// every node that a net names in its own sections
+std::vector<std::string> own_nodes(const wire::Net& net)
+{
+    std::vector<std::string> nodes;
+    std::set<std::string> seen;
+    auto add = [&](const std::string& node) {
+        if (seen.insert(node).second)
+            nodes.push_back(node);
+    };
+    for (const wire::Connection& connection : net.connections)
+        add(connection.node);
+    for (const wire::Capacitor& capacitor : net.capacitors)
+        add(capacitor.node);
+    for (const wire::Resistor& resistor : net.resistors) {
+        add(resistor.from);
+        add(resistor.to);
+    }
+    return nodes;
+}
+
+}
+
+const wire::Connection& far_end(const wire::Net& net)
+{
+    std::vector<const wire::Connection*> loads = net.loads();
+    if (loads.empty())
+        throw std::runtime_error("net " + net.name + " has no load, so it has no far end to measure");
+    if (loads.size() > 1)
+        throw std::runtime_error("net " + net.name + " has " + std::to_string(loads.size())
+                                 + " loads; the solver measures exactly one far end");
+    return *loads.front();
+}
+
+std::map<std::string, const Drive*> drives_by_net(const wire::Spef& spef, const Stimulus& stimulus)
+{
+    std::set<std::string> names;
+    for (const wire::Net& net : spef.nets)
+        names.insert(net.name);
+
+    std::map<std::string, const Drive*> drives;
+    for (const Drive& drive : stimulus.drives) {
+        if (!names.count(drive.net))
+            throw std::runtime_error("drive names net " + drive.net + ", which the network does not have");
+        if (!drives.emplace(drive.net, &drive).second)
+            throw std::runtime_error("net " + drive.net + " has two drives");
+        if (!(drive.resistance >= 0) || !std::isfinite(drive.resistance))
+            throw std::runtime_error("drive of net " + drive.net + " has a series resistance of "
+                                     + format_value(drive.resistance) + " ohm");
+        const Ramp& ramp = drive.ramp;
+        if (!std::isfinite(ramp.from) || !std::isfinite(ramp.to) || !std::isfinite(ramp.start)
+            || !(ramp.duration >= 0) || !std::isfinite(ramp.duration))
+            throw std::runtime_error("drive of net " + drive.net + " has a garbled ramp (from "
+                                     + format_value(ramp.from) + " V to " + format_value(ramp.to) + " V at "
+                                     + format_value(ramp.start) + " s over " + format_value(ramp.duration) + " s)");
+    }
+    return drives;
+}
+
+Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
+{
+    Network network;
+    std::map<std::string, const Drive*> drives = drives_by_net(spef, stimulus);
+    if (spef.nets.empty())
+        throw std::runtime_error("the network has no net");
+
+    // number nodes by net
+    std::map<std::string, std::string> owner;
+    for (const wire::Net& net : spef.nets) {
+        NetNodes entry;
+        entry.net = &net;
+        for (const std::string& node : own_nodes(net)) {
+            auto [found, added] = owner.emplace(node, net.name);
+            if (!added)
+                throw std::runtime_error("node " + node + " is named by net " + found->second + " and by net "
+                                         + net.name);
+            int index = static_cast<int>(network.names.size());
+            network.index[node] = index;
+            network.names.push_back(node);
+            entry.nodes.push_back(index);
+        }
+        network.nets.push_back(std::move(entry));
+    }
+    network.nodes = static_cast<int>(network.names.size());
+    network.unknowns = network.nodes;
+
+    // check every node reaches its driver
+    for (NetNodes& entry : network.nets) {
+        const wire::Net& net = *entry.net;
+        const std::string& driver = net.driver().node;
+        entry.driver = network.index.at(driver);
+        entry.far_node = far_end(net).node;
+        entry.far = network.index.at(entry.far_node);
+
+        std::map<std::string, std::vector<std::string>> adjacent;
+        for (const wire::Resistor& resistor : net.resistors) {
+            if (!(resistor.ohms > 0) || !std::isfinite(resistor.ohms))
+                throw std::runtime_error("net " + net.name + " has a resistor " + resistor.from + " to " + resistor.to
+                                         + " of " + format_value(resistor.ohms) + " ohm");
+            adjacent[resistor.from].push_back(resistor.to);
+            adjacent[resistor.to].push_back(resistor.from);
+        }
+        std::set<std::string> reached{driver};
+        std::vector<std::string> queue{driver};
+        for (std::size_t next = 0; next < queue.size(); ++next)
+            for (const std::string& other : adjacent[queue[next]])
+                if (reached.insert(other).second)
+                    queue.push_back(other);
+        if (!reached.count(entry.far_node))
+            throw std::runtime_error("net " + net.name + ": far end " + entry.far_node
+                                     + " has no resistive path to driver node " + driver);
+        for (int node : entry.nodes)
+            if (!reached.count(network.names[node]))
+                throw std::runtime_error("net " + net.name + ": node " + network.names[node]
+                                         + " has no resistive path to driver node " + driver);
+
+        for (const wire::Resistor& resistor : net.resistors)
+            stamp(network.conductance, network.index.at(resistor.from), network.index.at(resistor.to),
+                  1 / resistor.ohms);
+    }
+
+    // merge coupling listed by both nets
+    std::map<std::pair<int, int>, std::map<std::string, double>> coupling;
+    for (const wire::Net& net : spef.nets)
+        for (const wire::Capacitor& capacitor : net.capacitors) {
+            if (!(capacitor.farads >= 0) || !std::isfinite(capacitor.farads))
+                throw std::runtime_error("net " + net.name + " has a capacitor at " + capacitor.node + " of "
+                                         + format_value(capacitor.farads) + " F");
+            int node = network.index.at(capacitor.node);
+            if (capacitor.other.empty()) {
+                stamp(network.capacitance, node, -1, capacitor.farads);
+                continue;
+            }
+            auto other = network.index.find(capacitor.other);
+            if (other == network.index.end())
+                throw std::runtime_error("net " + net.name + " couples " + capacitor.node + " to node "
+                                         + capacitor.other + ", which no net of the network has");
+            if (other->second == node)
+                throw std::runtime_error("net " + net.name + " has a capacitor from " + capacitor.node
+                                         + " to itself");
+            coupling[std::minmax(node, other->second)][net.name] += capacitor.farads;
+        }
+    for (const auto& [pair, listings] : coupling) {
+        double farads = listings.begin()->second;
+        if (listings.size() > 1) {
+            auto first = listings.begin();
+            auto second = std::next(first);
+            double largest = std::max(std::fabs(first->second), std::fabs(second->second));
+            if (std::fabs(first->second - second->second) > 1e-6 * largest)
+                throw std::runtime_error("coupling capacitor " + network.names[pair.first] + " to "
+                                         + network.names[pair.second] + " is " + format_value(first->second)
+                                         + " F in net " + first->first + " but " + format_value(second->second)
+                                         + " F in net " + second->first + ", a relative difference of "
+                                         + format_value(std::fabs(first->second - second->second) / largest)
+                                         + " (limit 1e-06)");
+            farads = (first->second + second->second) / 2;
+        }
+        stamp(network.capacitance, pair.first, pair.second, farads);
+    }
+
+    // add load capacitors
+    for (const auto& [node, farads] : stimulus.loads) {
+        auto found = network.index.find(node);
+        if (found == network.index.end())
+            throw std::runtime_error("load capacitor at node " + node + ", which no net of the network has");
+        if (!(farads >= 0) || !std::isfinite(farads))
+            throw std::runtime_error("load capacitor at node " + node + " is " + format_value(farads) + " F");
+        stamp(network.capacitance, found->second, -1, farads);
+    }
+
+    // check initial levels
+    for (const auto& [name, level] : stimulus.initial) {
+        bool known = false;
+        for (const wire::Net& net : spef.nets)
+            known = known || net.name == name;
+        if (!known)
+            throw std::runtime_error("initial level given for net " + name + ", which the network does not have");
+        if (!std::isfinite(level))
+            throw std::runtime_error("initial level of net " + name + " is " + format_value(level));
+        auto drive = drives.find(name);
+        if (drive != drives.end() && std::fabs(drive->second->ramp.from - level) > 1e-9)
+            throw std::runtime_error("net " + name + " is driven from " + format_value(drive->second->ramp.from)
+                                     + " V but given an initial level of " + format_value(level) + " V");
+    }
+
+    // stamp drives
+    std::vector<double> touching(network.nodes, 0);
+    for (const Eigen::Triplet<double>& entry : network.capacitance)
+        if (entry.row() == entry.col())
+            touching[entry.row()] += entry.value();
+    for (NetNodes& entry : network.nets) {
+        auto drive = drives.find(entry.net->name);
+        if (drive == drives.end()) {
+            auto level = stimulus.initial.find(entry.net->name);
+            entry.initial = level == stimulus.initial.end() ? 0 : level->second;
+            double farads = 0;
+            for (int node : entry.nodes)
+                farads += touching[node];
+            if (!(farads > 0))
+                throw std::runtime_error("floating net " + entry.net->name + " has no capacitance to hold its level");
+            continue;
+        }
+        entry.drive = drive->second;
+        entry.initial = drive->second->ramp.from;
+        Source source;
+        source.node = entry.driver;
+        source.ramp = &drive->second->ramp;
+        if (drive->second->resistance > 0) {
+            source.conductance = 1 / drive->second->resistance;
+            network.conductance.emplace_back(entry.driver, entry.driver, source.conductance);
+        } else {
+            source.branch = network.unknowns++;
+            network.conductance.emplace_back(entry.driver, source.branch, 1.0);
+            network.conductance.emplace_back(source.branch, entry.driver, 1.0);
+        }
+        network.sources.push_back(source);
+    }
+    return network;
+}
+
+}

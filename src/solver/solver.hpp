@@ -1,0 +1,107 @@
+// Transient solver on SPEF networks
+#pragma once
+
+#include <cmath>
+#include <map>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "kit/header.hpp"
+#include "wire/spef.hpp"
+
+namespace epoxy::solver {
+
+// a crossing or settling that is still missing at the end of the window
+struct WindowExceeded : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+enum class Method { BackwardEuler, Trapezoidal };
+Method method_from_name(const std::string& name);   // "be", "trap"
+std::string method_name(Method method);
+
+// thresholds in percent of VDD and the slew derate, as the kit header gives them
+struct Thresholds {
+    double vdd = 0;
+    double delay_pct = 50;
+    double slew_lower_pct = 20;
+    double slew_upper_pct = 80;
+    double slew_derate = 1;
+};
+Thresholds thresholds_from_header(const kit::Header& header, double vdd);
+
+// full-swing time of a straight ramp whose library slew is `slew` (seconds)
+double ramp_duration(double slew, const Thresholds& thresholds);
+
+// straight ramp from `from` to `to` volts, starting at `start`, taking `duration` seconds
+struct Ramp {
+    double from = 0;
+    double to = 0;
+    double start = 0;
+    double duration = 0;
+    double at(double time) const;
+};
+
+// an ideal ramp through a series resistance into the net's driver node
+struct Drive {
+    std::string net;
+    double resistance = 0;
+    Ramp ramp;
+};
+
+// nets without a drive float from their initial level (volts)
+struct Stimulus {
+    std::vector<Drive> drives;
+    std::map<std::string, double> initial;
+    std::map<std::string, double> loads;   // extra capacitance to ground at a node, farads
+};
+
+// a switching run measures every switching net's far end; a glitch run measures the quiet nets
+enum class Mode { Switching, Glitch };
+
+struct Window {
+    double end = 0;        // seconds
+    double step = 0;
+    double tau = 0;        // the estimated time constant that the stop rules use
+};
+
+// the architecture's rule: last ramp end plus 4 times the Elmore estimate of the far-end 80%
+// crossing (series resistance as driver resistance, Miller factor 2 on coupling), step the
+// larger of 0.25 ps and end / 200000
+Window window_for(const wire::Spef& network, const Stimulus& stimulus);
+
+struct NetResult {
+    std::string net;
+    std::string far_node;
+    bool switching = false;
+    // switching: 50% of the drive's ramp to the far end's last crossing, and the last
+    // lower-to-upper (or upper-to-lower) crossings divided by the slew derate
+    double delay = NAN;
+    double slew = NAN;
+    // glitch: largest excursion from the initial level (volts, signed), its time, and its full
+    // width at half height (NAN when the node does not come back across half height)
+    double glitch_height = NAN;
+    double glitch_time = NAN;
+    double glitch_width = NAN;
+    double final_level = NAN;
+    double last_crossing = NAN;   // switching: the far end's last threshold crossing
+};
+
+struct Result {
+    std::vector<NetResult> nets;
+    double stopped_at = 0;
+    double measured_at = NAN;     // since then every crossing and settling has been in
+    bool tail_cut = false;        // the window ended before the 5-tau tail of a switching run
+    long steps = 0;
+    Window window;
+
+    const NetResult& net(const std::string& name) const;
+};
+
+// runs the network as written; throws WindowExceeded, or std::runtime_error on a bad stimulus
+Result simulate(const wire::Spef& network, const Stimulus& stimulus, Mode mode, Method method,
+                const Thresholds& thresholds, std::optional<Window> window = std::nullopt);
+
+}
