@@ -60,7 +60,9 @@ Findings on the architecture
      - Each case and switching mode gets its own end time and step from an
        Elmore estimate with a Miller factor of 2. A missing crossing fails as
        "window exceeded", and one test case sits just past 10 ns.
-     - ``epoxy:solver:window``
+     - Solver.WindowEdgeFailsJustPastAndPassesJustInside and
+       Solver.GlitchWindowEdge for ideal ramps. The driver's internal delay
+       stands on ``epoxy:solver:window``.
    * - 4
      - Liberty ranges sized for tt
      - The slew axis ended at 1.5 ns, although the kit's ss header gives
@@ -159,7 +161,11 @@ Findings on the architecture
      - Two rows at 5% or 2 ps, one against the solver's own ladder written as
        a deck and one against the SPEF's 50-segment network written element
        by element. The fault's case stays on met1 or met2.
-     - ``epoxy:solver:drivers`` and ``epoxy:fault:single_segment``
+     - The ``solver_linear`` spec row holds the solver to its own ladder
+       written as a deck, at every corner of both configurations in the CI
+       run. Finding 16 replaced the second row by the ladder against a fine
+       line, and finding 22 moved the fault there. Both stand on
+       ``epoxy:solver:drivers`` and ``epoxy:fault:single_segment``.
    * - 12
      - SPEF unit fault invisible
      - Every SPEF in the plan was written in 1 FF, so a reader that ignores
@@ -168,8 +174,10 @@ Findings on the architecture
      - medium
      - Hold the same route in femtofarads and ohms and in picofarads and
        kilohms, and compare with ``report_net -digits 6``.
-     - ``epoxy:spef:reader``, ``epoxy:spef:opensta_totals`` and
-       ``epoxy:fault:spef_capacitance_unit``
+     - ``epoxy-seam check-spef`` in the CI run (every route case in both
+       units against the route and OpenSTA), Spef.RoundTripInFemtofaradsAndPicofarads,
+       and the ``[[fault]]`` ``spef_capacitance_unit`` in ``signoff/hd.toml``,
+       which ``signoff run`` catches on the picofarad totals
    * - 13
      - ``*L_UNIT`` missing
      - OpenSTA's SPEF grammar requires ``*T_UNIT``, ``*C_UNIT``, ``*R_UNIT``
@@ -177,7 +185,8 @@ Findings on the architecture
        so OpenSTA would reject every file.
      - low
      - The writer emits all four unit lines in order.
-     - ``epoxy:spef:writer``
+     - Spef.UnitLinesInStandardOrder, and ``epoxy-seam check-spef``, which
+       fails on any OpenSTA warning or error
    * - 14
      - mux2i_1 from S has two stages
      - The path from S to Y runs through an inner inverter, so a current
@@ -200,10 +209,12 @@ Cases from a second reading of the plan
 ---------------------------------------
 
 Issue 4 lists six further cases, found by reading the plan and its
-specification a second time. Nothing was simulated for these cases yet. Each
-concerns a part that is not built, so each stands on a pending row, and the
-rule in the table is the one that part must follow when it is built. The case
-then becomes a row of the project's own configuration.
+specification a second time. They are findings 16 to 21 of *Design review of
+the architecture*, section Second review. Nothing was simulated for them when
+they were found. Each concerned a part that was not built, so each stood on a
+pending row, and the rule in the table is the one that part must follow. Cases
+1 and 2 are now built for linear networks, and the last column names their
+tests and rows.
 
 .. list-table::
    :header-rows: 1
@@ -223,12 +234,15 @@ then becomes a row of the project's own configuration.
        first 200 um. The solver spreads the coupling
        evenly, sees about 1150 ohm in both, and reports a true 0.30 VDD
        far-end glitch as about 0.23 VDD, 7% of VDD on the unsafe side.
-     - not built yet
+     - built for linear networks
      - The solver network keeps the position of the coupling along the route,
        either from the SPEF's own nodes and elements or by a reduction that
        preserves it. Spec cases place the coupling only near the driver and
        only near the receiver.
-     - ``epoxy:wire:coupling_position``
+     - The solver reads the SPEF's nodes as written (Ladder.CouplingNearDriverStaysBefore200um,
+       Ladder.CouplingNearReceiverStaysAfter800um), and the ``solver_linear``
+       row runs met2_1000_near_driver and met2_1000_near_receiver. The ladder
+       against a fine line stands on ``epoxy:wire:coupling_position``.
    * - 2
      - Solver window ignores the input edges
      - At ss a 5 ns hd slew is an 8.3 ns ramp with its midpoint at 4.2 ns, but
@@ -236,12 +250,14 @@ then becomes a row of the project's own configuration.
        before the aggressor's driver switches. The glitch reads near zero and
        the pin is called safe, because a safe receiver never crosses and the
        window check cannot tell that from truncation.
-     - not built yet
+     - built for ideal ramps
      - The settling window starts after the last input ramp of victim and
        aggressors has ended, plus the driver's internal delay. A glitch run
        ends when the aggressors have settled and the victim has decayed, not
        on a receiver crossing.
-     - ``epoxy:solver:window``
+     - Solver.SlowAggressorRampSetsTheWindow, and the slow cases of the
+       ``solver_linear`` row at every corner. The driver's internal delay
+       stands on ``epoxy:solver:window``.
    * - 3
      - dfrtp_1 D always called safe
      - A 0.8 VDD glitch on D as CLK rises makes dfrtp_1 capture 1 where D
@@ -332,3 +348,149 @@ These were found by ``signoff`` runs on the first libraries, not by a review.
      - The ``liberty:...present`` rows of ``signoff/pending`` and
        Pending.PresentRowsLeaveCellsOut, Pending.CornerRowLeavesTheWholeCornerOut.
        ``doc/accuracy.rst`` gives the figures.
+
+Findings on the changed plan
+----------------------------
+
+Findings 22 to 26 of *Design review of the architecture*, section Review of
+the changed plan, came from one reviewer who worked cases by hand after
+findings 16 to 21 were taken in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 34 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - 22
+     - The single-segment fault moved the transistor-level reference
+     - On 1000 um of met2 with nand2_4 one L segment reaches 50% at 0.69 RC
+       (148 ps) against 0.38 RC (81 ps) for the line. The transistor-level
+       decks read the SPEF that the ladder builder wrote, so with the fault
+       both sides see one segment.
+     - The fault names the row of the ladder against a fine line, whose
+       reference expands the route itself, and that row's bench writes the
+       SPEF afresh with the installed binary.
+     - ``epoxy:fault:single_segment``, with the row on ``epoxy:solver:drivers``
+   * - 23
+     - The immunity axis could not reach its DC value
+     - Immunity approaches its DC value about as 1/width, so settling within
+       one bisection step needs widths of about 0.5 us at tt and 1.8 us at ss,
+       more than the 16-width cap.
+     - The axis ends at the widest glitch the corner can produce. The DC
+       immunity comes from a DC sweep and judges any wider glitch.
+     - ``epoxy:noise:wide_glitch``
+   * - 24
+     - Push-out has nothing to measure for removal and hold
+     - A correct removal run ends with no capture, so bisecting for push-out
+       finds the recovery edge, 72 ps short of removal in the kit's tt table.
+     - Setup and recovery keep the 10% push-out. Hold and removal are the edge
+       at which Q first moves by more than 10% of VDD from its held value.
+     - ``epoxy:characterise:constraint_pushout``
+   * - 25
+     - A glitch run on a floating victim could never end
+     - A 1000 um met2 victim between two aggressors with no driver settles by
+       charge sharing and stays there, so a run that waits for the victim to
+       return to its rail fails as "window exceeded".
+     - A glitch run ends when the aggressors have settled and the victim has
+       stopped moving (less than 1% of VDD over one time constant).
+     - Solver.FloatingVictimSharesCharge and Solver.FloatingVictimKeepsItsInitialLevel,
+       and the floating cases of the ``solver_linear`` row at every corner
+   * - 26
+     - The CI budget had no row for dfrtp_1's constraints
+     - Six constraint groups a kit and corner, with one deck a bisection round,
+       make 540 decks and about 1,840 core-seconds of model loading.
+     - Each arc's bisection runs in one ngspice process with ``alter``, within
+       a budget row of 3 minutes.
+     - ``epoxy:characterise:constraint_pushout`` and the dfrtp_1
+       ``liberty:...present`` rows
+
+Findings on the plan for SPEF and the solver
+--------------------------------------------
+
+Before the SPEF writer and reader, the ladder builder and the linear solver
+were finished, their plan was given to a reviewer who had no part in it, with
+the request to break it with worked cases at the worst corner. The reviewer ran
+small ngspice decks and one OpenSTA read of its own. The plan was changed as
+each fix says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 34 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - A glitch run stopped on its plateau
+     - met3, 100 um, victim held through 1000 ohm, aggressor ramp of 8.33 ns
+       at hd ss. The victim sits on a flat 1.85 mV plateau, so the rule "less
+       than 1% of VDD of change over one tau" holds as the ramp ends and the
+       width is lost, while ngspice measures 8.333 ns.
+     - A glitch run cannot stop before 5 tau after the last ramp, which still
+       lies inside the window.
+     - Solver.SlowAggressorRampSetsTheWindow, and the slow cases of the
+       ``solver_linear`` row
+   * - S2
+     - A converter that writes every listing doubles the coupling
+     - Each coupling capacitor is listed in both nets. Written element by
+       element from both listings, the opposite-switching delay of
+       met2_1000_three reads 986 ps against 506 ps.
+     - The converter and the solver count each pair once and fail when the
+       two listings differ.
+     - BenchLinearScript.ConvertsHandNetworkElementByElement and
+       Solver.CouplingListedInBothNetsCountsOnce
+   * - S3
+     - The charge-sharing check could not see a factor of 2
+     - A floating met2 victim settles at 0.950 VDD. Doubled coupling gives
+       0.974 VDD, inside a bound of 5% of the level.
+     - Charge sharing uses the sum of all coupling, has a bound of 1% of VDD,
+       and runs also with a load that brings the level near half the swing.
+     - The ``floating loaded`` cases of the ``solver_linear`` row,
+       BenchLinearShare.ChargeSharingJustInsideAndPastOnePercentOfSupply and
+       BenchLinearCompare.LoadsCountAsGroundInChargeSharing
+   * - S4
+     - Nearest-node pairing could make two nets list different capacitors
+     - Victim 1000 um, aggressor 200 um, three L segments. Pairing placed
+       from each net's side lists 22.8 fF in one net and three 7.6 fF
+       capacitors in the other.
+     - Each coupling capacitor is built once and written into both nets.
+     - Ladder.UnequalLengthsPairNearestNodes and
+       Spef.WriterRejectsOneSidedCoupling
+   * - S5
+     - No case exercised the last crossing
+     - In every bench case the victim crossed each threshold once, so a
+       measurement of the first crossing passed. With the aggressors falling
+       0.8 ns late the victim crosses 50% at 298, 915 and 1162 ps.
+     - Late opposite-switching cases in the bench.
+     - The ``late opposite`` cases of the ``solver_linear`` row and
+       BenchLinearReference.LateOppositeDelayRunsToTheLastCrossing
+   * - S6
+     - The slow-ramp glitch lay under the height bound's floor
+     - The met3 100 um glitch is 1.85 mV against a floor of 14.4 mV, so a
+       solver that returned zero would pass.
+     - The slow cases run on met2_1000_three too, where the glitch is about
+       57 mV at ss.
+     - The slow cases of the ``solver_linear`` row
+   * - S7
+     - Resistance units were never compared
+     - ``report_net`` prints only capacitance, so a reader that ignores
+       ``*R_UNIT`` reads 893 ohm as 0.893 ohm and no check sees it.
+     - ``check-spef`` also compares each net's resistance from the reader with
+       the route's. The fault patch still parses ``*C_UNIT`` and only takes the
+       wrong scale, so it fails on a value.
+     - SpefTotalsCompare.ResistanceJustInsideAndJustPast, and the
+       ``spef_capacitance_unit`` fault run
+   * - S8
+     - ngspice could not start a floating victim
+     - Without ``uic`` the floating victim's deck reports a singular matrix
+       and reaches 0 V only through a fallback.
+     - The reference deck starts every node from ``.ic`` with ``uic``, and any
+       log line that a clean run does not print fails the run.
+     - BenchLinearReference.MissingOrGarbledMeasurementFails and the floating
+       cases of the ``solver_linear`` row

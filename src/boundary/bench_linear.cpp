@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <atomic>
+#include <cctype>
 #include <chrono>
 #include <cstdio>
 #include <fstream>
@@ -39,6 +40,8 @@ struct CaseSpec {
     Switching switching = Switching::Quiet;
     Edge edge = Edge::Rise;
     bool slow = false;
+    bool late = false;
+    bool loaded = false;
 };
 
 struct CaseRun {
@@ -102,29 +105,52 @@ std::vector<CaseSpec> cases_for(const wire::Route& route, const LinearBenchSetti
 {
     std::vector<CaseSpec> cases;
     const Edge edges[] = {Edge::Rise, Edge::Fall};
+    auto add = [&](const std::string& name, Switching switching, Edge edge) -> CaseSpec& {
+        cases.push_back({name + " " + edge_name(edge), switching, edge});
+        return cases.back();
+    };
     for (Switching switching : {Switching::Quiet, Switching::Same, Switching::Opposite})
         for (Edge edge : edges)
-            cases.push_back({switching_name(switching) + " " + edge_name(edge), switching, edge, false});
+            add(switching_name(switching), switching, edge);
     for (Edge edge : edges)
-        cases.push_back({"glitch " + edge_name(edge), Switching::Glitch, edge, false});
-    if (victim_in_middle(route, settings.victim))
+        add("glitch", Switching::Glitch, edge);
+    const bool middle = victim_in_middle(route, settings.victim);
+    if (middle)
         for (Edge edge : edges)
-            cases.push_back({"floating " + edge_name(edge), Switching::Floating, edge, false});
-    if (route.name == settings.slow_route) {
+            add("floating", Switching::Floating, edge);
+    const auto& slow = settings.slow_routes;
+    if (std::find(slow.begin(), slow.end(), route.name) != slow.end())
         for (Switching switching : {Switching::Same, Switching::Opposite, Switching::Glitch})
             for (Edge edge : edges)
-                cases.push_back(
-                    {"slow " + switching_name(switching) + " " + edge_name(edge), switching, edge, true});
-    }
+                add("slow " + switching_name(switching), switching, edge).slow = true;
+    if (route.name == settings.late_route)
+        for (Edge edge : edges)
+            add("late opposite", Switching::Opposite, edge).late = true;
+    if (route.name == settings.loaded_route && middle)
+        for (Edge edge : edges)
+            add("floating loaded", Switching::Floating, edge).loaded = true;
     return cases;
 }
 
-Sources sources_for(const CaseSpec& spec, const LinearBenchSettings& settings)
+Sources sources_for(const CaseSpec& spec, const LinearBenchSettings& settings, const wire::Spef& network)
 {
     Sources sources;
     if (spec.slow)
         sources.aggressor_slew = settings.slow_slew;
+    if (spec.late)
+        sources.aggressor_delay = settings.late_delay;
+    if (spec.loaded)
+        sources.victim_load = network.net(settings.victim).coupling_farads();
     return sources;
+}
+
+// a case name as a folder name
+std::string folder_word(const std::string& name)
+{
+    std::string word;
+    for (char letter : name)
+        word += std::isalnum(static_cast<unsigned char>(letter)) ? letter : '_';
+    return word;
 }
 
 std::string format_figure(Figure figure, double value)
@@ -159,6 +185,8 @@ double error_bound(Figure figure, double reference, double vdd)
     double floor = is_time(figure) ? 2e-12 : 0.01 * vdd;
     if (!(floor > 0))
         throw std::invalid_argument("supply of " + format_value(vdd) + " V gives no bound");
+    if (figure == Figure::ChargeSharing)
+        return floor;
     return std::max(0.05 * std::fabs(reference), floor);
 }
 
@@ -203,12 +231,40 @@ std::map<std::string, const Comparison*> worst_by(const std::vector<Comparison>&
     return found;
 }
 
-double charge_sharing_level(const wire::Net& net, double initial, double swing)
+double charge_sharing_level(const wire::Spef& network, const std::string& net,
+                            const std::map<std::string, double>& loads, double initial, double swing)
 {
-    double coupling = net.coupling_farads();
-    double total = coupling + net.ground_farads();
+    const wire::Net& floating = network.net(net);
+    double coupling = floating.coupling_farads();
+    double total = coupling + floating.ground_farads();
+
+    // add loads on the net's nodes
+    auto holds = [](const wire::Net& owner, const std::string& node) {
+        for (const wire::Connection& connection : owner.connections)
+            if (connection.node == node)
+                return true;
+        for (const wire::Capacitor& capacitor : owner.capacitors)
+            if (capacitor.node == node)
+                return true;
+        for (const wire::Resistor& resistor : owner.resistors)
+            if (resistor.from == node || resistor.to == node)
+                return true;
+        return false;
+    };
+    for (const auto& [node, farads] : loads) {
+        if (!(farads >= 0) || !std::isfinite(farads))
+            throw std::runtime_error("load of " + format_value(farads) + " F at node " + node);
+        if (holds(floating, node)) {
+            total += farads;
+            continue;
+        }
+        if (std::none_of(network.nets.begin(), network.nets.end(),
+                         [&](const wire::Net& other) { return holds(other, node); }))
+            throw std::runtime_error("load at node " + node + ", which no net of the network has");
+    }
+
     if (!(total > 0))
-        throw std::runtime_error("net " + net.name + " has no capacitance to share charge over");
+        throw std::runtime_error("net " + net + " has no capacitance to share charge over");
     return initial + swing * coupling / total;
 }
 
@@ -216,6 +272,10 @@ void compare_case(const solver::Result& result, const std::vector<ReferenceNet>&
                   const wire::Spef& network, const solver::Stimulus& stimulus, double vdd, const Comparison& base,
                   std::vector<Comparison>& comparisons, WidthsLeftOut& widths)
 {
+    auto where = [&](const std::string& net) {
+        return base.route + " " + base.segment + " " + std::to_string(base.segments) + ", " + base.case_name
+               + ", net " + net + ", " + base.method;
+    };
     auto add = [&](const std::string& net, Figure figure, double solver, double ngspice) {
         Comparison comparison = base;
         comparison.net = net;
@@ -226,8 +286,7 @@ void compare_case(const solver::Result& result, const std::vector<ReferenceNet>&
             comparison.bound = error_bound(figure, ngspice, vdd);
             comparison.share = error_share(figure, solver, ngspice, vdd);
         } catch (const std::invalid_argument& error) {
-            throw std::runtime_error(base.route + " " + base.segment + " " + std::to_string(base.segments) + ", "
-                                     + base.case_name + ", net " + net + ", " + base.method + ": " + error.what());
+            throw std::runtime_error(where(net) + ": " + error.what());
         }
         comparisons.push_back(comparison);
     };
@@ -244,10 +303,16 @@ void compare_case(const solver::Result& result, const std::vector<ReferenceNet>&
         add(expected.net, Figure::Height, solved.glitch_height, expected.height);
         const bool solver_width = std::isfinite(solved.glitch_width);
         const bool reference_width = std::isfinite(expected.width);
-        if (solver_width && reference_width)
+        if (solver_width != reference_width) {
+            const char* found = solver_width ? "the solver" : "ngspice";
+            const char* missed = solver_width ? "ngspice" : "the solver";
+            double width = solver_width ? solved.glitch_width : expected.width;
+            throw std::runtime_error(where(expected.net) + ": glitch width of " + format_figure(Figure::Width, width)
+                                     + " from " + found + " only, because " + missed
+                                     + " does not see the net come back across half height");
+        }
+        if (solver_width)
             add(expected.net, Figure::Width, solved.glitch_width, expected.width);
-        else if (solver_width || reference_width)
-            ++widths.one;
         else
             ++widths.neither;
 
@@ -269,7 +334,7 @@ void compare_case(const solver::Result& result, const std::vector<ReferenceNet>&
         }
         if (!swing)
             throw std::runtime_error("net " + expected.net + " floats with no driven neighbour");
-        double shared = charge_sharing_level(network.net(expected.net), expected.initial, *swing);
+        double shared = charge_sharing_level(network, expected.net, stimulus.loads, expected.initial, *swing);
         add(expected.net, Figure::ChargeSharing, solved.final_level - expected.initial, shared - expected.initial);
     }
 }
@@ -295,11 +360,15 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
     std::vector<wire::Route> routes;
     for (const fs::path& file : files)
         routes.push_back(wire::read_route(file));
-    for (const std::string& needed : {settings.slow_route, settings.timing_route})
+    std::vector<std::string> needed_routes = settings.slow_routes;
+    needed_routes.insert(needed_routes.end(), {settings.late_route, settings.loaded_route, settings.timing_route});
+    for (const std::string& needed : needed_routes)
         if (std::none_of(routes.begin(), routes.end(), [&](const wire::Route& route) { return route.name == needed; }))
             throw std::runtime_error("route " + needed + " is missing from " + settings.routes.string());
     if (!(settings.slow_slew > 0))
         throw std::runtime_error("slow aggressor slew of " + format_value(settings.slow_slew) + " s");
+    if (!(settings.late_delay > 0))
+        throw std::runtime_error("late aggressor delay of " + format_value(settings.late_delay) + " s");
     say(std::to_string(routes.size()) + " routes, " + std::to_string(settings.segment_types.size())
         + " segment types, " + std::to_string(settings.counts.size()) + " segment counts, "
         + std::to_string(settings.workers) + " workers");
@@ -340,7 +409,7 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
                     CaseRun entry;
                     entry.spec = spec;
                     entry.stimulus = stimulus_for(run->network, settings.victim, spec.switching, spec.edge,
-                                                  sources_for(spec, settings), settings.thresholds);
+                                                  sources_for(spec, settings, run->network), settings.thresholds);
                     run->cases.push_back(std::move(entry));
                 }
             } catch (const std::exception& error) {
@@ -371,22 +440,29 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
     tasks.clear();
     for (NetworkRun* run : order) {
         run->reference.resize(run->cases.size());
-        for (bool floating : {false, true}) {
-            std::vector<std::size_t> chosen;
-            for (std::size_t index = 0; index < run->cases.size(); ++index)
-                if ((run->cases[index].spec.switching == Switching::Floating) == floating)
-                    chosen.push_back(index);
-            if (chosen.empty())
-                continue;
-            tasks.push_back([run, chosen, floating, &pool, &settings, &fail, &say] {
+
+        // group cases that can share a deck
+        std::vector<std::vector<std::size_t>> decks;
+        for (std::size_t index = 0; index < run->cases.size(); ++index) {
+            auto shares = [&](const std::vector<std::size_t>& deck) {
+                return deck_conflict(run->cases[deck.front()].stimulus, run->cases[index].stimulus).empty();
+            };
+            auto found = std::find_if(decks.begin(), decks.end(), shares);
+            if (found == decks.end())
+                decks.push_back({index});
+            else
+                found->push_back(index);
+        }
+
+        for (const std::vector<std::size_t>& chosen : decks) {
+            tasks.push_back([run, chosen, &pool, &settings, &fail] {
                 std::vector<ReferenceCase> cases;
                 for (std::size_t index : chosen)
                     cases.push_back({run->cases[index].spec.name, run->cases[index].stimulus});
-                const std::string what = run->label() + (floating ? " floating" : " driven") + " ngspice deck";
+                const std::string title = run->label() + ", deck of " + cases.front().name;
                 try {
-                    std::string deck = render_reference_deck(run->spice, cases, settings.thresholds,
-                                                             run->label() + (floating ? " floating" : " driven"));
-                    spice::RunResult ran = pool.run(run->folder / (floating ? "ngspice_floating" : "ngspice_driven"),
+                    std::string deck = render_reference_deck(run->spice, cases, settings.thresholds, title);
+                    spice::RunResult ran = pool.run(run->folder / ("ngspice_" + folder_word(cases.front().name)),
                                                     deck, static_cast<int>(cases.size()));
                     if (ran.exit_code != 0)
                         throw spice::RunFailed("ngspice exited with " + std::to_string(ran.exit_code) + " in "
@@ -395,7 +471,7 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
                     for (std::size_t slot = 0; slot < chosen.size(); ++slot)
                         run->reference[chosen[slot]] = std::move(measured[slot]);
                 } catch (const std::exception& error) {
-                    fail(what + ": " + error.what());
+                    fail(title + ", ngspice: " + error.what());
                 }
             });
         }
@@ -528,7 +604,7 @@ void print_linear_bench(const LinearBenchResult& result, std::ostream& out)
         if (by_segment.count(segment))
             row(segment, *by_segment.at(segment));
     out << result.comparisons.size() << " figures compared; glitch widths left out: " << result.widths.neither
-        << " where neither run comes back across half height, " << result.widths.one << " where only one does\n";
+        << " where neither run comes back across half height\n";
 
     // print figures
     auto figure = [&](const std::string& name, double value) {

@@ -22,7 +22,8 @@ namespace epoxy::boundary {
 enum class Figure { Delay, Slew, Height, Width, FinalLevel, ChargeSharing };
 std::string figure_name(Figure figure);
 
-// the larger of 5% of the reference and a floor: 2 ps for times, 1% of VDD for levels
+// the larger of 5% of the reference and a floor: 2 ps for times, 1% of VDD for levels. Charge
+// sharing has the floor alone, because 5% of a level near VDD would pass doubled coupling.
 double error_bound(Figure figure, double reference, double vdd);
 
 // |solver - reference| / bound; throws std::invalid_argument naming the figure when a value
@@ -34,7 +35,7 @@ struct Comparison {
     std::string segment;        // L, pi, T
     int segments = 0;
     std::string method;         // be, trap
-    std::string case_name;      // "opposite fall", "slow glitch rise"
+    std::string case_name;      // "opposite fall", "slow glitch rise", "late opposite rise"
     std::string net;
     Figure figure = Figure::Delay;
     double solver = NAN;
@@ -53,30 +54,35 @@ const Comparison& worst(const std::vector<Comparison>& comparisons);
 std::map<std::string, const Comparison*> worst_by(const std::vector<Comparison>& comparisons,
                                                   const std::function<std::string(const Comparison&)>& key);
 
-// glitch widths that were not compared: neither run comes back across half height (a
-// floating net), or only one does
+// glitch widths that were not compared because neither run comes back across half height
+// (a floating net)
 struct WidthsLeftOut {
     int neither = 0;
-    int one = 0;
 };
 
 // compares one case's solver run with its reference, net by net; `base` carries the case's
-// names. Widths are compared only when both runs have one. A floating net's final level is
-// also held to charge sharing over the network's totals. Throws naming the figure when a
-// value is missing.
+// names. A width found by one run only fails. A floating net's final level is also held to
+// charge sharing over the network's totals and the stimulus loads. Throws naming the figure
+// when a value is missing.
 void compare_case(const solver::Result& result, const std::vector<ReferenceNet>& reference,
                   const wire::Spef& network, const solver::Stimulus& stimulus, double vdd, const Comparison& base,
                   std::vector<Comparison>& comparisons, WidthsLeftOut& widths);
 
-// the final level that charge sharing gives a floating net whose neighbours all swing alike
-double charge_sharing_level(const wire::Net& net, double initial, double swing);
+// the final level that charge sharing gives a floating net whose neighbours all swing alike;
+// loads (farads at a node) on the net's nodes count as capacitance to ground. Throws naming
+// a load that is negative or sits on a node of no net.
+double charge_sharing_level(const wire::Spef& network, const std::string& net,
+                            const std::map<std::string, double>& loads, double initial, double swing);
 
 struct LinearBenchSettings {
     std::filesystem::path routes;        // folder of *.toml route cases
     std::filesystem::path folder;        // working folder, one subfolder a network
     solver::Thresholds thresholds;
     double slow_slew = 0;                // aggressor library slew of the slow cases, seconds
-    std::string slow_route = "met3_100_two";
+    std::vector<std::string> slow_routes = {"met3_100_two", "met2_1000_three"};
+    std::string late_route = "met2_1000_three";     // aggressors switch against the victim, later
+    double late_delay = 0.8e-9;                     // aggressor delay of the late cases, seconds
+    std::string loaded_route = "met2_1000_three";   // floating victim loaded by its coupling
     std::string timing_route = "met2_1000_three";
     std::string victim = "victim";
     int workers = 1;

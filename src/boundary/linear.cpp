@@ -1,9 +1,22 @@
 // Switching cases on a linear network
 #include "boundary/linear.hpp"
 
+#include <cmath>
+#include <cstdio>
 #include <stdexcept>
 
 namespace epoxy::boundary {
+
+namespace {
+
+std::string format_value(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+}
 
 std::string switching_name(Switching switching)
 {
@@ -38,7 +51,11 @@ solver::Mode mode_for(Switching switching)
 solver::Stimulus stimulus_for(const wire::Spef& network, const std::string& victim, Switching switching, Edge edge,
                               const Sources& sources, const solver::Thresholds& thresholds)
 {
-    network.net(victim);
+    const wire::Net& victim_net = network.net(victim);
+    if (!(sources.aggressor_delay >= 0) || !std::isfinite(sources.aggressor_delay))
+        throw std::invalid_argument("aggressor delay of " + format_value(sources.aggressor_delay) + " s");
+    if (!(sources.victim_load >= 0) || !std::isfinite(sources.victim_load))
+        throw std::invalid_argument("victim load of " + format_value(sources.victim_load) + " F");
     const double vdd = thresholds.vdd;
     const double low = edge == Edge::Rise ? 0 : vdd;
     const double high = vdd - low;
@@ -58,6 +75,7 @@ solver::Stimulus stimulus_for(const wire::Spef& network, const std::string& vict
             drive.ramp.from = low;
             drive.ramp.to = mode_for(switching) == solver::Mode::Glitch ? low : high;
         } else {
+            drive.ramp.start = sources.start + sources.aggressor_delay;
             drive.resistance = sources.aggressor_resistance;
             drive.ramp.duration = solver::ramp_duration(sources.aggressor_slew, thresholds);
             switch (switching) {
@@ -77,6 +95,15 @@ solver::Stimulus stimulus_for(const wire::Spef& network, const std::string& vict
             }
         }
         stimulus.drives.push_back(drive);
+    }
+
+    // load the victim's receiver
+    if (sources.victim_load > 0) {
+        std::vector<const wire::Connection*> loads = victim_net.loads();
+        if (loads.size() != 1)
+            throw std::invalid_argument("victim " + victim + " has " + std::to_string(loads.size())
+                                        + " load connections, so there is no one node to load");
+        stimulus.loads[loads.front()->node] = sources.victim_load;
     }
     return stimulus;
 }

@@ -26,10 +26,14 @@ struct Sources {
     double aggressor_resistance = 500;
     double aggressor_slew = 100e-12;
     double start = 0;
+    double aggressor_delay = 0;   // aggressor ramps start this much after the victim's, seconds
+    double victim_load = 0;       // capacitance to ground at the victim's one load, farads
 };
 
 // the victim's edge; in glitch and floating cases the victim rests at the level it would
-// have left (low for Rise) and the aggressors make that edge
+// have left (low for Rise) and the aggressors make that edge. Throws std::invalid_argument
+// on a negative or infinite delay or load, and on a load for a victim without exactly one
+// load connection.
 solver::Stimulus stimulus_for(const wire::Spef& network, const std::string& victim, Switching switching, Edge edge,
                               const Sources& sources, const solver::Thresholds& thresholds);
 

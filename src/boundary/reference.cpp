@@ -324,6 +324,27 @@ double reference_stop(const SpiceNetwork& network, const solver::Stimulus& stimu
     return last_ramp + 12 * tau;
 }
 
+std::string deck_conflict(const solver::Stimulus& first, const solver::Stimulus& other)
+{
+    if (other.drives.size() != first.drives.size())
+        return "the number of driven nets differs (" + std::to_string(other.drives.size()) + " against "
+               + std::to_string(first.drives.size()) + ")";
+    for (const solver::Drive& drive : other.drives) {
+        const solver::Drive* before = drive_of(first, drive.net);
+        if (!before)
+            return "it drives net " + drive.net + ", which the other leaves undriven";
+        if (before->resistance != drive.resistance)
+            return "it drives net " + drive.net + " through " + format_value(drive.resistance) + " ohm, not "
+                   + format_value(before->resistance) + " ohm";
+        if ((before->ramp.start > 0) != (drive.ramp.start > 0))
+            return "it starts the ramp of net " + drive.net + " at " + format_value(drive.ramp.start)
+                   + " s, and only one of the two starts at zero";
+    }
+    if (other.loads != first.loads)
+        return "its loads differ";
+    return "";
+}
+
 std::string render_reference_deck(const SpiceNetwork& network, const std::vector<ReferenceCase>& cases,
                                   const solver::Thresholds& thresholds, const std::string& title)
 {
@@ -346,13 +367,11 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
                 throw std::runtime_error("case " + entry.name + " ramps net " + drive.net + " from "
                                          + format_value(drive.ramp.start) + " s for "
                                          + format_value(drive.ramp.duration) + " s");
-            const solver::Drive* before = drive_of(first.stimulus, drive.net);
-            if (!before || before->resistance != drive.resistance || (before->ramp.start > 0) != (drive.ramp.start > 0))
-                throw std::runtime_error("case " + entry.name + " drives net " + drive.net + " unlike case "
-                                         + first.name + "; the cases of one deck share drives and resistances");
         }
-        if (entry.stimulus.drives.size() != first.stimulus.drives.size() || entry.stimulus.loads != first.stimulus.loads)
-            throw std::runtime_error("case " + entry.name + " has other drives or loads than case " + first.name);
+        const std::string conflict = deck_conflict(first.stimulus, entry.stimulus);
+        if (!conflict.empty())
+            throw std::runtime_error("case " + entry.name + " cannot share a deck with case " + first.name + ": "
+                                     + conflict);
         for (const auto& [net, level] : entry.stimulus.initial)
             if (!known.count(net))
                 throw std::runtime_error("case " + entry.name + " sets the level of unknown net " + net);
@@ -474,9 +493,10 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
             }
         }
 
-        // pick step from stop time and fastest ramp
+        // Take 2500 steps over the window, or 50 over the fastest ramp where that is finer.
+        // Twice as many steps move no reference value by more than 0.5% of its bound.
         const double stop = reference_stop(network, entry.stimulus);
-        const double step = std::min(stop / 5000, shortest_ramp(entry.stimulus) / 50);
+        const double step = std::min(stop / 2500, shortest_ramp(entry.stimulus) / 50);
         runs += "reset\nsave" + probes + "\ntran " + spice::number(step) + " " + spice::number(stop) + " uic\n"
                 + measures;
     }

@@ -75,8 +75,13 @@ struct ReferenceNet {
 // times the largest net's (drive + wire resistance) x (ground + twice its coupling)
 double reference_stop(const SpiceNetwork& network, const solver::Stimulus& stimulus);
 
-// fills decks/linear.sp; the cases share one set of driven nets, series resistances and
-// ramp starts (zero or not), and differ in levels and ramp times
+// why two cases cannot share one reference deck: other driven nets, other series
+// resistances, a ramp start that is zero in one and not in the other, or other loads; empty
+// when they can
+std::string deck_conflict(const solver::Stimulus& first, const solver::Stimulus& other);
+
+// fills decks/linear.sp; the cases share one set of driven nets, series resistances, ramp
+// starts (zero or not) and loads, and differ in levels and ramp times
 std::string render_reference_deck(const SpiceNetwork& network, const std::vector<ReferenceCase>& cases,
                                   const solver::Thresholds& thresholds, const std::string& title);
 

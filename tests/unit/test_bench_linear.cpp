@@ -1,10 +1,11 @@
 // Linear bench tests
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
+#include <fstream>
 #include <iostream>
-#include <algorithm>
 #include <map>
 #include <set>
 
@@ -14,6 +15,8 @@
 #include "kit_library.hpp"
 #include "spice/output.hpp"
 #include "spice/pool.hpp"
+#include "wire/ladder.hpp"
+#include "wire/route.hpp"
 #include "wire/spef.hpp"
 
 using namespace epoxy;
@@ -108,7 +111,7 @@ TEST(BenchLinearShare, TimesJustInsideAndPastTwoPicoseconds)
 TEST(BenchLinearShare, LevelsJustInsideAndPastTheirBound)
 {
     std::cout << "level bounds: 1% of VDD and 5% of the reference" << std::endl;
-    for (Figure figure : {Figure::Height, Figure::FinalLevel, Figure::ChargeSharing}) {
+    for (Figure figure : {Figure::Height, Figure::FinalLevel}) {
         // 5% of 0.1 V is below 1% of VDD (18 mV)
         EXPECT_DOUBLE_EQ(error_bound(figure, 0.1, vdd), 0.018);
         EXPECT_LT(error_share(figure, 0.1179, 0.1, vdd), 1);
@@ -118,6 +121,25 @@ TEST(BenchLinearShare, LevelsJustInsideAndPastTheirBound)
         EXPECT_LT(error_share(figure, -0.6299, -0.6, vdd), 1);
         EXPECT_GT(error_share(figure, -0.6301, -0.6, vdd), 1);
     }
+}
+
+TEST(BenchLinearShare, ChargeSharingJustInsideAndPastOnePercentOfSupply)
+{
+    std::cout << "charge sharing bound: 1% of VDD at any level" << std::endl;
+    for (double level : {0.1, 0.9, -1.7}) {
+        EXPECT_DOUBLE_EQ(error_bound(Figure::ChargeSharing, level, vdd), 0.018);
+        EXPECT_LT(error_share(Figure::ChargeSharing, level + 0.0179, level, vdd), 1);
+        EXPECT_GT(error_share(Figure::ChargeSharing, level + 0.0181, level, vdd), 1);
+        EXPECT_LT(error_share(Figure::ChargeSharing, level - 0.0179, level, vdd), 1);
+        EXPECT_GT(error_share(Figure::ChargeSharing, level - 0.0181, level, vdd), 1);
+    }
+
+    // 30 mV off a 0.9 V level passes 5% of the level but not 1% of VDD
+    EXPECT_LT(error_share(Figure::FinalLevel, 0.93, 0.9, vdd), 1);
+    EXPECT_GT(error_share(Figure::ChargeSharing, 0.93, 0.9, vdd), 1);
+
+    // doubled coupling of a victim loaded by its own coupling: two thirds of the swing, not half
+    EXPECT_GT(error_share(Figure::ChargeSharing, vdd * 2 / 3, vdd / 2, vdd), 10);
 }
 
 TEST(BenchLinearShare, ValueThatIsNotANumberFails)
@@ -171,9 +193,8 @@ TEST(BenchLinearCompare, FloatingNetMeetsChargeSharing)
 {
     std::cout << "floating victim against its reference and charge sharing" << std::endl;
     wire::Spef network = wire::read_spef(test::case_file("spef/hand_ff_ohm.spef"));
-    const wire::Net& victim = network.net("victim");
-    EXPECT_NEAR(charge_sharing_level(victim, 0, vdd), vdd * 0.9 / 5.4, 1e-9);
-    EXPECT_NEAR(charge_sharing_level(victim, vdd, -vdd), vdd - vdd * 0.9 / 5.4, 1e-9);
+    EXPECT_NEAR(charge_sharing_level(network, "victim", {}, 0, vdd), vdd * 0.9 / 5.4, 1e-9);
+    EXPECT_NEAR(charge_sharing_level(network, "victim", {}, vdd, -vdd), vdd - vdd * 0.9 / 5.4, 1e-9);
 
     solver::Stimulus stimulus = stimulus_for(network, "victim", Switching::Floating, Edge::Rise, Sources{}, plain());
     solver::Result result;
@@ -210,12 +231,181 @@ TEST(BenchLinearCompare, FloatingNetMeetsChargeSharing)
     EXPECT_NEAR(shares.at(Figure::FinalLevel), 0.01 / 0.018, 1e-9);
     EXPECT_NEAR(shares.at(Figure::ChargeSharing), 0.01 / 0.018, 1e-9);
     EXPECT_EQ(widths.neither, 1);
-    EXPECT_EQ(widths.one, 0);
 
     // a solver that lost its delay fails
     result.nets[0].delay = NAN;
     EXPECT_THROW(compare_case(result, reference, network, stimulus, vdd, Comparison{}, comparisons, widths),
                  std::runtime_error);
+}
+
+TEST(BenchLinearCompare, LoadsCountAsGroundInChargeSharing)
+{
+    std::cout << "charge sharing of the hand victim with loads" << std::endl;
+    wire::Spef network = wire::read_spef(test::case_file("spef/hand_ff_ohm.spef"));
+
+    // 0.9 fF of coupling over 4.5 fF of ground and a 0.9 fF load at the receiver
+    std::map<std::string, double> loads = {{"r_victim:A", 0.9e-15}};
+    EXPECT_NEAR(charge_sharing_level(network, "victim", loads, 0, vdd), vdd * 0.9 / 6.3, 1e-9);
+    loads["victim:1"] = 0.9e-15;
+    EXPECT_NEAR(charge_sharing_level(network, "victim", loads, 0, vdd), vdd * 0.9 / 7.2, 1e-9);
+
+    // a load on another net does not count
+    EXPECT_NEAR(charge_sharing_level(network, "victim", {{"r_aggressor:A", 5e-15}}, 0, vdd), vdd * 0.9 / 5.4, 1e-9);
+
+    // a load at no net's node, or a negative one, fails
+    for (const auto& [node, farads] : std::vector<std::pair<std::string, double>>{{"r_nowhere:A", 1e-15},
+                                                                                  {"r_victim:A", -1e-15},
+                                                                                  {"r_victim:A", NAN}}) {
+        try {
+            charge_sharing_level(network, "victim", {{node, farads}}, 0, vdd);
+            ADD_FAILURE() << "load of " << farads << " F at " << node << " was taken";
+        } catch (const std::runtime_error& error) {
+            std::cout << "  " << error.what() << std::endl;
+            EXPECT_NE(std::string(error.what()).find("load"), std::string::npos) << error.what();
+        }
+    }
+}
+
+TEST(BenchLinearCompare, WidthOnOneSideOnlyFailsNamingTheCase)
+{
+    std::cout << "a glitch width that only one run finds, both ways round" << std::endl;
+    wire::Spef network = wire::read_spef(test::case_file("spef/hand_ff_ohm.spef"));
+    solver::Stimulus stimulus = quiet_rise();
+
+    solver::Result result;
+    solver::NetResult victim;
+    victim.net = "victim";
+    victim.switching = true;
+    victim.delay = 100e-12;
+    victim.slew = 50e-12;
+    solver::NetResult aggressor;
+    aggressor.net = "aggressor";
+    aggressor.glitch_height = 0.05;
+    aggressor.glitch_width = 200e-12;
+    result.nets = {victim, aggressor};
+
+    std::vector<ReferenceNet> reference(2);
+    reference[0].net = "victim";
+    reference[0].switching = true;
+    reference[0].delay = 100e-12;
+    reference[0].slew = 50e-12;
+    reference[1].net = "aggressor";
+    reference[1].initial = 0;
+    reference[1].height = 0.05;
+    reference[1].final_level = 0.001;
+    reference[1].width = 201e-12;
+
+    Comparison base;
+    base.route = "hand";
+    base.segment = "pi";
+    base.segments = 1;
+    base.method = "trap";
+    base.case_name = "quiet rise";
+
+    // both widths: compared
+    std::vector<Comparison> comparisons;
+    WidthsLeftOut widths;
+    compare_case(result, reference, network, stimulus, vdd, base, comparisons, widths);
+    EXPECT_EQ(comparisons.size(), 4u);
+    EXPECT_EQ(widths.neither, 0);
+
+    for (bool solver_side : {true, false}) {
+        solver::Result one = result;
+        std::vector<ReferenceNet> other = reference;
+        if (solver_side)
+            other[1].width = NAN;
+        else
+            one.nets[1].glitch_width = NAN;
+        std::string message;
+        try {
+            compare_case(one, other, network, stimulus, vdd, base, comparisons, widths);
+        } catch (const std::runtime_error& error) {
+            message = error.what();
+        }
+        std::cout << "  " << message << std::endl;
+        EXPECT_NE(message.find("quiet rise"), std::string::npos) << message;
+        EXPECT_NE(message.find("net aggressor"), std::string::npos) << message;
+        EXPECT_NE(message.find(solver_side ? "200.000 ps from the solver only" : "201.000 ps from ngspice only"),
+                  std::string::npos)
+            << message;
+    }
+    EXPECT_EQ(widths.neither, 0);
+}
+
+TEST(BenchLinearCases, AggressorDelayAndVictimLoad)
+{
+    std::cout << "late aggressors and a loaded floating victim on the hand network" << std::endl;
+    wire::Spef network = wire::read_spef(test::case_file("spef/hand_ff_ohm.spef"));
+    Sources sources;
+    sources.start = 10e-12;
+    sources.aggressor_delay = 0.8e-9;
+    solver::Stimulus late = stimulus_for(network, "victim", Switching::Opposite, Edge::Rise, sources, plain());
+    ASSERT_EQ(late.drives.size(), 2u);
+    for (const solver::Drive& drive : late.drives)
+        EXPECT_DOUBLE_EQ(drive.ramp.start, drive.net == "victim" ? 10e-12 : 10e-12 + 0.8e-9) << drive.net;
+    EXPECT_TRUE(late.loads.empty());
+
+    sources = Sources{};
+    sources.victim_load = 0.9e-15;
+    solver::Stimulus loaded = stimulus_for(network, "victim", Switching::Floating, Edge::Fall, sources, plain());
+    EXPECT_EQ(loaded.loads, (std::map<std::string, double>{{"r_victim:A", 0.9e-15}}));
+    EXPECT_DOUBLE_EQ(loaded.initial.at("victim"), vdd);
+
+    // garbled delay or load fails
+    for (double bad : {-1e-12, static_cast<double>(NAN), static_cast<double>(INFINITY)}) {
+        sources = Sources{};
+        sources.aggressor_delay = bad;
+        EXPECT_THROW(stimulus_for(network, "victim", Switching::Opposite, Edge::Rise, sources, plain()),
+                     std::invalid_argument);
+        sources = Sources{};
+        sources.victim_load = bad;
+        EXPECT_THROW(stimulus_for(network, "victim", Switching::Floating, Edge::Rise, sources, plain()),
+                     std::invalid_argument);
+    }
+}
+
+TEST(BenchLinearReference, CasesThatCannotShareADeck)
+{
+    std::cout << "deck conflicts: ramp start, resistance, drives and loads" << std::endl;
+    wire::Spef spef = wire::read_spef(test::case_file("spef/hand_ff_ohm.spef"));
+    auto make = [&](Switching switching, const Sources& sources) {
+        return stimulus_for(spef, "victim", switching, Edge::Rise, sources, plain());
+    };
+    Sources late;
+    late.aggressor_delay = 0.8e-9;
+    Sources stronger;
+    stronger.aggressor_resistance = 250;
+    Sources loaded;
+    loaded.victim_load = 0.9e-15;
+    const solver::Stimulus opposite = make(Switching::Opposite, Sources{});
+
+    EXPECT_EQ(deck_conflict(opposite, make(Switching::Quiet, Sources{})), "");
+    EXPECT_EQ(deck_conflict(opposite, make(Switching::Glitch, Sources{})), "");
+    struct Conflict {
+        solver::Stimulus stimulus;
+        const char* forward;
+        const char* backward;
+    };
+    for (const Conflict& conflict :
+         {Conflict{make(Switching::Opposite, late), "ramp of net aggressor at 8e-10 s", "ramp of net aggressor at 0 s"},
+          Conflict{make(Switching::Opposite, stronger), "250 ohm, not 500 ohm", "500 ohm, not 250 ohm"},
+          Conflict{make(Switching::Floating, Sources{}), "driven nets differs (1 against 2)", "driven nets differs (2 against 1)"},
+          Conflict{make(Switching::Opposite, loaded), "loads differ", "loads differ"}}) {
+        std::string forward = deck_conflict(opposite, conflict.stimulus);
+        std::string backward = deck_conflict(conflict.stimulus, opposite);
+        std::cout << "  " << forward << std::endl;
+        EXPECT_NE(forward.find(conflict.forward), std::string::npos) << forward;
+        EXPECT_NE(backward.find(conflict.backward), std::string::npos) << backward;
+        std::vector<ReferenceCase> cases = {{"opposite rise", opposite}, {"other", conflict.stimulus}};
+        try {
+            render_reference_deck(hand_network(), cases, plain(), "hand");
+            ADD_FAILURE() << "deck rendered although " << forward;
+        } catch (const std::runtime_error& error) {
+            EXPECT_NE(std::string(error.what()).find("case other cannot share a deck with case opposite rise"),
+                      std::string::npos)
+                << error.what();
+        }
+    }
 }
 
 TEST(BenchLinearScript, ConvertsHandNetworkElementByElement)
@@ -346,23 +536,30 @@ TEST(BenchLinearReference, DeckRunsAndMatchesTheSolver)
     const solver::Thresholds thresholds = plain();
     spice::Pool pool(2);
 
-    for (bool floating : {false, true}) {
+    // driven cases, then the floating victim bare and loaded by its 0.9 fF of coupling
+    enum class Deck { Driven, Floating, Loaded };
+    for (Deck kind : {Deck::Driven, Deck::Floating, Deck::Loaded}) {
         std::vector<ReferenceCase> cases;
-        std::vector<Switching> switchings = floating ? std::vector<Switching>{Switching::Floating}
-                                                     : std::vector<Switching>{Switching::Quiet, Switching::Opposite,
-                                                                              Switching::Glitch};
+        std::vector<Switching> switchings = kind != Deck::Driven
+                                                ? std::vector<Switching>{Switching::Floating}
+                                                : std::vector<Switching>{Switching::Quiet, Switching::Opposite,
+                                                                         Switching::Glitch};
+        Sources sources;
+        if (kind == Deck::Loaded)
+            sources.victim_load = spef.net("victim").coupling_farads();
         for (Switching switching : switchings)
             for (Edge edge : {Edge::Rise, Edge::Fall})
                 cases.push_back({switching_name(switching) + " " + edge_name(edge),
-                                 stimulus_for(spef, "victim", switching, edge, Sources{}, thresholds)});
+                                 stimulus_for(spef, "victim", switching, edge, sources, thresholds)});
         std::string deck = render_reference_deck(network, cases, thresholds, "hand");
-        spice::RunResult ran = pool.run(scratch(floating ? "deck_floating" : "deck_driven"), deck,
-                                        static_cast<int>(cases.size()));
+        const char* names[] = {"deck_driven", "deck_floating", "deck_loaded"};
+        spice::RunResult ran =
+            pool.run(scratch(names[static_cast<int>(kind)]), deck, static_cast<int>(cases.size()));
         ASSERT_EQ(ran.exit_code, 0) << ran.output;
         auto measured = read_reference(ran.output, network, cases);
 
         for (std::size_t which = 0; which < cases.size(); ++which) {
-            std::cout << "  " << cases[which].name << std::endl;
+            std::cout << "  " << names[static_cast<int>(kind)] << ", " << cases[which].name << std::endl;
             solver::Result result = solver::simulate(spef, cases[which].stimulus,
                                                      mode_for(switchings[which / 2]), solver::Method::Trapezoidal,
                                                      thresholds);
@@ -377,10 +574,66 @@ TEST(BenchLinearReference, DeckRunsAndMatchesTheSolver)
                                                  << ", ngspice " << comparison.reference;
         }
 
-        // the floating victim settles at charge sharing, 0.9 fF of 5.4 fF
-        if (floating) {
-            EXPECT_NEAR(measured[0][0].final_level, vdd * 0.9 / 5.4, 1e-4);
-            EXPECT_NEAR(measured[1][0].final_level, vdd - vdd * 0.9 / 5.4, 1e-4);
+        // the floating victim settles at charge sharing: 0.9 fF of 5.4 fF bare, of 6.3 fF loaded
+        if (kind != Deck::Driven) {
+            double total = kind == Deck::Loaded ? 6.3 : 5.4;
+            std::cout << "  floating victim settles at " << measured[0][0].final_level << " V, charge sharing "
+                      << vdd * 0.9 / total << " V" << std::endl;
+            EXPECT_NEAR(measured[0][0].final_level, vdd * 0.9 / total, 1e-4);
+            EXPECT_NEAR(measured[1][0].final_level, vdd - vdd * 0.9 / total, 1e-4);
         }
+    }
+}
+
+TEST(BenchLinearReference, LateOppositeDelayRunsToTheLastCrossing)
+{
+    std::cout << "met2_1000_three pi 50, late opposite rise: aggressors fall 0.8 ns after the victim rises"
+              << std::endl;
+    const fs::path folder = scratch("late_opposite");
+    fs::create_directories(folder);
+    wire::Route route = wire::read_route(test::case_file("routes/met2_1000_three.toml"));
+    const fs::path file = folder / "network.spef";
+    {
+        std::ofstream out(file);
+        out << wire::write_spef(wire::build_ladder(route, wire::Segment::Pi, 50));
+    }
+    wire::Spef spef = wire::read_spef(file);
+    SpiceNetwork network = convert_spef(file, folder);
+    const solver::Thresholds thresholds = plain();
+
+    Sources sources;
+    sources.aggressor_delay = 0.8e-9;
+    std::vector<ReferenceCase> cases = {
+        {"late opposite rise", stimulus_for(spef, "victim", Switching::Opposite, Edge::Rise, sources, thresholds)}};
+    spice::Pool pool(1);
+    spice::RunResult ran = pool.run(folder / "ngspice", render_reference_deck(network, cases, thresholds, "late"));
+    ASSERT_EQ(ran.exit_code, 0) << ran.output;
+    std::vector<ReferenceNet> measured = read_reference(ran.output, network, cases)[0];
+
+    for (solver::Method method : {solver::Method::BackwardEuler, solver::Method::Trapezoidal}) {
+        solver::Result result =
+            solver::simulate(spef, cases[0].stimulus, solver::Mode::Switching, method, thresholds);
+        const solver::NetResult& victim = result.net("victim");
+        double reference = NAN;
+        for (const ReferenceNet& net : measured)
+            if (net.net == "victim")
+                reference = net.delay;
+        std::cout << "  " << solver::method_name(method) << ": victim delay " << victim.delay * 1e12
+                  << " ps, ngspice " << reference * 1e12 << " ps; last crossing " << victim.last_crossing * 1e12
+                  << " ps" << std::endl;
+        EXPECT_GT(victim.delay, 900e-12);
+        EXPECT_GT(reference, 900e-12);
+        EXPECT_GT(victim.last_crossing, 1.2e-9);
+
+        std::vector<Comparison> comparisons;
+        WidthsLeftOut widths;
+        Comparison base;
+        base.case_name = cases[0].name;
+        base.method = solver::method_name(method);
+        compare_case(result, measured, spef, cases[0].stimulus, vdd, base, comparisons, widths);
+        ASSERT_EQ(comparisons.size(), 6u);
+        for (const Comparison& comparison : comparisons)
+            EXPECT_LT(comparison.share, 1) << comparison.name() << ": solver " << comparison.solver << ", ngspice "
+                                           << comparison.reference;
     }
 }

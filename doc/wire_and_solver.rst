@@ -1,0 +1,256 @@
+Wire and solver
+===============
+
+A boundary pin's route is two or three parallel lines. The ladder builder
+turns the route into a network of resistors and capacitors, the SPEF writer
+writes that network as IEEE 1481 SPEF, and the solver integrates the network
+that a SPEF file holds, node by node and element by element. OpenSTA reads the
+same file for the static view, and ngspice runs it for the reference.
+
+Route cases
+-----------
+
+A route case is a TOML file under ``tests/cases/routes/``. Each line has a
+name, a layer, a length of 100 to 1000 um, and its resistance and ground
+capacitance per um. Each coupling names two lines, its capacitance per um and
+the span along the first line, from its driver end, over which the two lines
+run side by side. All lines start at the driver end.
+
+Until the wire geometry is built, the per-unit-length values come from Magic.
+``tcl/parallel_lines.sh LAYER WIDTH_UM SPACING_UM LINES LENGTH_UM`` draws the
+parallel lines in a scratch folder, checks them against Magic's DRC, extracts
+them at the kit's nominal style with coupling capacitance, and reads the
+resistance between the two ends of each line from ``extresist``. Every case
+file records the command that made its values.
+
+.. list-table:: Route cases (values from ``tcl/parallel_lines.sh``)
+   :header-rows: 1
+
+   * - Case
+     - Layer, width and spacing
+     - Lines and length
+     - Coupling span
+     - ohm/um
+     - Ground fF/um
+     - Coupling fF/um
+   * - met2_1000_three
+     - met2, 0.14 um, 0.14 um
+     - 3, 1000 um, victim in the middle
+     - whole length, both sides
+     - 0.892857
+     - 0.0414 outer, 0.0048 victim
+     - 0.113636
+   * - met2_1000_near_driver
+     - met2, 0.14 um, 0.14 um
+     - 2, 1000 um
+     - 0 to 200 um
+     - 0.892857
+     - 0.0414
+     - 0.113636
+   * - met2_1000_near_receiver
+     - met2, 0.14 um, 0.14 um
+     - 2, 1000 um
+     - 800 to 1000 um
+     - 0.892857
+     - 0.0414
+     - 0.113636
+   * - met1_500_two
+     - met1, 0.14 um, 0.14 um
+     - 2, 500 um
+     - whole length
+     - 0.892858
+     - 0.0461
+     - 0.112821
+   * - met3_100_two
+     - met3, 0.30 um, 0.30 um
+     - 2, 100 um
+     - whole length
+     - 0.156667
+     - 0.0469
+     - 0.105714
+   * - met4_600_three
+     - met4, 0.30 um, 0.30 um
+     - 3, 600 um
+     - 0 to 600 um and 300 to 600 um
+     - 0.156667
+     - 0.0404 outer, 0.0049 victim
+     - 0.108046
+
+Over a partial span the ground capacitance per um is the one of the fully
+parallel layout. Where no neighbour runs beside the victim its real ground
+capacitance is higher, so these cases under-count it there. The wire geometry
+will give each stretch its own value.
+
+Ladder and SPEF
+---------------
+
+``epoxy-seam spef ROUTE.toml`` writes the route's ladder to
+``build/spef/ROUTE.spef``. Its options are the segment type (``--segment L``,
+``pi`` or ``T``), the number of segments a line (``--segments``, 50 by
+default) and the units (``--units ff,ohm`` by default, or ``pf,kohm``).
+
+.. list-table:: Segment types
+   :header-rows: 1
+
+   * - Type
+     - One segment of R/N and C/N
+     - Elmore delay of N segments from an ideal source
+   * - L
+     - R/N in series, then C/N at the far node
+     - (N+1)/(2N) RC
+   * - pi
+     - C/2N at both ends, R/N between them
+     - RC/2
+   * - T
+     - R/2N, C/N at the middle node, R/2N
+     - RC/2
+
+Each coupling capacitor goes where the segment puts its ground capacitance, in
+proportion to the segment's overlap with the coupling span, and connects to
+the node of the other line at the same distance from the driver. A neighbour
+beside only part of a line therefore couples only there. Each coupling
+capacitor is listed in the ``*CAP`` section of both nets, so that each net's
+``*D_NET`` total and OpenSTA's reading of each net include it. The solver and
+the reference converter count each pair once and fail when the two listings
+differ.
+
+The nets are named after the lines. Each line is driven by the output pin
+``d_LINE:Y`` and loads the input pin ``r_LINE:A``, and its inner nodes are
+``LINE:1``, ``LINE:2`` and so on. ``*PORTS`` lists the ports ``in_LINE`` and
+``out_LINE`` of the route's Verilog netlist, which OpenSTA links. The header
+carries all four unit lines in the standard's order (``*T_UNIT``,
+``*C_UNIT``, ``*R_UNIT``, ``*L_UNIT``).
+
+The reader accepts every unit that IEEE 1481 allows (NS and PS, PF and FF, OHM
+and KOHM, HENRY, MH and UH, each at a scale of 1, 10 or 100) and returns SI
+values. A missing unit line, an unknown unit, a line it cannot parse, a
+coupling capacitor to a net without a ``*D_NET`` and an unknown name index
+each fail with the file and line.
+
+Solver
+------
+
+The solver builds a modified nodal analysis of the SPEF's own nodes, resistors,
+ground capacitors and coupling capacitors, with each drive as an ideal ramp
+through a series resistor into the net's driver node. It integrates at a fixed
+step by backward Euler, or by the trapezoidal rule after one backward Euler
+step. Eigen's SparseLU analyses the pattern once and factorises at most twice
+a run. Only the far ends are stored.
+
+Input ramps are built from a library slew as slew times
+``slew_derate_from_library`` over the slew threshold span, and every measured
+slew is divided by the derate, so that hdll slews mean what OpenSTA means by
+them. Delay runs from the ramp's own 50% point to the far end's last 50%
+crossing in the switching direction, and slew from the last lower to the last
+upper crossing. A glitch is the largest excursion of a quiet far end from its
+initial level, and its width is the full width at half that height. A floating
+victim that never comes back has no width.
+
+.. list-table:: Window and stop rules
+   :header-rows: 1
+
+   * - Item
+     - Rule
+   * - time constant
+     - tau, the largest far-end Elmore delay of the driven nets, with the
+       drive's resistance ahead of the line and every coupling capacitor
+       counted twice
+   * - end
+     - the last ramp's end, plus 4 ln 5 tau (four times the estimate of the
+       far end's 80% crossing)
+   * - step
+     - the larger of 0.25 ps and the end over 200,000
+   * - switching stop
+     - every switching far end has crossed all three thresholds, every driven
+       far end is within 1% of VDD of its final level, and 5 tau have passed
+       since the last crossing
+   * - glitch stop
+     - 5 tau after the last ramp, every driven far end within 1% of VDD of its
+       final level, and every quiet far end moving less than 1% of VDD over
+       one tau
+   * - at the end
+     - a missing crossing or settling fails the case as "window exceeded"
+
+Note that the end lies about 6.4 tau after the last ramp, while a single RC
+line crosses 80% at about 1.6 tau. The switching stop's 5-tau tail is
+therefore often cut short by the end. The run then returns its measurement,
+because every crossing and settling is present, and says that the tail was
+cut.
+
+``epoxy-seam solve FILE.spef --kit KIT --corner CORNER`` runs the solver on a
+SPEF and prints the delay and slew at every line's far end for aggressors
+quiet, switching the same way and switching the opposite way, and the glitch
+on a quiet and on a floating victim. Its options set the victim net, the
+method (``be`` or ``trap``), and the resistance and library slew of the victim
+and the aggressors.
+
+Checks
+------
+
+.. list-table:: Checks of the wire and the solver
+   :header-rows: 1
+
+   * - Check
+     - Reference
+     - Bound
+     - Judged by
+   * - solver on linear networks
+     - ngspice on the same SPEF, converted element by element by
+       ``tcl/spef_to_spice.tcl``, which reads the SPEF itself
+     - 5% or 2 ps for delay, slew and glitch width, 5% or 1% of VDD for glitch
+       height and a floating victim's level, 1% of VDD for that level against
+       charge sharing
+     - ``[[spec]]`` row ``solver_linear`` in both configurations
+   * - SPEF totals
+     - the route case, the project's SPEF reader, and OpenSTA's ``report_net
+       -digits 6`` of the same file in 1 FF and 1 OHM and in 1 PF and 1 KOHM
+     - 1%, and no OpenSTA warning or error
+     - ``epoxy-seam check-spef`` in ``tests/run``
+   * - SPEF resistance
+     - the route case against the project's SPEF reader
+     - 1%
+     - ``epoxy-seam check-spef``
+
+The bench of the ``solver_linear`` row is ``epoxy-seam bench-linear``. At each
+corner's supply and with each kit's thresholds and derate it writes every
+route case as L, pi and T ladders of 1, 3, 10 and 50 segments, reads each file
+back, and runs both integration methods and ngspice on every case. The cases
+are aggressors quiet, same and opposite switching with the victim rising and
+falling, the glitch on a victim held low and held high, and on three-line
+routes a floating victim. The victim is driven through 1000 ohm and the
+aggressors through 500 ohm, with 100 ps library slews. The short met3 route
+and met2_1000_three also run with the aggressor slew at the corner's
+``default_max_transition``, which is a ramp that ends long after a window
+taken from the network alone would have closed. met2_1000_three also runs
+opposite switching with the aggressors 0.8 ns late, so that the victim crosses
+50% three times, and a floating victim loaded at its receiver by its own
+coupling capacitance, which settles near half the swing. The row holds the
+worst error, as a share of its bound, to at most 1.
+
+The planted fault ``spef_capacitance_unit`` (``tests/faults/``) makes the
+reader take every capacitance as femtofarads. ``signoff`` builds it in a copy
+and runs ``check-spef``, whose picofarad files then read 1000 times low
+against OpenSTA and the route.
+
+Hand checks
+-----------
+
+.. list-table:: Hand checks in the unit tests
+   :header-rows: 1
+
+   * - Test
+     - Check
+   * - Ladder.ElmoreOfLSegments, Ladder.ElmoreOfPiAndTSegments
+     - the Elmore delay of the builder's ladder is (N+1)/(2N) RC for L at N =
+       1, 3, 10 and 50 (exactly 2/3 RC at N = 3) and RC/2 for pi and T
+   * - Resistance.LectureCopperLine
+     - 1 mm of copper at 2.2 micro-ohm cm, 0.125 um wide and 0.22 um thick, is
+       800 ohm, at 0.1 ohm a square
+   * - Solver.DistributedLineAgainstTheoryAndNgspice
+     - the 50% delay of 50 segments from a step lies within 2% of 0.38 RC and
+       of ngspice's uniform distributed RC line
+   * - Solver.FloatingVictimSharesCharge
+     - a floating victim between two rising aggressors settles at VDD times its
+       coupling over its total capacitance
+   * - Solver.SingleRcMatchesAnalyticWithBothMethods
+     - one resistor and one capacitor reach 50% at RC ln 2

@@ -2,7 +2,7 @@
 
 epoxy-seam signs off the nets at a macro's boundary for crosstalk and noise. For each boundary pin it is meant to show how far OpenSTA's static view, which grounds coupling capacitors, lies from a coupled transistor-level run, and how much coupled noise the integrator's first gate can take. It works on the twin libraries sky130_fd_sc_hd and sky130_fd_sc_hdll, and every number comes from its own ngspice runs.
 
-This release builds the foundation: it extracts kit cells from the kits' GDS with Magic, characterises their delay and slew tables and pin capacitance in ngspice, and writes Liberty that `signoff` judges against fresh simulations and against the kits' own tables. The boundary views, noise tables and the verdict are not built yet. `signoff/pending` lists every part of the mission that is still open.
+This release builds the foundation and the wire side. It extracts kit cells from the kits' GDS with Magic, characterises their delay and slew tables and pin capacitance in ngspice, and writes Liberty that `signoff` judges against fresh simulations and against the kits' own tables. It writes a route of two or three coupled lines as SPEF, reads SPEF in every unit that IEEE 1481 allows, and runs its own transient solver on the SPEF's network, which `signoff` holds to ngspice on the same network. The driver tables, the transistor-level boundary views, noise tables and the verdict are not built yet. `signoff/pending` lists every part of the mission that is still open.
 
 ## Commands
 
@@ -11,9 +11,21 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | command | what it does |
 |---|---|
 | `.ci/setup && build/bin/epoxy-seam run` | the main job on its embedded default: inv_2 and nand2_4 of both kits at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, written to `build/lib/KIT/KIT__CORNER.lib` |
-| `tests/run` | the tests: build, unit tests, the main job, the own checks of pin capacitance and max_capacitance, and `signoff run` on both configurations |
+| `tests/run` | the tests: build, unit tests, the main job, the own checks of pin capacitance, max_capacitance and SPEF totals, and `signoff run` on both configurations |
 
-`epoxy-seam help` lists the subcommands (`extract`, `characterise`, `library`, `check-capacitance`, `check-max-capacitance`, `header`, `twin`). Options select kits, corners and cells (`--kit sky130_fd_sc_hdll --corner ss_n40C_1v44 --cells inv_2`) and the number of ngspice workers (`-j`, default all cores).
+`epoxy-seam help` lists the subcommands, and `epoxy-seam COMMAND --help` a command's own options. Shared options select kits, corners and cells (`--kit sky130_fd_sc_hdll --corner ss_n40C_1v44 --cells inv_2`) and the number of ngspice workers (`-j`, default all cores).
+
+| subcommand | what it does |
+|---|---|
+| `run`, `extract`, `characterise`, `library` | extraction, characterisation and the written libraries |
+| `check-capacitance`, `check-max-capacitance` | own checks of the written pin capacitance and max_capacitance |
+| `spef ROUTE.toml` | writes a route case's ladder as SPEF (`--segment L`, `pi` or `T`, `--segments 50`, `--units ff,ohm` or `pf,kohm`) |
+| `solve FILE.spef` | runs the solver with ideal ramp drivers and prints delay, slew and glitch at every far end for each switching case |
+| `bench-linear` | the solver against ngspice on every route case, the bench of the `solver_linear` spec row |
+| `check-spef` | own check of every route case's SPEF totals against the route and OpenSTA, in both units |
+| `header`, `twin` | print a kit header, map a cell to its twin |
+
+`doc/wire_and_solver.rst` describes the route cases, the ladder, SPEF and the solver.
 
 ## Tools the project needs
 
@@ -21,7 +33,8 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 |---|---|
 | ngspice | every characterisation run, with the kit's `libs.tech/combined/sky130.lib.spice` |
 | Magic | cell extraction with C-only parasitics |
-| OpenSTA (`sta`) and Yosys | reading the written Liberty, inside `signoff` |
+| OpenSTA (`sta`) and Yosys | reading the written Liberty, inside `signoff`; OpenSTA also reads every SPEF in `check-spef` |
+| Tcl (`tclsh`) | the reference converter from SPEF to an ngspice netlist |
 | `signoff` | the project's sign-off |
 | CMake, g++, Eigen, Boost, GoogleTest, zlib, ccache | the build, all served as Debian packages |
 
@@ -41,8 +54,12 @@ Units, thresholds, slew derate and `default_max_transition` are read from each k
 | `src/liberty` | Liberty reader and writer |
 | `src/spice` | deck templates, worker pool, ngspice output readers |
 | `src/characterise` | arcs and side states, grids and refinement, benches, pin capacitance |
+| `src/wire` | route cases, ladder builder, SPEF writer and reader, Elmore delay, Verilog of a route |
+| `src/solver` | the transient solver (modified nodal analysis, backward Euler and trapezoidal) |
+| `src/boundary` | switching cases, the ngspice reference of a SPEF, the linear bench, SPEF totals against OpenSTA |
+| `src/app` | the `epoxy-seam` command, one file a subcommand |
 | `decks` | ngspice deck templates |
-| `tcl` | the Magic extraction script |
+| `tcl` | the Magic scripts (cells, parallel lines), the OpenSTA SPEF script and the SPEF-to-SPICE converter |
 | `signoff` | sign-off configurations, locked limits and `pending` |
-| `tests` | unit tests, test cases and the test command |
-| `doc` | CI timing (`doc/ci.rst`), measured accuracy (`doc/accuracy.rst`) and the design review table (`doc/design_review.rst`) |
+| `tests` | unit tests, test cases (`tests/cases`, with the route cases under `routes/`), planted faults (`tests/faults`) and the test command |
+| `doc` | CI timing (`doc/ci.rst`), measured accuracy (`doc/accuracy.rst`), wire and solver (`doc/wire_and_solver.rst`) and the design review table (`doc/design_review.rst`) |
