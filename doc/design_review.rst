@@ -348,6 +348,17 @@ These were found by ``signoff`` runs on the first libraries, not by a review.
      - The ``liberty:...present`` rows of ``signoff/pending`` and
        Pending.PresentRowsLeaveCellsOut, Pending.CornerRowLeavesTheWholeCornerOut.
        ``doc/accuracy.rst`` gives the figures.
+   * - B3
+     - A corner without a library stopped being reported
+     - Once the ``solver_linear`` spec row ran at every corner, ``signoff``
+       no longer raised ``hd:liberty:ss_n40C_1v44/present``, because something
+       was now judged at that corner. The pending row then had nothing failing
+       under it and failed the CI run, although sky130_fd_sc_hd still has no
+       library at ss_n40C_1v44.
+     - The corner stands on a row of the project's own,
+       ``epoxy:corner:hd/ss_n40C_1v44``, whose reason starts with ``tool:``,
+       and the library writer leaves the corner out by that row as well.
+     - Pending.CornerRowLeavesTheWholeCornerOut and the CI run
 
 Findings on the changed plan
 ----------------------------

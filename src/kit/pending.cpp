@@ -50,10 +50,11 @@ LeftOut left_out_cells(const std::filesystem::path& pending)
 std::vector<LeftOutCorner> left_out_corners(const std::filesystem::path& pending)
 {
     static const std::regex present(R"(^([A-Za-z0-9_-]+):liberty:([A-Za-z0-9_]+)/present$)");
+    static const std::regex own(R"(^epoxy:corner:([A-Za-z0-9_-]+)/([A-Za-z0-9_]+)$)");
     std::vector<LeftOutCorner> corners;
     for (const auto& [key, reason] : rows(pending)) {
         std::smatch match;
-        if (std::regex_match(key, match, present))
+        if (std::regex_match(key, match, present) || std::regex_match(key, match, own))
             corners.push_back({match[1], match[2], reason});
     }
     return corners;

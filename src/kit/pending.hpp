@@ -15,8 +15,9 @@ using LeftOut = std::map<std::pair<std::string, std::string>, std::string>;
 
 LeftOut left_out_cells(const std::filesystem::path& pending);   // throws on a row without a reason
 
-// corners of NAME:liberty:CORNER/present rows, which get no library at all; NAME is the
-// configuration's name, hd for sky130_fd_sc_hd
+// corners of NAME:liberty:CORNER/present rows and of the project's own epoxy:corner:NAME/CORNER
+// rows, which get no library at all; NAME is the configuration's name, hd for sky130_fd_sc_hd.
+// signoff raises the first only while nothing else is judged at the corner.
 struct LeftOutCorner {
     std::string configuration;
     std::string corner;

@@ -34,9 +34,12 @@ solver::Thresholds plain()
     return thresholds;
 }
 
+// name the folder after the running test too, because ctest -j runs tests as separate
+// processes at once and several tests convert the same hand network
 fs::path scratch(const std::string& name)
 {
-    fs::path folder = fs::temp_directory_path() / ("epoxy-bench-linear-" + name);
+    const std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
+    fs::path folder = fs::temp_directory_path() / ("epoxy-bench-linear-" + test + "-" + name);
     fs::remove_all(folder);
     return folder;
 }

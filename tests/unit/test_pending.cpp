@@ -36,8 +36,11 @@ TEST(Pending, MissingFileFails)
 TEST(Pending, CornerRowLeavesTheWholeCornerOut)
 {
     auto corners = kit::left_out_corners(case_file("rows"));
-    ASSERT_EQ(corners.size(), 1u);
+    ASSERT_EQ(corners.size(), 2u);
     EXPECT_EQ(corners[0].configuration, "hd");
     EXPECT_EQ(corners[0].corner, "ff_100C_1v95");
+    EXPECT_EQ(corners[1].configuration, "hdll");
+    EXPECT_EQ(corners[1].corner, "ss_n40C_1v44");
+    EXPECT_EQ(kit::left_out_cells(case_file("rows")).count({"sky130_fd_sc_hdll__inv_2", "ss_n40C_1v44"}), 0u);
     EXPECT_EQ(kit::left_out_cells(case_file("rows")).count({"sky130_fd_sc_hd__inv_2", "ff_100C_1v95"}), 0u);
 }
