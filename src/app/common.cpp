@@ -30,16 +30,6 @@ std::string full_name(const kit::Kit& kit, const std::string& cell)
     return cell.rfind(kit.name + "__", 0) == 0 ? cell : kit.name + "__" + cell;
 }
 
-std::string read_all(const fs::path& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error("cannot read " + path.string());
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 void write_all(const fs::path& path, const std::string& text)
 {
     if (path.has_parent_path())

@@ -36,7 +36,6 @@ extern const std::vector<std::string> mission_cells;
 
 std::vector<std::string> split_list(const std::string& text);
 std::string full_name(const kit::Kit& kit, const std::string& cell);
-std::string read_all(const std::filesystem::path& path);
 void write_all(const std::filesystem::path& path, const std::string& text);
 std::vector<Job> jobs_for(const Context& context);
 

@@ -32,10 +32,10 @@ int write_library(const Job& job, const std::vector<std::string>& cells, const f
             std::cout << "left out " << name << " at " << job.corner.name << " by signoff/pending: " << row->second
                       << std::endl;
         } else if (fs::exists(in / (name + ".lib"))) {
-            groups.push_back(read_all(in / (name + ".lib")));
+            groups.push_back(spice::read_text(in / (name + ".lib")));
         } else {
             ++left_out;
-            std::string reason = fs::exists(in / (name + ".failed")) ? read_all(in / (name + ".failed"))
+            std::string reason = fs::exists(in / (name + ".failed")) ? spice::read_text(in / (name + ".failed"))
                                                                         : "not characterised\n";
             std::cout << "left out " << name << " at " << job.corner.name << ": " << reason;
         }

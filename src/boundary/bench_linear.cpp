@@ -15,19 +15,13 @@
 
 #include "spice/output.hpp"
 #include "spice/pool.hpp"
+#include "spice/deck.hpp"
 
 namespace fs = std::filesystem;
 
 namespace epoxy::boundary {
 
 namespace {
-
-std::string format_value(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
 
 bool is_time(Figure figure)
 {
@@ -181,10 +175,10 @@ std::string figure_name(Figure figure)
 double error_bound(Figure figure, double reference, double vdd)
 {
     if (!std::isfinite(reference))
-        throw std::invalid_argument(figure_name(figure) + " reference is " + format_value(reference));
+        throw std::invalid_argument(figure_name(figure) + " reference is " + spice::short_number(reference));
     double floor = is_time(figure) ? 2e-12 : 0.01 * vdd;
     if (!(floor > 0))
-        throw std::invalid_argument("supply of " + format_value(vdd) + " V gives no bound");
+        throw std::invalid_argument("supply of " + spice::short_number(vdd) + " V gives no bound");
     if (figure == Figure::ChargeSharing)
         return floor;
     return std::max(0.05 * std::fabs(reference), floor);
@@ -193,7 +187,7 @@ double error_bound(Figure figure, double reference, double vdd)
 double error_share(Figure figure, double solver, double reference, double vdd)
 {
     if (!std::isfinite(solver))
-        throw std::invalid_argument(figure_name(figure) + " of the solver is " + format_value(solver));
+        throw std::invalid_argument(figure_name(figure) + " of the solver is " + spice::short_number(solver));
     return std::fabs(solver - reference) / error_bound(figure, reference, vdd);
 }
 
@@ -210,7 +204,7 @@ const Comparison& worst(const std::vector<Comparison>& comparisons)
     const Comparison* found = nullptr;
     for (const Comparison& comparison : comparisons) {
         if (!std::isfinite(comparison.share))
-            throw std::runtime_error("share of " + comparison.name() + " is " + format_value(comparison.share));
+            throw std::runtime_error("share of " + comparison.name() + " is " + spice::short_number(comparison.share));
         if (!found || comparison.share > found->share)
             found = &comparison;
     }
@@ -223,7 +217,7 @@ std::map<std::string, const Comparison*> worst_by(const std::vector<Comparison>&
     std::map<std::string, const Comparison*> found;
     for (const Comparison& comparison : comparisons) {
         if (!std::isfinite(comparison.share))
-            throw std::runtime_error("share of " + comparison.name() + " is " + format_value(comparison.share));
+            throw std::runtime_error("share of " + comparison.name() + " is " + spice::short_number(comparison.share));
         const Comparison*& slot = found[key(comparison)];
         if (!slot || comparison.share > slot->share)
             slot = &comparison;
@@ -253,7 +247,7 @@ double charge_sharing_level(const wire::Spef& network, const std::string& net,
     };
     for (const auto& [node, farads] : loads) {
         if (!(farads >= 0) || !std::isfinite(farads))
-            throw std::runtime_error("load of " + format_value(farads) + " F at node " + node);
+            throw std::runtime_error("load of " + spice::short_number(farads) + " F at node " + node);
         if (holds(floating, node)) {
             total += farads;
             continue;
@@ -366,9 +360,9 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
         if (std::none_of(routes.begin(), routes.end(), [&](const wire::Route& route) { return route.name == needed; }))
             throw std::runtime_error("route " + needed + " is missing from " + settings.routes.string());
     if (!(settings.slow_slew > 0))
-        throw std::runtime_error("slow aggressor slew of " + format_value(settings.slow_slew) + " s");
+        throw std::runtime_error("slow aggressor slew of " + spice::short_number(settings.slow_slew) + " s");
     if (!(settings.late_delay > 0))
-        throw std::runtime_error("late aggressor delay of " + format_value(settings.late_delay) + " s");
+        throw std::runtime_error("late aggressor delay of " + spice::short_number(settings.late_delay) + " s");
     say(std::to_string(routes.size()) + " routes, " + std::to_string(settings.segment_types.size())
         + " segment types, " + std::to_string(settings.counts.size()) + " segment counts, "
         + std::to_string(settings.workers) + " workers");
@@ -494,7 +488,7 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
     run_tasks(tasks, settings.workers);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     say("ran " + std::to_string(pool.decks()) + " ngspice decks (" + std::to_string(pool.points())
-        + " transients) and the solver cases in " + format_value(seconds) + " s");
+        + " transients) and the solver cases in " + spice::short_number(seconds) + " s");
 
     // compare every case
     LinearBenchResult result;

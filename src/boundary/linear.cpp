@@ -5,18 +5,9 @@
 #include <cstdio>
 #include <stdexcept>
 
+#include "spice/deck.hpp"
+
 namespace epoxy::boundary {
-
-namespace {
-
-std::string format_value(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
-}
 
 std::string switching_name(Switching switching)
 {
@@ -53,9 +44,9 @@ solver::Stimulus stimulus_for(const wire::Spef& network, const std::string& vict
 {
     const wire::Net& victim_net = network.net(victim);
     if (!(sources.aggressor_delay >= 0) || !std::isfinite(sources.aggressor_delay))
-        throw std::invalid_argument("aggressor delay of " + format_value(sources.aggressor_delay) + " s");
+        throw std::invalid_argument("aggressor delay of " + spice::short_number(sources.aggressor_delay) + " s");
     if (!(sources.victim_load >= 0) || !std::isfinite(sources.victim_load))
-        throw std::invalid_argument("victim load of " + format_value(sources.victim_load) + " F");
+        throw std::invalid_argument("victim load of " + spice::short_number(sources.victim_load) + " F");
     const double vdd = thresholds.vdd;
     const double low = edge == Edge::Rise ? 0 : vdd;
     const double high = vdd - low;

@@ -29,23 +29,6 @@ std::vector<std::string> words_of(const std::string& line)
     return words;
 }
 
-std::string read_text(const fs::path& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error("cannot read " + path.string());
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-std::string format_value(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
 double parse_value(const std::string& word, const std::string& where)
 {
     std::size_t used = 0;
@@ -295,14 +278,14 @@ SpiceNetwork convert_spef(const fs::path& spef, const fs::path& folder)
     int status = std::system(command.c_str());
     if (status != 0) {
         std::string reason = "tclsh exited with status " + std::to_string(status);
-        std::istringstream lines(read_text(log));
+        std::istringstream lines(spice::read_text(log));
         std::string line;
         while (std::getline(lines, line))
             if (line.find("error") != std::string::npos)
                 reason = line;
         throw std::runtime_error("converting " + spef.string() + ": " + reason);
     }
-    return parse_spice_network(read_text(elements), read_text(map), (folder / "network").string());
+    return parse_spice_network(spice::read_text(elements), spice::read_text(map), (folder / "network").string());
 }
 
 double reference_stop(const SpiceNetwork& network, const solver::Stimulus& stimulus)
@@ -334,10 +317,10 @@ std::string deck_conflict(const solver::Stimulus& first, const solver::Stimulus&
         if (!before)
             return "it drives net " + drive.net + ", which the other leaves undriven";
         if (before->resistance != drive.resistance)
-            return "it drives net " + drive.net + " through " + format_value(drive.resistance) + " ohm, not "
-                   + format_value(before->resistance) + " ohm";
+            return "it drives net " + drive.net + " through " + spice::short_number(drive.resistance) + " ohm, not "
+                   + spice::short_number(before->resistance) + " ohm";
         if ((before->ramp.start > 0) != (drive.ramp.start > 0))
-            return "it starts the ramp of net " + drive.net + " at " + format_value(drive.ramp.start)
+            return "it starts the ramp of net " + drive.net + " at " + spice::short_number(drive.ramp.start)
                    + " s, and only one of the two starts at zero";
     }
     if (other.loads != first.loads)
@@ -365,8 +348,8 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
                                          + ", which the network does not have");
             if (!(drive.ramp.duration > 0) || !(drive.ramp.start >= 0))
                 throw std::runtime_error("case " + entry.name + " ramps net " + drive.net + " from "
-                                         + format_value(drive.ramp.start) + " s for "
-                                         + format_value(drive.ramp.duration) + " s");
+                                         + spice::short_number(drive.ramp.start) + " s for "
+                                         + spice::short_number(drive.ramp.duration) + " s");
         }
         const std::string conflict = deck_conflict(first.stimulus, entry.stimulus);
         if (!conflict.empty())
@@ -454,7 +437,7 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
                 double low = std::min(levels.from, levels.to), high = std::max(levels.from, levels.to);
                 if (!(low < lower && high > upper))
                     throw std::runtime_error("case " + entry.name + " ramps net " + net + " from "
-                                             + format_value(levels.from) + " V to " + format_value(levels.to)
+                                             + spice::short_number(levels.from) + " V to " + spice::short_number(levels.to)
                                              + " V, which does not span the slew thresholds");
                 const bool rise = levels.to > levels.from;
                 const std::string sense = rise ? "rise" : "fall";
@@ -555,7 +538,7 @@ std::vector<std::vector<ReferenceNet>> read_reference(const std::string& log, co
                 double back = require(prefix + "back");
                 if (back != 0 && back != 1)
                     throw spice::RunFailed("case " + entry.name + ": " + prefix + "back is "
-                                           + format_value(back) + ", not 0 or 1");
+                                           + spice::short_number(back) + ", not 0 or 1");
                 if (back == 1)
                     net.width = require(prefix + "width");
             }

@@ -346,15 +346,11 @@ std::string run_spef_totals(const fs::path& liberty, const fs::path& verilog, co
         shell_quoted(script.string()) + " >" + shell_quoted(log.string()) + " 2>&1 </dev/null";
     const int status = std::system(command.c_str());
 
-    std::ifstream file(log);
-    if (!file)
-        throw std::runtime_error("cannot read " + log.string());
-    std::stringstream text;
-    text << file.rdbuf();
+    const std::string text = spice::read_text(log);
     if (status != 0)
         throw std::runtime_error("sta failed (status " + std::to_string(status) + ", log " + log.string() +
-                                 "):\n" + last_lines(text.str(), 5));
-    return text.str();
+                                 "):\n" + last_lines(text, 5));
+    return text;
 }
 
 double route_ohms(const wire::Route& route, const std::string& line)

@@ -7,16 +7,11 @@
 #include <stdexcept>
 #include <utility>
 
+#include "spice/deck.hpp"
+
 namespace epoxy::solver {
 
 namespace {
-
-std::string format_value(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
 
 void stamp(std::vector<Eigen::Triplet<double>>& entries, int first, int second, double value)
 {
@@ -75,13 +70,13 @@ std::map<std::string, const Drive*> drives_by_net(const wire::Spef& spef, const 
             throw std::runtime_error("net " + drive.net + " has two drives");
         if (!(drive.resistance >= 0) || !std::isfinite(drive.resistance))
             throw std::runtime_error("drive of net " + drive.net + " has a series resistance of "
-                                     + format_value(drive.resistance) + " ohm");
+                                     + spice::short_number(drive.resistance) + " ohm");
         const Ramp& ramp = drive.ramp;
         if (!std::isfinite(ramp.from) || !std::isfinite(ramp.to) || !std::isfinite(ramp.start)
             || !(ramp.duration >= 0) || !std::isfinite(ramp.duration))
             throw std::runtime_error("drive of net " + drive.net + " has a garbled ramp (from "
-                                     + format_value(ramp.from) + " V to " + format_value(ramp.to) + " V at "
-                                     + format_value(ramp.start) + " s over " + format_value(ramp.duration) + " s)");
+                                     + spice::short_number(ramp.from) + " V to " + spice::short_number(ramp.to) + " V at "
+                                     + spice::short_number(ramp.start) + " s over " + spice::short_number(ramp.duration) + " s)");
     }
     return drives;
 }
@@ -125,7 +120,7 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
         for (const wire::Resistor& resistor : net.resistors) {
             if (!(resistor.ohms > 0) || !std::isfinite(resistor.ohms))
                 throw std::runtime_error("net " + net.name + " has a resistor " + resistor.from + " to " + resistor.to
-                                         + " of " + format_value(resistor.ohms) + " ohm");
+                                         + " of " + spice::short_number(resistor.ohms) + " ohm");
             adjacent[resistor.from].push_back(resistor.to);
             adjacent[resistor.to].push_back(resistor.from);
         }
@@ -154,7 +149,7 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
         for (const wire::Capacitor& capacitor : net.capacitors) {
             if (!(capacitor.farads >= 0) || !std::isfinite(capacitor.farads))
                 throw std::runtime_error("net " + net.name + " has a capacitor at " + capacitor.node + " of "
-                                         + format_value(capacitor.farads) + " F");
+                                         + spice::short_number(capacitor.farads) + " F");
             int node = network.index.at(capacitor.node);
             if (capacitor.other.empty()) {
                 stamp(network.capacitance, node, -1, capacitor.farads);
@@ -177,10 +172,10 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
             double largest = std::max(std::fabs(first->second), std::fabs(second->second));
             if (std::fabs(first->second - second->second) > 1e-6 * largest)
                 throw std::runtime_error("coupling capacitor " + network.names[pair.first] + " to "
-                                         + network.names[pair.second] + " is " + format_value(first->second)
-                                         + " F in net " + first->first + " but " + format_value(second->second)
+                                         + network.names[pair.second] + " is " + spice::short_number(first->second)
+                                         + " F in net " + first->first + " but " + spice::short_number(second->second)
                                          + " F in net " + second->first + ", a relative difference of "
-                                         + format_value(std::fabs(first->second - second->second) / largest)
+                                         + spice::short_number(std::fabs(first->second - second->second) / largest)
                                          + " (limit 1e-06)");
             farads = (first->second + second->second) / 2;
         }
@@ -193,7 +188,7 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
         if (found == network.index.end())
             throw std::runtime_error("load capacitor at node " + node + ", which no net of the network has");
         if (!(farads >= 0) || !std::isfinite(farads))
-            throw std::runtime_error("load capacitor at node " + node + " is " + format_value(farads) + " F");
+            throw std::runtime_error("load capacitor at node " + node + " is " + spice::short_number(farads) + " F");
         stamp(network.capacitance, found->second, -1, farads);
     }
 
@@ -205,11 +200,11 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
         if (!known)
             throw std::runtime_error("initial level given for net " + name + ", which the network does not have");
         if (!std::isfinite(level))
-            throw std::runtime_error("initial level of net " + name + " is " + format_value(level));
+            throw std::runtime_error("initial level of net " + name + " is " + spice::short_number(level));
         auto drive = drives.find(name);
         if (drive != drives.end() && std::fabs(drive->second->ramp.from - level) > 1e-9)
-            throw std::runtime_error("net " + name + " is driven from " + format_value(drive->second->ramp.from)
-                                     + " V but given an initial level of " + format_value(level) + " V");
+            throw std::runtime_error("net " + name + " is driven from " + spice::short_number(drive->second->ramp.from)
+                                     + " V but given an initial level of " + spice::short_number(level) + " V");
     }
 
     // stamp drives

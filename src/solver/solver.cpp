@@ -10,19 +10,13 @@
 
 #include "solver/network.hpp"
 #include "wire/elmore.hpp"
+#include "spice/deck.hpp"
 
 namespace epoxy::solver {
 
 namespace {
 
 constexpr long max_steps = 4'000'000;
-
-std::string format_value(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
 
 std::string format_time(double seconds)
 {
@@ -139,7 +133,7 @@ Thresholds thresholds_from_header(const kit::Header& header, double vdd)
     auto same = [&](double rise, double fall, const char* name) {
         if (rise != fall)
             throw std::runtime_error(std::string("library ") + header.library_name + " has " + name + " rise "
-                                     + format_value(rise) + " but fall " + format_value(fall)
+                                     + spice::short_number(rise) + " but fall " + spice::short_number(fall)
                                      + "; the solver takes one value for both edges");
     };
     same(header.input_threshold_rise, header.input_threshold_fall, "input_threshold_pct");
@@ -148,8 +142,8 @@ Thresholds thresholds_from_header(const kit::Header& header, double vdd)
     same(header.slew_upper_rise, header.slew_upper_fall, "slew_upper_threshold_pct");
     if (header.input_threshold_rise != header.output_threshold_rise)
         throw std::runtime_error("library " + header.library_name + " has input threshold "
-                                 + format_value(header.input_threshold_rise) + "% but output threshold "
-                                 + format_value(header.output_threshold_rise) + "%");
+                                 + spice::short_number(header.input_threshold_rise) + "% but output threshold "
+                                 + spice::short_number(header.output_threshold_rise) + "%");
 
     Thresholds thresholds;
     thresholds.vdd = vdd;
@@ -158,16 +152,16 @@ Thresholds thresholds_from_header(const kit::Header& header, double vdd)
     thresholds.slew_upper_pct = header.slew_upper_rise;
     thresholds.slew_derate = header.slew_derate;
     if (!(vdd > 0))
-        throw std::runtime_error("supply of " + format_value(vdd) + " V for library " + header.library_name);
+        throw std::runtime_error("supply of " + spice::short_number(vdd) + " V for library " + header.library_name);
     if (!(thresholds.slew_lower_pct > 0 && thresholds.slew_lower_pct < thresholds.delay_pct
           && thresholds.delay_pct < thresholds.slew_upper_pct && thresholds.slew_upper_pct < 100))
         throw std::runtime_error("library " + header.library_name + " has thresholds out of order: slew "
-                                 + format_value(thresholds.slew_lower_pct) + "% to "
-                                 + format_value(thresholds.slew_upper_pct) + "%, delay "
-                                 + format_value(thresholds.delay_pct) + "%");
+                                 + spice::short_number(thresholds.slew_lower_pct) + "% to "
+                                 + spice::short_number(thresholds.slew_upper_pct) + "%, delay "
+                                 + spice::short_number(thresholds.delay_pct) + "%");
     if (!(thresholds.slew_derate > 0 && thresholds.slew_derate <= 1))
         throw std::runtime_error("library " + header.library_name + " has slew_derate_from_library "
-                                 + format_value(thresholds.slew_derate));
+                                 + spice::short_number(thresholds.slew_derate));
     return thresholds;
 }
 
@@ -177,7 +171,7 @@ double ramp_duration(double slew, const Thresholds& thresholds)
     if (!(span > 0) || !(thresholds.slew_derate > 0))
         throw std::invalid_argument("thresholds give no slew span");
     if (!(slew >= 0) || !std::isfinite(slew))
-        throw std::invalid_argument("slew of " + format_value(slew) + " s");
+        throw std::invalid_argument("slew of " + spice::short_number(slew) + " s");
     return slew * thresholds.slew_derate / span;
 }
 
@@ -241,21 +235,21 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
     Network network = assemble(spef, stimulus);
     Window window = chosen ? *chosen : window_for(spef, stimulus);
     if (!(window.step > 0) || !(window.end >= window.step) || !(window.tau >= 0) || !std::isfinite(window.end))
-        throw std::runtime_error("window ends at " + format_value(window.end) + " s with a step of "
-                                 + format_value(window.step) + " s and tau " + format_value(window.tau) + " s");
+        throw std::runtime_error("window ends at " + spice::short_number(window.end) + " s with a step of "
+                                 + spice::short_number(window.step) + " s and tau " + spice::short_number(window.tau) + " s");
     long steps = static_cast<long>(std::floor(window.end / window.step * (1 + 1e-12)));
     if (steps > max_steps)
-        throw std::runtime_error("window of " + format_value(window.end) + " s at a step of "
-                                 + format_value(window.step) + " s takes " + std::to_string(steps)
+        throw std::runtime_error("window of " + spice::short_number(window.end) + " s at a step of "
+                                 + spice::short_number(window.step) + " s takes " + std::to_string(steps)
                                  + " steps, more than " + std::to_string(max_steps));
     if (!(thresholds.vdd > 0) || !(thresholds.slew_lower_pct > 0)
         || !(thresholds.slew_lower_pct < thresholds.delay_pct) || !(thresholds.delay_pct < thresholds.slew_upper_pct)
         || !(thresholds.slew_upper_pct < 100) || !(thresholds.slew_derate > 0))
-        throw std::runtime_error("thresholds out of order: supply " + format_value(thresholds.vdd) + " V, slew "
-                                 + format_value(thresholds.slew_lower_pct) + "% to "
-                                 + format_value(thresholds.slew_upper_pct) + "%, delay "
-                                 + format_value(thresholds.delay_pct) + "%, derate "
-                                 + format_value(thresholds.slew_derate));
+        throw std::runtime_error("thresholds out of order: supply " + spice::short_number(thresholds.vdd) + " V, slew "
+                                 + spice::short_number(thresholds.slew_lower_pct) + "% to "
+                                 + spice::short_number(thresholds.slew_upper_pct) + "%, delay "
+                                 + spice::short_number(thresholds.delay_pct) + "%, derate "
+                                 + spice::short_number(thresholds.slew_derate));
     const double vdd = thresholds.vdd;
     const double step = window.step;
 
@@ -284,10 +278,10 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
             double low = std::min(ramp.from, ramp.to), high = std::max(ramp.from, ramp.to);
             bool spans = low < probe.lower.level && high > probe.upper.level;
             if (mode == Mode::Switching && !spans)
-                throw std::runtime_error("drive of net " + entry.net->name + " ramps from " + format_value(ramp.from)
-                                         + " V to " + format_value(ramp.to) + " V, which does not span the thresholds "
-                                         + format_value(probe.lower.level) + " V to "
-                                         + format_value(probe.upper.level) + " V");
+                throw std::runtime_error("drive of net " + entry.net->name + " ramps from " + spice::short_number(ramp.from)
+                                         + " V to " + spice::short_number(ramp.to) + " V, which does not span the thresholds "
+                                         + spice::short_number(probe.lower.level) + " V to "
+                                         + spice::short_number(probe.upper.level) + " V");
         }
         probes.push_back(std::move(probe));
     }
@@ -433,15 +427,15 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
                     std::swap(order[0], order[2]);
                 for (const Crossing* crossing : order)
                     if (std::isnan(crossing->last)) {
-                        missing = where + " has not crossed " + format_value(crossing->level) + " V " + sense;
+                        missing = where + " has not crossed " + spice::short_number(crossing->level) + " V " + sense;
                         break;
                     }
             }
             if (missing.empty() && probe.net->drive && std::fabs(level - probe.final_level) > 0.01 * vdd)
-                missing = where + " has not settled within 1% of VDD of " + format_value(probe.final_level)
-                          + " V (at " + format_value(level) + " V)";
+                missing = where + " has not settled within 1% of VDD of " + spice::short_number(probe.final_level)
+                          + " V (at " + spice::short_number(level) + " V)";
             if (missing.empty() && mode == Mode::Glitch && !probe.switching)
-                missing = where + " still moves (" + format_value(movement[&probe - probes.data()].range() * 1e3)
+                missing = where + " still moves (" + spice::short_number(movement[&probe - probes.data()].range() * 1e3)
                           + " mV over the last " + format_time(window.tau) + ")";
             if (!missing.empty())
                 break;

@@ -63,6 +63,23 @@ std::string read_template(const std::string& name)
     return text.str();
 }
 
+std::string short_number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string read_text(const std::filesystem::path& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error("cannot read " + path.string());
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
 std::string number(double value)
 {
     char text[32];
