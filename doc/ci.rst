@@ -80,6 +80,51 @@ step must be made cheaper (fewer refinement checks in flat parts of a table,
 or side states run in one deck with their arc), as the architecture requires,
 and the figures here measured again.
 
-The ``signoff`` step is short because neither configuration has a spec bench
-yet. Its arcs, logic and reference checks on the written libraries take the
-8 s shown.
+In that run the ``signoff`` step was short because neither configuration had
+a spec bench yet. Its arcs, logic and reference checks on the written
+libraries took the 8 s shown.
+
+With the wire and the linear solver
+-----------------------------------
+
+The CI run of commit 63cd723 on a clean clone (``CI=true taskset -c 0,1 bash
+.ci/run``, 2026-12-22, empty ccache, no apt installs) passed in 723 s. It adds
+the SPEF totals to the own checks, and to ``signoff run`` the
+``solver_linear`` spec row at every corner of both configurations and the
+``spef_capacitance_unit`` fault in ``signoff/hd.toml``.
+
+.. list-table:: Step times of the run of commit 63cd723 on 2 cores
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Budget on 2 cores
+   * - apt and build (ccache cold)
+     - 97 s
+     - 6 min
+   * - unit tests (171 tests)
+     - 3 s
+     - 1 min
+   * - extraction of the 12 cells
+     - 4 s
+     - 1 min
+   * - NLDM library (24,512 transient analyses in 91 decks)
+     - 408 s
+     - 14 min
+   * - own checks (pin capacitance, max_capacitance, SPEF totals)
+     - 12 s
+     - 2 min
+   * - ``signoff run`` on both configurations, with the fault
+     - 199 s
+     - 8 min and 10 min for the faults
+   * - total
+     - 723 s
+     - 50 min
+
+The bench of the ``solver_linear`` row took 89 s for hd and 90 s for hdll,
+about 30 s a corner. The fault took 17 s, because ccache served the rebuild of
+every file but the patched one. Within ``signoff run``, the logic check took
+65 s for each configuration, while the whole ``signoff`` step of the first run
+took 8 s. The cause of that growth was not looked into. The build
+took 97 s against 42 s in the first run, with 171 tests and four new source
+folders to compile.

@@ -254,3 +254,80 @@ Hand checks
        coupling over its total capacitance
    * - Solver.SingleRcMatchesAnalyticWithBothMethods
      - one resistor and one capacitor reach 50% at RC ln 2
+
+Measured
+--------
+
+The figures come from the CI run of commit 63cd723 on a clean clone
+(``CI=true taskset -c 0,1 bash .ci/run``, 2026-12-22), from the logs that
+``signoff run`` keeps under ``build/signoff/NAME/spec/solver_linear/CORNER/``,
+and for sky130_fd_sc_hdll also from the CI run of commit b5a828e, which ran
+the same bench. Each corner compared 8,112 figures in 816 cases. In 144 glitch
+figures neither run came back across half height (floating victims), so no
+width was compared there.
+
+.. list-table:: Worst error of the solver against ngspice, as a share of the bound
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - Overall
+     - Backward Euler
+     - Trapezoidal
+     - L
+     - pi
+     - T
+   * - sky130_fd_sc_hd
+     - tt, ss and ff
+     - 0.0247
+     - 0.0247
+     - 0.0064
+     - 0.0242
+     - 0.0247
+     - 0.0243
+   * - sky130_fd_sc_hdll
+     - tt_025C_1v80
+     - 0.0304
+     - 0.0304
+     - 0.0048
+     - 0.0293
+     - 0.0304
+     - 0.0298
+   * - sky130_fd_sc_hdll
+     - ss_n40C_1v44
+     - 0.0312
+     - 0.0312
+     - 0.0048
+     - 0.0295
+     - 0.0312
+     - 0.0304
+   * - sky130_fd_sc_hdll
+     - ff_100C_1v95
+     - 0.0305
+     - 0.0305
+     - 0.0048
+     - 0.0295
+     - 0.0305
+     - 0.0292
+
+The networks are linear and the thresholds are shares of VDD, so the figures
+hardly change with the corner. The worst backward Euler case of
+sky130_fd_sc_hd is the victim slew of met2_1000_near_driver as one pi segment
+in opposite switching (161.910 ps against 161.710 ps), and the worst
+trapezoidal case is an aggressor delay of met2_1000_three as one T segment
+(92.228 ps against 92.257 ps).
+
+One solver run of met2_1000_three as 50 pi segments a line, opposite switching
+with the victim rising, took 0.10 to 0.52 s, and one ngspice run of the same
+network, including its start, 0.14 to 0.58 s. The spread comes from the other
+benches and checks that shared the 2 cores.
+
+``epoxy-seam check-spef`` passed 56 of 56 nets in the same run (6 routes, 2
+kits, 2 units). Every total from the reader agreed with the route to the
+printed digit, and OpenSTA's agreed to its last printed digit (at most
+0.003%). The ``spef_capacitance_unit`` fault was caught in ``signoff run
+signoff/hd.toml``, where ``check-spef`` exited with 1 and printed that the
+SPEF totals disagree in 1 PF, 1 KOHM. With the patch applied by hand to a
+scratch copy, every picofarad total of the reader was 1000 times low (232.086
+fF read as 0.232086 fF for the met2_1000_three victim), and every femtofarad
+file still passed.
