@@ -62,20 +62,6 @@ std::string percent(double fraction)
     return text;
 }
 
-std::vector<fs::path> route_cases(const fs::path& folder)
-{
-    if (!fs::is_directory(folder))
-        throw std::runtime_error("cannot read route cases: no folder " + folder.string());
-    std::vector<fs::path> cases;
-    for (const fs::directory_entry& entry : fs::directory_iterator(folder))
-        if (entry.is_regular_file() && entry.path().extension() == ".toml")
-            cases.push_back(entry.path());
-    std::sort(cases.begin(), cases.end());
-    if (cases.empty())
-        throw std::runtime_error("no route cases (*.toml) in " + folder.string());
-    return cases;
-}
-
 struct Tally {
     int pass = 0;
     int fail = 0;
@@ -167,7 +153,7 @@ int check_spef_command(const Context& context)
     const fs::path output = context.build / "spef" / "check";
     Tally tally;
     int files = 0;
-    for (const fs::path& path : route_cases(folder)) {
+    for (const fs::path& path : wire::route_cases(folder)) {
         // write the route in both units
         wire::Route route;
         std::map<std::string, fs::path> written;

@@ -342,17 +342,8 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
     };
 
     // read routes
-    std::vector<fs::path> files;
-    if (!fs::is_directory(settings.routes))
-        throw std::runtime_error("route folder " + settings.routes.string() + " does not exist");
-    for (const fs::directory_entry& entry : fs::directory_iterator(settings.routes))
-        if (entry.is_regular_file() && entry.path().extension() == ".toml")
-            files.push_back(entry.path());
-    std::sort(files.begin(), files.end());
-    if (files.empty())
-        throw std::runtime_error("no route case in " + settings.routes.string());
     std::vector<wire::Route> routes;
-    for (const fs::path& file : files)
+    for (const fs::path& file : wire::route_cases(settings.routes))
         routes.push_back(wire::read_route(file));
     std::vector<std::string> needed_routes = settings.slow_routes;
     needed_routes.insert(needed_routes.end(), {settings.late_route, settings.loaded_route, settings.timing_route});

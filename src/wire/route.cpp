@@ -220,4 +220,18 @@ Route read_route(const std::filesystem::path& path)
     return Reader(path).read();
 }
 
+std::vector<std::filesystem::path> route_cases(const std::filesystem::path& folder)
+{
+    if (!std::filesystem::is_directory(folder))
+        throw std::runtime_error("cannot read route cases: no folder " + folder.string());
+    std::vector<std::filesystem::path> cases;
+    for (const std::filesystem::directory_entry& entry : std::filesystem::directory_iterator(folder))
+        if (entry.is_regular_file() && entry.path().extension() == ".toml")
+            cases.push_back(entry.path());
+    std::sort(cases.begin(), cases.end());
+    if (cases.empty())
+        throw std::runtime_error("no route cases (*.toml) in " + folder.string());
+    return cases;
+}
+
 }

@@ -38,4 +38,7 @@ struct Route {
 // TOML case file under tests/cases/routes; throws std::runtime_error naming the file and key
 Route read_route(const std::filesystem::path& path);
 
+// the *.toml files of a folder, sorted; throws on a missing folder or one with no case
+std::vector<std::filesystem::path> route_cases(const std::filesystem::path& folder);
+
 }

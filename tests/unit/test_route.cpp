@@ -1,6 +1,7 @@
 // Route case reader tests
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <fstream>
 #include <iostream>
 #include <string>
@@ -123,6 +124,16 @@ TEST(Route, BadCasesFailNamingFileAndKey)
             EXPECT_NE(message.find(bad.words), std::string::npos) << message;
         }
     }
+}
+
+TEST(Route, CaseListIsSortedAndFailsOnMissingOrEmptyFolder)
+{
+    std::cout << "list the route cases, then a missing and an empty folder" << std::endl;
+    auto cases = wire::route_cases(test::case_file("routes"));
+    ASSERT_GE(cases.size(), 2u);
+    EXPECT_TRUE(std::is_sorted(cases.begin(), cases.end()));
+    EXPECT_THROW(wire::route_cases(test::case_file("routes/no_such_folder")), std::runtime_error);
+    EXPECT_THROW(wire::route_cases(test::case_file("pending")), std::runtime_error);
 }
 
 TEST(Route, MissingFileFails)
