@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "driver/stage.hpp"
 #include "kit/header.hpp"
 #include "wire/spef.hpp"
 
@@ -51,9 +52,24 @@ struct Drive {
     Ramp ramp;
 };
 
+// a Newton solve at one step that did not converge within its iteration limit
+struct NewtonFailed : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// a driver stage's table between the ramp on its input pin and the net's driver node. The
+// Miller capacitor takes the value of the output's edge; a held input takes the edge that
+// ends at its held level (miller_rise when the output rests high).
+struct TableDrive {
+    std::string net;
+    const driver::Stage* stage = nullptr;
+    Ramp input;
+};
+
 // nets without a drive float from their initial level (volts)
 struct Stimulus {
     std::vector<Drive> drives;
+    std::vector<TableDrive> tables;
     std::map<std::string, double> initial;
     std::map<std::string, double> loads;   // extra capacitance to ground at a node, farads
 };

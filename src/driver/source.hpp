@@ -1,0 +1,19 @@
+// Table driver as ngspice lines
+#pragma once
+
+#include <string>
+
+#include "driver/stage.hpp"
+
+namespace epoxy::driver {
+
+// ngspice lines of one table driver: a behavioural current source from ground into `output`
+// that sums, over the input rows, a hat function of v(input) times a pwl of v(output) along
+// the row, which is bilinear interpolation cell by cell; then the Miller capacitor from
+// `input` to `output` for the given output edge and the output capacitor. Element names start
+// with `prefix`. ngspice's pwl extrapolates past its ends, so a deck that uses these lines
+// must check that its nodes stayed inside the table.
+std::string table_source(const Stage& stage, const std::string& prefix, const std::string& input,
+                         const std::string& output, bool output_rising);
+
+}
