@@ -3,6 +3,7 @@
 
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -10,6 +11,7 @@
 #include "characterise/bench.hpp"
 #include "characterise/grid.hpp"
 #include "characterise/table.hpp"
+#include "driver/stage.hpp"
 
 namespace epoxy::characterise {
 
@@ -19,6 +21,10 @@ struct ArcTables {
     std::string reason;
     Table cell_rise, rise_transition, cell_fall, fall_transition;
     int simulated = 0;                     // transient runs spent on this arc
+    // the driver stage, present only when it passed its unseen-point check; otherwise the
+    // reason, with the measured error, that keeps it out of the library
+    std::optional<driver::Stage> stage;
+    std::string stage_reason;
 };
 
 struct PinCapacitance {
