@@ -43,6 +43,36 @@ std::vector<std::string> own_nodes(const wire::Net& net)
     return nodes;
 }
 
+// the input pin as an ideal source, the Miller capacitor from it to the driver node, and the
+// output capacitor; the table current itself is left to the Newton loop
+void stamp_table(Network& network, NetNodes& entry)
+{
+    const TableDrive& table = *entry.table;
+    const driver::Stage& stage = *table.stage;
+    entry.initial = stage.rest_level(table.input.from);
+    entry.final = stage.rest_level(table.input.to);
+
+    Source source;
+    source.node = entry.input;
+    source.ramp = &table.input;
+    source.branch = network.unknowns++;
+    network.conductance.emplace_back(entry.input, source.branch, 1.0);
+    network.conductance.emplace_back(source.branch, entry.input, 1.0);
+    network.sources.push_back(source);
+
+    stamp(network.capacitance, entry.input, entry.driver, stage.miller(output_rising(table)));
+    stamp(network.capacitance, entry.driver, -1, stage.output_cap);
+}
+
+void check_ramp(const Ramp& ramp, const std::string& what)
+{
+    if (!std::isfinite(ramp.from) || !std::isfinite(ramp.to) || !std::isfinite(ramp.start)
+        || !(ramp.duration >= 0) || !std::isfinite(ramp.duration))
+        throw std::runtime_error(what + " has a garbled ramp (from " + spice::short_number(ramp.from) + " V to "
+                                 + spice::short_number(ramp.to) + " V at " + spice::short_number(ramp.start)
+                                 + " s over " + spice::short_number(ramp.duration) + " s)");
+}
+
 }
 
 const wire::Connection& far_end(const wire::Net& net)
@@ -71,20 +101,59 @@ std::map<std::string, const Drive*> drives_by_net(const wire::Spef& spef, const 
         if (!(drive.resistance >= 0) || !std::isfinite(drive.resistance))
             throw std::runtime_error("drive of net " + drive.net + " has a series resistance of "
                                      + spice::short_number(drive.resistance) + " ohm");
-        const Ramp& ramp = drive.ramp;
-        if (!std::isfinite(ramp.from) || !std::isfinite(ramp.to) || !std::isfinite(ramp.start)
-            || !(ramp.duration >= 0) || !std::isfinite(ramp.duration))
-            throw std::runtime_error("drive of net " + drive.net + " has a garbled ramp (from "
-                                     + spice::short_number(ramp.from) + " V to " + spice::short_number(ramp.to) + " V at "
-                                     + spice::short_number(ramp.start) + " s over " + spice::short_number(ramp.duration) + " s)");
+        check_ramp(drive.ramp, "drive of net " + drive.net);
     }
     return drives;
+}
+
+std::map<std::string, const TableDrive*> tables_by_net(const wire::Spef& spef, const Stimulus& stimulus)
+{
+    std::set<std::string> names;
+    for (const wire::Net& net : spef.nets)
+        names.insert(net.name);
+    std::set<std::string> driven;
+    for (const Drive& drive : stimulus.drives)
+        driven.insert(drive.net);
+
+    std::map<std::string, const TableDrive*> tables;
+    for (const TableDrive& table : stimulus.tables) {
+        const std::string what = "table drive of net " + table.net;
+        if (!names.count(table.net))
+            throw std::runtime_error("table drive names net " + table.net + ", which the network does not have");
+        if (!tables.emplace(table.net, &table).second)
+            throw std::runtime_error("net " + table.net + " has two table drives");
+        if (driven.count(table.net))
+            throw std::runtime_error("net " + table.net + " has both a drive and a table drive");
+        if (!table.stage)
+            throw std::runtime_error(what + " has no stage");
+        check_ramp(table.input, what);
+
+        // check the stage and find both rest levels
+        const driver::Stage& stage = *table.stage;
+        try {
+            stage.check();
+            for (double level : {table.input.from, table.input.to})
+                if (!(level >= stage.input_voltage.front() && level <= stage.input_voltage.back()))
+                    throw driver::OutsideTable("input ramp from " + spice::short_number(table.input.from) + " V to "
+                                               + spice::short_number(table.input.to) + " V leaves the table's "
+                                               + spice::short_number(stage.input_voltage.front()) + " V to "
+                                               + spice::short_number(stage.input_voltage.back()) + " V");
+            stage.rest_level(table.input.from);
+            stage.rest_level(table.input.to);
+        } catch (const driver::OutsideTable& error) {
+            throw driver::OutsideTable(what + " (" + stage.name() + "): " + error.what());
+        } catch (const std::exception& error) {
+            throw std::runtime_error(what + ": " + error.what());
+        }
+    }
+    return tables;
 }
 
 Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
 {
     Network network;
     std::map<std::string, const Drive*> drives = drives_by_net(spef, stimulus);
+    std::map<std::string, const TableDrive*> tables = tables_by_net(spef, stimulus);
     if (spef.nets.empty())
         throw std::runtime_error("the network has no net");
 
@@ -104,6 +173,16 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
             entry.nodes.push_back(index);
         }
         network.nets.push_back(std::move(entry));
+    }
+
+    // add table input pins, named so that no SPEF node can take the name
+    for (NetNodes& entry : network.nets) {
+        auto table = tables.find(entry.net->name);
+        if (table == tables.end())
+            continue;
+        entry.table = table->second;
+        entry.input = static_cast<int>(network.names.size());
+        network.names.push_back("(input pin of net " + entry.net->name + ")");
     }
     network.nodes = static_cast<int>(network.names.size());
     network.unknowns = network.nodes;
@@ -205,6 +284,16 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
         if (drive != drives.end() && std::fabs(drive->second->ramp.from - level) > 1e-9)
             throw std::runtime_error("net " + name + " is driven from " + spice::short_number(drive->second->ramp.from)
                                      + " V but given an initial level of " + spice::short_number(level) + " V");
+
+        // allow the rest level's bisection error and no more than the Newton tolerance
+        auto table = tables.find(name);
+        if (table == tables.end())
+            continue;
+        double rest = table->second->stage->rest_level(table->second->input.from);
+        if (std::fabs(rest - level) > 1e-6)
+            throw std::runtime_error("net " + name + " rests at " + spice::short_number(rest)
+                                     + " V under its table drive but is given an initial level of "
+                                     + spice::short_number(level) + " V");
     }
 
     // stamp drives
@@ -213,10 +302,15 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
         if (entry.row() == entry.col())
             touching[entry.row()] += entry.value();
     for (NetNodes& entry : network.nets) {
+        if (entry.table) {
+            stamp_table(network, entry);
+            continue;
+        }
         auto drive = drives.find(entry.net->name);
         if (drive == drives.end()) {
             auto level = stimulus.initial.find(entry.net->name);
             entry.initial = level == stimulus.initial.end() ? 0 : level->second;
+            entry.final = entry.initial;
             double farads = 0;
             for (int node : entry.nodes)
                 farads += touching[node];
@@ -226,6 +320,7 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
         }
         entry.drive = drive->second;
         entry.initial = drive->second->ramp.from;
+        entry.final = drive->second->ramp.to;
         Source source;
         source.node = entry.driver;
         source.ramp = &drive->second->ramp;

@@ -22,11 +22,14 @@ struct Source {
 
 struct NetNodes {
     const wire::Net* net = nullptr;
-    const Drive* drive = nullptr;   // null for a floating net
+    const Drive* drive = nullptr;   // null for a floating or table-driven net
+    const TableDrive* table = nullptr;
+    int input = -1;                 // the table's input pin, an ideal-source node
     int driver = 0;
     int far = 0;
     std::string far_node;
     double initial = 0;             // DC level of every node of the net
+    double final = 0;               // level a driven net settles to
     std::vector<int> nodes;
 };
 
@@ -50,5 +53,11 @@ const wire::Connection& far_end(const wire::Net& net);
 
 // the drive of each named net; throws on a drive of an unknown net or two drives of one net
 std::map<std::string, const Drive*> drives_by_net(const wire::Spef& spef, const Stimulus& stimulus);
+
+// the table drive of each named net, its stage checked and its rest levels found; throws
+// naming the net on an unknown net, two table drives, a net with a drive as well, a missing or
+// garbled stage, a garbled ramp, or an input level without a rest level (OutsideTable when the
+// input ramp leaves the table)
+std::map<std::string, const TableDrive*> tables_by_net(const wire::Spef& spef, const Stimulus& stimulus);
 
 }

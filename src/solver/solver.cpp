@@ -6,6 +6,7 @@
 #include <deque>
 #include <limits>
 
+#include <Eigen/Dense>
 #include <Eigen/SparseLU>
 
 #include "solver/network.hpp"
@@ -17,6 +18,9 @@ namespace epoxy::solver {
 namespace {
 
 constexpr long max_steps = 4'000'000;
+constexpr int newton_iterations = 50;
+constexpr double newton_volts = 1e-6;
+constexpr double newton_amperes = 1e-12;
 
 std::string format_time(double seconds)
 {
@@ -112,6 +116,129 @@ void measure_glitch(NetResult& result, const std::vector<double>& values, double
     result.glitch_width = fall - rise;
 }
 
+// Newton on the table currents. The table currents enter the linear network only at the
+// driver nodes, so a step's solution is x0 + W c, with x0 the solution without them, c the
+// currents and W the columns of the inverse at the driver nodes. Each iteration is then the
+// full network's Newton iteration, solved on the few driver nodes without refactorising.
+class TableNewton {
+public:
+    explicit TableNewton(const Network& network)
+    {
+        for (const NetNodes& entry : network.nets)
+            if (entry.table)
+                tables.push_back(&entry);
+    }
+
+    bool empty() const { return tables.empty(); }
+
+    // columns of the inverse at the driver nodes, after every factorisation
+    template <typename Solver>
+    void prepare(const Solver& solver, int size)
+    {
+        const int count = static_cast<int>(tables.size());
+        columns.resize(size, count);
+        Eigen::VectorXd unit(size);
+        for (int which = 0; which < count; ++which) {
+            unit.setZero();
+            unit[tables[which]->driver] = 1;
+            columns.col(which) = solver.solve(unit);
+        }
+        coupling.resize(count, count);
+        for (int row = 0; row < count; ++row)
+            coupling.row(row) = columns.row(tables[row]->driver);
+    }
+
+    // turns the solution without table currents into the step's solution
+    void solve(Eigen::VectorXd& solution, const Eigen::VectorXd& previous, double time) const
+    {
+        const int count = static_cast<int>(tables.size());
+        Eigen::VectorXd unloaded(count), level(count), current(count), slope(count), injected(count);
+        Eigen::VectorXd iterate = previous, next;
+        for (int which = 0; which < count; ++which) {
+            unloaded[which] = solution[tables[which]->driver];
+            level[which] = previous[tables[which]->driver];
+        }
+        sample(level, time, current, slope);
+
+        double worst_change = NAN, worst_residual = NAN;
+        int worst = 0;
+        for (int iteration = 1; iteration <= newton_iterations; ++iteration) {
+            // solve the linearised currents on the driver nodes
+            Eigen::MatrixXd matrix = Eigen::MatrixXd::Identity(count, count) - coupling * slope.asDiagonal();
+            Eigen::VectorXd right = unloaded + coupling * (current - slope.cwiseProduct(level));
+            Eigen::FullPivLU<Eigen::MatrixXd> decomposition(matrix);
+            if (!decomposition.isInvertible())
+                throw NewtonFailed("net " + tables.front()->net->name + ": the linearised table currents make the "
+                                   "network singular at " + format_time(time));
+            Eigen::VectorXd solved = decomposition.solve(right);
+            injected = current + slope.cwiseProduct(solved - level);
+            next = solution + columns * injected;
+
+            // judge the change at every node and the residual at every driver node
+            level = solved;
+            sample(level, time, current, slope);
+            Eigen::VectorXd residual = (injected - current).cwiseAbs();
+            worst_change = (next - iterate).cwiseAbs().maxCoeff();
+            worst_residual = residual.maxCoeff();
+            iterate.swap(next);
+            if (worst_change < newton_volts && worst_residual < newton_amperes) {
+                solution.swap(iterate);
+                return;
+            }
+
+            // name the table furthest from converging
+            double score = -1;
+            for (int which = 0; which < count; ++which) {
+                int driver = tables[which]->driver;
+                double own = std::max(std::fabs(iterate[driver] - next[driver]) / newton_volts,
+                                      residual[which] / newton_amperes);
+                if (own > score) {
+                    score = own;
+                    worst = which;
+                }
+            }
+        }
+        throw NewtonFailed("net " + tables[worst]->net->name + ": Newton did not converge at " + format_time(time)
+                           + " within " + std::to_string(newton_iterations) + " iterations (last change "
+                           + spice::short_number(worst_change) + " V, last residual "
+                           + spice::short_number(worst_residual) + " A, limits 1e-06 V and 1e-12 A)");
+    }
+
+private:
+    void sample(const Eigen::VectorXd& level, double time, Eigen::VectorXd& current, Eigen::VectorXd& slope) const
+    {
+        for (std::size_t which = 0; which < tables.size(); ++which) {
+            const TableDrive& table = *tables[which]->table;
+            double input = table.input.at(time);
+            try {
+                driver::Stage::Sample point = table.stage->at(input, level[which]);
+                current[which] = point.current;
+                slope[which] = point.d_output;
+            } catch (const driver::OutsideTable& error) {
+                throw driver::OutsideTable("net " + tables[which]->net->name + " at " + format_time(time) + ": "
+                                           + error.what());
+            }
+        }
+    }
+
+    std::vector<const NetNodes*> tables;
+    Eigen::MatrixXd columns;
+    Eigen::MatrixXd coupling;
+};
+
+// a table drive's stage error with the net's name
+template <typename Call>
+auto naming(const TableDrive& table, Call call)
+{
+    try {
+        return call();
+    } catch (const driver::OutsideTable& error) {
+        throw driver::OutsideTable("table drive of net " + table.net + ": " + error.what());
+    } catch (const std::exception& error) {
+        throw std::runtime_error("table drive of net " + table.net + ": " + error.what());
+    }
+}
+
 }
 
 Method method_from_name(const std::string& name)
@@ -184,19 +311,45 @@ double Ramp::at(double time) const
     return from + (to - from) * (time - start) / duration;
 }
 
+bool output_rising(const TableDrive& table)
+{
+    const Ramp& input = table.input;
+    if (input.to != input.from)
+        return (input.to > input.from) != table.stage->inverting;
+    return table.stage->rest_level(input.from) > table.stage->vdd / 2;
+}
+
+double internal_delay(const TableDrive& table)
+{
+    bool rising = output_rising(table);
+    const driver::Stage& stage = *table.stage;
+    return std::log(2.0) * driver::table_resistance(stage, rising) * (stage.output_cap + stage.miller(rising));
+}
+
 Window window_for(const wire::Spef& network, const Stimulus& stimulus)
 {
     std::map<std::string, const Drive*> drives = drives_by_net(network, stimulus);
-    if (drives.empty())
+    std::map<std::string, const TableDrive*> tables = tables_by_net(network, stimulus);
+    if (drives.empty() && tables.empty())
         throw std::runtime_error("no net is driven, so there is no window to estimate");
 
     double last_ramp = 0;
     double tau = 0;
     for (const wire::Net& net : network.nets) {
         auto drive = drives.find(net.name);
-        if (drive == drives.end())
+        auto table = tables.find(net.name);
+        double resistance = 0;
+        if (drive != drives.end()) {
+            last_ramp = std::max(last_ramp, drive->second->ramp.start + drive->second->ramp.duration);
+            resistance = drive->second->resistance;
+        } else if (table != tables.end()) {
+            const TableDrive& found = *table->second;
+            double delay = naming(found, [&] { return internal_delay(found); });
+            last_ramp = std::max(last_ramp, found.input.start + found.input.duration + delay);
+            resistance = naming(found, [&] { return driver::table_resistance(*found.stage, output_rising(found)); });
+        } else {
             continue;
-        last_ramp = std::max(last_ramp, drive->second->ramp.start + drive->second->ramp.duration);
+        }
 
         // keep loads on this net's nodes
         std::map<std::string, double> extra;
@@ -211,7 +364,7 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
             if (own)
                 extra[node] += farads;
         }
-        tau = std::max(tau, wire::elmore_delay(net, far_end(net).node, drive->second->resistance, 2, extra));
+        tau = std::max(tau, wire::elmore_delay(net, far_end(net).node, resistance, 2, extra));
     }
 
     Window window;
@@ -262,24 +415,33 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         probe.net = &entry;
         probe.values.reserve(steps + 1);
         probe.values.push_back(entry.initial);
-        if (entry.drive) {
-            const Ramp& ramp = entry.drive->ramp;
-            last_ramp = std::max(last_ramp, ramp.start + ramp.duration);
-            probe.final_level = ramp.to;
-            probe.switching = ramp.to != ramp.from;
-            probe.direction = ramp.to > ramp.from ? 1 : -1;
+        const Ramp* ramp = entry.drive ? &entry.drive->ramp : entry.table ? &entry.table->input : nullptr;
+        if (ramp) {
+            // a table drive's output lags its input by the stage's own delay
+            double lag = entry.table ? naming(*entry.table, [&] { return internal_delay(*entry.table); }) : 0;
+            last_ramp = std::max(last_ramp, ramp->start + ramp->duration + lag);
+            probe.final_level = entry.final;
+            probe.switching = ramp->to != ramp->from;
+            probe.direction = entry.final > entry.initial ? 1 : -1;
         }
         probe.lower.level = vdd * thresholds.slew_lower_pct / 100;
         probe.middle.level = vdd * thresholds.delay_pct / 100;
         probe.upper.level = vdd * thresholds.slew_upper_pct / 100;
+        auto spans = [&](double from, double to) {
+            return std::min(from, to) < probe.lower.level && std::max(from, to) > probe.upper.level;
+        };
         if (probe.switching) {
             ++switching;
-            const Ramp& ramp = entry.drive->ramp;
-            double low = std::min(ramp.from, ramp.to), high = std::max(ramp.from, ramp.to);
-            bool spans = low < probe.lower.level && high > probe.upper.level;
-            if (mode == Mode::Switching && !spans)
-                throw std::runtime_error("drive of net " + entry.net->name + " ramps from " + spice::short_number(ramp.from)
-                                         + " V to " + spice::short_number(ramp.to) + " V, which does not span the thresholds "
+            if (mode == Mode::Switching && !spans(ramp->from, ramp->to))
+                throw std::runtime_error(std::string(entry.table ? "table drive" : "drive") + " of net "
+                                         + entry.net->name + " ramps from " + spice::short_number(ramp->from) + " V to "
+                                         + spice::short_number(ramp->to) + " V, which does not span the thresholds "
+                                         + spice::short_number(probe.lower.level) + " V to "
+                                         + spice::short_number(probe.upper.level) + " V");
+            if (mode == Mode::Switching && !spans(entry.initial, entry.final))
+                throw std::runtime_error("table drive of net " + entry.net->name + " moves its output from rest at "
+                                         + spice::short_number(entry.initial) + " V to rest at "
+                                         + spice::short_number(entry.final) + " V, which does not span the thresholds "
                                          + spice::short_number(probe.lower.level) + " V to "
                                          + spice::short_number(probe.upper.level) + " V");
         }
@@ -312,12 +474,18 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
     solver.factorize(euler);
     if (solver.info() != Eigen::Success)
         throw std::runtime_error("network matrix is singular: " + solver.lastErrorMessage());
+    TableNewton newton(network);
+    if (!newton.empty())
+        newton.prepare(solver, size);
 
     // start from the DC state
     Eigen::VectorXd state = Eigen::VectorXd::Zero(size);
-    for (const NetNodes& entry : network.nets)
+    for (const NetNodes& entry : network.nets) {
         for (int node : entry.nodes)
             state[node] = entry.initial;
+        if (entry.table)
+            state[entry.input] = entry.table->input.from;
+    }
     Eigen::VectorXd current = Eigen::VectorXd::Zero(size);   // capacitor current into each node
     Eigen::VectorXd right(size), next(size), change(size);
     Eigen::VectorXd charge = capacitance * state;
@@ -342,6 +510,8 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
             solver.factorize(combine(2 / step));
             if (solver.info() != Eigen::Success)
                 throw std::runtime_error("network matrix is singular: " + solver.lastErrorMessage());
+            if (!newton.empty())
+                newton.prepare(solver, size);
             trapezoidal = true;
         }
 
@@ -358,6 +528,8 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
                 right[source.branch] = level;
         }
         next = solver.solve(right);
+        if (!newton.empty())
+            newton.solve(next, state, time);
         change.noalias() = capacitance * next;
         change -= charge;
         charge += change;
@@ -389,7 +561,7 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         for (std::size_t which = 0; which < probes.size() && ready; ++which) {
             const Probe& probe = probes[which];
             double level = probe.values.back();
-            if (probe.net->drive)
+            if (probe.net->drive || probe.net->table)
                 ready = std::fabs(level - probe.final_level) <= 0.01 * vdd;
             if (mode == Mode::Switching && probe.switching)
                 ready = ready && !std::isnan(probe.lower.last) && !std::isnan(probe.middle.last)
@@ -431,7 +603,8 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
                         break;
                     }
             }
-            if (missing.empty() && probe.net->drive && std::fabs(level - probe.final_level) > 0.01 * vdd)
+            if (missing.empty() && (probe.net->drive || probe.net->table)
+                && std::fabs(level - probe.final_level) > 0.01 * vdd)
                 missing = where + " has not settled within 1% of VDD of " + spice::short_number(probe.final_level)
                           + " V (at " + spice::short_number(level) + " V)";
             if (missing.empty() && mode == Mode::Glitch && !probe.switching)
@@ -459,7 +632,7 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         net.switching = probe.switching;
         net.final_level = probe.values.back();
         if (probe.switching) {
-            const Ramp& ramp = probe.net->drive->ramp;
+            const Ramp& ramp = probe.net->drive ? probe.net->drive->ramp : probe.net->table->input;
             double driven = ramp.duration > 0
                                 ? ramp.start + ramp.duration * (probe.middle.level - ramp.from) / (ramp.to - ramp.from)
                                 : ramp.start;

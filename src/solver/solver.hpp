@@ -58,13 +58,24 @@ struct NewtonFailed : std::runtime_error {
 };
 
 // a driver stage's table between the ramp on its input pin and the net's driver node. The
-// Miller capacitor takes the value of the output's edge; a held input takes the edge that
-// ends at its held level (miller_rise when the output rests high).
+// input pin is an ideal source; the Miller capacitor joins it to the driver node, the output
+// capacitor joins the driver node to ground, and the table current flows into the driver
+// node. The net starts at the stage's rest level with the input at input.from and, when the
+// input switches, settles at the rest level with the input at input.to.
 struct TableDrive {
     std::string net;
     const driver::Stage* stage = nullptr;
     Ramp input;
 };
+
+// the output edge whose Miller capacitance and table resistance a table drive takes: the
+// output's edge when the input switches, else the edge that ends at the held output's rest
+// level (rise when it rests above VDD/2)
+bool output_rising(const TableDrive& table);
+
+// ln 2 times the table resistance times the output and Miller capacitance of that edge, the
+// delay of the stage loading itself
+double internal_delay(const TableDrive& table);
 
 // nets without a drive float from their initial level (volts)
 struct Stimulus {
@@ -85,15 +96,16 @@ struct Window {
 
 // the architecture's rule: last ramp end plus 4 times the Elmore estimate of the far-end 80%
 // crossing (series resistance as driver resistance, Miller factor 2 on coupling), step the
-// larger of 0.25 ps and end / 200000
+// larger of 0.25 ps and end / 200000. A table drive's ramp ends internal_delay later, and its
+// table resistance stands for the series resistance.
 Window window_for(const wire::Spef& network, const Stimulus& stimulus);
 
 struct NetResult {
     std::string net;
     std::string far_node;
     bool switching = false;
-    // switching: 50% of the drive's ramp to the far end's last crossing, and the last
-    // lower-to-upper (or upper-to-lower) crossings divided by the slew derate
+    // switching: 50% of the drive's ramp (a table drive's input ramp) to the far end's last
+    // crossing, and the last lower-to-upper (or upper-to-lower) crossings divided by the slew derate
     double delay = NAN;
     double slew = NAN;
     // glitch: largest excursion from the initial level (volts, signed), its time, and its full
@@ -116,7 +128,10 @@ struct Result {
     const NetResult& net(const std::string& name) const;
 };
 
-// runs the network as written; throws WindowExceeded, or std::runtime_error on a bad stimulus
+// runs the network as written. Table currents are solved by Newton at every step until every
+// node moves less than 1 uV and every table node's current balance is within 1 pA, in at most
+// 50 iterations. Throws WindowExceeded, NewtonFailed or driver::OutsideTable naming the net and
+// time, or std::runtime_error on a bad stimulus.
 Result simulate(const wire::Spef& network, const Stimulus& stimulus, Mode mode, Method method,
                 const Thresholds& thresholds, std::optional<Window> window = std::nullopt);
 
