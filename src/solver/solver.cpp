@@ -339,6 +339,7 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
         auto drive = drives.find(net.name);
         auto table = tables.find(net.name);
         double resistance = 0;
+        double stage_farads = 0;
         if (drive != drives.end()) {
             last_ramp = std::max(last_ramp, drive->second->ramp.start + drive->second->ramp.duration);
             resistance = drive->second->resistance;
@@ -347,6 +348,7 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
             double delay = naming(found, [&] { return internal_delay(found); });
             last_ramp = std::max(last_ramp, found.input.start + found.input.duration + delay);
             resistance = naming(found, [&] { return driver::table_resistance(*found.stage, output_rising(found)); });
+            stage_farads = found.stage->output_cap + found.stage->miller(naming(found, [&] { return output_rising(found); }));
         } else {
             continue;
         }
@@ -364,6 +366,9 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
             if (own)
                 extra[node] += farads;
         }
+        // the stage's own capacitance loads its driver node
+        if (stage_farads > 0)
+            extra[net.driver().node] += stage_farads;
         tau = std::max(tau, wire::elmore_delay(net, far_end(net).node, resistance, 2, extra));
     }
 

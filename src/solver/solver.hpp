@@ -97,7 +97,8 @@ struct Window {
 // the architecture's rule: last ramp end plus 4 times the Elmore estimate of the far-end 80%
 // crossing (series resistance as driver resistance, Miller factor 2 on coupling), step the
 // larger of 0.25 ps and end / 200000. A table drive's ramp ends internal_delay later, and its
-// table resistance stands for the series resistance.
+// table resistance stands for the series resistance, with the stage's output and Miller
+// capacitance on its driver node.
 Window window_for(const wire::Spef& network, const Stimulus& stimulus);
 
 struct NetResult {

@@ -393,8 +393,12 @@ TEST(SolverTable, WindowUsesTableResistanceAndInternalDelay)
         double aggressor_delay = std::log(2.0) * aggressor_ohms * (aggressor->output_cap + aggressor->miller_fall);
         EXPECT_DOUBLE_EQ(internal_delay(stimulus.tables[0]), victim_delay);
         EXPECT_DOUBLE_EQ(internal_delay(stimulus.tables[1]), aggressor_delay);
-        double tau = std::max(wire::elmore_delay(spef.net("v"), "r_v:A", victim_ohms, 2, {{"r_v:A", 2e-15}}),
-                              wire::elmore_delay(spef.net("g"), "r_g:A", aggressor_ohms, 2));
+        // the stage's output and Miller capacitance sit on its driver node
+        double victim_stage = victim->output_cap + victim->miller_rise;
+        double aggressor_stage = aggressor->output_cap + aggressor->miller_fall;
+        double tau = std::max(wire::elmore_delay(spef.net("v"), "r_v:A", victim_ohms, 2,
+                                                 {{"r_v:A", 2e-15}, {"d_v:Y", victim_stage}}),
+                              wire::elmore_delay(spef.net("g"), "r_g:A", aggressor_ohms, 2, {{"d_g:Y", aggressor_stage}}));
         double end = 100e-12 + std::max(victim_delay, aggressor_delay) + 4 * std::log(5.0) * tau;
         std::cout << "  slow stage on " << (slow_first ? "v" : "g") << ": tau " << window.tau * 1e12 << " ps, end "
                   << window.end * 1e12 << " ps, internal delays " << victim_delay * 1e12 << " and "
