@@ -126,6 +126,22 @@ double seconds_per_time_unit(std::string_view time_unit)
     throw std::invalid_argument("unknown time unit '" + std::string(time_unit) + "'");
 }
 
+double volts_per_voltage_unit(std::string_view voltage_unit)
+{
+    const std::string_view text = trim(voltage_unit);
+    double count = 0;
+    const auto [end, error] = std::from_chars(text.data(), text.data() + text.size(), count);
+    if (error != std::errc() || count <= 0)
+        throw std::invalid_argument("voltage unit '" + std::string(voltage_unit) + "' does not start with a positive number");
+
+    const std::string unit = lower(trim(text.substr(static_cast<std::size_t>(end - text.data()))));
+    if (unit == "v")
+        return count;
+    if (unit == "mv")
+        return count * 1e-3;
+    throw std::invalid_argument("unknown voltage unit '" + std::string(voltage_unit) + "'");
+}
+
 double farads_per_capacitance_unit(double scale, std::string_view unit)
 {
     if (!(scale > 0))

@@ -59,5 +59,6 @@ std::vector<std::string> cell_names(const liberty::Group& library);
 // "1ns" -> 1e-9 and (1, "pf") -> 1e-12; an unknown unit throws std::invalid_argument
 double seconds_per_time_unit(std::string_view time_unit);
 double farads_per_capacitance_unit(double scale, std::string_view unit);
+double volts_per_voltage_unit(std::string_view voltage_unit);   // "1V" -> 1, "1mV" -> 1e-3
 
 }

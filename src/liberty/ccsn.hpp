@@ -11,14 +11,27 @@
 namespace epoxy::liberty {
 
 // the stage's ccsn_first_stage or ccsn_last_stage group, in the header's units, as it goes
-// inside the output pin's timing group; `indent` spaces before each line
+// inside the output pin's timing group; `indent` spaces before each line. A stage with side
+// inputs gets them as the group's `when`.
 std::string write_stage(const driver::Stage& stage, const kit::Header& header, int indent);
 
-// every stage group inside the output pins' timing groups of one cell group, in SI units;
-// throws std::runtime_error naming the file, line and group when one is garbled or truncated
-std::vector<driver::Stage> read_stages(const Group& cell, const kit::Header& header, double vdd);
+struct StageReading {
+    // file named in messages; empty takes the cell group's own source (set when it is the root)
+    std::string source;
+    // The kit's ccsnoise groups carry no stage_output_cap, which is not a Liberty name; only
+    // then may it be missing, and output_cap is left at 0 and must not be used.
+    bool output_cap_optional = false;
+};
 
-// the library-level lines that the stage groups need (template and user attribute), empty when
+// every stage group inside the output pins' timing groups of one cell group, in SI units, with
+// the supply `vdd`; a pin without a direction counts as an output. The dc_current table must
+// hold its own index_1 and index_2, under the template "ccsn_dc" (the kit's) or
+// "ccsn_dc_RxC" of its own size. Throws std::runtime_error naming the file, line and group
+// when one is garbled or truncated.
+std::vector<driver::Stage> read_stages(const Group& cell, const kit::Header& header, double vdd,
+                                       const StageReading& reading = {});
+
+// the library-level lines that the stage groups need (user attribute and templates), empty when
 // no group uses them
 std::string stage_declarations(const std::vector<std::string>& cell_groups);
 

@@ -6,6 +6,7 @@
 #include <charconv>
 #include <memory>
 #include <system_error>
+#include <utility>
 
 namespace epoxy::liberty {
 namespace {
@@ -244,18 +245,34 @@ public:
     }
 
 private:
-    void advance() { token_ = lexer_.next(); }
+    // name the innermost open group in a lexical error, so a truncated table says whose it is
+    void advance()
+    {
+        try {
+            token_ = lexer_.next();
+        } catch (const ParseError& error) {
+            throw ParseError(error.what() + inside());
+        }
+    }
+
+    std::string inside() const
+    {
+        if (open_.empty())
+            return "";
+        return " inside group '" + open_.back().first + "' opened at line " + std::to_string(open_.back().second);
+    }
 
     [[noreturn]] void expected(const std::string& what) const
     {
         std::string found = describe(token_.kind);
         if (token_.kind == Kind::word || token_.kind == Kind::string)
             found += " '" + std::string(token_.text) + "'";
-        lexer_.fail(token_.line, "expected " + what + ", found " + found);
+        lexer_.fail(token_.line, "expected " + what + ", found " + found + inside());
     }
 
     void body(Group& group)
     {
+        open_.push_back({group.type, group.line});
         while (token_.kind != Kind::close_brace) {
             if (token_.kind == Kind::end)
                 lexer_.fail(group.line, "group '" + group.type + "' opened here is not closed by the end of the file");
@@ -269,6 +286,7 @@ private:
             advance();
             statement_tail(name, group);
         }
+        open_.pop_back();
         advance();
     }
 
@@ -279,7 +297,7 @@ private:
             advance();
             if (token_.kind != Kind::word && token_.kind != Kind::string)
                 expected("a value for '" + std::string(name.text) + "'");
-            Attribute attribute{std::string(name.text), {unescape(token_)}, false};
+            Attribute attribute{std::string(name.text), {unescape(token_)}, false, name.line};
             const int value_line = token_.line;
             advance();
             finish(name, value_line);
@@ -305,7 +323,7 @@ private:
         }
 
         finish(name, close_line);
-        parent.attributes.push_back(Attribute{std::string(name.text), std::move(values), true});
+        parent.attributes.push_back(Attribute{std::string(name.text), std::move(values), true, name.line});
     }
 
     std::vector<std::string> list(const Token& name)
@@ -340,6 +358,7 @@ private:
 
     Lexer lexer_;
     Token token_;
+    std::vector<std::pair<std::string, int>> open_;   // type and line of each group being read
 };
 
 std::string where(const Group& group)

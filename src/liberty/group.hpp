@@ -18,6 +18,7 @@ struct Attribute {
     std::string name;
     std::vector<std::string> values;
     bool complex = false;
+    int line = 0;
 };
 
 struct Group {

@@ -7,6 +7,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "liberty/ccsn.hpp"
+
 namespace epoxy::liberty {
 
 std::string format_number(double value)
@@ -14,6 +16,25 @@ std::string format_number(double value)
     char text[32];
     std::snprintf(text, sizeof text, "%.7g", value);
     return text;
+}
+
+std::string table_template(const std::string& stem, const std::string& variable_1, const std::string& variable_2,
+                           int rows, int columns)
+{
+    auto counting = [](int count) {
+        std::string text = "\"";
+        for (int k = 1; k <= count; ++k)
+            text += (k > 1 ? ", " : "") + std::to_string(k);
+        return text + "\"";
+    };
+    std::ostringstream out;
+    out << "    lu_table_template (\"" << stem << "_" << rows << "x" << columns << "\") {\n"
+        << "        variable_1 : " << variable_1 << ";\n"
+        << "        variable_2 : " << variable_2 << ";\n"
+        << "        index_1(" << counting(rows) << ");\n"
+        << "        index_2(" << counting(columns) << ");\n"
+        << "    }\n";
+    return out.str();
 }
 
 namespace {
@@ -119,6 +140,16 @@ std::string write_cell(const kit::Cell& cell, double area, const characterise::C
             write_table(timing, "rise_transition", arc.rise_transition);
             write_table(timing, "cell_fall", arc.cell_fall);
             write_table(timing, "fall_transition", arc.fall_transition);
+            if (arc.stage) {
+                // name the side inputs only where a single state does not follow from the arc
+                if (arc.stage->related_pin != arc.arc.related_pin || arc.stage->output_pin != arc.arc.output_pin)
+                    throw std::invalid_argument(cell.name + " arc " + arc.arc.related_pin + " to " + arc.arc.output_pin +
+                                                " holds the stage of " + arc.stage->name());
+                driver::Stage stage = *arc.stage;
+                if (arc.arc.states.size() < 2)
+                    stage.side.clear();
+                timing << write_stage(stage, header, 12);
+            }
             out << "            timing () {\n"
                 << "            related_pin : \"" << arc.arc.related_pin << "\";\n"
                 << "            timing_sense : \"" << arc.arc.timing_sense << "\";\n"
@@ -175,20 +206,9 @@ std::string write_library(const kit::Header& header, const kit::Corner& corner,
     for (const std::string& group : cell_groups)
         for (std::sregex_iterator match(group.begin(), group.end(), shape_pattern), end; match != end; ++match)
             shapes.insert({std::stoi((*match)[1]), std::stoi((*match)[2])});
-    for (auto [rows, columns] : shapes) {
-        auto counting = [](int count) {
-            std::string text = "\"";
-            for (int k = 1; k <= count; ++k)
-                text += (k > 1 ? ", " : "") + std::to_string(k);
-            return text + "\"";
-        };
-        out << "    lu_table_template (\"delay_template_" << rows << "x" << columns << "\") {\n"
-            << "        variable_1 : input_net_transition;\n"
-            << "        variable_2 : total_output_net_capacitance;\n"
-            << "        index_1(" << counting(rows) << ");\n"
-            << "        index_2(" << counting(columns) << ");\n"
-            << "    }\n";
-    }
+    for (auto [rows, columns] : shapes)
+        out << table_template("delay_template", "input_net_transition", "total_output_net_capacitance", rows, columns);
+    out << stage_declarations(cell_groups);
 
     for (const std::string& group : cell_groups)
         out << group;

@@ -20,4 +20,9 @@ std::string write_library(const kit::Header& header, const kit::Corner& corner,
 
 std::string format_number(double value);
 
+// a library-level lu_table_template named STEM_RxC whose indices only count, since every
+// table gives its own
+std::string table_template(const std::string& stem, const std::string& variable_1, const std::string& variable_2,
+                           int rows, int columns);
+
 }
