@@ -78,5 +78,7 @@ int spef_command(const Context& context);
 int solve_command(const Context& context);
 int bench_linear_command(const Context& context);
 int check_spef_command(const Context& context);
+int check_drivers_command(const Context& context);
+int compare_kit_drivers_command(const Context& context);
 
 }

@@ -39,6 +39,10 @@ const std::map<std::string, Command>& commands()
                                                                                 "route case"}},
         {"check-spef", {app::check_spef_command, app::check_spef_options, "SPEF totals of every route case against "
                                                                           "OpenSTA's reading"}},
+        {"check-drivers", {app::check_drivers_command, {}, "driver stage reports against signoff/pending and the "
+                                                           "written libraries"}},
+        {"compare-kit-drivers", {app::compare_kit_drivers_command, {}, "our dc_current at sky130_fd_sc_hd "
+                                                                       "ss_n40C_1v60 against the kit's CCS noise"}},
     };
     return table;
 }

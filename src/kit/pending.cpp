@@ -60,4 +60,24 @@ std::vector<LeftOutCorner> left_out_corners(const std::filesystem::path& pending
     return corners;
 }
 
+std::map<std::string, std::string> left_out_stages(const std::filesystem::path& pending)
+{
+    static const std::string prefix = "epoxy:driver:";
+    static const std::regex item(R"(^[A-Za-z0-9_]+/[A-Za-z0-9_]+/[A-Za-z0-9_]+/[A-Za-z0-9_]+$)");
+    std::map<std::string, std::string> stages;
+    for (const auto& [key, reason] : rows(pending)) {
+        if (key.rfind(prefix, 0) != 0)
+            continue;
+        // rows of the whole area, such as epoxy:driver:select_and_enable, name no stage
+        std::string name = key.substr(prefix.size());
+        if (name.find('/') == std::string::npos)
+            continue;
+        if (!std::regex_match(name, item))
+            throw std::runtime_error(pending.string() + ": row " + key + " is not epoxy:driver:KIT/CORNER/CELL/RELATED");
+        if (!stages.emplace(name, reason).second)
+            throw std::runtime_error(pending.string() + ": row " + key + " stands twice");
+    }
+    return stages;
+}
+
 }

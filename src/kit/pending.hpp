@@ -25,4 +25,10 @@ struct LeftOutCorner {
 };
 std::vector<LeftOutCorner> left_out_corners(const std::filesystem::path& pending);
 
+// the project's epoxy:driver:KIT/CORNER/CELL/RELATED rows of driver stages left out of the
+// library, keyed by KIT/CORNER/CELL/RELATED, with their reasons. Rows without a slash
+// (epoxy:driver:select_and_enable) concern the whole area and are not returned; a row with a
+// slash in another form throws.
+std::map<std::string, std::string> left_out_stages(const std::filesystem::path& pending);
+
 }

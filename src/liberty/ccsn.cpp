@@ -1,7 +1,6 @@
 // CCS noise stage groups
 #include "liberty/ccsn.hpp"
 
-#include <cmath>
 #include <map>
 #include <regex>
 #include <set>
@@ -103,6 +102,22 @@ std::vector<double> list(const Attribute& attribute, const Place& place)
     }
 }
 
+// the first entry of a list that is not one number, quoted
+std::string first_garbled(const std::string& list)
+{
+    std::istringstream entries(list);
+    std::string entry;
+    for (int column = 1; std::getline(entries, entry, ','); ++column) {
+        try {
+            if (numbers(entry).size() == 1)
+                continue;
+        } catch (const ParseError&) {
+        }
+        return "entry " + std::to_string(column) + " '" + entry + "' is not a number";
+    }
+    return "an empty entry";
+}
+
 const Attribute& required(const Group& group, const std::string& name, const Place& place)
 {
     const Attribute* found = group.attribute(name);
@@ -139,8 +154,8 @@ void read_table(const Group& table, driver::Stage& stage, double volts, double a
         std::vector<double> numbers_of_row;
         try {
             numbers_of_row = numbers(values.values[row]);
-        } catch (const ParseError& error) {
-            place.fail(values.line, "values row " + std::to_string(row + 1) + ": " + error.what());
+        } catch (const ParseError&) {
+            place.fail(values.line, "values row " + std::to_string(row + 1) + ": " + first_garbled(values.values[row]));
         }
         if (numbers_of_row.size() != outputs.size())
             place.fail(values.line, "values row " + std::to_string(row + 1) + " has " +

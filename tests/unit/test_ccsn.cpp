@@ -248,7 +248,7 @@ TEST(Ccsn, GarbledGroupsFailNamingFileLineAndGroup)
         {"missing index_2", garbled("index_2(", "index_3("), table_line,
          "dc_current of " + stage_name + ": missing index_2"},
         {"non-numeric value", garbled("values(\"", "values(\"0.1x, "), values_line,
-         "dc_current of " + stage_name + ": values row 1: not a number: '0.1x'"},
+         "dc_current of " + stage_name + ": values row 1: entry 1 '0.1x' is not a number"},
         {"unknown template", garbled("ccsn_dc_21x41", "ccsn_dc_21x40"), table_line,
          "dc_current of " + stage_name + ": unknown template \"ccsn_dc_21x40\""},
         {"missing dc_current", garbled("dc_current (", "dc_voltage ("), stage_line,
