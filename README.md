@@ -23,6 +23,8 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | `solve FILE.spef` | runs the solver with ideal ramp drivers and prints delay, slew and glitch at every far end for each switching case |
 | `bench-linear` | the solver against ngspice on every route case, the bench of the `solver_linear` spec row |
 | `check-spef` | own check of every route case's SPEF totals against the route and OpenSTA, in both units |
+| `check-drivers` | own check of the driver stage reports (`build/char/KIT/CORNER/CELL.drivers`) against `signoff/pending` and the written libraries |
+| `compare-kit-drivers` | our `dc_current` and Miller capacitance at sky130_fd_sc_hd ss_n40C_1v60 (`build/drivers`) against the kit's CCS noise library |
 | `header`, `twin` | print a kit header, map a cell to its twin |
 
 `doc/wire_and_solver.rst` describes the route cases, the ladder, SPEF and the solver.
