@@ -64,27 +64,29 @@ int check_drivers_command(const Context& context)
     const std::map<std::string, std::string> stages = kit::left_out_stages(pending);
     const kit::LeftOut cells_left_out = kit::left_out_cells(pending);
     int judged = 0, failures = 0;
-    std::set<std::string> judged_jobs, judged_cells, skipped_cells;
+    std::set<std::string> judged_jobs, judged_cells;
 
     for (const Job& job : jobs_for(context)) {
         const std::string job_key = job.kit->name + "/" + job.corner.name;
-        if (corner_left_out(job)) {
-            std::cout << job.kit->name << " " << job.corner.name << ": left out by signoff/pending, not judged\n";
-            continue;
-        }
         judged_jobs.insert(job_key);
         const fs::path folder = context.build / "char" / job.kit->name / job.corner.name;
 
-        // read the written library
+        // Read the written library. A corner without one still has its reports judged, because the
+        // solver benches drive their routes with its stages.
         std::optional<liberty::Group> library;
         std::optional<kit::Header> header;
         const fs::path library_file = library_path(job, context.build);
-        try {
-            library = liberty::read_file(library_file);
-            header = kit::read_header(*library);
-        } catch (const std::exception& error) {
-            std::cout << job.kit->name << " " << job.corner.name << ": FAIL: " << error.what() << "\n";
-            ++failures;
+        if (corner_left_out(job)) {
+            std::cout << job.kit->name << " " << job.corner.name
+                      << ": no library by signoff/pending; reports judged alone\n";
+        } else {
+            try {
+                library = liberty::read_file(library_file);
+                header = kit::read_header(*library);
+            } catch (const std::exception& error) {
+                std::cout << job.kit->name << " " << job.corner.name << ": FAIL: " << error.what() << "\n";
+                ++failures;
+            }
         }
 
         std::vector<std::string> cells;
@@ -97,11 +99,9 @@ int check_drivers_command(const Context& context)
         for (const std::string& cell : cells) {
             const std::string key = job_key + "/" + cell;
             const std::string prefix = job.kit->name + " " + job.corner.name + " " + cell;
-            if (cells_left_out.count({cell, job.corner.name})) {
-                std::cout << prefix << ": left out of the library by signoff/pending, not judged\n";
-                skipped_cells.insert(key);
-                continue;
-            }
+            bool in_library = library && !cells_left_out.count({cell, job.corner.name});
+            if (library && !in_library)
+                std::cout << prefix << ": left out of the library by signoff/pending; report judged alone\n";
             judged_cells.insert(key);
             try {
                 driver::CellEvidence evidence;
@@ -113,7 +113,7 @@ int check_drivers_command(const Context& context)
                         evidence.pending[name.substr(key.size() + 1)] = reason;
 
                 // the library's timing groups, whose stages must read
-                if (library) {
+                if (in_library) {
                     const liberty::Group* written = library->child("cell", cell);
                     if (!written)
                         throw std::runtime_error("not in the written library " + library_file.string());
@@ -140,7 +140,7 @@ int check_drivers_command(const Context& context)
         std::size_t cell_end = name.rfind('/');
         std::size_t job_end = name.rfind('/', cell_end - 1);
         std::string cell_key = name.substr(0, cell_end);
-        if (!judged_jobs.count(name.substr(0, job_end)) || judged_cells.count(cell_key) || skipped_cells.count(cell_key))
+        if (!judged_jobs.count(name.substr(0, job_end)) || judged_cells.count(cell_key))
             continue;
         std::cout << "epoxy:driver:" << name << ": FAIL; stale row: no characterised cell " << cell_key << "\n";
         ++failures;
