@@ -13,30 +13,6 @@ namespace fs = std::filesystem;
 
 namespace epoxy::app {
 
-namespace {
-
-std::string environment(const char* name)
-{
-    const char* value = std::getenv(name);
-    return value ? value : "";
-}
-
-double parse_supply(const std::string& text)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != text.size() || !(value > 0))
-        throw std::runtime_error("SIGNOFF_VDD '" + text + "' is not a supply in volts");
-    return value;
-}
-
-}
-
 options::options_description bench_linear_options()
 {
     options::options_description described("bench-linear");
@@ -47,23 +23,11 @@ options::options_description bench_linear_options()
 
 int bench_linear_command(const Context& context)
 {
-    // pick kit, corner and supply
-    if (context.kits.size() != 1)
-        throw std::runtime_error("bench-linear needs one --kit");
-    std::string corner_name = environment("SIGNOFF_CORNER");
-    if (corner_name.empty()) {
-        if (context.corners.size() != 1)
-            throw std::runtime_error("bench-linear needs one --corner when SIGNOFF_CORNER is not set");
-        corner_name = context.corners.front();
-    }
-    const kit::Kit& kit = kit::kit(context.kits.front());
-    const kit::Corner& corner = kit::corner(corner_name);
-    std::string supply = environment("SIGNOFF_VDD");
-    double vdd = supply.empty() ? corner.voltage : parse_supply(supply);
-
-    // read the kit header
-    const fs::path liberty = kit.liberty(corner);
-    kit::Header header = kit::read_header(liberty::read_file(liberty));
+    const BenchCorner bench = bench_corner(context, "bench-linear");
+    const kit::Kit& kit = *bench.kit;
+    const kit::Corner& corner = bench.corner;
+    const double vdd = bench.vdd;
+    const kit::Header& header = bench.header;
 
     boundary::LinearBenchSettings settings;
     settings.thresholds = solver::thresholds_from_header(header, vdd);

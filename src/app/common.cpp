@@ -1,6 +1,7 @@
 // Shared parts of the subcommands
 #include "app/common.hpp"
 
+#include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -13,6 +14,44 @@ namespace fs = std::filesystem;
 namespace epoxy::app {
 
 const std::vector<std::string> mission_cells = {"inv_2", "nand2_4", "a21oi_2", "mux2i_1", "ebufn_2", "dfrtp_1"};
+
+std::string environment(const char* name)
+{
+    const char* value = std::getenv(name);
+    return value ? value : "";
+}
+
+BenchCorner bench_corner(const Context& context, const std::string& command)
+{
+    // pick kit, corner and supply
+    if (context.kits.size() != 1)
+        throw std::runtime_error(command + " needs one --kit");
+    std::string corner_name = environment("SIGNOFF_CORNER");
+    if (corner_name.empty()) {
+        if (context.corners.size() != 1)
+            throw std::runtime_error(command + " needs one --corner when SIGNOFF_CORNER is not set");
+        corner_name = context.corners.front();
+    }
+    BenchCorner bench;
+    bench.kit = &kit::kit(context.kits.front());
+    bench.corner = kit::corner(corner_name);
+    bench.vdd = bench.corner.voltage;
+    const std::string supply = environment("SIGNOFF_VDD");
+    if (!supply.empty()) {
+        std::size_t used = 0;
+        try {
+            bench.vdd = std::stod(supply, &used);
+        } catch (const std::exception&) {
+            used = 0;
+        }
+        if (used != supply.size() || !(bench.vdd > 0))
+            throw std::runtime_error("SIGNOFF_VDD '" + supply + "' is not a supply in volts");
+    }
+
+    // read the kit header
+    bench.header = kit::read_header(liberty::read_file(bench.kit->liberty(bench.corner)));
+    return bench;
+}
 
 std::vector<std::string> split_list(const std::string& text)
 {

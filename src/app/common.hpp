@@ -31,6 +31,19 @@ struct Job {
     kit::Corner corner;
 };
 
+// a bench's kit (the one --kit), corner ($SIGNOFF_CORNER, else the one --corner), supply
+// ($SIGNOFF_VDD, else the corner's) and the header of the kit's Liberty at that corner
+struct BenchCorner {
+    const kit::Kit* kit = nullptr;
+    kit::Corner corner;
+    double vdd = 0;
+    kit::Header header;
+};
+BenchCorner bench_corner(const Context& context, const std::string& command);
+
+// the variable's value, empty when it is not set
+std::string environment(const char* name);
+
 // every cell the sign-off configurations list, extracted whether characterised yet or not
 extern const std::vector<std::string> mission_cells;
 
@@ -63,6 +76,7 @@ int write_library(const Job& job, const std::vector<std::string>& cells, const s
 boost::program_options::options_description spef_options();
 boost::program_options::options_description solve_options();
 boost::program_options::options_description bench_linear_options();
+boost::program_options::options_description bench_drivers_options();
 boost::program_options::options_description check_spef_options();
 
 // subcommands
@@ -77,6 +91,7 @@ int twin_command(const Context& context);
 int spef_command(const Context& context);
 int solve_command(const Context& context);
 int bench_linear_command(const Context& context);
+int bench_drivers_command(const Context& context);
 int check_spef_command(const Context& context);
 
 }

@@ -37,6 +37,9 @@ const std::map<std::string, Command>& commands()
         {"solve", {app::solve_command, app::solve_options, "run the solver on a SPEF with ideal ramp drivers"}},
         {"bench-linear", {app::bench_linear_command, app::bench_linear_options, "the solver against ngspice on every "
                                                                                 "route case"}},
+        {"bench-drivers", {app::bench_drivers_command, app::bench_drivers_options, "the solver with table drivers "
+                                                                                  "against ngspice on every route "
+                                                                                  "case"}},
         {"check-spef", {app::check_spef_command, app::check_spef_options, "SPEF totals of every route case against "
                                                                           "OpenSTA's reading"}},
     };

@@ -64,21 +64,6 @@ struct NetworkRun {
 
 const solver::Method methods[] = {solver::Method::BackwardEuler, solver::Method::Trapezoidal};
 
-// runs tasks on `workers` threads, longest first as given
-void run_tasks(std::vector<std::function<void()>>& tasks, int workers)
-{
-    std::atomic<std::size_t> next{0};
-    auto work = [&] {
-        for (std::size_t index = next++; index < tasks.size(); index = next++)
-            tasks[index]();
-    };
-    std::vector<std::thread> threads;
-    for (int count = 0; count < std::max(1, workers); ++count)
-        threads.emplace_back(work);
-    for (std::thread& thread : threads)
-        thread.join();
-}
-
 bool victim_in_middle(const wire::Route& route, const std::string& victim)
 {
     if (route.lines.size() != 3)
@@ -147,6 +132,9 @@ std::string folder_word(const std::string& name)
     return word;
 }
 
+
+}
+
 std::string format_figure(Figure figure, double value)
 {
     char text[32];
@@ -155,8 +143,6 @@ std::string format_figure(Figure figure, double value)
     else
         std::snprintf(text, sizeof text, "%.2f mV", value * 1e3);
     return text;
-}
-
 }
 
 std::string figure_name(Figure figure)
@@ -193,8 +179,26 @@ double error_share(Figure figure, double solver, double reference, double vdd)
 
 std::string Comparison::name() const
 {
-    return route + " " + segment + " " + std::to_string(segments) + ", " + case_name + ", net " + net + ", "
-           + figure_name(figure) + ", " + method;
+    return route + " " + segment + " " + std::to_string(segments) + (driver.empty() ? "" : ", driver " + driver)
+           + ", " + case_name + ", net " + net + ", " + figure_name(figure) + ", " + method;
+}
+
+std::string comparison_header()
+{
+    char line[256];
+    std::snprintf(line, sizeof line, "%-16s %7s  %-14s %12s %12s %12s  %s\n", "group", "share", "figure", "solver",
+                  "ngspice", "bound", "case");
+    return line;
+}
+
+std::string comparison_row(const std::string& group, const Comparison& comparison)
+{
+    char line[512];
+    std::snprintf(line, sizeof line, "%-16s %7.4f  %-14s %12s %12s %12s  %s\n", group.c_str(), comparison.share,
+                  figure_name(comparison.figure).c_str(), format_figure(comparison.figure, comparison.solver).c_str(),
+                  format_figure(comparison.figure, comparison.reference).c_str(),
+                  format_figure(comparison.figure, comparison.bound).c_str(), comparison.name().c_str());
+    return line;
 }
 
 const Comparison& worst(const std::vector<Comparison>& comparisons)
@@ -267,8 +271,9 @@ void compare_case(const solver::Result& result, const std::vector<ReferenceNet>&
                   std::vector<Comparison>& comparisons, WidthsLeftOut& widths)
 {
     auto where = [&](const std::string& net) {
-        return base.route + " " + base.segment + " " + std::to_string(base.segments) + ", " + base.case_name
-               + ", net " + net + ", " + base.method;
+        return base.route + " " + base.segment + " " + std::to_string(base.segments)
+               + (base.driver.empty() ? "" : ", driver " + base.driver) + ", " + base.case_name + ", net " + net
+               + ", " + base.method;
     };
     auto add = [&](const std::string& net, Figure figure, double solver, double ngspice) {
         Comparison comparison = base;
@@ -313,6 +318,8 @@ void compare_case(const solver::Result& result, const std::vector<ReferenceNet>&
         bool driven = false;
         for (const solver::Drive& drive : stimulus.drives)
             driven = driven || drive.net == expected.net;
+        for (const solver::TableDrive& table : stimulus.tables)
+            driven = driven || table.net == expected.net;
         if (driven)
             continue;
 
@@ -402,7 +409,7 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
             }
         });
     }
-    run_tasks(tasks, settings.workers);
+    spice::run_tasks(tasks, settings.workers);
     for (const auto& run : runs)
         if (!run->failure.empty())
             throw std::runtime_error(run->label() + ": " + run->failure);
@@ -476,7 +483,7 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
     }
     say("running " + std::to_string(tasks.size()) + " tasks");
     auto started = std::chrono::steady_clock::now();
-    run_tasks(tasks, settings.workers);
+    spice::run_tasks(tasks, settings.workers);
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
     say("ran " + std::to_string(pool.decks()) + " ngspice decks (" + std::to_string(pool.points())
         + " transients) and the solver cases in " + spice::short_number(seconds) + " s");
@@ -544,13 +551,13 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
 void write_comparisons(const std::vector<Comparison>& comparisons, const fs::path& path)
 {
     std::ofstream out(path);
-    out << "route,segment,segments,case,net,figure,method,solver,ngspice,bound,share\n";
+    out << "route,segment,segments,driver,case,net,figure,method,solver,ngspice,bound,share\n";
     char line[128];
     for (const Comparison& comparison : comparisons) {
         std::snprintf(line, sizeof line, ",%.9g,%.9g,%.9g,%.6g\n", comparison.solver, comparison.reference,
                       comparison.bound, comparison.share);
         out << comparison.route << "," << comparison.segment << "," << comparison.segments << ","
-            << comparison.case_name << "," << comparison.net << "," << figure_name(comparison.figure) << ","
+            << comparison.driver << "," << comparison.case_name << "," << comparison.net << "," << figure_name(comparison.figure) << ","
             << comparison.method << line;
     }
     if (!out)
@@ -570,18 +577,8 @@ void print_linear_bench(const LinearBenchResult& result, std::ostream& out)
     // print the worst by method and segment type
     auto by_method = worst_by(result.comparisons, [](const Comparison& comparison) { return comparison.method; });
     auto by_segment = worst_by(result.comparisons, [](const Comparison& comparison) { return comparison.segment; });
-    char line[512];
-    std::snprintf(line, sizeof line, "%-6s %7s  %-14s %12s %12s %12s  %s\n", "group", "share", "figure", "solver",
-                  "ngspice", "bound", "case");
-    out << "worst case by integration method and segment type\n" << line;
-    auto row = [&](const std::string& group, const Comparison& comparison) {
-        std::snprintf(line, sizeof line, "%-6s %7.4f  %-14s %12s %12s %12s  %s\n", group.c_str(), comparison.share,
-                      figure_name(comparison.figure).c_str(),
-                      format_figure(comparison.figure, comparison.solver).c_str(),
-                      format_figure(comparison.figure, comparison.reference).c_str(),
-                      format_figure(comparison.figure, comparison.bound).c_str(), comparison.name().c_str());
-        out << line;
-    };
+    out << "worst case by integration method and segment type\n" << comparison_header();
+    auto row = [&](const std::string& group, const Comparison& comparison) { out << comparison_row(group, comparison); };
     for (const char* method : {"be", "trap"})
         if (by_method.count(method))
             row(method, *by_method.at(method));
@@ -592,6 +589,7 @@ void print_linear_bench(const LinearBenchResult& result, std::ostream& out)
         << " where neither run comes back across half height\n";
 
     // print figures
+    char line[512];
     auto figure = [&](const std::string& name, double value) {
         std::snprintf(line, sizeof line, "%s = %.6g\n", name.c_str(), value);
         out << line;

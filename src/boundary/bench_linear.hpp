@@ -35,6 +35,7 @@ struct Comparison {
     std::string segment;        // L, pi, T
     int segments = 0;
     std::string method;         // be, trap
+    std::string driver;         // cell of the table drives; empty for ideal drives
     std::string case_name;      // "opposite fall", "slow glitch rise", "late opposite rise"
     std::string net;
     Figure figure = Figure::Delay;
@@ -43,8 +44,15 @@ struct Comparison {
     double bound = NAN;
     double share = NAN;
 
-    std::string name() const;   // route segment N, case, net, figure, method
+    std::string name() const;   // route segment N, driver, case, net, figure, method
 };
+
+// "12.345 ps" for times, "6.78 mV" for levels
+std::string format_figure(Figure figure, double value);
+
+// a table of worst comparisons: its header line and one row for a group
+std::string comparison_header();
+std::string comparison_row(const std::string& group, const Comparison& comparison);
 
 // the comparison with the largest share; throws std::runtime_error on an empty list or a
 // share that is not a number
@@ -61,7 +69,7 @@ struct WidthsLeftOut {
 };
 
 // compares one case's solver run with its reference, net by net; `base` carries the case's
-// names. A width found by one run only fails. A floating net's final level is also held to
+// names. A net with a drive or a table drive is held by its driver. A width found by one run only fails. A floating net's final level is also held to
 // charge sharing over the network's totals and the stimulus loads. Throws naming the figure
 // when a value is missing.
 void compare_case(const solver::Result& result, const std::vector<ReferenceNet>& reference,

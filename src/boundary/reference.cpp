@@ -328,6 +328,86 @@ std::string deck_conflict(const solver::Stimulus& first, const solver::Stimulus&
     return "";
 }
 
+std::string switching_measures(const std::string& prefix, const std::string& trigger, bool trigger_rises,
+                               const std::string& receiver, bool receiver_rises, const solver::Thresholds& thresholds)
+{
+    const double vdd = thresholds.vdd;
+    const double middle = vdd * thresholds.delay_pct / 100;
+    const double lower = vdd * thresholds.slew_lower_pct / 100;
+    const double upper = vdd * thresholds.slew_upper_pct / 100;
+    const std::string trigger_sense = trigger_rises ? "rise" : "fall";
+    const std::string sense = receiver_rises ? "rise" : "fall";
+    std::string measures;
+    measures += "meas tran " + prefix + "delay trig " + trigger + " val=" + spice::number(middle) + " "
+                + trigger_sense + "=1 targ " + receiver + " val=" + spice::number(middle) + " " + sense + "=last\n";
+    const double start = receiver_rises ? lower : upper, stop = receiver_rises ? upper : lower;
+    measures += "meas tran " + prefix + "slewtime trig " + receiver + " val=" + spice::number(start) + " " + sense
+                + "=last targ " + receiver + " val=" + spice::number(stop) + " " + sense + "=last\n";
+    measures += "let " + prefix + "slew = " + prefix + "slewtime / " + spice::number(thresholds.slew_derate)
+                + "\necho \"" + prefix + "slew = $&" + prefix + "slew\"\n";
+    return measures;
+}
+
+std::string quiet_measures(const std::string& prefix, const std::string& far, double initial)
+{
+    // largest excursion from the initial level, and its width when the net comes back across
+    // half height
+    const std::string level = spice::number(initial);
+    std::string measures;
+    measures += "meas tran " + prefix + "max max " + far + "\n";
+    measures += "meas tran " + prefix + "min min " + far + "\n";
+    measures += "let " + prefix + "end = " + far + "[length(" + far + ") - 1]\n";
+    measures += "let " + prefix + "up = " + prefix + "max - " + level + "\n";
+    measures += "let " + prefix + "down = " + prefix + "min - " + level + "\n";
+    measures += "if abs(" + prefix + "up) >= abs(" + prefix + "down)\n  let " + prefix + "height = " + prefix
+                + "up\nelse\n  let " + prefix + "height = " + prefix + "down\nend\n";
+    measures += "let " + prefix + "half = " + level + " + " + prefix + "height / 2\n";
+    measures += "let " + prefix + "back = 0\n";
+    measures += "if abs(" + prefix + "end - " + level + ") < abs(" + prefix + "height) / 2\n";
+    measures += "  let " + prefix + "back = 1\n";
+    measures += "  if " + prefix + "height > 0\n";
+    measures += "    meas tran " + prefix + "width trig " + far + " val=$&" + prefix + "half rise=1 targ " + far
+                + " val=$&" + prefix + "half fall=1\n";
+    measures += "  else\n";
+    measures += "    meas tran " + prefix + "width trig " + far + " val=$&" + prefix + "half fall=1 targ " + far
+                + " val=$&" + prefix + "half rise=1\n";
+    measures += "  end\nend\n";
+    measures += "echo \"" + prefix + "height = $&" + prefix + "height\"\n";
+    measures += "echo \"" + prefix + "end = $&" + prefix + "end\"\n";
+    measures += "echo \"" + prefix + "back = $&" + prefix + "back\"\n";
+    return measures;
+}
+
+void read_measures(ReferenceNet& net, const std::string& prefix,
+                   const std::function<double(const std::string&)>& require)
+{
+    if (net.switching) {
+        net.delay = require(prefix + "delay");
+        net.slew = require(prefix + "slew");
+        return;
+    }
+    net.height = require(prefix + "height");
+    net.final_level = require(prefix + "end");
+    double back = require(prefix + "back");
+    if (back != 0 && back != 1)
+        throw spice::RunFailed(prefix + "back is " + spice::short_number(back) + ", not 0 or 1");
+    if (back == 1)
+        net.width = require(prefix + "width");
+}
+
+void check_clean_run(const std::string& log)
+{
+    // fail on any line that a clean run does not print, such as a warning or an unknown command
+    std::vector<std::string> problems = spice::errors(log);
+    if (!problems.empty())
+        throw spice::RunFailed("ngspice reports: " + problems.front());
+    std::istringstream lines(log);
+    std::string line;
+    while (std::getline(lines, line))
+        if (!expected_line(line))
+            throw spice::RunFailed("ngspice printed a line that a clean run does not: " + line);
+}
+
 std::string render_reference_deck(const SpiceNetwork& network, const std::vector<ReferenceCase>& cases,
                                   const solver::Thresholds& thresholds, const std::string& title)
 {
@@ -335,7 +415,6 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
         throw std::runtime_error("reference deck " + title + " has no case");
     const ReferenceCase& first = cases.front();
     const double vdd = thresholds.vdd;
-    const double middle = vdd * thresholds.delay_pct / 100;
     const double lower = vdd * thresholds.slew_lower_pct / 100;
     const double upper = vdd * thresholds.slew_upper_pct / 100;
 
@@ -440,39 +519,9 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
                                              + spice::short_number(levels.from) + " V to " + spice::short_number(levels.to)
                                              + " V, which does not span the slew thresholds");
                 const bool rise = levels.to > levels.from;
-                const std::string sense = rise ? "rise" : "fall";
-                measures += "meas tran " + prefix + "delay trig " + source + " val=" + spice::number(middle) + " "
-                            + sense + "=1 targ " + far + " val=" + spice::number(middle) + " " + sense + "=last\n";
-                const double start = rise ? lower : upper, stop = rise ? upper : lower;
-                measures += "meas tran " + prefix + "slewtime trig " + far + " val=" + spice::number(start) + " "
-                            + sense + "=last targ " + far + " val=" + spice::number(stop) + " " + sense + "=last\n";
-                measures += "let " + prefix + "slew = " + prefix + "slewtime / " + spice::number(thresholds.slew_derate)
-                            + "\necho \"" + prefix + "slew = $&" + prefix + "slew\"\n";
+                measures += switching_measures(prefix, source, rise, far, rise, thresholds);
             } else {
-                // quiet or floating: largest excursion from the initial level, and its width
-                // when the net comes back across half height
-                const std::string level = spice::number(levels.initial);
-                measures += "meas tran " + prefix + "max max " + far + "\n";
-                measures += "meas tran " + prefix + "min min " + far + "\n";
-                measures += "let " + prefix + "end = " + far + "[length(" + far + ") - 1]\n";
-                measures += "let " + prefix + "up = " + prefix + "max - " + level + "\n";
-                measures += "let " + prefix + "down = " + prefix + "min - " + level + "\n";
-                measures += "if abs(" + prefix + "up) >= abs(" + prefix + "down)\n  let " + prefix + "height = " + prefix
-                            + "up\nelse\n  let " + prefix + "height = " + prefix + "down\nend\n";
-                measures += "let " + prefix + "half = " + level + " + " + prefix + "height / 2\n";
-                measures += "let " + prefix + "back = 0\n";
-                measures += "if abs(" + prefix + "end - " + level + ") < abs(" + prefix + "height) / 2\n";
-                measures += "  let " + prefix + "back = 1\n";
-                measures += "  if " + prefix + "height > 0\n";
-                measures += "    meas tran " + prefix + "width trig " + far + " val=$&" + prefix + "half rise=1 targ "
-                            + far + " val=$&" + prefix + "half fall=1\n";
-                measures += "  else\n";
-                measures += "    meas tran " + prefix + "width trig " + far + " val=$&" + prefix + "half fall=1 targ "
-                            + far + " val=$&" + prefix + "half rise=1\n";
-                measures += "  end\nend\n";
-                measures += "echo \"" + prefix + "height = $&" + prefix + "height\"\n";
-                measures += "echo \"" + prefix + "end = $&" + prefix + "end\"\n";
-                measures += "echo \"" + prefix + "back = $&" + prefix + "back\"\n";
+                measures += quiet_measures(prefix, far, levels.initial);
             }
         }
 
@@ -500,28 +549,13 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
 std::vector<std::vector<ReferenceNet>> read_reference(const std::string& log, const SpiceNetwork& network,
                                                       const std::vector<ReferenceCase>& cases)
 {
-    // fail on any line that a clean run does not print, such as a warning or an unknown command
-    std::vector<std::string> problems = spice::errors(log);
-    if (!problems.empty())
-        throw spice::RunFailed("ngspice reports: " + problems.front());
-    std::istringstream lines(log);
-    std::string line;
-    while (std::getline(lines, line))
-        if (!expected_line(line))
-            throw spice::RunFailed("ngspice printed a line that a clean run does not: " + line);
+    check_clean_run(log);
     const std::map<std::string, double> values = spice::measurements(log);
+    auto require = [&](const std::string& name) { return spice::require(values, name, log); };
 
     std::vector<std::vector<ReferenceNet>> results;
     for (std::size_t which = 0; which < cases.size(); ++which) {
         const ReferenceCase& entry = cases[which];
-        auto require = [&](const std::string& name) {
-            try {
-                return spice::require(values, name, log);
-            } catch (const spice::RunFailed& failure) {
-                throw spice::RunFailed("case " + entry.name + ": " + failure.what());
-            }
-        };
-
         std::vector<ReferenceNet> nets;
         for (std::size_t index = 0; index < network.nets.size(); ++index) {
             const std::string prefix = "c" + std::to_string(which) + "n" + std::to_string(index);
@@ -529,18 +563,10 @@ std::vector<std::vector<ReferenceNet>> read_reference(const std::string& log, co
             net.net = network.nets[index];
             net.initial = initial_level(entry.stimulus, net.net);
             net.switching = is_switching(drive_of(entry.stimulus, net.net));
-            if (net.switching) {
-                net.delay = require(prefix + "delay");
-                net.slew = require(prefix + "slew");
-            } else {
-                net.height = require(prefix + "height");
-                net.final_level = require(prefix + "end");
-                double back = require(prefix + "back");
-                if (back != 0 && back != 1)
-                    throw spice::RunFailed("case " + entry.name + ": " + prefix + "back is "
-                                           + spice::short_number(back) + ", not 0 or 1");
-                if (back == 1)
-                    net.width = require(prefix + "width");
+            try {
+                read_measures(net, prefix, require);
+            } catch (const spice::RunFailed& failure) {
+                throw spice::RunFailed("case " + entry.name + ": " + failure.what());
             }
             nets.push_back(net);
         }

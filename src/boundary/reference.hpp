@@ -3,6 +3,7 @@
 
 #include <cmath>
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -84,6 +85,25 @@ std::string deck_conflict(const solver::Stimulus& first, const solver::Stimulus&
 // starts (zero or not) and loads, and differ in levels and ramp times
 std::string render_reference_deck(const SpiceNetwork& network, const std::vector<ReferenceCase>& cases,
                                   const solver::Thresholds& thresholds, const std::string& title);
+
+// control lines that measure a switching net at `receiver` (a vector such as "v(n_r_victim_a)"):
+// PREFIXdelay from `trigger` crossing the delay threshold to the receiver's last crossing, and
+// PREFIXslew between the receiver's last slew-threshold crossings divided by the slew derate
+std::string switching_measures(const std::string& prefix, const std::string& trigger, bool trigger_rises,
+                               const std::string& receiver, bool receiver_rises, const solver::Thresholds& thresholds);
+
+// control lines that measure a quiet net at `receiver`: PREFIXheight, its largest signed
+// excursion from `initial`; PREFIXend, the last value; PREFIXback, 1 when the net comes back
+// across half height, and then PREFIXwidth
+std::string quiet_measures(const std::string& prefix, const std::string& receiver, double initial);
+
+// reads what those lines printed into `net`, by its switching flag; `require` throws on a
+// missing measurement, and a garbled PREFIXback throws spice::RunFailed
+void read_measures(ReferenceNet& net, const std::string& prefix,
+                   const std::function<double(const std::string&)>& require);
+
+// throws spice::RunFailed on an error or on any line that a clean run does not print
+void check_clean_run(const std::string& log);
 
 // the measurements of every case and net, in the order of the cases and of network.nets;
 // throws spice::RunFailed naming the case and the missing or unreadable measurement

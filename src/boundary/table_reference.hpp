@@ -11,21 +11,33 @@
 namespace epoxy::boundary {
 
 // a network as ngspice element lines, with the node that each net's driver drives and the node
-// of its one receiver
+// of its one receiver. A net is the set of nodes that its resistors join to its driver node.
 struct DeckNetwork {
-    std::string elements;                           // R and C lines, ground "0"
+    std::string elements;                           // "NAME FROM TO VALUE" R and C lines, ground "0"
     std::vector<std::string> nets;                  // in a fixed order
     std::map<std::string, std::string> driver;      // net -> ngspice node
     std::map<std::string, std::string> receiver;    // net -> ngspice node
+    std::map<std::string, std::string> spef_nodes;  // SPEF node -> ngspice node, for loads given by SPEF node
 };
 
 // the network that tcl/spef_to_spice.tcl wrote from a SPEF file
 DeckNetwork deck_network(const SpiceNetwork& network);
 
+// why two cases cannot share one table deck: other table nets or stages, a ramp start that is
+// zero in one and not in the other, ideal drives, or other loads; empty when they can
+std::string table_deck_conflict(const solver::Stimulus& first, const solver::Stimulus& other);
+
+// end of a case's transient: the last input ramp's end plus 12 times the largest net's
+// (table resistance of its output edge + wire resistance) x (ground + twice its coupling +
+// loads + the stage's output and Miller capacitance)
+double table_reference_stop(const DeckNetwork& network, const solver::Stimulus& stimulus);
+
 // one deck for cases that share their table drivers (the same stage on the same nets) and
 // loads; every case's stimulus has table drives only (no ideal drives). Each case sets its
 // input ramps and Miller capacitors, runs one transient and measures every net at its
-// receiver, and checks that every driver node stayed inside its table.
+// receiver, and checks that every driver node stayed inside its table. A load's node is a
+// SPEF node of spef_nodes or a node of the deck. Throws driver::OutsideTable when an input
+// ramp leaves its stage's input axis.
 std::string render_table_deck(const DeckNetwork& network, const std::vector<ReferenceCase>& cases,
                               const solver::Thresholds& thresholds, const std::string& title);
 

@@ -1,6 +1,8 @@
 // ngspice worker pool
 #include "spice/pool.hpp"
 
+#include <algorithm>
+#include <atomic>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -77,6 +79,20 @@ RunResult Pool::run(const std::filesystem::path& folder, const std::string& deck
     text << log.rdbuf();
     result.output = text.str();
     return result;
+}
+
+void run_tasks(std::vector<std::function<void()>>& tasks, int workers)
+{
+    std::atomic<std::size_t> next{0};
+    auto work = [&] {
+        for (std::size_t index = next++; index < tasks.size(); index = next++)
+            tasks[index]();
+    };
+    std::vector<std::thread> threads;
+    for (int count = 0; count < std::max(1, workers); ++count)
+        threads.emplace_back(work);
+    for (std::thread& thread : threads)
+        thread.join();
 }
 
 }

@@ -3,8 +3,10 @@
 
 #include <condition_variable>
 #include <filesystem>
+#include <functional>
 #include <mutex>
 #include <string>
+#include <vector>
 
 namespace epoxy::spice {
 
@@ -37,5 +39,8 @@ private:
 };
 
 int default_workers();
+
+// runs tasks on `workers` threads, each taking the next task in the given order
+void run_tasks(std::vector<std::function<void()>>& tasks, int workers);
 
 }

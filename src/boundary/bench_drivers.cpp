@@ -1,0 +1,428 @@
+// Solver with table drivers against ngspice
+#include "boundary/bench_drivers.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cstdio>
+#include <fstream>
+#include <memory>
+#include <mutex>
+#include <optional>
+#include <stdexcept>
+
+#include "boundary/table_reference.hpp"
+#include "liberty/ccsn.hpp"
+#include "spice/deck.hpp"
+#include "spice/output.hpp"
+#include "spice/pool.hpp"
+
+namespace fs = std::filesystem;
+
+namespace epoxy::boundary {
+
+namespace {
+
+const solver::Method methods[] = {solver::Method::BackwardEuler, solver::Method::Trapezoidal};
+
+struct CaseSpec {
+    std::string name;
+    Switching switching = Switching::Quiet;
+    Edge edge = Edge::Rise;
+    bool slow = false;
+};
+
+struct CaseRun {
+    CaseSpec spec;
+    solver::Stimulus stimulus;
+    std::optional<solver::Result> results[2];   // be, trap
+};
+
+// one network written, read back and converted
+struct Network {
+    wire::Route route;
+    wire::Segment segment = wire::Segment::L;
+    fs::path folder;
+    wire::Spef spef;
+    DeckNetwork deck;
+    std::string failure;
+};
+
+// one network driven by one cell
+struct CellRun {
+    const Network* network = nullptr;
+    const DriverCell* cell = nullptr;
+    int segments = 0;
+    std::vector<CaseRun> cases;
+    std::vector<std::vector<ReferenceNet>> reference;   // by case
+
+    std::string label() const
+    {
+        return network->route.name + " " + wire::segment_name(network->segment) + " " + std::to_string(segments)
+               + ", driver " + cell->name;
+    }
+};
+
+std::vector<CaseSpec> cases_for(const wire::Route& route, const DriverBenchSettings& settings)
+{
+    std::vector<CaseSpec> cases;
+    const Edge edges[] = {Edge::Rise, Edge::Fall};
+    for (Switching switching : {Switching::Quiet, Switching::Same, Switching::Opposite, Switching::Glitch})
+        for (Edge edge : edges)
+            cases.push_back({switching_name(switching) + " " + edge_name(edge), switching, edge});
+    const auto& slow = settings.slow_routes;
+    if (std::find(slow.begin(), slow.end(), route.name) != slow.end())
+        for (Switching switching : {Switching::Same, Switching::Opposite, Switching::Glitch})
+            for (Edge edge : edges)
+                cases.push_back({"slow " + switching_name(switching) + " " + edge_name(edge), switching, edge, true});
+    return cases;
+}
+
+double seconds_since(std::chrono::steady_clock::time_point start)
+{
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
+
+}
+
+DriverCell driver_cell(const liberty::Group& cell, const kit::Header& header, double vdd, const std::string& related,
+                       const std::string& output, const std::string& receiver)
+{
+    const std::string full = cell.names.empty() ? "unnamed cell" : cell.names.front();
+    DriverCell found;
+    std::size_t split = full.rfind("__");
+    found.name = split == std::string::npos ? full : full.substr(split + 2);
+
+    // pick the arc's first stage
+    int count = 0;
+    for (driver::Stage& stage : liberty::read_stages(cell, header, vdd))
+        if (stage.related_pin == related && stage.output_pin == output && stage.group == "ccsn_first_stage") {
+            found.stage = std::move(stage);
+            ++count;
+        }
+    if (count != 1)
+        throw std::runtime_error(full + ": " + std::to_string(count) + " ccsn_first_stage groups for the arc "
+                                 + related + " to " + output + ", not one");
+    found.stage.check();
+
+    // read the receiver pin's capacitance
+    const liberty::Group* pin = cell.child("pin", receiver);
+    if (!pin)
+        throw std::runtime_error(full + ": no pin " + receiver);
+    if (!(header.farads_per_capacitance_unit > 0))
+        throw std::runtime_error(full + ": the header gives no capacitance unit");
+    found.receiver_cap = pin->number("capacitance") * header.farads_per_capacitance_unit;
+    if (!(found.receiver_cap > 0) || !std::isfinite(found.receiver_cap))
+        throw std::runtime_error(full + ": pin " + receiver + " capacitance of "
+                                 + spice::short_number(found.receiver_cap) + " F");
+    return found;
+}
+
+solver::Stimulus table_stimulus_for(const wire::Spef& network, const std::string& victim, Switching switching,
+                                    Edge edge, const Sources& sources, const DriverCell& cell,
+                                    const solver::Thresholds& thresholds)
+{
+    if (switching == Switching::Floating)
+        throw std::invalid_argument("a table drive holds every net, so there is no floating case");
+    const double vdd = thresholds.vdd;
+    if (!(std::fabs(cell.stage.vdd - vdd) <= 1e-9 * vdd))
+        throw std::invalid_argument(cell.stage.name() + " is tabled at " + spice::short_number(cell.stage.vdd)
+                                    + " V, not at the case's " + spice::short_number(vdd) + " V");
+    if (!(cell.receiver_cap >= 0) || !std::isfinite(cell.receiver_cap))
+        throw std::invalid_argument("receiver pin capacitance of " + spice::short_number(cell.receiver_cap) + " F");
+
+    // turn each ideal ramp into the input ramp that makes the same edge
+    const solver::Stimulus linear = stimulus_for(network, victim, switching, edge, sources, thresholds);
+    solver::Stimulus stimulus;
+    for (const solver::Drive& drive : linear.drives) {
+        solver::TableDrive table;
+        table.net = drive.net;
+        table.stage = &cell.stage;
+        table.input = drive.ramp;
+        if (cell.stage.inverting) {
+            table.input.from = vdd - drive.ramp.from;
+            table.input.to = vdd - drive.ramp.to;
+        }
+        stimulus.tables.push_back(table);
+    }
+    stimulus.initial = linear.initial;
+
+    // load every receiver
+    stimulus.loads = linear.loads;
+    for (const wire::Net& net : network.nets) {
+        std::vector<const wire::Connection*> loads = net.loads();
+        if (loads.size() != 1)
+            throw std::invalid_argument("net " + net.name + " has " + std::to_string(loads.size())
+                                        + " load connections, so there is no one receiver to load");
+        stimulus.loads[loads.front()->node] += cell.receiver_cap;
+    }
+    return stimulus;
+}
+
+std::string case_type(const Comparison& comparison)
+{
+    const std::string& name = comparison.case_name;
+    for (const char* edge : {" rise", " fall"}) {
+        const std::string suffix = edge;
+        if (name.size() > suffix.size() && name.compare(name.size() - suffix.size(), suffix.size(), suffix) == 0)
+            return name.substr(0, name.size() - suffix.size());
+    }
+    return name;
+}
+
+DriverBenchResult run_driver_bench(const DriverBenchSettings& settings, std::ostream& progress)
+{
+    std::mutex lock;
+    auto say = [&](const std::string& line) {
+        std::lock_guard<std::mutex> guard(lock);
+        progress << "bench-drivers: " << line << std::endl;
+    };
+
+    // read routes
+    std::vector<wire::Route> routes;
+    for (const fs::path& file : wire::route_cases(settings.routes))
+        routes.push_back(wire::read_route(file));
+    for (const std::string& needed : settings.slow_routes)
+        if (std::none_of(routes.begin(), routes.end(), [&](const wire::Route& route) { return route.name == needed; }))
+            throw std::runtime_error("route " + needed + " is missing from " + settings.routes.string());
+    if (!settings.slow_routes.empty() && !(settings.slow_slew > 0))
+        throw std::runtime_error("slow aggressor slew of " + spice::short_number(settings.slow_slew) + " s");
+    if (settings.cells.empty())
+        throw std::runtime_error("no driver cell to bench");
+    say(std::to_string(routes.size()) + " routes, " + std::to_string(settings.segment_types.size())
+        + " segment types of " + std::to_string(settings.segments) + " segments, " + std::to_string(settings.cells.size())
+        + " driver cells, " + std::to_string(settings.workers) + " workers");
+
+    // write, read back and convert every network
+    std::vector<std::unique_ptr<Network>> networks;
+    for (const wire::Route& route : routes)
+        for (wire::Segment segment : settings.segment_types) {
+            auto network = std::make_unique<Network>();
+            network->route = route;
+            network->segment = segment;
+            network->folder = settings.folder / route.name
+                              / (wire::segment_name(segment) + "_" + std::to_string(settings.segments));
+            networks.push_back(std::move(network));
+        }
+    std::vector<std::function<void()>> tasks;
+    for (auto& owned : networks) {
+        Network* network = owned.get();
+        tasks.push_back([network, &settings] {
+            try {
+                fs::remove_all(network->folder);
+                fs::create_directories(network->folder);
+                const fs::path file = network->folder / "network.spef";
+                {
+                    std::ofstream out(file);
+                    out << wire::write_spef(wire::build_ladder(network->route, network->segment, settings.segments));
+                    if (!out)
+                        throw std::runtime_error("cannot write " + file.string());
+                }
+                network->spef = wire::read_spef(file);
+                network->deck = deck_network(convert_spef(file, network->folder));
+            } catch (const std::exception& error) {
+                network->failure = error.what();
+            }
+        });
+    }
+    spice::run_tasks(tasks, settings.workers);
+    for (const auto& network : networks)
+        if (!network->failure.empty())
+            throw std::runtime_error(network->route.name + " " + wire::segment_name(network->segment) + ": "
+                                     + network->failure);
+    say("wrote, read back and converted " + std::to_string(networks.size()) + " networks");
+
+    // build every cell's cases
+    std::vector<std::unique_ptr<CellRun>> runs;
+    for (const DriverCell& cell : settings.cells)
+        for (const auto& network : networks) {
+            auto run = std::make_unique<CellRun>();
+            run->network = network.get();
+            run->cell = &cell;
+            run->segments = settings.segments;
+            for (const CaseSpec& spec : cases_for(network->route, settings)) {
+                Sources sources;
+                sources.victim_slew = sources.aggressor_slew = settings.slew;
+                if (spec.slow)
+                    sources.aggressor_slew = settings.slow_slew;
+                CaseRun entry;
+                entry.spec = spec;
+                try {
+                    entry.stimulus = table_stimulus_for(network->spef, settings.victim, spec.switching, spec.edge,
+                                                        sources, cell, settings.thresholds);
+                } catch (const std::exception& error) {
+                    throw std::runtime_error(run->label() + ", " + spec.name + ": " + error.what());
+                }
+                run->cases.push_back(std::move(entry));
+            }
+            run->reference.resize(run->cases.size());
+            runs.push_back(std::move(run));
+        }
+
+    // queue ngspice decks first, then the solver runs
+    spice::Pool pool(settings.workers);
+    std::vector<std::string> failures;
+    double solver_seconds = 0, ngspice_seconds = 0;
+    auto fail = [&](const std::string& what) {
+        std::lock_guard<std::mutex> guard(lock);
+        failures.push_back(what);
+    };
+    auto spent = [&](double& total, double seconds) {
+        std::lock_guard<std::mutex> guard(lock);
+        total += seconds;
+    };
+
+    tasks.clear();
+    for (auto& owned : runs) {
+        CellRun* run = owned.get();
+
+        // group cases that can share a deck
+        std::vector<std::vector<std::size_t>> decks;
+        for (std::size_t index = 0; index < run->cases.size(); ++index) {
+            auto shares = [&](const std::vector<std::size_t>& deck) {
+                return table_deck_conflict(run->cases[deck.front()].stimulus, run->cases[index].stimulus).empty();
+            };
+            auto found = std::find_if(decks.begin(), decks.end(), shares);
+            if (found == decks.end())
+                decks.push_back({index});
+            else
+                found->push_back(index);
+        }
+
+        for (std::size_t number = 0; number < decks.size(); ++number) {
+            const std::vector<std::size_t> chosen = decks[number];
+            tasks.push_back([run, chosen, number, &pool, &settings, &fail, &spent, &ngspice_seconds] {
+                std::vector<ReferenceCase> cases;
+                for (std::size_t index : chosen)
+                    cases.push_back({run->cases[index].spec.name, run->cases[index].stimulus});
+                const std::string title = run->label() + ", deck of " + cases.front().name;
+                try {
+                    std::string deck = render_table_deck(run->network->deck, cases, settings.thresholds, title);
+                    auto started = std::chrono::steady_clock::now();
+                    spice::RunResult ran = pool.run(run->network->folder
+                                                        / ("ngspice_" + run->cell->name + "_" + std::to_string(number)),
+                                                    deck, static_cast<int>(cases.size()));
+                    spent(ngspice_seconds, seconds_since(started));
+                    if (ran.exit_code != 0)
+                        throw spice::RunFailed("ngspice exited with " + std::to_string(ran.exit_code) + " in "
+                                               + ran.folder.string());
+                    std::vector<std::vector<ReferenceNet>> measured =
+                        read_table_reference(ran.output, run->network->deck, cases);
+                    for (std::size_t slot = 0; slot < chosen.size(); ++slot)
+                        run->reference[chosen[slot]] = std::move(measured[slot]);
+                } catch (const std::exception& error) {
+                    fail(title + ", ngspice: " + error.what());
+                }
+            });
+        }
+    }
+    for (auto& owned : runs) {
+        CellRun* run = owned.get();
+        for (CaseRun& entry : run->cases)
+            tasks.push_back([run, &entry, &settings, &fail, &spent, &solver_seconds] {
+                for (int which = 0; which < 2; ++which) {
+                    try {
+                        auto started = std::chrono::steady_clock::now();
+                        entry.results[which] = solver::simulate(run->network->spef, entry.stimulus,
+                                                                mode_for(entry.spec.switching), methods[which],
+                                                                settings.thresholds);
+                        spent(solver_seconds, seconds_since(started));
+                    } catch (const std::exception& error) {
+                        fail(run->label() + ", " + entry.spec.name + ", solver " + solver::method_name(methods[which])
+                             + ": " + error.what());
+                    }
+                }
+            });
+    }
+    say("running " + std::to_string(tasks.size()) + " tasks");
+    auto started = std::chrono::steady_clock::now();
+    spice::run_tasks(tasks, settings.workers);
+
+    DriverBenchResult result;
+    result.wall_seconds = seconds_since(started);
+    result.solver_seconds = solver_seconds;
+    result.ngspice_seconds = ngspice_seconds;
+    result.decks = pool.decks();
+    result.transients = pool.points();
+    say("ran " + std::to_string(result.decks) + " ngspice decks (" + std::to_string(result.transients)
+        + " transients) and the solver cases in " + spice::short_number(result.wall_seconds) + " s");
+
+    // compare every case
+    result.failures = failures;
+    for (const auto& run : runs) {
+        for (std::size_t index = 0; index < run->cases.size(); ++index) {
+            const CaseRun& entry = run->cases[index];
+            const std::vector<ReferenceNet>& reference = run->reference[index];
+            if (reference.empty() || !entry.results[0] || !entry.results[1])
+                continue;
+            try {
+                for (int which = 0; which < 2; ++which) {
+                    Comparison base;
+                    base.route = run->network->route.name;
+                    base.segment = wire::segment_name(run->network->segment);
+                    base.segments = run->segments;
+                    base.driver = run->cell->name;
+                    base.method = solver::method_name(methods[which]);
+                    base.case_name = entry.spec.name;
+                    compare_case(*entry.results[which], reference, run->network->spef, entry.stimulus,
+                                 settings.thresholds.vdd, base, result.comparisons, result.widths);
+                }
+                ++result.cases;
+            } catch (const std::exception& error) {
+                result.failures.push_back(run->label() + ", " + entry.spec.name + ": " + error.what());
+            }
+        }
+    }
+    return result;
+}
+
+void print_driver_bench(const DriverBenchResult& result, std::ostream& out)
+{
+    char line[512];
+    auto figure = [&](const std::string& name, double value) {
+        std::snprintf(line, sizeof line, "%s = %.6g\n", name.c_str(), value);
+        out << line;
+    };
+    std::snprintf(line, sizeof line,
+                  "time: %.1f s wall, %.1f s in ngspice (%d decks, %ld transients), %.1f s in the solver\n",
+                  result.wall_seconds, result.ngspice_seconds, result.decks, result.transients, result.solver_seconds);
+    out << line;
+    if (!result.failures.empty()) {
+        out << "bench-drivers: " << result.failures.size() << " failed:\n";
+        for (const std::string& failure : result.failures)
+            out << "  " << failure << "\n";
+        out.flush();
+        return;
+    }
+
+    // print the worst by method, segment type, case type and cell
+    auto by_method = worst_by(result.comparisons, [](const Comparison& comparison) { return comparison.method; });
+    auto by_segment = worst_by(result.comparisons, [](const Comparison& comparison) { return comparison.segment; });
+    auto by_case = worst_by(result.comparisons, case_type);
+    auto by_cell = worst_by(result.comparisons, [](const Comparison& comparison) { return comparison.driver; });
+    out << "worst case by integration method, segment type, case type and driver cell\n" << comparison_header();
+    for (const char* method : {"be", "trap"})
+        if (by_method.count(method))
+            out << comparison_row(method, *by_method.at(method));
+    for (const char* segment : {"L", "pi", "T"})
+        if (by_segment.count(segment))
+            out << comparison_row(segment, *by_segment.at(segment));
+    for (const auto& [type, comparison] : by_case)
+        out << comparison_row(type, *comparison);
+    for (const auto& [cell, comparison] : by_cell)
+        out << comparison_row(cell, *comparison);
+    out << result.comparisons.size() << " figures compared; glitch widths left out: " << result.widths.neither
+        << " where neither run comes back across half height\n";
+
+    // print figures
+    figure("worst_share", worst(result.comparisons).share);
+    for (const char* method : {"be", "trap"})
+        figure(std::string("worst_share_") + method, by_method.count(method) ? by_method.at(method)->share : NAN);
+    for (const char* segment : {"L", "pi", "T"})
+        figure(std::string("worst_share_") + segment, by_segment.count(segment) ? by_segment.at(segment)->share : NAN);
+    figure("cases", result.cases);
+    figure("solver_seconds", result.solver_seconds);
+    figure("ngspice_seconds", result.ngspice_seconds);
+    out.flush();
+}
+
+}

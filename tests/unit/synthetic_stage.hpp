@@ -1,0 +1,67 @@
+// Synthetic driver stages for tests
+#pragma once
+
+#include <algorithm>
+#include <cmath>
+#include <string>
+
+#include "driver/stage.hpp"
+
+namespace epoxy::test {
+
+// the project's grid: input 0 to VDD in 21 points, output -0.5 VDD to 1.5 VDD in 41 points
+inline driver::Stage gridded_stage(const std::string& cell, double vdd)
+{
+    driver::Stage stage;
+    stage.cell = cell;
+    stage.related_pin = "A";
+    stage.output_pin = "Y";
+    stage.vdd = vdd;
+    for (int k = 0; k <= 20; ++k)
+        stage.input_voltage.push_back(vdd * k / 20);
+    for (int k = 0; k <= 40; ++k)
+        stage.output_voltage.push_back(vdd * (-0.5 + 0.05 * k));
+    return stage;
+}
+
+// an inverter that is a linear resistor to the level VDD - input, which bilinear interpolation
+// holds exactly, so a deck with it is a linear network that a hand calculation can follow
+inline driver::Stage linear_stage(double vdd, double ohms, double miller_rise, double miller_fall,
+                                  double output_cap)
+{
+    driver::Stage stage = gridded_stage("linear", vdd);
+    for (double input : stage.input_voltage)
+        for (double output : stage.output_voltage)
+            stage.current.push_back((vdd - input - output) / ohms);
+    stage.miller_rise = miller_rise;
+    stage.miller_fall = miller_fall;
+    stage.output_cap = output_cap;
+    return stage;
+}
+
+// an inverter of two alpha-power transistors whose drain current saturates smoothly, with
+// pull-up and pull-down saturation currents at full gate drive (amperes)
+inline driver::Stage transistor_like_stage(const std::string& cell, double vdd, double pull_up, double pull_down,
+                                           double miller_rise, double miller_fall, double output_cap)
+{
+    driver::Stage stage = gridded_stage(cell, vdd);
+    const double threshold = 0.4;
+    const double saturation = 0.3 * vdd;
+    auto drive = [&](double gate) {
+        double over = std::max(gate - threshold, 0.0) / (vdd - threshold);
+        return std::pow(over, 1.3);
+    };
+    for (double input : stage.input_voltage)
+        for (double output : stage.output_voltage) {
+            double up = pull_up * drive(vdd - input) * std::tanh((vdd - output) / saturation);
+            double down = pull_down * drive(input) * std::tanh(output / saturation);
+            // a little leakage keeps every row's rest level unique
+            stage.current.push_back(up - down + 1e-9 * (vdd - input - output));
+        }
+    stage.miller_rise = miller_rise;
+    stage.miller_fall = miller_fall;
+    stage.output_cap = output_cap;
+    return stage;
+}
+
+}
