@@ -84,6 +84,39 @@ double seconds_since(std::chrono::steady_clock::time_point start)
 
 }
 
+driver::Stage arc_stage(std::vector<driver::Stage> stages, const std::string& cell, const std::string& related,
+                        const std::string& output)
+{
+    std::optional<driver::Stage> found;
+    int count = 0;
+    for (driver::Stage& stage : stages)
+        if (stage.related_pin == related && stage.output_pin == output && stage.group == "ccsn_first_stage") {
+            found = std::move(stage);
+            ++count;
+        }
+    if (count != 1)
+        throw std::runtime_error(cell + ": " + std::to_string(count) + " ccsn_first_stage groups for the arc " + related
+                                 + " to " + output + ", not one");
+    found->check();
+    return *found;
+}
+
+double pin_capacitance(const liberty::Group& cell, const std::string& pin, const kit::Header& header)
+{
+    const std::string name = cell.names.empty() ? "unnamed cell" : cell.names.front();
+    const liberty::Group* group = cell.child("pin", pin);
+    if (!group)
+        throw std::runtime_error(name + ": no pin " + pin);
+    if (!group->attribute("capacitance"))
+        throw std::runtime_error(name + ": pin " + pin + " has no capacitance");
+    if (!(header.farads_per_capacitance_unit > 0))
+        throw std::runtime_error(name + ": the header gives no capacitance unit");
+    double farads = group->number("capacitance") * header.farads_per_capacitance_unit;
+    if (!(farads > 0) || !std::isfinite(farads))
+        throw std::runtime_error(name + ": pin " + pin + " capacitance of " + spice::short_number(farads) + " F");
+    return farads;
+}
+
 DriverCell driver_cell(const liberty::Group& cell, const kit::Header& header, double vdd, const std::string& related,
                        const std::string& output, const std::string& receiver)
 {
@@ -91,29 +124,8 @@ DriverCell driver_cell(const liberty::Group& cell, const kit::Header& header, do
     DriverCell found;
     std::size_t split = full.rfind("__");
     found.name = split == std::string::npos ? full : full.substr(split + 2);
-
-    // pick the arc's first stage
-    int count = 0;
-    for (driver::Stage& stage : liberty::read_stages(cell, header, vdd))
-        if (stage.related_pin == related && stage.output_pin == output && stage.group == "ccsn_first_stage") {
-            found.stage = std::move(stage);
-            ++count;
-        }
-    if (count != 1)
-        throw std::runtime_error(full + ": " + std::to_string(count) + " ccsn_first_stage groups for the arc "
-                                 + related + " to " + output + ", not one");
-    found.stage.check();
-
-    // read the receiver pin's capacitance
-    const liberty::Group* pin = cell.child("pin", receiver);
-    if (!pin)
-        throw std::runtime_error(full + ": no pin " + receiver);
-    if (!(header.farads_per_capacitance_unit > 0))
-        throw std::runtime_error(full + ": the header gives no capacitance unit");
-    found.receiver_cap = pin->number("capacitance") * header.farads_per_capacitance_unit;
-    if (!(found.receiver_cap > 0) || !std::isfinite(found.receiver_cap))
-        throw std::runtime_error(full + ": pin " + receiver + " capacitance of "
-                                 + spice::short_number(found.receiver_cap) + " F");
+    found.stage = arc_stage(liberty::read_stages(cell, header, vdd), full, related, output);
+    found.receiver_cap = pin_capacitance(cell, receiver, header);
     return found;
 }
 

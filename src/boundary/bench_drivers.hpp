@@ -26,9 +26,16 @@ struct DriverCell {
     double receiver_cap = 0;     // input pin A, farads
 };
 
-// the stage of the arc from `related` to `output` and the `capacitance` of input pin
-// `receiver` in a characterised cell group, in SI units; throws naming the cell when the stage
-// or the pin capacitance is missing
+// the one ccsn_first_stage of the arc from `related` to `output` among a cell's stages; throws
+// naming the cell when there is none or more than one
+driver::Stage arc_stage(std::vector<driver::Stage> stages, const std::string& cell, const std::string& related,
+                        const std::string& output);
+
+// an input pin's `capacitance` in farads; throws naming the cell and pin when it is missing
+double pin_capacitance(const liberty::Group& cell, const std::string& pin, const kit::Header& header);
+
+// the stage of the arc from `related` to `output` (liberty::read_stages) and the capacitance of
+// input pin `receiver` in a characterised cell group, in SI units
 DriverCell driver_cell(const liberty::Group& cell, const kit::Header& header, double vdd, const std::string& related,
                        const std::string& output, const std::string& receiver);
 

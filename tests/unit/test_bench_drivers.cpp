@@ -1,0 +1,193 @@
+// Driver bench tests
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <iostream>
+#include <sstream>
+
+#include "boundary/bench_drivers.hpp"
+#include "kit_library.hpp"
+#include "liberty/group.hpp"
+#include "synthetic_stage.hpp"
+#include "wire/spef.hpp"
+
+using namespace epoxy;
+using namespace epoxy::boundary;
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double vdd = 1.8;
+
+solver::Thresholds plain()
+{
+    solver::Thresholds thresholds;
+    thresholds.vdd = vdd;
+    return thresholds;
+}
+
+DriverCell synthetic_cell(const std::string& name)
+{
+    DriverCell cell;
+    cell.name = name;
+    cell.stage = test::transistor_like_stage(name, vdd, 1.0e-3, 1.2e-3, 2e-15, 1.5e-15, 3e-15);
+    cell.receiver_cap = 2e-15;
+    return cell;
+}
+
+Comparison with_case(const std::string& case_name, const std::string& driver, double share)
+{
+    Comparison comparison;
+    comparison.route = "hand";
+    comparison.method = "be";
+    comparison.segment = "L";
+    comparison.driver = driver;
+    comparison.case_name = case_name;
+    comparison.share = share;
+    return comparison;
+}
+
+}
+
+TEST(BenchDriversStimulus, InvertingInputsMakeTheNetsEdge)
+{
+    std::cout << "table stimuli of the hand network" << std::endl;
+    const wire::Spef network = wire::read_spef(test::case_file("spef/hand_ff_ohm.spef"));
+    const DriverCell cell = synthetic_cell("toy");
+    Sources sources;
+    sources.victim_slew = 100e-12;
+    sources.aggressor_slew = 300e-12;
+    const double victim_ramp = solver::ramp_duration(100e-12, plain());
+    const double aggressor_ramp = solver::ramp_duration(300e-12, plain());
+
+    struct Expected {
+        Switching switching;
+        Edge edge;
+        double victim_from, victim_to, aggressor_from, aggressor_to;   // input levels
+    };
+    for (const Expected& expected : {Expected{Switching::Quiet, Edge::Rise, vdd, 0, vdd, vdd},
+                                     Expected{Switching::Same, Edge::Fall, 0, vdd, 0, vdd},
+                                     Expected{Switching::Opposite, Edge::Rise, vdd, 0, 0, vdd},
+                                     Expected{Switching::Glitch, Edge::Rise, vdd, vdd, vdd, 0},
+                                     Expected{Switching::Glitch, Edge::Fall, 0, 0, 0, vdd}}) {
+        solver::Stimulus stimulus =
+            table_stimulus_for(network, "victim", expected.switching, expected.edge, sources, cell, plain());
+        std::cout << "  " << switching_name(expected.switching) << " " << edge_name(expected.edge) << std::endl;
+        EXPECT_TRUE(stimulus.drives.empty());
+        ASSERT_EQ(stimulus.tables.size(), 2u);
+        for (const solver::TableDrive& table : stimulus.tables) {
+            const bool victim = table.net == "victim";
+            EXPECT_EQ(table.stage, &cell.stage);
+            EXPECT_DOUBLE_EQ(table.input.from, victim ? expected.victim_from : expected.aggressor_from) << table.net;
+            EXPECT_DOUBLE_EQ(table.input.to, victim ? expected.victim_to : expected.aggressor_to) << table.net;
+            EXPECT_DOUBLE_EQ(table.input.duration, victim ? victim_ramp : aggressor_ramp) << table.net;
+        }
+        EXPECT_EQ(stimulus.loads, (std::map<std::string, double>{{"r_victim:A", 2e-15}, {"r_aggressor:A", 2e-15}}));
+    }
+
+    // no floating case, and no stage of another supply
+    EXPECT_THROW(table_stimulus_for(network, "victim", Switching::Floating, Edge::Rise, sources, cell, plain()),
+                 std::invalid_argument);
+    solver::Thresholds other = plain();
+    other.vdd = 1.6;
+    EXPECT_THROW(table_stimulus_for(network, "victim", Switching::Quiet, Edge::Rise, sources, cell, other),
+                 std::invalid_argument);
+}
+
+TEST(BenchDriversCells, PicksTheArcsFirstStage)
+{
+    std::cout << "the arc's stage among a cell's stages" << std::endl;
+    driver::Stage first = synthetic_cell("toy").stage;
+    driver::Stage second = first;
+    second.related_pin = "B";
+    second.miller_rise = 9e-15;
+    driver::Stage last = first;
+    last.group = "ccsn_last_stage";
+    for (int order = 0; order < 2; ++order) {
+        std::vector<driver::Stage> stages = order == 0 ? std::vector<driver::Stage>{first, second, last}
+                                                       : std::vector<driver::Stage>{last, second, first};
+        EXPECT_DOUBLE_EQ(arc_stage(stages, "toy", "A", "Y").miller_rise, 2e-15);
+        EXPECT_DOUBLE_EQ(arc_stage(stages, "toy", "B", "Y").miller_rise, 9e-15);
+    }
+    EXPECT_THROW(arc_stage({second, last}, "toy", "A", "Y"), std::runtime_error);
+    EXPECT_THROW(arc_stage({first, first}, "toy", "A", "Y"), std::runtime_error);
+    driver::Stage garbled = first;
+    garbled.current.pop_back();
+    EXPECT_THROW(arc_stage({garbled}, "toy", "A", "Y"), std::runtime_error);
+}
+
+TEST(BenchDriversCells, ReceiverPinCapacitanceInFarads)
+{
+    std::cout << "pin capacitance by the header's unit" << std::endl;
+    liberty::Group cell = liberty::parse(R"(cell ("nokit__inv_2") {
+  pin ("A") { direction : "input"; capacitance : 0.0047; }
+  pin ("B") { direction : "input"; }
+  pin ("C") { direction : "input"; capacitance : 0.0O47; }
+  pin ("Y") { direction : "output"; }
+})", "hand cell");
+    kit::Header header;
+    header.farads_per_capacitance_unit = 1e-12;
+    EXPECT_NEAR(pin_capacitance(cell, "A", header), 4.7e-15, 1e-24);
+    header.farads_per_capacitance_unit = 1e-15;
+    EXPECT_NEAR(pin_capacitance(cell, "A", header), 4.7e-18, 1e-27);
+    for (const char* pin : {"B", "C", "D"}) {
+        try {
+            pin_capacitance(cell, pin, header);
+            ADD_FAILURE() << "pin " << pin << " gave a capacitance";
+        } catch (const std::runtime_error& error) {
+            std::cout << "  " << error.what() << std::endl;
+        }
+    }
+    header.farads_per_capacitance_unit = 0;
+    EXPECT_THROW(pin_capacitance(cell, "A", header), std::runtime_error);
+}
+
+TEST(BenchDriversWorst, CaseTypeDropsTheEdge)
+{
+    EXPECT_EQ(case_type(with_case("opposite fall", "", 0)), "opposite");
+    EXPECT_EQ(case_type(with_case("slow glitch rise", "", 0)), "slow glitch");
+    EXPECT_EQ(case_type(with_case("quiet", "", 0)), "quiet");
+}
+
+TEST(BenchDriversWorst, PicksTheLargestOfEachCaseTypeAndCellInEitherOrder)
+{
+    std::cout << "worst of each case type and driver cell in both orders" << std::endl;
+    std::vector<Comparison> comparisons = {with_case("glitch rise", "inv_2", 0.4), with_case("glitch fall", "nand2_4", 0.9),
+                                           with_case("same rise", "nand2_4", 0.3), with_case("same fall", "inv_2", 0.1)};
+    for (int order = 0; order < 2; ++order) {
+        auto types = worst_by(comparisons, case_type);
+        auto cells = worst_by(comparisons, [](const Comparison& comparison) { return comparison.driver; });
+        ASSERT_EQ(types.size(), 2u);
+        EXPECT_DOUBLE_EQ(types.at("glitch")->share, 0.9);
+        EXPECT_DOUBLE_EQ(types.at("same")->share, 0.3);
+        EXPECT_DOUBLE_EQ(cells.at("inv_2")->share, 0.4);
+        EXPECT_DOUBLE_EQ(cells.at("nand2_4")->share, 0.9);
+        std::reverse(comparisons.begin(), comparisons.end());
+    }
+}
+
+TEST(BenchDriversPrint, FiguresOrFailures)
+{
+    std::cout << "printed figures, and failures in place of figures" << std::endl;
+    DriverBenchResult result;
+    result.comparisons = {with_case("glitch rise", "inv_2", 0.4), with_case("same fall", "nand2_4", 0.7)};
+    result.comparisons[1].method = "trap";
+    result.comparisons[1].segment = "T";
+    result.cases = 2;
+    std::ostringstream out;
+    print_driver_bench(result, out);
+    std::cout << out.str();
+    EXPECT_NE(out.str().find("\nworst_share = 0.7\n"), std::string::npos);
+    EXPECT_NE(out.str().find("\nworst_share_be = 0.4\n"), std::string::npos);
+    EXPECT_NE(out.str().find("\nworst_share_T = 0.7\n"), std::string::npos);
+    EXPECT_NE(out.str().find("\ncases = 2\n"), std::string::npos);
+
+    result.failures = {"met2_1000_three L 50, driver nand2_4, opposite rise, solver trap: Newton failed"};
+    std::ostringstream failed;
+    print_driver_bench(result, failed);
+    std::cout << failed.str();
+    EXPECT_EQ(failed.str().find("worst_share"), std::string::npos);
+    EXPECT_NE(failed.str().find("opposite rise, solver trap: Newton failed"), std::string::npos);
+}
