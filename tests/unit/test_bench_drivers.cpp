@@ -9,6 +9,7 @@
 
 #include "boundary/bench_drivers.hpp"
 #include "kit_library.hpp"
+#include "liberty/ccsn.hpp"
 #include "liberty/group.hpp"
 #include "synthetic_stage.hpp"
 #include "wire/spef.hpp"
@@ -144,6 +145,37 @@ TEST(BenchDriversCells, ReceiverPinCapacitanceInFarads)
     EXPECT_THROW(pin_capacitance(cell, "A", header), std::runtime_error);
 }
 
+TEST(BenchDriversCells, ReadsACharacterisedCellGroup)
+{
+    std::cout << "stage and receiver pin of a cell group with a written stage" << std::endl;
+    const kit::Header header = kit::read_header(test::kit_library("sky130_fd_sc_hd", "tt_025C_1v80"));
+    driver::Stage written = synthetic_cell("sky130_fd_sc_hd__nand2_4").stage;
+    auto cell_text = [&](const std::string& stages) {
+        return "cell (\"sky130_fd_sc_hd__nand2_4\") {\n"
+               "  pin (\"A\") { direction : \"input\"; capacitance : 0.0088; }\n"
+               "  pin (\"B\") { direction : \"input\"; capacitance : 0.0087; }\n"
+               "  pin (\"Y\") { direction : \"output\";\n"
+               "    timing () { related_pin : \"A\";\n" + stages + "    }\n"
+               "  }\n"
+               "}\n";
+    };
+    liberty::Group cell = liberty::parse(cell_text(liberty::write_stage(written, header, 6)), "hand cell");
+    DriverCell found = driver_cell(cell, header, vdd, "A", "Y", "A");
+    EXPECT_EQ(found.name, "nand2_4");
+    EXPECT_NEAR(found.receiver_cap, 8.8e-15, 1e-21);
+    EXPECT_NEAR(found.stage.miller_rise, written.miller_rise, 1e-6 * written.miller_rise);
+    EXPECT_NEAR(found.stage.output_cap, written.output_cap, 1e-6 * written.output_cap);
+    for (auto [input, output] : {std::pair{0.37, -0.61}, std::pair{1.75, 2.6}}) {
+        double expected = written.at(input, output).current;
+        EXPECT_NEAR(found.stage.at(input, output).current, expected, 1e-6 * std::fabs(expected) + 1e-12);
+    }
+
+    // no stage for the arc fails
+    EXPECT_THROW(driver_cell(liberty::parse(cell_text(""), "hand cell"), header, vdd, "A", "Y", "A"),
+                 std::runtime_error);
+    EXPECT_THROW(driver_cell(cell, header, vdd, "B", "Y", "A"), std::runtime_error);
+}
+
 TEST(BenchDriversWorst, CaseTypeDropsTheEdge)
 {
     EXPECT_EQ(case_type(with_case("opposite fall", "", 0)), "opposite");
@@ -190,4 +222,61 @@ TEST(BenchDriversPrint, FiguresOrFailures)
     std::cout << failed.str();
     EXPECT_EQ(failed.str().find("worst_share"), std::string::npos);
     EXPECT_NE(failed.str().find("opposite rise, solver trap: Newton failed"), std::string::npos);
+}
+
+TEST(BenchDriversRun, SyntheticStageOnOneRoute)
+{
+    std::cout << "met3_100_two pi 10 driven by a synthetic stage: solver against ngspice" << std::endl;
+    const fs::path folder = fs::temp_directory_path() / "epoxy-bench-drivers-run";
+    fs::remove_all(folder);
+    fs::create_directories(folder / "routes");
+    fs::copy_file(test::case_file("routes/met3_100_two.toml"), folder / "routes" / "met3_100_two.toml");
+
+    DriverBenchSettings settings;
+    settings.routes = folder / "routes";
+    settings.folder = folder / "work";
+    settings.thresholds = plain();
+    settings.cells = {synthetic_cell("toy")};
+    settings.slow_slew = 1.5e-9;
+    settings.slow_routes = {"met3_100_two"};
+    settings.segment_types = std::vector<wire::Segment>(1, wire::Segment::Pi);
+    settings.segments = 10;
+    settings.workers = 2;
+    DriverBenchResult result = run_driver_bench(settings, std::cout);
+    std::ostringstream out;
+    print_driver_bench(result, out);
+    std::cout << out.str();
+    ASSERT_TRUE(result.failures.empty());
+    EXPECT_EQ(result.cases, 14);
+    EXPECT_LT(worst(result.comparisons).share, 0.5);
+
+    // a Miller capacitor that kicks the driver node out of a narrow table fails the bench by case
+    DriverCell narrow = synthetic_cell("narrow");
+    driver::Stage& stage = narrow.stage;
+    stage.miller_rise = stage.miller_fall = 40e-15;
+    std::vector<double> columns, current;
+    for (std::size_t i = 0; i < stage.input_voltage.size(); ++i)
+        for (std::size_t j = 0; j < stage.output_voltage.size(); ++j)
+            if (stage.output_voltage[j] > -0.1 && stage.output_voltage[j] < 1.9)
+                current.push_back(stage.value(i, j));
+    for (double output : stage.output_voltage)
+        if (output > -0.1 && output < 1.9)
+            columns.push_back(output);
+    stage.output_voltage = columns;
+    stage.current = current;
+    settings.cells = {narrow};
+    settings.slow_routes = {};
+    settings.slew = 10e-12;
+    result = run_driver_bench(settings, std::cout);
+    ASSERT_FALSE(result.failures.empty());
+    bool reference_failed = false;
+    for (const std::string& failure : result.failures) {
+        std::cout << "  " << failure << std::endl;
+        reference_failed = reference_failed
+                           || (failure.find("met3_100_two pi 10, driver narrow") != std::string::npos
+                               && failure.find("ngspice: case ") != std::string::npos
+                               && failure.find("outside the table of narrow A to Y") != std::string::npos);
+    }
+    EXPECT_TRUE(reference_failed);
+    fs::remove_all(folder);
 }
