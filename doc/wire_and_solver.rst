@@ -201,6 +201,12 @@ Checks
        height and a floating victim's level, 1% of VDD for that level against
        charge sharing
      - ``[[spec]]`` row ``solver_linear`` in both configurations
+   * - solver with table drivers
+     - ngspice on the same converted SPEF, with each driver's table as a
+       behavioural source that interpolates bilinearly (``decks/table.sp``)
+     - 5% or 2 ps for delay, slew and glitch width, 5% or 1% of VDD for glitch
+       height
+     - ``[[spec]]`` row ``driver_solver`` in both configurations
    * - SPEF totals
      - the route case, the project's SPEF reader, and OpenSTA's ``report_net
        -digits 6`` of the same file in 1 FF and 1 OHM and in 1 PF and 1 KOHM
@@ -226,6 +232,25 @@ opposite switching with the aggressors 0.8 ns late, so that the victim crosses
 50% three times, and a floating victim loaded at its receiver by its own
 coupling capacitance, which settles near half the swing. The row holds the
 worst error, as a share of its bound, to at most 1.
+
+The bench of the ``driver_solver`` row is ``epoxy-seam bench-drivers``. It
+reads the stage of arc A to Y of nand2_4 and inv_2 from the cell groups that
+characterisation wrote (``build/char/KIT/CORNER/CELL.lib``), and the same
+cell's pin A capacitance as every net's receiver. Each cell drives every net of
+every route case, written as L, pi and T ladders of 50 segments. The cases are
+aggressors quiet, same and opposite switching with the victim rising and
+falling, and the glitch on a victim held low and held high by its driver, all
+with 100 ps library slews at the driver inputs. The short met3 route and
+met2_1000_three also run the switching and glitch cases with the aggressor
+slew at the corner's ``default_max_transition``. Delay runs from the driver
+input's 50% crossing to the receiver's last one. The solver runs both
+integration methods, and ngspice runs one deck a network and cell, in which
+every case sets its input ramps and the Miller capacitors of its output edges.
+Each ngspice case also records the lowest and highest level of every driver
+node, and a node that left its table's output axis fails the case, because
+the behavioural source extrapolates past the table's ends. Any failed run
+fails the bench by name. The row holds the worst error, as a share of its
+bound, to at most 1.
 
 The planted fault ``spef_capacitance_unit`` (``tests/faults/``) makes the
 reader take every capacitance as femtofarads. ``signoff`` builds it in a copy
@@ -254,6 +279,11 @@ Hand checks
        coupling over its total capacitance
    * - Solver.SingleRcMatchesAnalyticWithBothMethods
      - one resistor and one capacitor reach 50% at RC ln 2
+   * - TableReference.LinearStageDelaysMatchALumpedHandEstimate
+     - the table deck of a 20 kohm linear stage on the hand network gives
+       the victim delay of one lumped node with the Miller capacitor of the
+       output edge within 2%, and the other edge's Miller value would move it
+       by more than 8%
 
 Measured
 --------

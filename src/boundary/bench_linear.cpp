@@ -2,7 +2,6 @@
 #include "boundary/bench_linear.hpp"
 
 #include <algorithm>
-#include <atomic>
 #include <cctype>
 #include <chrono>
 #include <cstdio>
@@ -11,7 +10,6 @@
 #include <mutex>
 #include <optional>
 #include <stdexcept>
-#include <thread>
 
 #include "spice/output.hpp"
 #include "spice/pool.hpp"

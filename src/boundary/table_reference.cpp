@@ -3,7 +3,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <numeric>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -389,8 +388,9 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
                                            thresholds);
         }
 
-        // Take 2500 steps over the window, or 50 over the fastest ramp where that is finer,
-        // as the linear reference does.
+        // Take 2500 steps over the window, or 50 over the fastest ramp where that is finer.
+        // Twice as many steps moved no value by more than 4% of its bound on met2_1000_three
+        // L 50 and met3_100_two T 50 with synthetic stages.
         const double stop = table_reference_stop(network, entry.stimulus);
         const double step = std::min(stop / 2500, shortest_ramp(entry.stimulus) / 50);
         runs += "reset\n" + millers + "save" + probes + "\ntran " + spice::number(step) + " " + spice::number(stop)

@@ -35,6 +35,8 @@ solver::Thresholds plain()
     return thresholds;
 }
 
+// name the folder after the running test too, because ctest -j runs tests as separate
+// processes at once
 fs::path scratch(const std::string& name)
 {
     const std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
@@ -45,8 +47,7 @@ fs::path scratch(const std::string& name)
 
 const SpiceNetwork& hand_network()
 {
-    static const SpiceNetwork network =
-        convert_spef(test::case_file("spef/hand_ff_ohm.spef"), fs::temp_directory_path() / "epoxy-table-reference-hand");
+    static const SpiceNetwork network = convert_spef(test::case_file("spef/hand_ff_ohm.spef"), scratch("hand"));
     return network;
 }
 
