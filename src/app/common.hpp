@@ -78,6 +78,7 @@ boost::program_options::options_description solve_options();
 boost::program_options::options_description bench_linear_options();
 boost::program_options::options_description bench_drivers_options();
 boost::program_options::options_description check_spef_options();
+boost::program_options::options_description bench_ladder_options();
 
 // subcommands
 int run_command(const Context& context);
@@ -93,5 +94,6 @@ int solve_command(const Context& context);
 int bench_linear_command(const Context& context);
 int bench_drivers_command(const Context& context);
 int check_spef_command(const Context& context);
+int bench_ladder_command(const Context& context);
 
 }

@@ -42,6 +42,8 @@ const std::map<std::string, Command>& commands()
                                                                                   "case"}},
         {"check-spef", {app::check_spef_command, app::check_spef_options, "SPEF totals of every route case against "
                                                                           "OpenSTA's reading"}},
+        {"bench-ladder", {app::bench_ladder_command, app::bench_ladder_options, "each route's 50-segment ladder "
+                                                                                "against a 400-section line"}},
     };
     return table;
 }
