@@ -143,7 +143,7 @@ const solver::TableDrive* table_of(const solver::Stimulus& stimulus, const std::
 }
 
 // the output edge whose Miller value a drive takes: the edge that ends at its final level
-bool output_rising(const solver::TableDrive& table)
+bool ends_high(const solver::TableDrive& table)
 {
     return table.stage->rest_level(table.input.to) > table.stage->vdd / 2;
 }
@@ -237,7 +237,7 @@ double table_reference_stop(const DeckNetwork& network, const solver::Stimulus& 
         double resistance = nets.resistance.at(net);
         double capacitance = nets.ground.at(net) + 2 * nets.coupling.at(net);
         if (const solver::TableDrive* table = table_of(stimulus, net)) {
-            const bool rising = output_rising(*table);
+            const bool rising = ends_high(*table);
             resistance += driver::table_resistance(*table->stage, rising);
             capacitance += table->stage->output_cap + table->stage->miller(rising);
         }
@@ -322,7 +322,7 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
         inputs += "vin" + tag + " " + pin + " 0 " + ramp + "\n";
         initial += ".ic v(" + pin + ")={vfrom" + tag + "}\n";
         drivers += driver::table_source(*table->stage, "drv" + tag, pin, network.driver.at(net),
-                                        output_rising(*table));
+                                        ends_high(*table));
     }
     std::string loads;
     int load_index = 0;
@@ -360,7 +360,7 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
             runs += "alterparam vfrom" + tag + "=" + spice::number(input.from) + "\nalterparam vto" + tag + "="
                     + spice::number(input.to) + "\nalterparam tstart" + tag + "=" + spice::number(input.start)
                     + "\nalterparam tend" + tag + "=" + spice::number(input.start + input.duration) + "\n";
-            const bool rising = output_rising(*table);
+            const bool rising = ends_high(*table);
             millers += "alter cdrv" + tag + "_miller = " + spice::number(table->stage->miller(rising)) + "\n";
 
             // measure the receiver, and the driver node against the table
