@@ -93,7 +93,9 @@ LadderDriver read_ladder_driver(const fs::path& cell_file, const kit::Header& he
     // pick the arc's first stage
     LadderDriver found;
     int count = 0;
-    for (const driver::Stage& stage : liberty::read_stages(cell, header, vdd))
+    liberty::StageReading reading;
+    reading.source = where;
+    for (const driver::Stage& stage : liberty::read_stages(cell, header, vdd, reading))
         if (stage.related_pin == related && stage.output_pin == output && stage.group == "ccsn_first_stage") {
             found.stage = stage;
             ++count;
@@ -107,7 +109,11 @@ LadderDriver read_ladder_driver(const fs::path& cell_file, const kit::Header& he
     const liberty::Group* pin = cell.child("pin", receiver);
     if (!pin)
         throw std::runtime_error(where + ": cell " + cell.names.front() + " has no pin " + receiver);
-    found.receiver_farads = pin->number("capacitance") * header.farads_per_capacitance_unit;
+    try {
+        found.receiver_farads = pin->number("capacitance") * header.farads_per_capacitance_unit;
+    } catch (const std::exception& error) {
+        throw std::runtime_error(where + ": pin " + receiver + ": " + error.what());
+    }
     if (!(found.receiver_farads > 0) || !std::isfinite(found.receiver_farads))
         throw std::runtime_error(where + ": pin " + receiver + " has a capacitance of "
                                  + spice::short_number(found.receiver_farads) + " F");
