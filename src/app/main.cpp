@@ -46,6 +46,8 @@ const std::map<std::string, Command>& commands()
                                                            "written libraries"}},
         {"compare-kit-drivers", {app::compare_kit_drivers_command, {}, "our dc_current at sky130_fd_sc_hd "
                                                                        "ss_n40C_1v60 against the kit's CCS noise"}},
+        {"bench-ladder", {app::bench_ladder_command, app::bench_ladder_options, "each route's 50-segment ladder "
+                                                                                "against a 400-section line"}},
     };
     return table;
 }
