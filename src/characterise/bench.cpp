@@ -24,19 +24,6 @@ std::string lower(std::string text)
     return text;
 }
 
-double supply_level(const Setup& setup, const std::string& port)
-{
-    for (const kit::PgPin& pg : setup.cell.pg_pins)
-        if (pg.name == port) {
-            if (pg.pg_type == "primary_power" || pg.pg_type == "nwell")
-                return setup.corner.voltage;
-            if (pg.pg_type == "primary_ground" || pg.pg_type == "pwell")
-                return 0.0;
-            throw std::runtime_error(setup.cell.name + " pg_pin " + port + " has pg_type " + pg.pg_type);
-        }
-    throw std::runtime_error(setup.cell.name + " port " + port + " is no pg_pin");
-}
-
 bool is_input(const Setup& setup, const std::string& port)
 {
     for (const kit::Pin& pin : setup.cell.pins)
@@ -66,8 +53,7 @@ std::string sources(const Setup& setup, const std::string& driven)
             else
                 text << "vside_" << lower(port) << " " << port << " 0 dc 0\n";
         } else {
-            text << "vsupply_" << lower(port) << " " << port << " 0 dc " << number(supply_level(setup, port))
-                 << "\n";
+            text << supply_source(setup, port);
         }
     }
     return text.str();
@@ -98,7 +84,27 @@ std::string transient(double stop)
     return "tran " + number(step) + " " + number(stop) + " 0 " + number(step) + "\n";
 }
 
-std::map<std::string, std::string> common_fields(const Setup& setup)
+}
+
+double supply_level(const Setup& setup, const std::string& port)
+{
+    for (const kit::PgPin& pg : setup.cell.pg_pins)
+        if (pg.name == port) {
+            if (pg.pg_type == "primary_power" || pg.pg_type == "nwell")
+                return setup.corner.voltage;
+            if (pg.pg_type == "primary_ground" || pg.pg_type == "pwell")
+                return 0.0;
+            throw std::runtime_error(setup.cell.name + " pg_pin " + port + " has pg_type " + pg.pg_type);
+        }
+    throw std::runtime_error(setup.cell.name + " port " + port + " is no pg_pin");
+}
+
+std::string supply_source(const Setup& setup, const std::string& port)
+{
+    return "vsupply_" + lower(port) + " " + port + " 0 dc " + number(supply_level(setup, port)) + "\n";
+}
+
+std::map<std::string, std::string> deck_fields(const Setup& setup)
 {
     std::string ports;
     for (const std::string& port : setup.ports)
@@ -112,6 +118,34 @@ std::map<std::string, std::string> common_fields(const Setup& setup)
             {"ports", ports}};
 }
 
+std::string edge_measures(const kit::Header& header, double vdd, const std::string& input, const std::string& output,
+                          bool input_rising, bool output_rising, const std::string& name)
+{
+    std::string in_edge = input_rising ? "rise=1" : "fall=1";
+    std::string out_edge = output_rising ? "rise=1" : "fall=1";
+    double in_threshold = vdd * (input_rising ? header.input_threshold_rise : header.input_threshold_fall) / 100;
+    double out_threshold = vdd * (output_rising ? header.output_threshold_rise : header.output_threshold_fall) / 100;
+    double lower_level = vdd * (output_rising ? header.slew_lower_rise : header.slew_lower_fall) / 100;
+    double upper_level = vdd * (output_rising ? header.slew_upper_rise : header.slew_upper_fall) / 100;
+    std::ostringstream text;
+    text << "meas tran d_" << name << " trig v(" << input << ") val=" << number(in_threshold) << " " << in_edge
+         << " targ v(" << output << ") val=" << number(out_threshold) << " " << out_edge << "\n"
+         << "meas tran lo_" << name << " when v(" << output << ")=" << number(lower_level) << " " << out_edge << "\n"
+         << "meas tran hi_" << name << " when v(" << output << ")=" << number(upper_level) << " " << out_edge << "\n";
+    return text.str();
+}
+
+Outcome read_edge(const kit::Header& header, const std::map<std::string, double>& values, const std::string& name,
+                  const std::string& log)
+{
+    double delay = spice::require(values, "d_" + name, log);
+    double low = spice::require(values, "lo_" + name, log);
+    double high = spice::require(values, "hi_" + name, log);
+    Outcome outcome;
+    outcome.delay = delay / header.seconds_per_time_unit;
+    outcome.slew = std::fabs(high - low) / header.slew_derate / header.seconds_per_time_unit;
+    outcome.ok = true;
+    return outcome;
 }
 
 std::vector<std::string> subckt_ports(const std::filesystem::path& netlist, const std::string& cell)
@@ -170,28 +204,16 @@ std::vector<Outcome> run_arc(spice::Pool& pool, const Setup& setup, const Arc& a
         const Run& run = runs[k];
         const SideState& state = arc.states.at(run.state);
         bool output_rising = run.input_rising != state.inverting;
-        std::string in_edge = run.input_rising ? "rise=1" : "fall=1";
-        std::string out_edge = output_rising ? "rise=1" : "fall=1";
-        double in_threshold = vdd * (run.input_rising ? header.input_threshold_rise : header.input_threshold_fall) / 100;
-        double out_threshold = vdd * (output_rising ? header.output_threshold_rise : header.output_threshold_fall) / 100;
-        double lower_level = vdd * (output_rising ? header.slew_lower_rise : header.slew_lower_fall) / 100;
-        double upper_level = vdd * (output_rising ? header.slew_upper_rise : header.slew_upper_fall) / 100;
-
         control << "* run " << k << "\n"
                 << pwl(setup, run.slew, run.input_rising) << side_levels(setup, state.levels)
                 << "alter cload = " << number(run.load * header.farads_per_capacitance_unit) << "\n"
                 << transient(run.stop)
-                << "meas tran d_" << k << " trig v(" << arc.related_pin << ") val=" << number(in_threshold) << " "
-                << in_edge << " targ v(" << arc.output_pin << ") val=" << number(out_threshold) << " " << out_edge
-                << "\n"
-                << "meas tran lo_" << k << " when v(" << arc.output_pin << ")=" << number(lower_level) << " "
-                << out_edge << "\n"
-                << "meas tran hi_" << k << " when v(" << arc.output_pin << ")=" << number(upper_level) << " "
-                << out_edge << "\n"
+                << edge_measures(header, vdd, arc.related_pin, arc.output_pin, run.input_rising, output_rising,
+                                 std::to_string(k))
                 << "destroy all\n";
     }
 
-    auto fields = common_fields(setup);
+    auto fields = deck_fields(setup);
     fields["related"] = arc.related_pin;
     fields["output"] = arc.output_pin;
     fields["sources"] = sources(setup, arc.related_pin);
@@ -209,13 +231,7 @@ std::vector<Outcome> run_arc(spice::Pool& pool, const Setup& setup, const Arc& a
             continue;
         }
         try {
-            std::string index = std::to_string(k);
-            double delay = spice::require(values, "d_" + index, result.output);
-            double low = spice::require(values, "lo_" + index, result.output);
-            double high = spice::require(values, "hi_" + index, result.output);
-            outcome.delay = delay / header.seconds_per_time_unit;
-            outcome.slew = std::fabs(high - low) / header.slew_derate / header.seconds_per_time_unit;
-            outcome.ok = true;
+            outcome = read_edge(header, values, std::to_string(k), result.output);
         } catch (const spice::RunFailed& failure) {
             outcome.reason = std::string(failure.what()) + " in " + folder.string();
         }
@@ -249,7 +265,7 @@ std::vector<double> run_capacitance(spice::Pool& pool, const Setup& setup, doubl
             loads += "cload_" + lower(pin.name) + " " + pin.name + " 0 " +
                      number(load * header.farads_per_capacitance_unit) + "\n";
 
-    auto fields = common_fields(setup);
+    auto fields = deck_fields(setup);
     fields["sources"] = sources(setup, runs.front().pin);
     fields["loads"] = loads;
     fields["runs"] = control.str();

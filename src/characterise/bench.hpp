@@ -22,6 +22,15 @@ struct Setup {
     std::vector<std::string> ports;       // the netlist's subckt ports
 };
 
+// the level of a supply port: the corner's voltage for power and nwell, 0 for ground and pwell
+double supply_level(const Setup& setup, const std::string& port);
+
+// the dc source line of a supply port, vsupply_PORT
+std::string supply_source(const Setup& setup, const std::string& port);
+
+// template fields every cell deck shares: cell, corner, models, process, netlist, temperature, ports
+std::map<std::string, std::string> deck_fields(const Setup& setup);
+
 std::vector<std::string> subckt_ports(const std::filesystem::path& netlist, const std::string& cell);
 
 // seconds of a full-swing straight ramp whose library slew is `slew` (time units)
@@ -41,6 +50,16 @@ struct Outcome {
     double slew = 0;           // time units, after slew_derate_from_library
     std::string reason;
 };
+
+// meas lines of one output edge named d_NAME (delay from `input` to `output`), lo_NAME and hi_NAME
+// (the slew thresholds), all at the header's thresholds
+std::string edge_measures(const kit::Header& header, double vdd, const std::string& input, const std::string& output,
+                          bool input_rising, bool output_rising, const std::string& name);
+
+// delay and slew of the edge NAME in time units, the slew divided by slew_derate; throws
+// spice::RunFailed when a measurement is missing
+Outcome read_edge(const kit::Header& header, const std::map<std::string, double>& values, const std::string& name,
+                  const std::string& log);
 
 // one deck for all runs of one arc
 std::vector<Outcome> run_arc(spice::Pool& pool, const Setup& setup, const Arc& arc,

@@ -12,6 +12,7 @@
 #include "characterise/grid.hpp"
 #include "characterise/table.hpp"
 #include "driver/stage.hpp"
+#include "driver/verdict.hpp"
 
 namespace epoxy::characterise {
 
@@ -25,6 +26,7 @@ struct ArcTables {
     // reason, with the measured error, that keeps it out of the library
     std::optional<driver::Stage> stage;
     std::string stage_reason;
+    driver::Verdict stage_verdict;         // the .drivers report line, for passing stages too
 };
 
 struct PinCapacitance {

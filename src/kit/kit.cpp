@@ -2,6 +2,7 @@
 #include "kit/kit.hpp"
 
 #include <cstdlib>
+#include <regex>
 
 namespace epoxy::kit {
 namespace {
@@ -96,6 +97,18 @@ const Corner& corner(std::string_view name)
             return entry;
     throw std::invalid_argument("unknown corner '" + std::string(name) + "'; known corners: " +
                                 known(corners(), [](const Corner& entry) { return entry.name; }));
+}
+
+Corner parse_corner(std::string_view name)
+{
+    static const std::regex pattern(R"(^(tt|ss|ff|sf|fs)_(n?)([0-9]+)C_([0-9]+)v([0-9]+)$)");
+    std::string text(name);
+    std::smatch match;
+    if (!std::regex_match(text, match, pattern))
+        throw std::invalid_argument("corner '" + text + "' is not named PROCESS_TEMP_VOLTAGE, as in ss_n40C_1v60");
+    double temperature = std::stod(match[3].str()) * (match[2].matched && match[2].length() > 0 ? -1 : 1);
+    double voltage = std::stod(match[4].str() + "." + match[5].str());
+    return {text, match[1].str(), temperature, voltage};
 }
 
 const std::vector<Kit>& kits()

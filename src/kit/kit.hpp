@@ -33,6 +33,10 @@ struct Kit {
 
 const std::vector<Corner>& corners();
 const Corner& corner(std::string_view name);   // throws std::invalid_argument
+
+// any corner named PROCESS_TEMP_VOLTAGE, as the kits name their libraries: ss_n40C_1v60 is process
+// ss at -40 C and 1.60 V; throws std::invalid_argument on any other name
+Corner parse_corner(std::string_view name);
 const std::vector<Kit>& kits();
 const Kit& kit(std::string_view name);         // throws UnknownKit
 

@@ -1,0 +1,269 @@
+// Driver stage measurement
+#include "driver/measure.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <sstream>
+#include <stdexcept>
+
+#include "spice/deck.hpp"
+#include "spice/output.hpp"
+
+namespace epoxy::driver {
+
+using characterise::Arc;
+using characterise::Setup;
+using spice::number;
+
+namespace {
+
+constexpr int steps = 20;   // VDD/20 on both axes
+
+const kit::Pin* find_pin(const kit::Cell& cell, const std::string& name)
+{
+    for (const kit::Pin& pin : cell.pins)
+        if (pin.name == name)
+            return &pin;
+    return nullptr;
+}
+
+// supplies, then a dc source with a constant pwl on every input and every output
+std::string sources(const Setup& setup)
+{
+    std::ostringstream text;
+    for (const std::string& port : setup.ports) {
+        const kit::Pin* pin = find_pin(setup.cell, port);
+        if (!pin)
+            text << characterise::supply_source(setup, port);
+        else if (pin->direction == "input")
+            text << "vin_" << port << " " << port << " 0 dc 0 pwl(0 0 1 0)\n";
+        else if (pin->direction == "output")
+            text << "vout_" << port << " " << port << " 0 dc 0 pwl(0 0 1 0)\n";
+        else
+            throw std::runtime_error(setup.cell.name + " pin " + port + " is " + pin->direction +
+                                     "; a stage deck drives inputs and holds outputs");
+    }
+    return text.str();
+}
+
+std::string held(const std::string& source, double level)
+{
+    return "alter @" + source + "[pwl] = [ 0 " + number(level) + " 1 " + number(level) + " ]\n";
+}
+
+std::string ramped(const std::string& source, double from, double to, double start, double ramp)
+{
+    return "alter @" + source + "[pwl] = [ 0 " + number(from) + " " + number(start) + " " + number(from) + " " +
+           number(start + ramp) + " " + number(to) + " ]\n";
+}
+
+std::string arc_name(const Setup& setup, const Arc& arc)
+{
+    return setup.cell.name + " " + arc.related_pin + " to " + arc.output_pin;
+}
+
+// the eight transients of an arc: which source ramps, the other's level, the ramp's sense
+struct ChargeRun {
+    const char* name;
+    bool input_ramps;
+    bool held_high;
+    bool rising;
+};
+
+constexpr ChargeRun charge_runs[] = {
+    {"miller_rise_up", true, false, true},    {"miller_rise_down", true, false, false},
+    {"miller_fall_up", true, true, true},     {"miller_fall_down", true, true, false},
+    {"total_low_up", false, false, true},     {"total_low_down", false, false, false},
+    {"total_high_up", false, true, true},     {"total_high_down", false, true, false},
+};
+
+std::string charge_name(std::size_t arc, const ChargeRun& run)
+{
+    return "q" + std::to_string(arc) + "_" + run.name;
+}
+
+std::string sweep_file(std::size_t arc)
+{
+    return "dc_" + std::to_string(arc) + ".txt";
+}
+
+std::string first_error(const std::string& log)
+{
+    auto lines = spice::errors(log);
+    return lines.empty() ? std::string() : ": " + lines.front();
+}
+
+// the sweep file: one line a point, input voltage inner, with the columns that wrdata writes
+// for two vectors (scale, current, scale, output voltage)
+std::vector<double> read_sweep(const std::filesystem::path& path, double vdd, const std::string& arc)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw spice::RunFailed(arc + ": dc sweep wrote no " + path.string());
+    std::vector<double> inputs = input_axis(vdd), outputs = output_axis(vdd);
+    std::vector<double> current(inputs.size() * outputs.size());
+    std::size_t count = 0;
+    std::string line;
+    for (int number_of_line = 1; std::getline(file, line); ++number_of_line) {
+        if (line.find_first_not_of(" \t\r") == std::string::npos)
+            continue;
+        std::istringstream words(line);
+        double input = 0, value = 0, scale = 0, output = 0;
+        std::string rest;
+        if (!(words >> input >> value >> scale >> output) || (words >> rest))
+            throw spice::RunFailed(arc + ": " + path.string() + ":" + std::to_string(number_of_line) +
+                                   " is not four numbers: " + line);
+        if (count >= current.size())
+            throw spice::RunFailed(arc + ": " + path.string() + " holds more than " +
+                                   std::to_string(current.size()) + " points");
+        std::size_t i = count % inputs.size(), j = count / inputs.size();
+        double tolerance = 1e-6 * vdd;
+        if (std::fabs(input - inputs[i]) > tolerance || std::fabs(output - outputs[j]) > tolerance)
+            throw spice::RunFailed(arc + ": " + path.string() + ":" + std::to_string(number_of_line) + " is at " +
+                                   spice::short_number(input) + " V in, " + spice::short_number(output) +
+                                   " V out where the sweep puts " + spice::short_number(inputs[i]) + " V, " +
+                                   spice::short_number(outputs[j]) + " V");
+        if (!std::isfinite(value))
+            throw spice::RunFailed(arc + ": " + path.string() + ":" + std::to_string(number_of_line) +
+                                   " holds a current that is not a number");
+        current[i * outputs.size() + j] = value;
+        ++count;
+    }
+    if (count != current.size())
+        throw spice::RunFailed(arc + ": " + path.string() + " holds " + std::to_string(count) + " points of " +
+                               std::to_string(current.size()));
+    return current;
+}
+
+}
+
+std::vector<double> input_axis(double vdd)
+{
+    std::vector<double> axis;
+    for (int k = 0; k <= steps; ++k)
+        axis.push_back(vdd * k / steps);
+    return axis;
+}
+
+std::vector<double> output_axis(double vdd)
+{
+    std::vector<double> axis;
+    for (int k = -steps / 2; k <= 3 * steps / 2; ++k)
+        axis.push_back(vdd * k / steps);
+    return axis;
+}
+
+std::string stage_deck(const Setup& setup, const std::vector<Arc>& arcs, double ramp)
+{
+    double vdd = setup.corner.voltage;
+    double start = ramp / 10, step = ramp / 200, stop = start + ramp + ramp / 10;
+    std::ostringstream control;
+    for (std::size_t k = 0; k < arcs.size(); ++k) {
+        const Arc& arc = arcs[k];
+        if (arc.states.empty())
+            throw std::invalid_argument(arc_name(setup, arc) + " has no sensitising state");
+        std::string input = "vin_" + arc.related_pin, output = "vout_" + arc.output_pin;
+
+        // set the side inputs
+        control << "* arc " << k << ": " << arc.related_pin << " to " << arc.output_pin << "\n";
+        for (const auto& [pin, high] : arc.states.front().levels)
+            control << "alter @vin_" << pin << "[dc] = " << number(high ? vdd : 0) << "\n"
+                    << held("vin_" + pin, high ? vdd : 0);
+
+        // sweep input inside output
+        control << "dc " << input << " 0 " << number(vdd) << " " << number(vdd / steps) << " " << output << " "
+                << number(-vdd / 2) << " " << number(1.5 * vdd) << " " << number(vdd / steps) << "\n"
+                << "wrdata " << sweep_file(k) << " i(" << output << ") v(" << arc.output_pin << ")\n"
+                << "destroy all\n";
+
+        // ramp one side at fixed bias and take the holding source's charge
+        for (const ChargeRun& run : charge_runs) {
+            double level = run.held_high ? vdd : 0;
+            double from = run.rising ? 0 : vdd, to = run.rising ? vdd : 0;
+            const std::string& moving = run.input_ramps ? input : output;
+            const std::string& still = run.input_ramps ? output : input;
+            control << held(still, level) << ramped(moving, from, to, start, ramp) << "tran " << number(step) << " "
+                    << number(stop) << " 0 " << number(step) << "\n"
+                    << "meas tran " << charge_name(k, run) << " integ i(" << output << ") from=" << number(start)
+                    << " to=" << number(start + ramp) << "\n"
+                    << "destroy all\n";
+        }
+    }
+
+    auto fields = characterise::deck_fields(setup);
+    fields["sources"] = sources(setup);
+    fields["runs"] = control.str();
+    return spice::render(spice::read_template("driver"), fields);
+}
+
+std::vector<Stage> read_stage_run(const Setup& setup, const std::vector<Arc>& arcs, const spice::RunResult& result)
+{
+    double vdd = setup.corner.voltage;
+    if (result.exit_code != 0)
+        throw spice::RunFailed(setup.cell.name + ": stage deck: ngspice exited with " +
+                               std::to_string(result.exit_code) + " in " + result.folder.string() +
+                               first_error(result.output));
+    auto values = spice::measurements(result.output);
+    std::vector<Stage> stages;
+    for (std::size_t k = 0; k < arcs.size(); ++k) {
+        const Arc& arc = arcs[k];
+        std::string name = arc_name(setup, arc);
+        Stage stage;
+        stage.cell = setup.cell.name;
+        stage.related_pin = arc.related_pin;
+        stage.output_pin = arc.output_pin;
+        if (arc.states.size() > 1)
+            stage.side = arc.states.front().levels;
+        stage.inverting = arc.states.front().inverting;
+        stage.vdd = vdd;
+        stage.input_voltage = input_axis(vdd);
+        stage.output_voltage = output_axis(vdd);
+        stage.current = read_sweep(result.folder / sweep_file(k), vdd, name);
+
+        // charge into the holding source, then the capacitances
+        std::map<std::string, double> charge;
+        for (const ChargeRun& run : charge_runs)
+            try {
+                charge[run.name] = spice::require(values, charge_name(k, run), result.output);
+            } catch (const spice::RunFailed& failure) {
+                throw spice::RunFailed(name + ": " + failure.what() + " in " + result.folder.string());
+            }
+        auto capacitance = [&](const char* up, const char* down) {
+            return (charge.at(up) - charge.at(down)) / (2 * vdd);
+        };
+        stage.miller_rise = capacitance("miller_rise_up", "miller_rise_down");
+        stage.miller_fall = capacitance("miller_fall_up", "miller_fall_down");
+
+        // the source delivers the negative of the charge it takes
+        double total_low = -capacitance("total_low_up", "total_low_down");
+        double total_high = -capacitance("total_high_up", "total_high_down");
+        stage.output_cap = (total_low + total_high) / 2 - (stage.miller_rise + stage.miller_fall) / 2;
+        if (!(stage.miller_rise > 0) || !(stage.miller_fall > 0))
+            throw spice::RunFailed(name + ": Miller capacitance comes out " + spice::short_number(stage.miller_rise) +
+                                   " F rising, " + spice::short_number(stage.miller_fall) + " F falling in " +
+                                   result.folder.string());
+        if (!(stage.output_cap >= 0))
+            throw spice::RunFailed(name + ": output capacitance comes out " + spice::short_number(stage.output_cap) +
+                                   " F (" + spice::short_number(total_low) + " F and " +
+                                   spice::short_number(total_high) + " F in all, less the Miller capacitance) in " +
+                                   result.folder.string());
+        try {
+            stage.check();
+        } catch (const std::runtime_error& error) {
+            throw spice::RunFailed(error.what());
+        }
+        stages.push_back(std::move(stage));
+    }
+    return stages;
+}
+
+std::vector<Stage> measure_stages(spice::Pool& pool, const Setup& setup, const std::vector<Arc>& arcs,
+                                  const std::filesystem::path& folder, double ramp)
+{
+    std::string deck = stage_deck(setup, arcs, ramp);
+    std::filesystem::remove_all(folder);
+    spice::RunResult result = pool.run(folder, deck, static_cast<int>(arcs.size() * 9));
+    return read_stage_run(setup, arcs, result);
+}
+
+}
