@@ -64,6 +64,7 @@ boost::program_options::options_description spef_options();
 boost::program_options::options_description solve_options();
 boost::program_options::options_description bench_linear_options();
 boost::program_options::options_description check_spef_options();
+boost::program_options::options_description drivers_options();
 
 // subcommands
 int run_command(const Context& context);
@@ -78,5 +79,6 @@ int spef_command(const Context& context);
 int solve_command(const Context& context);
 int bench_linear_command(const Context& context);
 int check_spef_command(const Context& context);
+int drivers_command(const Context& context);
 
 }

@@ -31,6 +31,8 @@ const std::map<std::string, Command>& commands()
                                                                    "gate area"}},
         {"check-max-capacitance", {app::check_max_capacitance_command, {}, "compare written max_capacitance with the "
                                                                            "transition tables"}},
+        {"drivers", {app::drivers_command, app::drivers_options, "measure driver stages only, at any corner named\n"
+                                                                 "PROCESS_TEMP_VOLTAGE, into build/drivers/KIT/CORNER/CELL.lib"}},
         {"header", {app::header_command, {}, "print the kit header of a corner"}},
         {"twin", {app::twin_command, {}, "map a cell to its twin kit"}},
         {"spef", {app::spef_command, app::spef_options, "write a route's ladder as SPEF"}},

@@ -8,6 +8,7 @@
 #include "app/common.hpp"
 #include "characterise/bench.hpp"
 #include "characterise/cell.hpp"
+#include "driver/verdict.hpp"
 #include "kit/lef.hpp"
 #include "liberty/writer.hpp"
 #include "spice/pool.hpp"
@@ -40,6 +41,7 @@ bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::stri
             setup.ports = characterise::subckt_ports(setup.netlist, name);
             fs::remove(out / (name + ".lib"));
             fs::remove(out / (name + ".failed"));
+            fs::remove(out / (name + ".drivers"));
 
             characterise::CellResult result =
                 characterise::characterise_cell(pool, setup, {}, build / "runs" / job.kit->name / job.corner.name / name);
@@ -55,6 +57,17 @@ bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::stri
             if (size == sizes.end())
                 throw std::runtime_error(name + " is not in " + job.kit->lef().string());
             write_all(out / (name + ".lib"), liberty::write_cell(setup.cell, size->second.area(), result, header));
+
+            // report every arc's driver stage
+            std::string report;
+            for (const characterise::ArcTables& arc : result.arcs) {
+                const driver::Verdict& verdict = arc.stage_verdict;
+                report += driver::report_line(verdict);
+                std::cout << job.kit->name << " " << job.corner.name << " " << name << ": driver "
+                          << verdict.related_pin << " to " << verdict.output_pin << " " << verdict.status
+                          << ", share " << verdict.share << ", " << verdict.detail << std::endl;
+            }
+            write_all(out / (name + ".drivers"), report);
             return true;
         }));
     }

@@ -2,6 +2,7 @@
 #include "characterise/cell.hpp"
 
 #include <algorithm>
+#include <chrono>
 #include <cmath>
 #include <future>
 #include <iostream>
@@ -10,6 +11,9 @@
 #include <stdexcept>
 
 #include "characterise/grid.hpp"
+#include "driver/measure.hpp"
+#include "driver/unseen.hpp"
+#include "spice/deck.hpp"
 
 namespace epoxy::characterise {
 
@@ -206,6 +210,46 @@ ArcTables characterise_arc(spice::Pool& pool, const Setup& setup, const Arc& arc
     }
 }
 
+// measure every arc's stage in one deck and check it in another; a stage that cannot be
+// measured or misses its check stays out of the library, and the cell does not fail for it
+void add_stages(spice::Pool& pool, const Setup& setup, std::vector<ArcTables>& arcs,
+                const std::filesystem::path& folder)
+{
+    using clock = std::chrono::steady_clock;
+    auto seconds_since = [](clock::time_point start) {
+        return spice::short_number(std::chrono::duration<double>(clock::now() - start).count());
+    };
+    std::vector<Arc> plain;
+    for (const ArcTables& tables : arcs)
+        plain.push_back(tables.arc);
+
+    std::vector<driver::Verdict> verdicts;
+    std::vector<driver::Stage> stages;
+    try {
+        auto started = clock::now();
+        stages = driver::measure_stages(pool, setup, plain, folder / "stages");
+        std::string measured = seconds_since(started);
+        started = clock::now();
+        verdicts = driver::check_stages(pool, setup, arcs, stages, folder / "stage_check");
+        report(setup, "driver stages measured in " + measured + " s, checked in " + seconds_since(started) + " s");
+    } catch (const std::exception& error) {
+        verdicts.clear();
+        for (const ArcTables& tables : arcs)
+            verdicts.push_back({tables.arc.related_pin, tables.arc.output_pin, "failed", std::nan(""), error.what()});
+    }
+
+    // keep the passing stages, give the others their reason
+    for (std::size_t k = 0; k < arcs.size(); ++k) {
+        const driver::Verdict& verdict = verdicts.at(k);
+        arcs[k].stage_verdict = verdict;
+        if (verdict.passed())
+            arcs[k].stage = stages.at(k);
+        else
+            arcs[k].stage_reason = verdict.status + ", share " + spice::short_number(verdict.share) + ": " +
+                                   verdict.detail;
+    }
+}
+
 }
 
 double load_at_slew(const std::vector<double>& loads, const std::vector<double>& slews, double limit)
@@ -309,6 +353,8 @@ CellResult characterise_cell(spice::Pool& pool, const Setup& setup, const Option
     }
 
     result.ok = result.failures.empty();
+    if (result.ok)
+        add_stages(pool, setup, result.arcs, folder);
     return result;
 }
 
