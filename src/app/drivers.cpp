@@ -93,19 +93,33 @@ bool measure_cell(spice::Pool& pool, const kit::Kit& kit, const kit::Corner& cor
             throw std::runtime_error("no combinational arc");
 
         auto started = std::chrono::steady_clock::now();
-        auto stages = driver::measure_stages(pool, setup, arcs, build / "runs" / "drivers" / kit.name / corner.name / name, ramp);
+        auto measured =
+            driver::measure_stages(pool, setup, arcs, build / "runs" / "drivers" / kit.name / corner.name / name, ramp);
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-        for (const driver::Stage& stage : stages)
+
+        // keep the arcs that have a stage
+        std::vector<characterise::Arc> kept;
+        std::vector<driver::Stage> stages;
+        for (std::size_t k = 0; k < arcs.size(); ++k) {
+            if (!measured[k].stage) {
+                say(prefix + arcs[k].related_pin + " to " + arcs[k].output_pin + ": FAILED: " + measured[k].reason);
+                continue;
+            }
+            const driver::Stage& stage = *measured[k].stage;
             say(prefix + stage.related_pin + " to " + stage.output_pin + ": miller_cap_rise " +
                 femtofarads(stage.miller_rise) + ", miller_cap_fall " + femtofarads(stage.miller_fall) +
                 ", output capacitance " + femtofarads(stage.output_cap));
+            kept.push_back(arcs[k]);
+            stages.push_back(stage);
+        }
         say(prefix + "stage deck took " + spice::short_number(seconds) + " s");
 
         fs::path out = build / "drivers" / kit.name / corner.name / (name + ".lib");
         fs::remove(out);
-        write_all(out, cell_group(setup.cell, arcs, stages, header));
-        say(prefix + "wrote " + out.string());
-        return true;
+        write_all(out, cell_group(setup.cell, kept, stages, header));
+        say(prefix + "wrote " + out.string() + " with " + std::to_string(stages.size()) + " of " +
+            std::to_string(arcs.size()) + " stages");
+        return stages.size() == arcs.size();
     } catch (const std::exception& error) {
         say(prefix + "FAILED: " + error.what());
         return false;

@@ -223,31 +223,47 @@ void add_stages(spice::Pool& pool, const Setup& setup, std::vector<ArcTables>& a
     for (const ArcTables& tables : arcs)
         plain.push_back(tables.arc);
 
-    std::vector<driver::Verdict> verdicts;
-    std::vector<driver::Stage> stages;
+    for (ArcTables& tables : arcs)
+        tables.stage_verdict = {tables.arc.related_pin, tables.arc.output_pin, "failed", std::nan(""), ""};
     try {
         auto started = clock::now();
-        stages = driver::measure_stages(pool, setup, plain, folder / "stages");
-        std::string measured = seconds_since(started);
+        auto measured = driver::measure_stages(pool, setup, plain, folder / "stages");
+        std::string measuring = seconds_since(started);
+
+        // check the measured ones in one deck
+        std::vector<ArcTables> checked;
+        std::vector<driver::Stage> stages;
+        std::vector<std::size_t> indices;
+        for (std::size_t k = 0; k < arcs.size(); ++k) {
+            if (measured[k].stage) {
+                checked.push_back(arcs[k]);
+                stages.push_back(*measured[k].stage);
+                indices.push_back(k);
+            } else {
+                arcs[k].stage_verdict.detail = measured[k].reason;
+            }
+        }
         started = clock::now();
-        verdicts = driver::check_stages(pool, setup, arcs, stages, folder / "stage_check");
-        report(setup, "driver stages measured in " + measured + " s, checked in " + seconds_since(started) + " s");
+        if (!checked.empty()) {
+            auto verdicts = driver::check_stages(pool, setup, checked, stages, folder / "stage_check");
+            for (std::size_t m = 0; m < indices.size(); ++m) {
+                arcs[indices[m]].stage_verdict = verdicts.at(m);
+                if (verdicts[m].passed())
+                    arcs[indices[m]].stage = stages[m];
+            }
+        }
+        report(setup, "driver stages measured in " + measuring + " s, checked in " + seconds_since(started) + " s");
     } catch (const std::exception& error) {
-        verdicts.clear();
-        for (const ArcTables& tables : arcs)
-            verdicts.push_back({tables.arc.related_pin, tables.arc.output_pin, "failed", std::nan(""), error.what()});
+        for (ArcTables& tables : arcs)
+            tables.stage_verdict.detail = setup.cell.name + " " + tables.arc.related_pin + " to " +
+                                          tables.arc.output_pin + ": " + error.what();
     }
 
-    // keep the passing stages, give the others their reason
-    for (std::size_t k = 0; k < arcs.size(); ++k) {
-        const driver::Verdict& verdict = verdicts.at(k);
-        arcs[k].stage_verdict = verdict;
-        if (verdict.passed())
-            arcs[k].stage = stages.at(k);
-        else
-            arcs[k].stage_reason = verdict.status + ", share " + spice::short_number(verdict.share) + ": " +
-                                   verdict.detail;
-    }
+    // give the stages left out their reason
+    for (ArcTables& tables : arcs)
+        if (!tables.stage)
+            tables.stage_reason = tables.stage_verdict.status + ", share " +
+                                  spice::short_number(tables.stage_verdict.share) + ": " + tables.stage_verdict.detail;
 }
 
 }

@@ -1,7 +1,10 @@
 // Driver stage measurement
 #include "driver/measure.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <map>
+#include <tuple>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
@@ -77,9 +80,42 @@ constexpr ChargeRun charge_runs[] = {
     {"total_high_up", false, true, true},     {"total_high_down", false, true, false},
 };
 
-std::string charge_name(std::size_t arc, const ChargeRun& run)
+// lengths of the ramp in each arc's transients
+constexpr int lengths[] = {1, 2};
+
+std::string charge_name(std::size_t arc, const ChargeRun& run, int length)
 {
-    return "q" + std::to_string(arc) + "_" + run.name;
+    return "q" + std::to_string(arc) + "_" + run.name + "_" + std::to_string(length);
+}
+
+struct Capacitances {
+    double miller_rise = 0, miller_fall = 0, output = 0;
+    double total_low = 0, total_high = 0;
+};
+
+Capacitances capacitances(const std::map<std::string, double>& values, const std::string& log, std::size_t k,
+                          int length, double vdd)
+{
+    std::map<std::string, double> charge;
+    for (const ChargeRun& run : charge_runs)
+        charge[run.name] = spice::require(values, charge_name(k, run, length), log);
+    auto capacitance = [&](const char* up, const char* down) {
+        return (charge.at(up) - charge.at(down)) / (2 * vdd);
+    };
+    Capacitances result;
+    result.miller_rise = capacitance("miller_rise_up", "miller_rise_down");
+    result.miller_fall = capacitance("miller_fall_up", "miller_fall_down");
+
+    // the source delivers the negative of the charge it takes
+    result.total_low = -capacitance("total_low_up", "total_low_down");
+    result.total_high = -capacitance("total_high_up", "total_high_down");
+    result.output = (result.total_low + result.total_high) / 2 - (result.miller_rise + result.miller_fall) / 2;
+    return result;
+}
+
+std::string femtofarads(double farads)
+{
+    return spice::short_number(farads * 1e15) + " fF";
 }
 
 std::string sweep_file(std::size_t arc)
@@ -156,7 +192,6 @@ std::vector<double> output_axis(double vdd)
 std::string stage_deck(const Setup& setup, const std::vector<Arc>& arcs, double ramp)
 {
     double vdd = setup.corner.voltage;
-    double start = ramp / 10, step = ramp / 200, stop = start + ramp + ramp / 10;
     std::ostringstream control;
     for (std::size_t k = 0; k < arcs.size(); ++k) {
         const Arc& arc = arcs[k];
@@ -176,18 +211,21 @@ std::string stage_deck(const Setup& setup, const std::vector<Arc>& arcs, double 
                 << "wrdata " << sweep_file(k) << " i(" << output << ") v(" << arc.output_pin << ")\n"
                 << "destroy all\n";
 
-        // ramp one side at fixed bias and take the holding source's charge
-        for (const ChargeRun& run : charge_runs) {
-            double level = run.held_high ? vdd : 0;
-            double from = run.rising ? 0 : vdd, to = run.rising ? vdd : 0;
-            const std::string& moving = run.input_ramps ? input : output;
-            const std::string& still = run.input_ramps ? output : input;
-            control << held(still, level) << ramped(moving, from, to, start, ramp) << "tran " << number(step) << " "
-                    << number(stop) << " 0 " << number(step) << "\n"
-                    << "meas tran " << charge_name(k, run) << " integ i(" << output << ") from=" << number(start)
-                    << " to=" << number(start + ramp) << "\n"
-                    << "destroy all\n";
-        }
+        // ramp one side at fixed bias and take the holding source's charge, at the ramp and twice it
+        for (int length : lengths)
+            for (const ChargeRun& run : charge_runs) {
+                double time = ramp * length;
+                double start = time / 10, step = time / 200, stop = start + time + time / 10;
+                double level = run.held_high ? vdd : 0;
+                double from = run.rising ? 0 : vdd, to = run.rising ? vdd : 0;
+                const std::string& moving = run.input_ramps ? input : output;
+                const std::string& still = run.input_ramps ? output : input;
+                control << held(still, level) << ramped(moving, from, to, start, time) << "tran " << number(step)
+                        << " " << number(stop) << " 0 " << number(step) << "\n"
+                        << "meas tran " << charge_name(k, run, length) << " integ i(" << output
+                        << ") from=" << number(start) << " to=" << number(start + time) << "\n"
+                        << "destroy all\n";
+            }
     }
 
     auto fields = characterise::deck_fields(setup);
@@ -196,74 +234,89 @@ std::string stage_deck(const Setup& setup, const std::vector<Arc>& arcs, double 
     return spice::render(spice::read_template("driver"), fields);
 }
 
-std::vector<Stage> read_stage_run(const Setup& setup, const std::vector<Arc>& arcs, const spice::RunResult& result)
+Stage read_stage(const Setup& setup, const std::vector<Arc>& arcs, std::size_t k, const spice::RunResult& result,
+                 double ramp)
 {
     double vdd = setup.corner.voltage;
+    const Arc& arc = arcs.at(k);
+    std::string name = arc_name(setup, arc);
     if (result.exit_code != 0)
-        throw spice::RunFailed(setup.cell.name + ": stage deck: ngspice exited with " +
-                               std::to_string(result.exit_code) + " in " + result.folder.string() +
-                               first_error(result.output));
+        throw spice::RunFailed(name + ": stage deck: ngspice exited with " + std::to_string(result.exit_code) +
+                               " in " + result.folder.string() + first_error(result.output));
+
+    Stage stage;
+    stage.cell = setup.cell.name;
+    stage.related_pin = arc.related_pin;
+    stage.output_pin = arc.output_pin;
+    if (arc.states.size() > 1)
+        stage.side = arc.states.front().levels;
+    stage.inverting = arc.states.front().inverting;
+    stage.vdd = vdd;
+    stage.input_voltage = input_axis(vdd);
+    stage.output_voltage = output_axis(vdd);
+    stage.current = read_sweep(result.folder / sweep_file(k), vdd, name);
+
+    // capacitances at the ramp and at twice it
     auto values = spice::measurements(result.output);
-    std::vector<Stage> stages;
-    for (std::size_t k = 0; k < arcs.size(); ++k) {
-        const Arc& arc = arcs[k];
-        std::string name = arc_name(setup, arc);
-        Stage stage;
-        stage.cell = setup.cell.name;
-        stage.related_pin = arc.related_pin;
-        stage.output_pin = arc.output_pin;
-        if (arc.states.size() > 1)
-            stage.side = arc.states.front().levels;
-        stage.inverting = arc.states.front().inverting;
-        stage.vdd = vdd;
-        stage.input_voltage = input_axis(vdd);
-        stage.output_voltage = output_axis(vdd);
-        stage.current = read_sweep(result.folder / sweep_file(k), vdd, name);
-
-        // charge into the holding source, then the capacitances
-        std::map<std::string, double> charge;
-        for (const ChargeRun& run : charge_runs)
-            try {
-                charge[run.name] = spice::require(values, charge_name(k, run), result.output);
-            } catch (const spice::RunFailed& failure) {
-                throw spice::RunFailed(name + ": " + failure.what() + " in " + result.folder.string());
-            }
-        auto capacitance = [&](const char* up, const char* down) {
-            return (charge.at(up) - charge.at(down)) / (2 * vdd);
-        };
-        stage.miller_rise = capacitance("miller_rise_up", "miller_rise_down");
-        stage.miller_fall = capacitance("miller_fall_up", "miller_fall_down");
-
-        // the source delivers the negative of the charge it takes
-        double total_low = -capacitance("total_low_up", "total_low_down");
-        double total_high = -capacitance("total_high_up", "total_high_down");
-        stage.output_cap = (total_low + total_high) / 2 - (stage.miller_rise + stage.miller_fall) / 2;
-        if (!(stage.miller_rise > 0) || !(stage.miller_fall > 0))
-            throw spice::RunFailed(name + ": Miller capacitance comes out " + spice::short_number(stage.miller_rise) +
-                                   " F rising, " + spice::short_number(stage.miller_fall) + " F falling in " +
-                                   result.folder.string());
-        if (!(stage.output_cap >= 0))
-            throw spice::RunFailed(name + ": output capacitance comes out " + spice::short_number(stage.output_cap) +
-                                   " F (" + spice::short_number(total_low) + " F and " +
-                                   spice::short_number(total_high) + " F in all, less the Miller capacitance) in " +
-                                   result.folder.string());
-        try {
-            stage.check();
-        } catch (const std::runtime_error& error) {
-            throw spice::RunFailed(error.what());
-        }
-        stages.push_back(std::move(stage));
+    Capacitances once, twice;
+    try {
+        once = capacitances(values, result.output, k, 1, vdd);
+        twice = capacitances(values, result.output, k, 2, vdd);
+    } catch (const spice::RunFailed& failure) {
+        throw spice::RunFailed(name + ": " + failure.what() + " in " + result.folder.string());
     }
-    return stages;
+    stage.miller_rise = once.miller_rise;
+    stage.miller_fall = once.miller_fall;
+    stage.output_cap = once.output;
+    if (!(stage.miller_rise > 0) || !(stage.miller_fall > 0))
+        throw spice::RunFailed(name + ": Miller capacitance comes out " + femtofarads(stage.miller_rise) +
+                               " rising, " + femtofarads(stage.miller_fall) + " falling in " +
+                               result.folder.string());
+    if (!(stage.output_cap >= 0))
+        throw spice::RunFailed(name + ": output capacitance comes out " + femtofarads(stage.output_cap) + " (" +
+                               femtofarads(once.total_low) + " and " + femtofarads(once.total_high) +
+                               " in all, less the Miller capacitance) in " + result.folder.string());
+
+    // fail a value that moves with the ramp, since the cell then does not follow it quasi-statically
+    for (auto [what, short_value, long_value] :
+         {std::tuple{"miller_cap_rise", once.miller_rise, twice.miller_rise},
+          std::tuple{"miller_cap_fall", once.miller_fall, twice.miller_fall},
+          std::tuple{"output capacitance", once.output, twice.output}}) {
+        double apart = std::fabs(long_value - short_value) / std::max(std::fabs(short_value), std::fabs(long_value));
+        if (!(apart <= ramp_agreement))
+            throw spice::RunFailed(name + ": " + what + " is " + femtofarads(short_value) + " with a " +
+                                   spice::short_number(ramp * 1e12) + " ps ramp and " + femtofarads(long_value) +
+                                   " with twice that, " + spice::short_number(100 * apart) +
+                                   "% apart, so the cell does not follow the ramp quasi-statically");
+    }
+    try {
+        stage.check();
+    } catch (const std::runtime_error& error) {
+        throw spice::RunFailed(error.what());
+    }
+    return stage;
 }
 
-std::vector<Stage> measure_stages(spice::Pool& pool, const Setup& setup, const std::vector<Arc>& arcs,
-                                  const std::filesystem::path& folder, double ramp)
+std::vector<Measured> read_stage_run(const Setup& setup, const std::vector<Arc>& arcs,
+                                     const spice::RunResult& result, double ramp)
+{
+    std::vector<Measured> measured(arcs.size());
+    for (std::size_t k = 0; k < arcs.size(); ++k)
+        try {
+            measured[k].stage = read_stage(setup, arcs, k, result, ramp);
+        } catch (const spice::RunFailed& failure) {
+            measured[k].reason = failure.what();
+        }
+    return measured;
+}
+
+std::vector<Measured> measure_stages(spice::Pool& pool, const Setup& setup, const std::vector<Arc>& arcs,
+                                     const std::filesystem::path& folder, double ramp)
 {
     std::string deck = stage_deck(setup, arcs, ramp);
     std::filesystem::remove_all(folder);
-    spice::RunResult result = pool.run(folder, deck, static_cast<int>(arcs.size() * 9));
-    return read_stage_run(setup, arcs, result);
+    spice::RunResult result = pool.run(folder, deck, static_cast<int>(arcs.size() * 17));
+    return read_stage_run(setup, arcs, result, ramp);
 }
 
 }

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -12,25 +13,37 @@
 
 namespace epoxy::driver {
 
-// ramp time of the capacitance transients. Short enough that the DC charge stays within a few
-// times the capacitive one, long enough for the cell to follow quasi-statically: 100 ps and
-// 200 ps agree within 1% on every mission cell and corner (tests and doc/accuracy.rst).
+// ramp time of the capacitance transients. Short, so the DC charge stays within a few times the
+// capacitive one, yet long enough for the cell to follow quasi-statically. Every deck runs the
+// transients again at twice the ramp and fails an arc whose values move by more than 1%.
 constexpr double capacitance_ramp = 100e-12;
+constexpr double ramp_agreement = 0.01;
 
 // the sweep axes of a stage: input 0 to VDD, output -VDD/2 to 1.5 VDD, both in VDD/20 steps
 std::vector<double> input_axis(double vdd);
 std::vector<double> output_axis(double vdd);
 
+// one arc's stage, or why it has none
+struct Measured {
+    std::optional<Stage> stage;
+    std::string reason;        // names the cell, the arc and what failed
+};
+
 // the first stage of every arc of one cell at one corner from one ngspice deck, so the models
-// load once: a nested dc sweep and eight short transients an arc, the side inputs at the arc's
-// first sensitising state. Throws spice::RunFailed naming the cell, the arc and what failed.
-std::vector<Stage> measure_stages(spice::Pool& pool, const characterise::Setup& setup,
-                                  const std::vector<characterise::Arc>& arcs, const std::filesystem::path& folder,
-                                  double ramp = capacitance_ramp);
+// load once: a nested dc sweep and sixteen short transients an arc (eight at the ramp, eight at
+// twice it), the side inputs at the arc's first sensitising state. A failed or garbled run, a
+// capacitance below zero or one that moves with the ramp leaves the arc without a stage.
+std::vector<Measured> measure_stages(spice::Pool& pool, const characterise::Setup& setup,
+                                     const std::vector<characterise::Arc>& arcs,
+                                     const std::filesystem::path& folder, double ramp = capacitance_ramp);
 
 // the deck that measure_stages runs, and the reading of its log and sweep files
 std::string stage_deck(const characterise::Setup& setup, const std::vector<characterise::Arc>& arcs, double ramp);
-std::vector<Stage> read_stage_run(const characterise::Setup& setup, const std::vector<characterise::Arc>& arcs,
-                                  const spice::RunResult& result);
+std::vector<Measured> read_stage_run(const characterise::Setup& setup, const std::vector<characterise::Arc>& arcs,
+                                     const spice::RunResult& result, double ramp);
+
+// the stage of arc k of one run; throws spice::RunFailed naming the cell, the arc and what failed
+Stage read_stage(const characterise::Setup& setup, const std::vector<characterise::Arc>& arcs, std::size_t k,
+                 const spice::RunResult& result, double ramp);
 
 }

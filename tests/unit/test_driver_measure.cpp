@@ -86,7 +86,9 @@ const driver::Stage& inverter_stage(double ramp)
         auto stages = driver::measure_stages(pool, setup, characterise::combinational_arcs(setup.cell),
                                              scratch("inverter-" + std::to_string(int(ramp * 1e12))), ramp);
         std::cout << "  took " << seconds_since(start) << " s" << std::endl;
-        found = measured.emplace(ramp, stages.at(0)).first;
+        if (!stages.at(0).stage)
+            throw std::runtime_error(stages[0].reason);
+        found = measured.emplace(ramp, *stages[0].stage).first;
     }
     return found->second;
 }
@@ -103,18 +105,25 @@ void write_sweep(const fs::path& path, double vdd, std::size_t lines)
                 file << " " << input << " " << -1e-3 * input - output / 2000 << " " << input << " " << output << "\n";
 }
 
-std::string toy_log()
+// charges of a 1.5 fF Miller and 2.7 fF output capacitor at 1.8 V, with 10 fC of DC charge, at
+// the ramp and at twice it
+std::string toy_log(double miller_fall_twice = 1.5e-15)
 {
-    // charges of a 1.5 fF Miller and 2.7 fF output capacitor at 1.8 V, with 10 fC of DC charge
-    double miller = 1.5e-15 * 1.8, total = 4.2e-15 * 1.8;
-    return "q0_miller_rise_up = " + spice::number(10e-15 + miller) + "\n" +
-           "q0_miller_rise_down = " + spice::number(10e-15 - miller) + "\n" +
-           "q0_miller_fall_up = " + spice::number(10e-15 + miller) + "\n" +
-           "q0_miller_fall_down = " + spice::number(10e-15 - miller) + "\n" +
-           "q0_total_low_up = " + spice::number(10e-15 - total) + "\n" +
-           "q0_total_low_down = " + spice::number(10e-15 + total) + "\n" +
-           "q0_total_high_up = " + spice::number(10e-15 - total) + "\n" +
-           "q0_total_high_down = " + spice::number(10e-15 + total) + "\n";
+    std::string text;
+    for (int length : {1, 2}) {
+        std::string end = "_" + std::to_string(length) + " = ";
+        double rise = 1.5e-15 * 1.8, fall = (length == 1 ? 1.5e-15 : miller_fall_twice) * 1.8;
+        double total = (4.2e-15 + (length == 1 ? 0 : (miller_fall_twice - 1.5e-15) / 2)) * 1.8;
+        text += "q0_miller_rise_up" + end + spice::number(10e-15 + rise) + "\n" +
+                "q0_miller_rise_down" + end + spice::number(10e-15 - rise) + "\n" +
+                "q0_miller_fall_up" + end + spice::number(10e-15 + fall) + "\n" +
+                "q0_miller_fall_down" + end + spice::number(10e-15 - fall) + "\n" +
+                "q0_total_low_up" + end + spice::number(10e-15 - total) + "\n" +
+                "q0_total_low_down" + end + spice::number(10e-15 + total) + "\n" +
+                "q0_total_high_up" + end + spice::number(10e-15 - total) + "\n" +
+                "q0_total_high_down" + end + spice::number(10e-15 + total) + "\n";
+    }
+    return text;
 }
 
 // an arc with a made-up NLDM grid whose middle intervals are 0.05-0.2 ns and 0.004-0.02 pF
@@ -139,10 +148,11 @@ TEST(DriverMeasure, ToyStageGivesItsOwnCapacitancesAndCurrent)
     spice::Pool pool(1);
     characterise::Setup setup = toy_setup();
     auto start = std::chrono::steady_clock::now();
-    auto stages = driver::measure_stages(pool, setup, {toy_arc()}, scratch("toy"));
+    auto measured = driver::measure_stages(pool, setup, {toy_arc()}, scratch("toy"));
     std::cout << "  took " << seconds_since(start) << " s" << std::endl;
-    ASSERT_EQ(stages.size(), 1u);
-    const driver::Stage& stage = stages[0];
+    ASSERT_EQ(measured.size(), 1u);
+    ASSERT_TRUE(measured[0].stage) << measured[0].reason;
+    const driver::Stage& stage = *measured[0].stage;
     ASSERT_EQ(stage.input_voltage.size(), 21u);
     ASSERT_EQ(stage.output_voltage.size(), 41u);
     EXPECT_NEAR(stage.output_voltage.front(), -0.9, 1e-12);
@@ -224,50 +234,57 @@ TEST(DriverMeasure, GarbledOrTruncatedRunFails)
 
     // a whole run reads
     write_sweep(folder / "dc_0.txt", 1.8, 861);
-    auto stages = driver::read_stage_run(setup, arcs, result);
-    EXPECT_NEAR(stages.at(0).miller_rise, 1.5e-15, 1e-20);
-    EXPECT_NEAR(stages.at(0).output_cap, 2.7e-15, 1e-20);
-    EXPECT_NEAR(stages.at(0).at(0.9, 0.45).current, -1e-3 * 0.9 - 0.45 / 2000, 1e-12);
+    auto measured = driver::read_stage_run(setup, arcs, result, 100e-12);
+    ASSERT_TRUE(measured.at(0).stage) << measured[0].reason;
+    EXPECT_NEAR(measured[0].stage->miller_rise, 1.5e-15, 1e-20);
+    EXPECT_NEAR(measured[0].stage->output_cap, 2.7e-15, 1e-20);
+    EXPECT_NEAR(measured[0].stage->at(0.9, 0.45).current, -1e-3 * 0.9 - 0.45 / 2000, 1e-12);
 
-    auto fails_naming_the_arc = [&](const spice::RunResult& run, const std::string& what) {
-        try {
-            driver::read_stage_run(setup, arcs, run);
-            ADD_FAILURE() << what << " was read";
-        } catch (const spice::RunFailed& failure) {
-            EXPECT_NE(std::string(failure.what()).find("toy_stage"), std::string::npos) << failure.what();
-            std::cout << "  " << what << ": " << failure.what() << std::endl;
-        }
+    auto fails_naming_the_arc = [&](const spice::RunResult& run, const std::string& what, const std::string& says) {
+        auto read = driver::read_stage_run(setup, arcs, run, 100e-12);
+        ASSERT_EQ(read.size(), 1u);
+        EXPECT_FALSE(read[0].stage) << what << " was read";
+        EXPECT_NE(read[0].reason.find("toy_stage A to Y"), std::string::npos) << read[0].reason;
+        EXPECT_NE(read[0].reason.find(says), std::string::npos) << read[0].reason;
+        std::cout << "  " << what << ": " << read[0].reason << std::endl;
     };
 
     // a missing charge
     spice::RunResult missing = result;
-    missing.output.erase(missing.output.find("q0_total_high_up"), 10);
-    fails_naming_the_arc(missing, "missing charge");
+    missing.output.erase(missing.output.find("q0_total_high_up_2"), 10);
+    fails_naming_the_arc(missing, "missing charge", "q0_total_high_up_2 missing");
 
     // a truncated and a garbled sweep
     write_sweep(folder / "dc_0.txt", 1.8, 860);
-    fails_naming_the_arc(result, "truncated sweep");
+    fails_naming_the_arc(result, "truncated sweep", "860 points of 861");
     write_sweep(folder / "dc_0.txt", 1.8, 861);
     std::ofstream(folder / "dc_0.txt", std::ios::app) << " 0 abc 0 0\n";
-    fails_naming_the_arc(result, "garbled sweep");
+    fails_naming_the_arc(result, "garbled sweep", "is not four numbers");
     fs::remove(folder / "dc_0.txt");
-    fails_naming_the_arc(result, "no sweep");
+    fails_naming_the_arc(result, "no sweep", "wrote no");
 
     // a sweep at other voltages
     write_sweep(folder / "dc_0.txt", 1.44, 861);
-    fails_naming_the_arc(result, "sweep at another supply");
+    fails_naming_the_arc(result, "sweep at another supply", "where the sweep puts");
 
     // an output capacitance below zero (0.9 fF in all against 1.5 fF Miller), and ngspice failing
     write_sweep(folder / "dc_0.txt", 1.8, 861);
     spice::RunResult negative = result;
-    for (const char* name : {"q0_total_low_up", "q0_total_high_up"}) {
+    for (const char* name : {"q0_total_low_up_1", "q0_total_high_up_1"}) {
         std::size_t at = negative.output.find(name);
         negative.output.replace(at, negative.output.find('\n', at) - at, std::string(name) + " = 14.36e-15");
     }
-    fails_naming_the_arc(negative, "negative output capacitance");
+    fails_naming_the_arc(negative, "negative output capacitance", "output capacitance comes out -");
     spice::RunResult crashed = result;
     crashed.exit_code = 1;
-    fails_naming_the_arc(crashed, "ngspice exit code");
+    fails_naming_the_arc(crashed, "ngspice exit code", "exited with 1");
+
+    // Miller at twice the ramp: 1% apart passes, just past it fails
+    spice::RunResult moved = result;
+    moved.output = toy_log(1.5e-15 / 0.99);
+    EXPECT_TRUE(driver::read_stage_run(setup, arcs, moved, 100e-12).at(0).stage);
+    moved.output = toy_log(1.5e-15 / 0.9899);
+    fails_naming_the_arc(moved, "Miller moving with the ramp", "quasi-statically");
     fs::remove_all(folder);
 }
 
