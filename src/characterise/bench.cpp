@@ -86,6 +86,14 @@ std::string transient(double stop)
 
 }
 
+const kit::Pin* find_pin(const kit::Cell& cell, const std::string& name)
+{
+    for (const kit::Pin& pin : cell.pins)
+        if (pin.name == name)
+            return &pin;
+    return nullptr;
+}
+
 double supply_level(const Setup& setup, const std::string& port)
 {
     for (const kit::PgPin& pg : setup.cell.pg_pins)

@@ -22,6 +22,9 @@ struct Setup {
     std::vector<std::string> ports;       // the netlist's subckt ports
 };
 
+// the cell's pin of that name, or nullptr for a supply port
+const kit::Pin* find_pin(const kit::Cell& cell, const std::string& name);
+
 // the level of a supply port: the corner's voltage for power and nwell, 0 for ground and pwell
 double supply_level(const Setup& setup, const std::string& port);
 

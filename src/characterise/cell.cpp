@@ -252,11 +252,13 @@ void add_stages(spice::Pool& pool, const Setup& setup, std::vector<ArcTables>& a
                     arcs[indices[m]].stage = stages[m];
             }
         }
-        report(setup, "driver stages measured in " + measuring + " s, checked in " + seconds_since(started) + " s");
+        report(setup, "driver stages measured in " + measuring + " s, checked in " + seconds_since(started) +
+                          " s, waits for a free ngspice worker included");
     } catch (const std::exception& error) {
         for (ArcTables& tables : arcs)
-            tables.stage_verdict.detail = setup.cell.name + " " + tables.arc.related_pin + " to " +
-                                          tables.arc.output_pin + ": " + error.what();
+            if (tables.stage_verdict.detail.empty())
+                tables.stage_verdict.detail = setup.cell.name + " " + tables.arc.related_pin + " to " +
+                                              tables.arc.output_pin + ": " + error.what();
     }
 
     // give the stages left out their reason

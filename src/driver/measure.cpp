@@ -3,11 +3,11 @@
 
 #include <algorithm>
 #include <cmath>
-#include <map>
-#include <tuple>
 #include <fstream>
+#include <map>
 #include <sstream>
 #include <stdexcept>
+#include <tuple>
 
 #include "spice/deck.hpp"
 #include "spice/output.hpp"
@@ -22,20 +22,12 @@ namespace {
 
 constexpr int steps = 20;   // VDD/20 on both axes
 
-const kit::Pin* find_pin(const kit::Cell& cell, const std::string& name)
-{
-    for (const kit::Pin& pin : cell.pins)
-        if (pin.name == name)
-            return &pin;
-    return nullptr;
-}
-
 // supplies, then a dc source with a constant pwl on every input and every output
 std::string sources(const Setup& setup)
 {
     std::ostringstream text;
     for (const std::string& port : setup.ports) {
-        const kit::Pin* pin = find_pin(setup.cell, port);
+        const kit::Pin* pin = characterise::find_pin(setup.cell, port);
         if (!pin)
             text << characterise::supply_source(setup, port);
         else if (pin->direction == "input")
@@ -121,12 +113,6 @@ std::string femtofarads(double farads)
 std::string sweep_file(std::size_t arc)
 {
     return "dc_" + std::to_string(arc) + ".txt";
-}
-
-std::string first_error(const std::string& log)
-{
-    auto lines = spice::errors(log);
-    return lines.empty() ? std::string() : ": " + lines.front();
 }
 
 // the sweep file: one line a point, input voltage inner, with the columns that wrdata writes
@@ -242,7 +228,7 @@ Stage read_stage(const Setup& setup, const std::vector<Arc>& arcs, std::size_t k
     std::string name = arc_name(setup, arc);
     if (result.exit_code != 0)
         throw spice::RunFailed(name + ": stage deck: ngspice exited with " + std::to_string(result.exit_code) +
-                               " in " + result.folder.string() + first_error(result.output));
+                               " in " + result.folder.string() + spice::first_error(result.output));
 
     Stage stage;
     stage.cell = setup.cell.name;

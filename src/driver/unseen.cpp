@@ -18,14 +18,6 @@ using spice::number;
 
 namespace {
 
-const kit::Pin* find_pin(const kit::Cell& cell, const std::string& name)
-{
-    for (const kit::Pin& pin : cell.pins)
-        if (pin.name == name)
-            return &pin;
-    return nullptr;
-}
-
 std::string prefix(std::size_t arc)
 {
     return "tab" + std::to_string(arc);
@@ -72,12 +64,6 @@ double window(const Setup& setup, const ArcTables& tables, const Stage& stage, c
 std::string picoseconds(double seconds)
 {
     return spice::short_number(seconds * 1e12) + " ps";
-}
-
-std::string first_error(const std::string& log)
-{
-    auto lines = spice::errors(log);
-    return lines.empty() ? std::string() : ": " + lines.front();
 }
 
 }
@@ -135,7 +121,7 @@ std::string check_deck(const Setup& setup, const std::vector<ArcTables>& arcs, c
     // supplies, a constant pwl on every input, a load on every output
     std::ostringstream sources, loads, drivers, control;
     for (const std::string& port : setup.ports) {
-        const kit::Pin* pin = find_pin(setup.cell, port);
+        const kit::Pin* pin = characterise::find_pin(setup.cell, port);
         if (!pin)
             sources << characterise::supply_source(setup, port);
         else if (pin->direction == "input")
@@ -217,7 +203,7 @@ std::vector<Verdict> read_check_run(const Setup& setup, const std::vector<ArcTab
                             spice::short_number(point.load * header.farads_per_capacitance_unit * 1e15) + " fF";
         if (result.exit_code != 0) {
             verdict.detail = "check deck: ngspice exited with " + std::to_string(result.exit_code) + " in " +
-                             result.folder.string() + first_error(result.output);
+                             result.folder.string() + spice::first_error(result.output);
             verdicts.push_back(verdict);
             continue;
         }

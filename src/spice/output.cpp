@@ -43,6 +43,12 @@ std::vector<std::string> errors(const std::string& log)
     return found;
 }
 
+std::string first_error(const std::string& log)
+{
+    auto lines = errors(log);
+    return lines.empty() ? std::string() : ": " + lines.front();
+}
+
 double require(const std::map<std::string, double>& values, const std::string& name,
                const std::string& log)
 {
