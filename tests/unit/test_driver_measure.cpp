@@ -7,6 +7,8 @@
 #include <fstream>
 #include <iostream>
 
+#include <unistd.h>
+
 #include "characterise/arc.hpp"
 #include "characterise/bench.hpp"
 #include "driver/measure.hpp"
@@ -22,9 +24,10 @@ namespace fs = std::filesystem;
 
 namespace {
 
+// a folder of this process alone, since ctest runs the tests of this file side by side
 fs::path scratch(const std::string& name)
 {
-    fs::path folder = fs::temp_directory_path() / ("epoxy-driver-" + name);
+    fs::path folder = fs::temp_directory_path() / ("epoxy-driver-" + name + "-" + std::to_string(getpid()));
     fs::remove_all(folder);
     return folder;
 }
