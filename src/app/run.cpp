@@ -8,6 +8,7 @@
 #include "app/common.hpp"
 #include "characterise/bench.hpp"
 #include "characterise/cell.hpp"
+#include "driver/report.hpp"
 #include "kit/lef.hpp"
 #include "liberty/writer.hpp"
 #include "spice/pool.hpp"
@@ -40,6 +41,7 @@ bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::stri
             setup.ports = characterise::subckt_ports(setup.netlist, name);
             fs::remove(out / (name + ".lib"));
             fs::remove(out / (name + ".failed"));
+            fs::remove(out / (name + ".drivers"));
 
             characterise::CellResult result =
                 characterise::characterise_cell(pool, setup, {}, build / "runs" / job.kit->name / job.corner.name / name);
@@ -55,6 +57,21 @@ bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::stri
             if (size == sizes.end())
                 throw std::runtime_error(name + " is not in " + job.kit->lef().string());
             write_all(out / (name + ".lib"), liberty::write_cell(setup.cell, size->second.area(), result, header));
+
+            // report every arc's driver stage
+            std::vector<driver::ReportRow> rows;
+            for (const characterise::ArcTables& arc : result.arcs) {
+                driver::ReportRow row = arc.stage_verdict;
+                std::replace_if(row.detail.begin(), row.detail.end(), [](char c) { return c == '\t' || c == '\n' || c == '\r'; }, ' ');
+                if (row.detail.empty())
+                    row.detail = "no detail";
+                std::cout << job.kit->name << " " << job.corner.name << " " << name << ": driver " << row.related
+                          << " to " << row.output << " " << driver::outcome_name(row.outcome) << ", share "
+                          << row.share << ", " << row.detail << std::endl;
+                rows.push_back(std::move(row));
+            }
+            std::string report = driver::format_report(rows);
+            write_all(out / (name + ".drivers"), report);
             return true;
         }));
     }
