@@ -16,11 +16,11 @@ namespace {
 const std::string kit_name = "sky130_fd_sc_hd";
 const std::string corner_name = "ss_n40C_1v60";
 
-void print_sense(const std::string& prefix, const char* sense, const driver::SenseError& error)
+void print_group(const std::string& prefix, const char* group, const driver::GroupError& error)
 {
     std::printf("%s %s: %d points, median %.2f%%, worst %.2f%% at input %.3g V, output %.3g V (ours %.4g mA, kit "
                 "%.4g mA), of %.4g mA\n",
-                prefix.c_str(), sense, error.count, error.median, error.worst, error.worst_input, error.worst_output,
+                prefix.c_str(), group, error.count, error.median, error.worst, error.worst_input, error.worst_output,
                 error.worst_ours * 1e3, error.worst_kit * 1e3, error.scale * 1e3);
 }
 
@@ -39,6 +39,11 @@ int compare_kit_drivers_command(const Context& context)
     liberty::StageReading kit_reading;
     kit_reading.source = shipped.string();
     kit_reading.output_cap_optional = true;
+
+    std::cout << "Pull-up and pull-down hold the kit's points with the output from 0 to " << vdd
+              << " V, split by the sign of the kit's current, and outside rails holds the rest inside our sweep. "
+                 "Each group's errors are shares of its own largest kit current."
+              << std::endl;
 
     int compared = 0, failures = 0;
     for (const std::string& short_name : context.cells) {
@@ -63,8 +68,9 @@ int compare_kit_drivers_command(const Context& context)
                 std::string prefix = cell + " " + stage.related_pin + " to " + stage.output_pin;
                 if (stage.group != "ccsn_first_stage")
                     prefix += " (" + stage.group + ")";
-                print_sense(prefix, "pull-up", comparison.pull_up);
-                print_sense(prefix, "pull-down", comparison.pull_down);
+                print_group(prefix, "pull-up", comparison.pull_up);
+                print_group(prefix, "pull-down", comparison.pull_down);
+                print_group(prefix, "outside rails", comparison.outside_rails);
                 std::printf("%s Miller: rise %.4g fF (kit %.4g fF), fall %.4g fF (kit %.4g fF)\n", prefix.c_str(),
                             comparison.miller_rise * 1e15, comparison.kit_miller_rise * 1e15,
                             comparison.miller_fall * 1e15, comparison.kit_miller_fall * 1e15);

@@ -11,7 +11,7 @@ namespace epoxy::driver {
 
 namespace {
 
-// Accept a kit point that lies past our axis by rounding alone, and put it on our end.
+// Accept a kit point that lies past our axis end or a rail by rounding alone, and take it as on it.
 constexpr double rounding = 1e-9;
 
 bool inside(const std::vector<double>& axis, double& value)
@@ -26,11 +26,11 @@ struct Point {
     double input, output, ours, kit;
 };
 
-SenseError judge(const std::vector<Point>& points, const Stage& ours, const char* sense)
+GroupError judge(const std::vector<Point>& points, const Stage& ours, const std::string& group)
 {
     if (points.empty())
-        throw std::runtime_error(ours.name() + ": no " + sense + " point of the kit's table lies inside our sweep");
-    SenseError error;
+        throw std::runtime_error(ours.name() + ": no " + group + " point of the kit's table lies inside our sweep");
+    GroupError error;
     error.count = static_cast<int>(points.size());
     for (const Point& point : points)
         error.scale = std::max(error.scale, std::fabs(point.kit));
@@ -74,21 +74,30 @@ KitComparison compare_with_kit(const Stage& ours, const Stage& kit)
     comparison.kit_miller_rise = kit.miller_rise;
     comparison.kit_miller_fall = kit.miller_fall;
 
-    // sort the kit's grid points inside our sweep by sense
-    std::vector<Point> up, down;
+    // check the supplies
+    const double vdd = ours.vdd;
+    if (std::fabs(kit.vdd - vdd) > rounding)
+        throw std::runtime_error(ours.name() + ": our supply of " + spice::short_number(vdd) + " V against the kit's "
+                                 + spice::short_number(kit.vdd) + " V");
+
+    // sort the kit's grid points inside our sweep into groups
+    std::vector<Point> up, down, outside;
     for (std::size_t i = 0; i < kit.input_voltage.size(); ++i)
         for (std::size_t j = 0; j < kit.output_voltage.size(); ++j) {
             double input = kit.input_voltage[i], output = kit.output_voltage[j];
             if (!inside(ours.input_voltage, input) || !inside(ours.output_voltage, output))
                 continue;
             Point point{kit.input_voltage[i], kit.output_voltage[j], ours.at(input, output).current, kit.value(i, j)};
-            if (point.kit > 0)
+            if (point.output < -rounding || point.output > vdd + rounding)
+                outside.push_back(point);
+            else if (point.kit > 0)
                 up.push_back(point);
             else if (point.kit < 0)
                 down.push_back(point);
         }
     comparison.pull_up = judge(up, ours, "pull-up");
     comparison.pull_down = judge(down, ours, "pull-down");
+    comparison.outside_rails = judge(outside, ours, "outside-rails");
     return comparison;
 }
 

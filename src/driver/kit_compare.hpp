@@ -8,8 +8,8 @@
 
 namespace epoxy::driver {
 
-// errors of one sense, in percent of the largest |kit current| of that sense over the compared points
-struct SenseError {
+// errors of one group of compared points, in percent of the largest |kit current| of that group
+struct GroupError {
     int count = 0;                  // compared grid points
     double scale = 0;               // largest |kit current|, amperes
     double median = 0;              // median |error|, percent
@@ -24,14 +24,18 @@ struct KitComparison {
     std::string cell;
     std::string related;
     std::string output;
-    SenseError pull_up;             // points where the kit's current flows into the net (> 0)
-    SenseError pull_down;           // points where it flows into the cell (< 0)
+    // Points with the output inside the rails are split by the sign of the kit's current there.
+    // Outside the rails the on device conducts backwards (the nfet below ground sources current,
+    // the pfet above VDD sinks it), so those points are judged apart whatever their sign.
+    GroupError pull_up;             // 0 <= output <= VDD, the kit's current into the net (> 0)
+    GroupError pull_down;           // 0 <= output <= VDD, the kit's current into the cell (< 0)
+    GroupError outside_rails;       // output below 0 or above VDD
     double miller_rise = 0, miller_fall = 0;            // ours, farads
     double kit_miller_rise = 0, kit_miller_fall = 0;
 };
 
 // our stage against the kit's at the kit's grid points inside our sweep, ours interpolated
-// there; throws when a sense has no such point
+// there; throws when the supplies differ or a group has no such point
 KitComparison compare_with_kit(const Stage& ours, const Stage& kit);
 
 // median of the values; throws on none
