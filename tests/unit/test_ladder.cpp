@@ -182,7 +182,9 @@ std::vector<Placed> placed(const wire::Route& route, Segment segment, int segmen
 {
     const auto positions = wire::node_positions(route, segment, segments);
     std::vector<Placed> out;
-    for (const wire::Capacitor& capacitor : wire::build_ladder(route, segment, segments).net(line).capacitors)
+    // keep the ladder alive: a range-for over a member of a temporary reads freed memory
+    const wire::Spef spef = wire::build_ladder(route, segment, segments);
+    for (const wire::Capacitor& capacitor : spef.net(line).capacitors)
         if (!capacitor.other.empty())
             out.push_back(Placed{positions.at(capacitor.node), positions.at(capacitor.other), capacitor.farads});
     return out;
