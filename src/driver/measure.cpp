@@ -20,7 +20,12 @@ using spice::number;
 
 namespace {
 
-constexpr int steps = 20;   // VDD/20 on both axes
+// The input axis is twice as fine as the output axis, because bilinear interpolation across the
+// switching threshold moved slow-slew delays by up to a third of the bound at VDD/20. The output
+// axis reaches a full VDD past each rail, because coupling drives a victim's driver node to
+// -0.52 VDD at ss_n40C_1v44.
+constexpr int input_steps = 40;    // VDD/40
+constexpr int output_steps = 20;   // VDD/20
 
 // supplies, then a dc source with a constant pwl on every input and every output
 std::string sources(const Setup& setup)
@@ -162,16 +167,16 @@ std::vector<double> read_sweep(const std::filesystem::path& path, double vdd, co
 std::vector<double> input_axis(double vdd)
 {
     std::vector<double> axis;
-    for (int k = 0; k <= steps; ++k)
-        axis.push_back(vdd * k / steps);
+    for (int k = 0; k <= input_steps; ++k)
+        axis.push_back(vdd * k / input_steps);
     return axis;
 }
 
 std::vector<double> output_axis(double vdd)
 {
     std::vector<double> axis;
-    for (int k = -steps / 2; k <= 3 * steps / 2; ++k)
-        axis.push_back(vdd * k / steps);
+    for (int k = -output_steps; k <= 2 * output_steps; ++k)
+        axis.push_back(vdd * k / output_steps);
     return axis;
 }
 
@@ -192,8 +197,8 @@ std::string stage_deck(const Setup& setup, const std::vector<Arc>& arcs, double 
                     << held("vin_" + pin, high ? vdd : 0);
 
         // sweep input inside output
-        control << "dc " << input << " 0 " << number(vdd) << " " << number(vdd / steps) << " " << output << " "
-                << number(-vdd / 2) << " " << number(1.5 * vdd) << " " << number(vdd / steps) << "\n"
+        control << "dc " << input << " 0 " << number(vdd) << " " << number(vdd / input_steps) << " " << output << " "
+                << number(-vdd) << " " << number(2 * vdd) << " " << number(vdd / output_steps) << "\n"
                 << "wrdata " << sweep_file(k) << " i(" << output << ") v(" << arc.output_pin << ")\n"
                 << "destroy all\n";
 

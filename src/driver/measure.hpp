@@ -19,7 +19,7 @@ namespace epoxy::driver {
 constexpr double capacitance_ramp = 100e-12;
 constexpr double ramp_agreement = 0.01;
 
-// the sweep axes of a stage: input 0 to VDD, output -VDD/2 to 1.5 VDD, both in VDD/20 steps
+// the sweep axes of a stage: input 0 to VDD in VDD/40 steps, output -VDD to 2 VDD in VDD/20 steps
 std::vector<double> input_axis(double vdd);
 std::vector<double> output_axis(double vdd);
 

@@ -5,11 +5,12 @@
 #include <cmath>
 #include <string>
 
+#include "driver/measure.hpp"
 #include "driver/stage.hpp"
 
 namespace epoxy::test {
 
-// the project's grid: input 0 to VDD in 21 points, output -0.5 VDD to 1.5 VDD in 41 points
+// the project's grid, as the stage measurement sweeps it
 inline driver::Stage gridded_stage(const std::string& cell, double vdd)
 {
     driver::Stage stage;
@@ -17,10 +18,8 @@ inline driver::Stage gridded_stage(const std::string& cell, double vdd)
     stage.related_pin = "A";
     stage.output_pin = "Y";
     stage.vdd = vdd;
-    for (int k = 0; k <= 20; ++k)
-        stage.input_voltage.push_back(vdd * k / 20);
-    for (int k = 0; k <= 40; ++k)
-        stage.output_voltage.push_back(vdd * (-0.5 + 0.05 * k));
+    stage.input_voltage = driver::input_axis(vdd);
+    stage.output_voltage = driver::output_axis(vdd);
     return stage;
 }
 

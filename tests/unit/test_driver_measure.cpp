@@ -156,13 +156,13 @@ TEST(DriverMeasure, ToyStageGivesItsOwnCapacitancesAndCurrent)
     ASSERT_EQ(measured.size(), 1u);
     ASSERT_TRUE(measured[0].stage) << measured[0].reason;
     const driver::Stage& stage = *measured[0].stage;
-    ASSERT_EQ(stage.input_voltage.size(), 21u);
-    ASSERT_EQ(stage.output_voltage.size(), 41u);
-    EXPECT_NEAR(stage.output_voltage.front(), -0.9, 1e-12);
-    EXPECT_NEAR(stage.output_voltage.back(), 2.7, 1e-12);
+    ASSERT_EQ(stage.input_voltage.size(), 41u);
+    ASSERT_EQ(stage.output_voltage.size(), 61u);
+    EXPECT_NEAR(stage.output_voltage.front(), -1.8, 1e-12);
+    EXPECT_NEAR(stage.output_voltage.back(), 3.6, 1e-12);
 
     // current out of Y: the VCCS pulls 1 mA/V of v(A) in, the resistor v(Y) / 2 kOhm
-    for (auto [i, j] : {std::pair{0, 0}, std::pair{3, 17}, std::pair{20, 40}, std::pair{12, 5}}) {
+    for (auto [i, j] : {std::pair{0, 0}, std::pair{3, 17}, std::pair{40, 60}, std::pair{12, 5}}) {
         double input = stage.input_voltage[i], output = stage.output_voltage[j];
         EXPECT_NEAR(stage.value(i, j), -1e-3 * input - output / 2000, 1e-9) << input << " V in, " << output << " V out";
     }
@@ -236,7 +236,7 @@ TEST(DriverMeasure, GarbledOrTruncatedRunFails)
     result.output = toy_log();
 
     // a whole run reads
-    write_sweep(folder / "dc_0.txt", 1.8, 861);
+    write_sweep(folder / "dc_0.txt", 1.8, 2501);
     auto measured = driver::read_stage_run(setup, arcs, result, 100e-12);
     ASSERT_TRUE(measured.at(0).stage) << measured[0].reason;
     EXPECT_NEAR(measured[0].stage->miller_rise, 1.5e-15, 1e-20);
@@ -258,20 +258,20 @@ TEST(DriverMeasure, GarbledOrTruncatedRunFails)
     fails_naming_the_arc(missing, "missing charge", "q0_total_high_up_2 missing");
 
     // a truncated and a garbled sweep
-    write_sweep(folder / "dc_0.txt", 1.8, 860);
-    fails_naming_the_arc(result, "truncated sweep", "860 points of 861");
-    write_sweep(folder / "dc_0.txt", 1.8, 861);
+    write_sweep(folder / "dc_0.txt", 1.8, 2500);
+    fails_naming_the_arc(result, "truncated sweep", "2500 points of 2501");
+    write_sweep(folder / "dc_0.txt", 1.8, 2501);
     std::ofstream(folder / "dc_0.txt", std::ios::app) << " 0 abc 0 0\n";
     fails_naming_the_arc(result, "garbled sweep", "is not four numbers");
     fs::remove(folder / "dc_0.txt");
     fails_naming_the_arc(result, "no sweep", "wrote no");
 
     // a sweep at other voltages
-    write_sweep(folder / "dc_0.txt", 1.44, 861);
+    write_sweep(folder / "dc_0.txt", 1.44, 2501);
     fails_naming_the_arc(result, "sweep at another supply", "where the sweep puts");
 
     // an output capacitance below zero (0.9 fF in all against 1.5 fF Miller), and ngspice failing
-    write_sweep(folder / "dc_0.txt", 1.8, 861);
+    write_sweep(folder / "dc_0.txt", 1.8, 2501);
     spice::RunResult negative = result;
     for (const char* name : {"q0_total_low_up_1", "q0_total_high_up_1"}) {
         std::size_t at = negative.output.find(name);
@@ -353,7 +353,7 @@ TEST(DriverUnseen, GarbledOrOutOfRangeRunFails)
     EXPECT_EQ(verdicts.at(0).outcome, driver::Outcome::miss)  << verdicts.at(0).detail;
 
     // the table's output below its sweep, a missing figure and a crashed run fail
-    result.output = log(50e-12, -0.95);
+    result.output = log(50e-12, -1.85);
     verdicts = driver::read_check_run(setup, arcs, {stage}, result);
     EXPECT_EQ(verdicts.at(0).outcome, driver::Outcome::failed);
     EXPECT_TRUE(std::isnan(verdicts.at(0).share));
