@@ -61,8 +61,10 @@ Findings on the architecture
        Elmore estimate with a Miller factor of 2. A missing crossing fails as
        "window exceeded", and one test case sits just past 10 ns.
      - Solver.WindowEdgeFailsJustPastAndPassesJustInside and
-       Solver.GlitchWindowEdge for ideal ramps. The driver's internal delay
-       stands on ``epoxy:solver:window``.
+       Solver.GlitchWindowEdge for ideal ramps, and
+       SolverTable.WindowUsesTableResistanceAndInternalDelay and
+       SolverTable.WindowEdgeFailsJustPastAndPassesJustInside for table
+       drivers.
    * - 4
      - Liberty ranges sized for tt
      - The slew axis ended at 1.5 ns, although the kit's ss header gives
@@ -96,8 +98,10 @@ Findings on the architecture
      - Every input ramp is built from slew times derate over the threshold
        span, and every reported slew is divided by the derate, in every view.
      - Characterisation by Ramp.HdllSlewCarriesTheDerate and
-       Header.DerateComesFromKitFiles. The boundary views are on
-       ``epoxy:solver:drivers`` and ``epoxy:bench:coupled``.
+       Header.DerateComesFromKitFiles. The solver's views by the
+       ``solver_linear``, ``driver_solver`` and ``ladder_fine`` rows of both
+       configurations. The transistor-level views are on
+       ``epoxy:bench:coupled``.
    * - 7
      - Planted faults do not rebuild
      - A fault is planted in a copy of the project, but the copied CMake tree
@@ -110,9 +114,9 @@ Findings on the architecture
        relative.
      - The ccache settings in ``.ci/setup`` (``CCACHE_BASEDIR`` at the project
        root, ``CCACHE_NOHASHDIR=true``, ``CCACHE_DIR`` inside ``build/``). The
-       fault builds are on ``epoxy:fault:grounded_coupling``,
-       ``epoxy:fault:single_segment``, ``epoxy:fault:wrong_twin_curve`` and
-       ``epoxy:fault:spef_capacitance_unit``.
+       ``spef_capacitance_unit`` and ``single_segment`` faults build this way
+       in ``signoff run signoff/hd.toml``. The others are on
+       ``epoxy:fault:grounded_coupling`` and ``epoxy:fault:wrong_twin_curve``.
    * - 8
      - Verdict bound used up by its inputs
      - The margin is an immunity allowed 3% of VDD minus a glitch height that
@@ -164,8 +168,8 @@ Findings on the architecture
      - The ``solver_linear`` spec row holds the solver to its own ladder
        written as a deck, at every corner of both configurations in the CI
        run. Finding 16 replaced the second row by the ladder against a fine
-       line, and finding 22 moved the fault there. Both stand on
-       ``epoxy:solver:drivers`` and ``epoxy:fault:single_segment``.
+       line (the ``ladder_fine`` row), and finding 22 moved the fault there
+       (the ``single_segment`` fault, finding T7).
    * - 12
      - SPEF unit fault invisible
      - Every SPEF in the plan was written in 1 FF, so a reader that ignores
@@ -194,7 +198,9 @@ Findings on the architecture
      - low
      - mux2i_1 from S is a two-stage driver like ebufn_2 and dfrtp_1. Case 4
        of the next section adds the edge that S gates directly.
-     - ``epoxy:driver:ccsn_stages`` and ``epoxy:driver:select_and_enable``
+     - ``epoxy:driver:select_and_enable``. The stage groups themselves are
+       built for single-stage arcs (Ccsn.RoundTripKeepsEveryValue and the
+       ``check-drivers`` own check).
    * - 15
      - Twin fallback tested on a made-up kit
      - The plan tested the nearest-drive fallback with the kit name
@@ -241,8 +247,10 @@ tests and rows.
        only near the receiver.
      - The solver reads the SPEF's nodes as written (Ladder.CouplingNearDriverStaysBefore200um,
        Ladder.CouplingNearReceiverStaysAfter800um), and the ``solver_linear``
-       row runs met2_1000_near_driver and met2_1000_near_receiver. The ladder
-       against a fine line stands on ``epoxy:wire:coupling_position``.
+       row runs met2_1000_near_driver and met2_1000_near_receiver. The
+       ``ladder_fine`` row holds the ladder to a 400-section line that
+       expands the spans itself, on the same routes
+       (FineLine.CouplingNearTheDriverOnlyLandsInTheFirstNodes).
    * - 2
      - Solver window ignores the input edges
      - At ss a 5 ns hd slew is an 8.3 ns ramp with its midpoint at 4.2 ns, but
@@ -256,8 +264,9 @@ tests and rows.
        ends when the aggressors have settled and the victim has decayed, not
        on a receiver crossing.
      - Solver.SlowAggressorRampSetsTheWindow, and the slow cases of the
-       ``solver_linear`` row at every corner. The driver's internal delay
-       stands on ``epoxy:solver:window``.
+       ``solver_linear`` row at every corner, and for table drivers
+       SolverTable.WindowUsesTableResistanceAndInternalDelay and the
+       ``driver_solver`` row.
    * - 3
      - dfrtp_1 D always called safe
      - A 0.8 VDD glitch on D as CLK rises makes dfrtp_1 capture 1 where D
@@ -385,7 +394,8 @@ findings 16 to 21 were taken in.
      - The fault names the row of the ladder against a fine line, whose
        reference expands the route itself, and that row's bench writes the
        SPEF afresh with the installed binary.
-     - ``epoxy:fault:single_segment``, with the row on ``epoxy:solver:drivers``
+     - The ``single_segment`` fault, which names the ``ladder_fine`` row
+       (finding T7)
    * - 23
      - The immunity axis could not reach its DC value
      - Immunity approaches its DC value about as 1/width, so settling within
@@ -505,3 +515,108 @@ each fix says.
        log line that a clean run does not print fails the run.
      - BenchLinearReference.MissingOrGarbledMeasurementFails and the floating
        cases of the ``solver_linear`` row
+
+Findings on the plan for driver tables
+--------------------------------------
+
+Before the driver stages, the solver's table drives and the ladder against a
+fine line were finished, their plan was given to a reviewer who had no part in
+it, with the request to break it with worked cases at the worst corner. The
+reviewer ran its own ngspice decks on the extracted hd cells, with table
+drivers written as ``driver::table_source`` writes them. The share is
+\|table - reference\| over the larger of 5% of the reference and 2 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 34 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The output axis stopped at -VDD/2
+     - met2_1000_three at ss_n40C_1v44, opposite switching with the victim
+       rising, nand2_4 A drivers: the victim's driver node dips to -0.75 V
+       (-0.52 VDD) in the transistor-level run, past the table's -0.72 V, and
+       to -0.94 V with inv_2. The solver and the reference both fail there
+       rather than extrapolate.
+     - The output axis runs from -VDD to 2 VDD, as in the kits' CCS noise
+       files.
+     - DriverMeasure.ToyStageGivesItsOwnCapacitancesAndCurrent (the axes),
+       and the opposite cases of the ``driver_solver`` and ``ladder_fine``
+       rows at ss_n40C_1v44
+   * - T2
+     - The unseen point was not named
+     - The worst share of nand2_4 A ranges from 0.11 to 2.28 with the point:
+       2.28 at 9 ps and 0.9 fF at ss, 0.13 at 140 ps and 120 fF.
+     - The point is the geometric mean of the two middle grid values of each
+       NLDM axis of the arc, and the report names it. Light loads are not
+       judged yet.
+     - DriverUnseen.PointInTheMiddleIntervalOfEachAxis, and
+       ``epoxy:driver:output_cap_per_edge`` for light loads
+   * - T3
+     - One output capacitance serves both edges
+     - nand2_4 A at ss: the rising slew is 5.9 ps slow at every load from 0.9
+       to 120 fF. A rising-edge output capacitance of 3.36 fF brings that
+       edge from 2.28 to 0.35, but the same value takes the falling edge to
+       1.04.
+     - Not built. A value per edge over the 20 to 80% band is the proposed
+       fix.
+     - ``epoxy:driver:output_cap_per_edge``
+   * - T4
+     - nand2_4 B has no quasi-static Miller charge
+     - The stack node recharges from the held output through the A device at
+       threshold, so miller_cap_fall keeps growing with the ramp (4.16 fF at
+       100 ps, 4.30 fF at 200 ps and 4.52 fF at 3.2 ns at ss_n40C_1v44). The
+       B table misses the cell by a share of 5.1 at ss.
+     - Every stage deck runs its transients at the ramp and at twice the
+       ramp, and an arc whose values move by more than 1% fails by name. B
+       stays out of the library at every corner.
+     - DriverMeasure.RampAndTwiceTheRampAgreeWithinOnePercent,
+       DriverMeasure.GarbledOrTruncatedRunFails, and the six
+       ``epoxy:driver:KIT/CORNER/CELL/B`` rows that ``check-drivers`` judges
+   * - T5
+     - The input axis was too coarse
+     - Against an 81 x 161 table of the same cell, the 21 x 41 grid alone
+       moves the delay of inv_2 at ss (4.2 ns, 0.9 fF) by 34 ps, a share of
+       1.17.
+     - The input axis has VDD/40 steps (41 points).
+     - The unseen-point shares of the ``check-drivers`` report
+   * - T6
+     - The kit comparison mixed the two networks
+     - Below ground the on nfet conducts backwards with a positive current,
+       so inv_2's pull-up was scaled by 0.973 mA, while its largest true
+       pull-up current is 0.129 mA. A pfet table wrong by a factor of 2 read
+       as 6.6%.
+     - Pull-up and pull-down hold only points with the output between the
+       rails. The points outside the rails are reported as a third group.
+     - KitCompare.RailsBoundTheGroups and
+       KitCompare.ErrorIsAShareOfTheLargestKitCurrentOfItsGroup
+   * - T7
+     - The single-segment fault makes the receiver faster
+     - With a table driver one L segment moves the receiver delay by -6.7% at
+       ss and the slew by a share of 5.2 to 16.5. The figure of +69 ps in
+       finding 11 has the wrong sign. With 4.2 ns input slews at ss the fault
+       escapes (worst share 0.97).
+     - The ``ladder_fine`` bench drives its routes with 100 ps slews, and the
+       fault is judged on the worst share of any figure.
+     - The ``single_segment`` fault in ``signoff run signoff/hd.toml``
+   * - T8
+     - Miller capacitances differ from the kit's
+     - At ss_n40C_1v60 ours and the kit's differ by +4.7% and -18.5% (inv_2
+       rise and fall) and -17.5% and -24.8% (nand2_4 A). Swapping the hold
+       levels fits no better. Integrating past the ramp adds 3.9 fF to a
+       1.18 fF value.
+     - The charge is integrated over the ramp only. The comparison is
+       reported, not bounded, because the kit's method is not known.
+     - ``compare-kit-drivers`` in ``tests/run``
+   * - T9
+     - No NLDM grid at ss_n40C_1v60
+     - The unseen point is taken from the arc's NLDM axes, which the project
+       does not build at ss_n40C_1v60.
+     - ``drivers`` measures stages there for the comparison only and says
+       that no unseen point is checked.
+     - DriverCorner.NameGivesProcessTemperatureAndVoltage, and the
+       ``drivers`` step of ``tests/run``

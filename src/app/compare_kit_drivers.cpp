@@ -3,6 +3,8 @@
 #include <iostream>
 
 #include "app/common.hpp"
+#include "spice/deck.hpp"
+#include "kit/pending.hpp"
 #include "driver/kit_compare.hpp"
 #include "liberty/ccsn.hpp"
 
@@ -45,6 +47,7 @@ int compare_kit_drivers_command(const Context& context)
                  "Each group's errors are shares of its own largest kit current."
               << std::endl;
 
+    const auto listed = kit::left_out_stages(spice::project_root() / "signoff" / "pending");
     int compared = 0, failures = 0;
     for (const std::string& short_name : context.cells) {
         const std::string cell = full_name(kit, short_name);
@@ -58,9 +61,16 @@ int compare_kit_drivers_command(const Context& context)
             if (ours.empty())
                 throw std::runtime_error(ours_file.string() + " holds no stage");
 
-            // every arc of either side must have its counterpart
-            for (const driver::Stage& stage : theirs)
+            // every arc of either side must have its counterpart, unless signoff/pending leaves ours out
+            for (const driver::Stage& stage : theirs) {
+                auto row = listed.find(kit.name + "/" + corner_name + "/" + cell + "/" + stage.related_pin);
+                if (row != listed.end()) {
+                    std::cout << cell << " " << stage.related_pin << " to " << stage.output_pin
+                              << ": not compared, left out by signoff/pending: " << row->second << std::endl;
+                    continue;
+                }
                 driver::stage_of(ours, stage.related_pin, stage.output_pin, stage.group, ours_file.string());
+            }
             for (const driver::Stage& stage : ours) {
                 const driver::Stage& match =
                     driver::stage_of(theirs, stage.related_pin, stage.output_pin, stage.group, "the kit's " + cell);

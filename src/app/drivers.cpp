@@ -7,6 +7,7 @@
 #include <stdexcept>
 
 #include "app/common.hpp"
+#include "kit/pending.hpp"
 #include "characterise/arc.hpp"
 #include "characterise/bench.hpp"
 #include "driver/measure.hpp"
@@ -97,15 +98,26 @@ bool measure_cell(spice::Pool& pool, const kit::Kit& kit, const kit::Corner& cor
             driver::measure_stages(pool, setup, arcs, build / "runs" / "drivers" / kit.name / corner.name / name, ramp);
         double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
 
-        // keep the arcs that have a stage
+        // keep the arcs that have a stage; a failed one counts unless signoff/pending lists it
+        const auto listed = kit::left_out_stages(spice::project_root() / "signoff" / "pending");
         std::vector<characterise::Arc> kept;
         std::vector<driver::Stage> stages;
+        std::size_t unlisted = 0;
         for (std::size_t k = 0; k < arcs.size(); ++k) {
             if (!measured[k].stage) {
-                say(prefix + arcs[k].related_pin + " to " + arcs[k].output_pin + ": FAILED: " + measured[k].reason);
+                std::string key = kit.name + "/" + corner.name + "/" + name + "/" + arcs[k].related_pin;
+                bool known = listed.count(key);
+                unlisted += known ? 0 : 1;
+                say(prefix + arcs[k].related_pin + " to " + arcs[k].output_pin + ": FAILED" +
+                    (known ? " (listed in signoff/pending)" : "") + ": " + measured[k].reason);
                 continue;
             }
             const driver::Stage& stage = *measured[k].stage;
+            if (listed.count(kit.name + "/" + corner.name + "/" + name + "/" + arcs[k].related_pin)) {
+                ++unlisted;
+                say(prefix + arcs[k].related_pin + " to " + arcs[k].output_pin +
+                    ": FAILED: measured, yet signoff/pending still lists it (stale row)");
+            }
             say(prefix + stage.related_pin + " to " + stage.output_pin + ": miller_cap_rise " +
                 femtofarads(stage.miller_rise) + ", miller_cap_fall " + femtofarads(stage.miller_fall) +
                 ", output capacitance " + femtofarads(stage.output_cap));
@@ -119,7 +131,7 @@ bool measure_cell(spice::Pool& pool, const kit::Kit& kit, const kit::Corner& cor
         write_all(out, cell_group(setup.cell, kept, stages, header));
         say(prefix + "wrote " + out.string() + " with " + std::to_string(stages.size()) + " of " +
             std::to_string(arcs.size()) + " stages");
-        return stages.size() == arcs.size();
+        return unlisted == 0;
     } catch (const std::exception& error) {
         say(prefix + "FAILED: " + error.what());
         return false;
