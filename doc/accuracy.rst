@@ -241,3 +241,70 @@ sweep made, and fails when it lies more than 5% from
 when a table's axes do not end at ``default_max_transition`` and
 ``max_capacitance``. In the same run all seven written outputs passed with
 ratios from 0.999 to 1.000.
+
+Driver stages
+-------------
+
+Each driver stage is checked at one point off the grid against the extracted
+cell (``doc/drivers.rst``). In ``epoxy-seam characterise -j 6`` at commit
+da76ea7 (2026-12-22) every stage of arc A to Y passed, with worst shares of
+0.19 to 0.52 for sky130_fd_sc_hd and 0.21 to 0.91 for sky130_fd_sc_hdll, the
+largest being hdll inv_2 at tt. The stages of nand2_4 from B failed their
+measurement at every corner and are left out.
+
+Against the kit's CCS noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``epoxy-seam drivers --kit sky130_fd_sc_hd --corner ss_n40C_1v60`` and
+``epoxy-seam compare-kit-drivers`` at commit dcf0204 (2026-12-22) compared our
+``dc_current`` with the kit's at the kit's grid points inside our sweep. Each
+error is a share of the largest kit current of its group. This comparison is
+reported and not bounded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 10 14 36
+
+   * - Arc
+     - Group
+     - Points
+     - Median
+     - Worst
+   * - inv_2 A to Y
+     - pull-up
+     - 205
+     - 3.9%
+     - 6.9% at 0.32 V in, 0 V out (ours 0.031 mA, kit 0.040 mA)
+   * - inv_2 A to Y
+     - pull-down
+     - 236
+     - 11.3%
+     - 16.0% at 1.36 V in, 1.6 V out (ours -0.268 mA, kit -0.209 mA)
+   * - inv_2 A to Y
+     - outside rails
+     - 168
+     - 0.9%
+     - 51% at 1.6 V in, -1.6 V out (ours 7.26 mA, kit 4.79 mA)
+   * - nand2_4 A to Y
+     - pull-up
+     - 196
+     - 2.5%
+     - 26% at 0 V in, 0 V out (ours 0.248 mA, kit 0.197 mA)
+   * - nand2_4 A to Y
+     - pull-down
+     - 245
+     - 13.8%
+     - 33% at 1.6 V in, 1.6 V out (ours -0.482 mA, kit -0.361 mA)
+   * - nand2_4 A to Y
+     - outside rails
+     - 168
+     - 1.0%
+     - 115% at 1.6 V in, -1.6 V out (ours 14.3 mA, kit 4.32 mA)
+
+Our pull-down is stronger than the kit's by 11 to 14% at the median, which
+matches the falls that are faster than the kit's tables at ss
+(*Against the kit's tables*). The largest differences outside the rails lie
+where the output is a full VDD below ground and the drain junctions conduct
+hard. Our Miller capacitances are 1.18 and 1.25 fF for inv_2 (kit 1.13 and
+1.54 fF) and 2.77 and 2.38 fF for nand2_4 A (kit 3.36 and 3.17 fF), rise and
+fall.

@@ -137,6 +137,21 @@ step by backward Euler, or by the trapezoidal rule after one backward Euler
 step. Eigen's SparseLU analyses the pattern once and factorises at most twice
 a run. Only the far ends are stored.
 
+A net can instead be driven by a cell's output stage, read from the
+``ccsn_first_stage`` group of our Liberty (``doc/drivers.rst``). The stage's
+input pin is a node held by an ideal ramp, the Miller capacitor joins it to
+the net's driver node, and the output capacitor goes from there to ground. The
+table current flows into the driver node. Newton solves the table nodes at
+every step, with the bilinear interpolation's exact derivative, until every
+node moves less than 1 uV and every table node's current balance is within
+1 pA. A step that needs more than 50 iterations fails the run, naming the net
+and the time, and so does a node that leaves the table, because the solver
+never extrapolates. A table-driven net starts at the level where the table
+current is zero with its input at the start of the ramp. Its Miller capacitor
+takes the value of the output's edge, and a held input takes the edge that
+ends at the held level. The receiver's pin capacitance is a load at the
+net's receiver node.
+
 Input ramps are built from a library slew as slew times
 ``slew_derate_from_library`` over the slew threshold span, and every measured
 slew is divided by the derate, so that hdll slews mean what OpenSTA means by
@@ -154,10 +169,14 @@ victim that never comes back has no width.
    * - time constant
      - tau, the largest far-end Elmore delay of the driven nets, with the
        drive's resistance ahead of the line and every coupling capacitor
-       counted twice
+       counted twice. A table stage stands for its resistance with VDD/2 over
+       its current at the output's midpoint, with its output and Miller
+       capacitance on the driver node.
    * - end
      - the last ramp's end, plus 4 ln 5 tau (four times the estimate of the
-       far end's 80% crossing)
+       far end's 80% crossing). A table stage's ramp ends later by its
+       internal delay, ln 2 times its resistance times its output and Miller
+       capacitance.
    * - step
      - the larger of 0.25 ps and the end over 200,000
    * - switching stop
@@ -201,6 +220,13 @@ Checks
        height and a floating victim's level, 1% of VDD for that level against
        charge sharing
      - ``[[spec]]`` row ``solver_linear`` in both configurations
+   * - the route's ladder against a fine line
+     - ngspice on the route expanded into 400 pi sections a line by
+       ``boundary::fine_line``, which never calls the ladder builder, with the
+       same driver table
+     - 5% or 2 ps for delay, slew and glitch width, 5% or 1% of VDD for glitch
+       height
+     - ``[[spec]]`` row ``ladder_fine`` in both configurations
    * - solver with table drivers
      - ngspice on the same converted SPEF, with each driver's table as a
        behavioural source that interpolates bilinearly (``decks/table.sp``)
@@ -252,6 +278,24 @@ the behavioural source extrapolates past the table's ends. Any failed run
 fails the bench by name. The row holds the worst error, as a share of its
 bound, to at most 1.
 
+The bench of the ``ladder_fine`` row is ``epoxy-seam bench-ladder``. For
+every route case it writes the default ladder (50 L segments a line) afresh by
+running the installed ``build/bin/epoxy-seam spef`` as its own process, so that
+a fault planted in a copy of the ladder builder reaches it. The solver runs
+that SPEF by the trapezoidal rule, and ngspice runs the route expanded into 400
+pi sections a line, each coupling capacitor placed by its section's overlap
+with the span. Both are driven by the nand2_4 stage of arc A to Y and loaded by
+its pin A. The cases are aggressors quiet, same and opposite switching with the
+victim rising and falling, and the glitch on a victim held low and held high,
+with 100 ps library slews. The routes include met2_1000_three at minimum
+spacing and the spans near the driver only and near the receiver only.
+
+The planted fault ``single_segment`` replaces every ladder by a single L
+segment a line. The receiver then becomes faster, not slower, because the
+whole line's capacitance sits at its far end behind the full resistance while
+the driver saturates. ``signoff`` builds the fault in a copy and runs the
+``ladder_fine`` row there, which must fail on its value.
+
 The planted fault ``spef_capacitance_unit`` (``tests/faults/``) makes the
 reader take every capacitance as femtofarads. ``signoff`` builds it in a copy
 and runs ``check-spef``, whose picofarad files then read 1000 times low
@@ -279,6 +323,16 @@ Hand checks
        coupling over its total capacitance
    * - Solver.SingleRcMatchesAnalyticWithBothMethods
      - one resistor and one capacitor reach 50% at RC ln 2
+   * - SolverTable.LinearTableMatchesTheIdealRampThroughItsResistance
+     - an inverting table that is a linear resistor gives the ideal ramp's
+       delay and slew through that resistor within 1e-6, both methods
+   * - SolverTable.MillerFeedthroughMatchesTheAnalyticWaveform
+     - one node with a table resistor and a Miller capacitor against its
+       closed-form waveform; a swapped edge, twice the Miller value or none
+       moves the delay or slew by more than 5%
+   * - FineLine.DistributedLineAgainstNgspiceUrc
+     - the 400-section line against ngspice's uniform RC line within 2%
+       through 1 ohm and 300 ohm, and 0.38 RC within 2% through 1 ohm
    * - TableReference.LinearStageDelaysMatchALumpedHandEstimate
      - the table deck of a 20 kohm linear stage on the hand network gives
        the victim delay of one lumped node with the Miller capacitor of the

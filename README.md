@@ -2,7 +2,7 @@
 
 epoxy-seam signs off the nets at a macro's boundary for crosstalk and noise. For each boundary pin it is meant to show how far OpenSTA's static view, which grounds coupling capacitors, lies from a coupled transistor-level run, and how much coupled noise the integrator's first gate can take. It works on the twin libraries sky130_fd_sc_hd and sky130_fd_sc_hdll, and every number comes from its own ngspice runs.
 
-This release builds the foundation and the wire side. It extracts kit cells from the kits' GDS with Magic, characterises their delay and slew tables and pin capacitance in ngspice, and writes Liberty that `signoff` judges against fresh simulations and against the kits' own tables. It writes a route of two or three coupled lines as SPEF, reads SPEF in every unit that IEEE 1481 allows, and runs its own transient solver on the SPEF's network, which `signoff` holds to ngspice on the same network. The driver tables, the transistor-level boundary views, noise tables and the verdict are not built yet. `signoff/pending` lists every part of the mission that is still open.
+This release builds the foundation and the wire side. It extracts kit cells from the kits' GDS with Magic, characterises their delay and slew tables and pin capacitance in ngspice, and writes Liberty that `signoff` judges against fresh simulations and against the kits' own tables. It writes a route of two or three coupled lines as SPEF, reads SPEF in every unit that IEEE 1481 allows, and runs its own transient solver on the SPEF's network, which `signoff` holds to ngspice on the same network. Each cell's output stage is measured as a CCS noise driver table (`ccsn_first_stage`), checked against the extracted cell at a point off the grid, and written into the Liberty; the solver drives the routes with these tables, and `signoff` holds it to ngspice with the same tables and the route's ladder to a 400-section line. The transistor-level boundary views, noise tables and the verdict are not built yet. `signoff/pending` lists every part of the mission that is still open.
 
 ## Commands
 
@@ -11,7 +11,7 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | command | what it does |
 |---|---|
 | `.ci/setup && build/bin/epoxy-seam run` | the main job on its embedded default: inv_2 and nand2_4 of both kits at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, written to `build/lib/KIT/KIT__CORNER.lib` |
-| `tests/run` | the tests: build, unit tests, the main job, the own checks of pin capacitance, max_capacitance and SPEF totals, and `signoff run` on both configurations |
+| `tests/run` | the tests: build, unit tests, the main job, the driver stages at the kit's CCS noise corner and their comparison with the kit, the own checks of pin capacitance, max_capacitance, SPEF totals and driver stages, and `signoff run` on both configurations |
 
 `epoxy-seam help` lists the subcommands, and `epoxy-seam COMMAND --help` a command's own options. Shared options select kits, corners and cells (`--kit sky130_fd_sc_hdll --corner ss_n40C_1v44 --cells inv_2`) and the number of ngspice workers (`-j`, default all cores).
 
@@ -22,12 +22,15 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | `spef ROUTE.toml` | writes a route case's ladder as SPEF (`--segment L`, `pi` or `T`, `--segments 50`, `--units ff,ohm` or `pf,kohm`) |
 | `solve FILE.spef` | runs the solver with ideal ramp drivers and prints delay, slew and glitch at every far end for each switching case |
 | `bench-linear` | the solver against ngspice on every route case, the bench of the `solver_linear` spec row |
+| `bench-drivers` | the solver with table drivers against ngspice with the same tables on every route case, the bench of the `driver_solver` spec row |
+| `bench-ladder` | each route's default ladder against a 400-section line, both driven by the nand2_4 stage, the bench of the `ladder_fine` spec row |
+| `drivers` | measures driver stages only, at any corner that the kit ships (used at sky130_fd_sc_hd ss_n40C_1v60 for the kit comparison) |
 | `check-spef` | own check of every route case's SPEF totals against the route and OpenSTA, in both units |
 | `check-drivers` | own check of the driver stage reports (`build/char/KIT/CORNER/CELL.drivers`) against `signoff/pending` and the written libraries |
 | `compare-kit-drivers` | our `dc_current` and Miller capacitance at sky130_fd_sc_hd ss_n40C_1v60 (`build/drivers`) against the kit's CCS noise library |
 | `header`, `twin` | print a kit header, map a cell to its twin |
 
-`doc/wire_and_solver.rst` describes the route cases, the ladder, SPEF and the solver.
+`doc/wire_and_solver.rst` describes the route cases, the ladder, SPEF and the solver, and `doc/drivers.rst` the driver stages.
 
 ## Tools the project needs
 
@@ -64,4 +67,4 @@ Units, thresholds, slew derate and `default_max_transition` are read from each k
 | `tcl` | the Magic scripts (cells, parallel lines), the OpenSTA SPEF script and the SPEF-to-SPICE converter |
 | `signoff` | sign-off configurations, locked limits and `pending` |
 | `tests` | unit tests, test cases (`tests/cases`, with the route cases under `routes/`), planted faults (`tests/faults`) and the test command |
-| `doc` | CI timing (`doc/ci.rst`), measured accuracy (`doc/accuracy.rst`), wire and solver (`doc/wire_and_solver.rst`) and the design review table (`doc/design_review.rst`) |
+| `doc` | CI timing (`doc/ci.rst`), measured accuracy (`doc/accuracy.rst`), wire and solver (`doc/wire_and_solver.rst`), driver stages (`doc/drivers.rst`) and the design review table (`doc/design_review.rst`) |
