@@ -10,6 +10,7 @@
 #include <optional>
 #include <stdexcept>
 
+#include "boundary/bench_common.hpp"
 #include "boundary/table_reference.hpp"
 #include "liberty/ccsn.hpp"
 #include "spice/deck.hpp"
@@ -22,21 +23,6 @@ namespace epoxy::boundary {
 
 namespace {
 
-const solver::Method methods[] = {solver::Method::BackwardEuler, solver::Method::Trapezoidal};
-
-struct CaseSpec {
-    std::string name;
-    Switching switching = Switching::Quiet;
-    Edge edge = Edge::Rise;
-    bool slow = false;
-};
-
-struct CaseRun {
-    CaseSpec spec;
-    solver::Stimulus stimulus;
-    std::optional<solver::Result> results[2];   // be, trap
-};
-
 // one network written, read back and converted
 struct Network {
     wire::Route route;
@@ -44,7 +30,6 @@ struct Network {
     fs::path folder;
     wire::Spef spef;
     DeckNetwork deck;
-    std::string failure;
 };
 
 // one network driven by one cell
@@ -75,11 +60,6 @@ std::vector<CaseSpec> cases_for(const wire::Route& route, const DriverBenchSetti
             for (Edge edge : edges)
                 cases.push_back({"slow " + switching_name(switching) + " " + edge_name(edge), switching, edge, true});
     return cases;
-}
-
-double seconds_since(std::chrono::steady_clock::time_point start)
-{
-    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
 }
 
 }
@@ -183,26 +163,18 @@ std::string case_type(const Comparison& comparison)
 
 DriverBenchResult run_driver_bench(const DriverBenchSettings& settings, std::ostream& progress)
 {
-    std::mutex lock;
-    auto say = [&](const std::string& line) {
-        std::lock_guard<std::mutex> guard(lock);
-        progress << "bench-drivers: " << line << std::endl;
-    };
+    BenchLog log("bench-drivers", progress);
 
     // read routes
-    std::vector<wire::Route> routes;
-    for (const fs::path& file : wire::route_cases(settings.routes))
-        routes.push_back(wire::read_route(file));
-    for (const std::string& needed : settings.slow_routes)
-        if (std::none_of(routes.begin(), routes.end(), [&](const wire::Route& route) { return route.name == needed; }))
-            throw std::runtime_error("route " + needed + " is missing from " + settings.routes.string());
+    std::vector<wire::Route> routes = read_routes(settings.routes, settings.slow_routes);
     if (!settings.slow_routes.empty() && !(settings.slow_slew > 0))
         throw std::runtime_error("slow aggressor slew of " + spice::short_number(settings.slow_slew) + " s");
     if (settings.cells.empty())
         throw std::runtime_error("no driver cell to bench");
-    say(std::to_string(routes.size()) + " routes, " + std::to_string(settings.segment_types.size())
-        + " segment types of " + std::to_string(settings.segments) + " segments, " + std::to_string(settings.cells.size())
-        + " driver cells, " + std::to_string(settings.workers) + " workers");
+    log.say(std::to_string(routes.size()) + " routes, " + std::to_string(settings.segment_types.size())
+            + " segment types of " + std::to_string(settings.segments) + " segments, "
+            + std::to_string(settings.cells.size()) + " driver cells, " + std::to_string(settings.workers)
+            + " workers");
 
     // write, read back and convert every network
     std::vector<std::unique_ptr<Network>> networks;
@@ -215,33 +187,18 @@ DriverBenchResult run_driver_bench(const DriverBenchSettings& settings, std::ost
                               / (wire::segment_name(segment) + "_" + std::to_string(settings.segments));
             networks.push_back(std::move(network));
         }
-    std::vector<std::function<void()>> tasks;
+    std::vector<std::pair<std::string, std::function<void()>>> steps;
     for (auto& owned : networks) {
         Network* network = owned.get();
-        tasks.push_back([network, &settings] {
-            try {
-                fs::remove_all(network->folder);
-                fs::create_directories(network->folder);
-                const fs::path file = network->folder / "network.spef";
-                {
-                    std::ofstream out(file);
-                    out << wire::write_spef(wire::build_ladder(network->route, network->segment, settings.segments));
-                    if (!out)
-                        throw std::runtime_error("cannot write " + file.string());
-                }
-                network->spef = wire::read_spef(file);
-                network->deck = deck_network(convert_spef(file, network->folder));
-            } catch (const std::exception& error) {
-                network->failure = error.what();
-            }
+        steps.emplace_back(network->route.name + " " + wire::segment_name(network->segment), [network, &settings] {
+            WrittenNetwork written =
+                write_network(network->route, network->segment, settings.segments, {}, network->folder);
+            network->spef = std::move(written.spef);
+            network->deck = deck_network(written.spice);
         });
     }
-    spice::run_tasks(tasks, settings.workers);
-    for (const auto& network : networks)
-        if (!network->failure.empty())
-            throw std::runtime_error(network->route.name + " " + wire::segment_name(network->segment) + ": "
-                                     + network->failure);
-    say("wrote, read back and converted " + std::to_string(networks.size()) + " networks");
+    run_steps(steps, settings.workers);
+    log.say("wrote, read back and converted " + std::to_string(networks.size()) + " networks");
 
     // build every cell's cases
     std::vector<std::unique_ptr<CellRun>> runs;
@@ -272,40 +229,15 @@ DriverBenchResult run_driver_bench(const DriverBenchSettings& settings, std::ost
 
     // queue ngspice decks first, then the solver runs
     spice::Pool pool(settings.workers);
-    std::vector<std::string> failures;
     double solver_seconds = 0, ngspice_seconds = 0;
-    auto fail = [&](const std::string& what) {
-        std::lock_guard<std::mutex> guard(lock);
-        failures.push_back(what);
-    };
-    auto spent = [&](double& total, double seconds) {
-        std::lock_guard<std::mutex> guard(lock);
-        total += seconds;
-    };
-
-    tasks.clear();
+    std::vector<std::function<void()>> tasks;
     for (auto& owned : runs) {
         CellRun* run = owned.get();
-
-        // group cases that can share a deck
-        std::vector<std::vector<std::size_t>> decks;
-        for (std::size_t index = 0; index < run->cases.size(); ++index) {
-            auto shares = [&](const std::vector<std::size_t>& deck) {
-                return table_deck_conflict(run->cases[deck.front()].stimulus, run->cases[index].stimulus).empty();
-            };
-            auto found = std::find_if(decks.begin(), decks.end(), shares);
-            if (found == decks.end())
-                decks.push_back({index});
-            else
-                found->push_back(index);
-        }
-
+        const std::vector<std::vector<std::size_t>> decks = group_decks(run->cases, table_deck_conflict);
         for (std::size_t number = 0; number < decks.size(); ++number) {
             const std::vector<std::size_t> chosen = decks[number];
-            tasks.push_back([run, chosen, number, &pool, &settings, &fail, &spent, &ngspice_seconds] {
-                std::vector<ReferenceCase> cases;
-                for (std::size_t index : chosen)
-                    cases.push_back({run->cases[index].spec.name, run->cases[index].stimulus});
+            tasks.push_back([run, chosen, number, &pool, &settings, &log, &ngspice_seconds] {
+                std::vector<ReferenceCase> cases = deck_cases(run->cases, chosen);
                 const std::string title = run->label() + ", deck of " + cases.front().name;
                 try {
                     std::string deck = render_table_deck(run->network->deck, cases, settings.thresholds, title);
@@ -313,16 +245,14 @@ DriverBenchResult run_driver_bench(const DriverBenchSettings& settings, std::ost
                     spice::RunResult ran = pool.run(run->network->folder
                                                         / ("ngspice_" + run->cell->name + "_" + std::to_string(number)),
                                                     deck, static_cast<int>(cases.size()));
-                    spent(ngspice_seconds, seconds_since(started));
-                    if (ran.exit_code != 0)
-                        throw spice::RunFailed("ngspice exited with " + std::to_string(ran.exit_code) + " in "
-                                               + ran.folder.string());
+                    log.spent(ngspice_seconds, seconds_since(started));
+                    check_exit(ran);
                     std::vector<std::vector<ReferenceNet>> measured =
                         read_table_reference(ran.output, run->network->deck, cases);
                     for (std::size_t slot = 0; slot < chosen.size(); ++slot)
                         run->reference[chosen[slot]] = std::move(measured[slot]);
                 } catch (const std::exception& error) {
-                    fail(title + ", ngspice: " + error.what());
+                    log.fail(title + ", ngspice: " + error.what());
                 }
             });
         }
@@ -330,22 +260,11 @@ DriverBenchResult run_driver_bench(const DriverBenchSettings& settings, std::ost
     for (auto& owned : runs) {
         CellRun* run = owned.get();
         for (CaseRun& entry : run->cases)
-            tasks.push_back([run, &entry, &settings, &fail, &spent, &solver_seconds] {
-                for (int which = 0; which < 2; ++which) {
-                    try {
-                        auto started = std::chrono::steady_clock::now();
-                        entry.results[which] = solver::simulate(run->network->spef, entry.stimulus,
-                                                                mode_for(entry.spec.switching), methods[which],
-                                                                settings.thresholds);
-                        spent(solver_seconds, seconds_since(started));
-                    } catch (const std::exception& error) {
-                        fail(run->label() + ", " + entry.spec.name + ", solver " + solver::method_name(methods[which])
-                             + ": " + error.what());
-                    }
-                }
+            tasks.push_back([run, &entry, &settings, &log, &solver_seconds] {
+                solve_case(entry, run->network->spef, settings.thresholds, run->label(), log, &solver_seconds);
             });
     }
-    say("running " + std::to_string(tasks.size()) + " tasks");
+    log.say("running " + std::to_string(tasks.size()) + " tasks");
     auto started = std::chrono::steady_clock::now();
     spice::run_tasks(tasks, settings.workers);
 
@@ -355,34 +274,19 @@ DriverBenchResult run_driver_bench(const DriverBenchSettings& settings, std::ost
     result.ngspice_seconds = ngspice_seconds;
     result.decks = pool.decks();
     result.transients = pool.points();
-    say("ran " + std::to_string(result.decks) + " ngspice decks (" + std::to_string(result.transients)
-        + " transients) and the solver cases in " + spice::short_number(result.wall_seconds) + " s");
+    log.say("ran " + std::to_string(result.decks) + " ngspice decks (" + std::to_string(result.transients)
+            + " transients) and the solver cases in " + spice::short_number(result.wall_seconds) + " s");
 
     // compare every case
-    result.failures = failures;
+    result.failures = log.failures();
     for (const auto& run : runs) {
-        for (std::size_t index = 0; index < run->cases.size(); ++index) {
-            const CaseRun& entry = run->cases[index];
-            const std::vector<ReferenceNet>& reference = run->reference[index];
-            if (reference.empty() || !entry.results[0] || !entry.results[1])
-                continue;
-            try {
-                for (int which = 0; which < 2; ++which) {
-                    Comparison base;
-                    base.route = run->network->route.name;
-                    base.segment = wire::segment_name(run->network->segment);
-                    base.segments = run->segments;
-                    base.driver = run->cell->name;
-                    base.method = solver::method_name(methods[which]);
-                    base.case_name = entry.spec.name;
-                    compare_case(*entry.results[which], reference, run->network->spef, entry.stimulus,
-                                 settings.thresholds.vdd, base, result.comparisons, result.widths);
-                }
-                ++result.cases;
-            } catch (const std::exception& error) {
-                result.failures.push_back(run->label() + ", " + entry.spec.name + ": " + error.what());
-            }
-        }
+        Comparison base;
+        base.route = run->network->route.name;
+        base.segment = wire::segment_name(run->network->segment);
+        base.segments = run->segments;
+        base.driver = run->cell->name;
+        result.cases += compare_cases(run->cases, run->reference, run->network->spef, settings.thresholds.vdd, base,
+                                      run->label(), result.comparisons, result.widths, result.failures);
     }
     return result;
 }

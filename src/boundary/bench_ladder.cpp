@@ -14,6 +14,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "boundary/bench_common.hpp"
 #include "boundary/fine_line.hpp"
 #include "boundary/table_reference.hpp"
 #include "liberty/ccsn.hpp"
@@ -41,11 +42,6 @@ struct RouteRun {
     std::vector<std::vector<ReferenceNet>> reference;
     bool ready = false;
 };
-
-double seconds_since(std::chrono::steady_clock::time_point start)
-{
-    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-}
 
 std::string last_line(const std::string& text)
 {
@@ -206,16 +202,8 @@ wire::Spef write_route_spef(const fs::path& binary, const fs::path& root, const 
 LadderBenchResult run_ladder_bench(const LadderBenchSettings& settings, const LadderDriver& driver,
                                    std::ostream& progress)
 {
-    std::mutex lock;
-    auto say = [&](const std::string& line) {
-        std::lock_guard<std::mutex> guard(lock);
-        progress << "bench-ladder: " << line << std::endl;
-    };
+    BenchLog log("bench-ladder", progress);
     LadderBenchResult result;
-    auto fail = [&](const std::string& what) {
-        std::lock_guard<std::mutex> guard(lock);
-        result.failures.push_back(what);
-    };
     const auto started = std::chrono::steady_clock::now();
     const std::vector<LadderCase>& cases = ladder_cases();
 
@@ -247,16 +235,16 @@ LadderBenchResult run_ladder_bench(const LadderBenchSettings& settings, const La
             run->ready = true;
         } catch (const std::exception& error) {
             const std::string message = error.what();
-            fail(message.rfind("route " + run->route.name, 0) == 0 ? message
+            log.fail(message.rfind("route " + run->route.name, 0) == 0 ? message
                                                                      : "route " + run->route.name + ": " + message);
         }
         runs.push_back(std::move(run));
     }
     for (const std::string& needed : settings.required)
         if (std::none_of(runs.begin(), runs.end(), [&](const auto& run) { return run->route.name == needed; }))
-            fail("route " + needed + " is missing from " + settings.routes.string());
+            log.fail("route " + needed + " is missing from " + settings.routes.string());
     result.routes = static_cast<int>(runs.size());
-    say("wrote " + std::to_string(runs.size()) + " routes as " + std::to_string(settings.ladder_segments)
+    log.say("wrote " + std::to_string(runs.size()) + " routes as " + std::to_string(settings.ladder_segments)
         + " L segments with " + settings.binary.string() + ", and their fine lines of "
         + std::to_string(settings.fine_segments) + " sections");
 
@@ -267,7 +255,7 @@ LadderBenchResult run_ladder_bench(const LadderBenchSettings& settings, const La
         RouteRun* run = owned.get();
         if (!run->ready)
             continue;
-        tasks.push_back([run, &cases, &settings, &pool, &fail, &lock, &result] {
+        tasks.push_back([run, &cases, &settings, &pool, &log, &result] {
             std::vector<ReferenceCase> reference;
             for (std::size_t index = 0; index < cases.size(); ++index)
                 reference.push_back({cases[index].name, run->reference_stimuli[index]});
@@ -276,14 +264,11 @@ LadderBenchResult run_ladder_bench(const LadderBenchSettings& settings, const La
                 const auto begin = std::chrono::steady_clock::now();
                 std::string deck = render_table_deck(run->fine, reference, settings.thresholds, title);
                 spice::RunResult ran = pool.run(run->folder / "ngspice", deck, static_cast<int>(reference.size()));
-                if (ran.exit_code != 0)
-                    throw spice::RunFailed("ngspice exited with " + std::to_string(ran.exit_code) + " in "
-                                           + ran.folder.string());
+                check_exit(ran);
                 run->reference = read_table_reference(ran.output, run->fine, reference);
-                std::lock_guard<std::mutex> guard(lock);
-                result.ngspice_seconds += seconds_since(begin);
+                log.spent(result.ngspice_seconds, seconds_since(begin));
             } catch (const std::exception& error) {
-                fail("route " + run->route.name + ", ngspice: " + error.what());
+                log.fail("route " + run->route.name + ", ngspice: " + error.what());
             }
         });
     }
@@ -292,20 +277,19 @@ LadderBenchResult run_ladder_bench(const LadderBenchSettings& settings, const La
         if (!run->ready)
             continue;
         for (std::size_t index = 0; index < cases.size(); ++index)
-            tasks.push_back([run, index, &cases, &settings, &fail, &lock, &result] {
+            tasks.push_back([run, index, &cases, &settings, &log, &result] {
                 try {
                     const auto begin = std::chrono::steady_clock::now();
                     run->results[index] = solver::simulate(run->spef, run->solved_stimuli[index],
                                                            mode_for(cases[index].switching),
                                                            solver::Method::Trapezoidal, settings.thresholds);
-                    std::lock_guard<std::mutex> guard(lock);
-                    result.solver_seconds += seconds_since(begin);
+                    log.spent(result.solver_seconds, seconds_since(begin));
                 } catch (const std::exception& error) {
-                    fail("route " + run->route.name + ", " + cases[index].name + ", solver: " + error.what());
+                    log.fail("route " + run->route.name + ", " + cases[index].name + ", solver: " + error.what());
                 }
             });
     }
-    say("running " + std::to_string(tasks.size()) + " tasks on " + std::to_string(settings.workers) + " workers");
+    log.say("running " + std::to_string(tasks.size()) + " tasks on " + std::to_string(settings.workers) + " workers");
     spice::run_tasks(tasks, settings.workers);
 
     // compare every case
@@ -331,12 +315,13 @@ LadderBenchResult run_ladder_bench(const LadderBenchSettings& settings, const La
                                              + " glitch widths that neither run sees come back across half height");
                 ++result.cases;
             } catch (const std::exception& error) {
-                fail("route " + run->route.name + ", " + cases[index].name + ": " + error.what());
+                log.fail("route " + run->route.name + ", " + cases[index].name + ": " + error.what());
             }
         }
     }
+    result.failures = log.failures();
     result.wall_seconds = seconds_since(started);
-    say("ran " + std::to_string(pool.decks()) + " ngspice decks (" + std::to_string(pool.points())
+    log.say("ran " + std::to_string(pool.decks()) + " ngspice decks (" + std::to_string(pool.points())
         + " transients) and the solver cases in " + spice::short_number(result.wall_seconds) + " s");
     return result;
 }

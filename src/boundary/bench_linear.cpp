@@ -11,9 +11,10 @@
 #include <optional>
 #include <stdexcept>
 
+#include "boundary/bench_common.hpp"
+#include "spice/deck.hpp"
 #include "spice/output.hpp"
 #include "spice/pool.hpp"
-#include "spice/deck.hpp"
 
 namespace fs = std::filesystem;
 
@@ -26,23 +27,6 @@ bool is_time(Figure figure)
     return figure == Figure::Delay || figure == Figure::Slew || figure == Figure::Width;
 }
 
-// one switching case of a network
-struct CaseSpec {
-    std::string name;
-    Switching switching = Switching::Quiet;
-    Edge edge = Edge::Rise;
-    bool slow = false;
-    bool late = false;
-    bool loaded = false;
-};
-
-struct CaseRun {
-    CaseSpec spec;
-    solver::Stimulus stimulus;
-    std::optional<solver::Result> results[2];   // be, trap
-    std::string failure;
-};
-
 struct NetworkRun {
     wire::Route route;
     wire::Segment segment = wire::Segment::L;
@@ -52,15 +36,12 @@ struct NetworkRun {
     SpiceNetwork spice;
     std::vector<CaseRun> cases;
     std::vector<std::vector<ReferenceNet>> reference;   // by case
-    std::string failure;
 
     std::string label() const
     {
         return route.name + " " + wire::segment_name(segment) + " " + std::to_string(segments);
     }
 };
-
-const solver::Method methods[] = {solver::Method::BackwardEuler, solver::Method::Trapezoidal};
 
 bool victim_in_middle(const wire::Route& route, const std::string& victim)
 {
@@ -340,28 +321,19 @@ void compare_case(const solver::Result& result, const std::vector<ReferenceNet>&
 
 LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ostream& progress)
 {
-    std::mutex lock;
-    auto say = [&](const std::string& line) {
-        std::lock_guard<std::mutex> guard(lock);
-        progress << "bench-linear: " << line << std::endl;
-    };
+    BenchLog log("bench-linear", progress);
 
     // read routes
-    std::vector<wire::Route> routes;
-    for (const fs::path& file : wire::route_cases(settings.routes))
-        routes.push_back(wire::read_route(file));
     std::vector<std::string> needed_routes = settings.slow_routes;
     needed_routes.insert(needed_routes.end(), {settings.late_route, settings.loaded_route, settings.timing_route});
-    for (const std::string& needed : needed_routes)
-        if (std::none_of(routes.begin(), routes.end(), [&](const wire::Route& route) { return route.name == needed; }))
-            throw std::runtime_error("route " + needed + " is missing from " + settings.routes.string());
+    std::vector<wire::Route> routes = read_routes(settings.routes, needed_routes);
     if (!(settings.slow_slew > 0))
         throw std::runtime_error("slow aggressor slew of " + spice::short_number(settings.slow_slew) + " s");
     if (!(settings.late_delay > 0))
         throw std::runtime_error("late aggressor delay of " + spice::short_number(settings.late_delay) + " s");
-    say(std::to_string(routes.size()) + " routes, " + std::to_string(settings.segment_types.size())
-        + " segment types, " + std::to_string(settings.counts.size()) + " segment counts, "
-        + std::to_string(settings.workers) + " workers");
+    log.say(std::to_string(routes.size()) + " routes, " + std::to_string(settings.segment_types.size())
+            + " segment types, " + std::to_string(settings.counts.size()) + " segment counts, "
+            + std::to_string(settings.workers) + " workers");
 
     // write, read back and convert every network
     std::vector<std::unique_ptr<NetworkRun>> runs;
@@ -376,141 +348,77 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
                 runs.push_back(std::move(run));
             }
 
-    std::vector<std::function<void()>> tasks;
+    std::vector<std::pair<std::string, std::function<void()>>> steps;
     for (auto& owned : runs) {
         NetworkRun* run = owned.get();
-        tasks.push_back([run, &settings] {
-            try {
-                fs::remove_all(run->folder);
-                fs::create_directories(run->folder);
-                const fs::path file = run->folder / "network.spef";
-                // write the 10-segment networks in picofarads and kilohms, so both readers see both units
-                wire::SpefUnits units = run->segments == 10 ? wire::units_from_option("pf,kohm") : wire::SpefUnits{};
-                wire::Spef built = wire::build_ladder(run->route, run->segment, run->segments);
-                {
-                    std::ofstream out(file);
-                    out << wire::write_spef(built, units);
-                    if (!out)
-                        throw std::runtime_error("cannot write " + file.string());
-                }
-                run->network = wire::read_spef(file);
-                run->spice = convert_spef(file, run->folder);
-                for (const CaseSpec& spec : cases_for(run->route, settings)) {
-                    CaseRun entry;
-                    entry.spec = spec;
-                    entry.stimulus = stimulus_for(run->network, settings.victim, spec.switching, spec.edge,
-                                                  sources_for(spec, settings, run->network), settings.thresholds);
-                    run->cases.push_back(std::move(entry));
-                }
-            } catch (const std::exception& error) {
-                run->failure = error.what();
+        steps.emplace_back(run->label(), [run, &settings] {
+            // write the 10-segment networks in picofarads and kilohms, so both readers see both units
+            wire::SpefUnits units = run->segments == 10 ? wire::units_from_option("pf,kohm") : wire::SpefUnits{};
+            WrittenNetwork written = write_network(run->route, run->segment, run->segments, units, run->folder);
+            run->network = std::move(written.spef);
+            run->spice = std::move(written.spice);
+            for (const CaseSpec& spec : cases_for(run->route, settings)) {
+                CaseRun entry;
+                entry.spec = spec;
+                entry.stimulus = stimulus_for(run->network, settings.victim, spec.switching, spec.edge,
+                                              sources_for(spec, settings, run->network), settings.thresholds);
+                run->cases.push_back(std::move(entry));
             }
         });
     }
-    spice::run_tasks(tasks, settings.workers);
-    for (const auto& run : runs)
-        if (!run->failure.empty())
-            throw std::runtime_error(run->label() + ": " + run->failure);
-    say("wrote, read back and converted " + std::to_string(runs.size()) + " networks");
+    run_steps(steps, settings.workers);
+    log.say("wrote, read back and converted " + std::to_string(runs.size()) + " networks");
 
     // queue ngspice decks and solver runs, largest networks first
     spice::Pool pool(settings.workers);
-    std::mutex failures_lock;
-    std::vector<std::string> failures;
-    auto fail = [&](const std::string& what) {
-        std::lock_guard<std::mutex> guard(failures_lock);
-        failures.push_back(what);
-    };
     std::vector<NetworkRun*> order;
     for (auto& run : runs)
         order.push_back(run.get());
     std::stable_sort(order.begin(), order.end(),
                      [](const NetworkRun* left, const NetworkRun* right) { return left->segments > right->segments; });
 
-    tasks.clear();
+    std::vector<std::function<void()>> tasks;
     for (NetworkRun* run : order) {
         run->reference.resize(run->cases.size());
-
-        // group cases that can share a deck
-        std::vector<std::vector<std::size_t>> decks;
-        for (std::size_t index = 0; index < run->cases.size(); ++index) {
-            auto shares = [&](const std::vector<std::size_t>& deck) {
-                return deck_conflict(run->cases[deck.front()].stimulus, run->cases[index].stimulus).empty();
-            };
-            auto found = std::find_if(decks.begin(), decks.end(), shares);
-            if (found == decks.end())
-                decks.push_back({index});
-            else
-                found->push_back(index);
-        }
-
-        for (const std::vector<std::size_t>& chosen : decks) {
-            tasks.push_back([run, chosen, &pool, &settings, &fail] {
-                std::vector<ReferenceCase> cases;
-                for (std::size_t index : chosen)
-                    cases.push_back({run->cases[index].spec.name, run->cases[index].stimulus});
+        for (const std::vector<std::size_t>& chosen : group_decks(run->cases, deck_conflict)) {
+            tasks.push_back([run, chosen, &pool, &settings, &log] {
+                std::vector<ReferenceCase> cases = deck_cases(run->cases, chosen);
                 const std::string title = run->label() + ", deck of " + cases.front().name;
                 try {
                     std::string deck = render_reference_deck(run->spice, cases, settings.thresholds, title);
                     spice::RunResult ran = pool.run(run->folder / ("ngspice_" + folder_word(cases.front().name)),
                                                     deck, static_cast<int>(cases.size()));
-                    if (ran.exit_code != 0)
-                        throw spice::RunFailed("ngspice exited with " + std::to_string(ran.exit_code) + " in "
-                                               + ran.folder.string());
+                    check_exit(ran);
                     std::vector<std::vector<ReferenceNet>> measured = read_reference(ran.output, run->spice, cases);
                     for (std::size_t slot = 0; slot < chosen.size(); ++slot)
                         run->reference[chosen[slot]] = std::move(measured[slot]);
                 } catch (const std::exception& error) {
-                    fail(title + ", ngspice: " + error.what());
+                    log.fail(title + ", ngspice: " + error.what());
                 }
             });
         }
         for (CaseRun& entry : run->cases)
-            tasks.push_back([run, &entry, &settings, &fail] {
-                for (int which = 0; which < 2; ++which) {
-                    try {
-                        entry.results[which] = solver::simulate(run->network, entry.stimulus,
-                                                                mode_for(entry.spec.switching), methods[which],
-                                                                settings.thresholds);
-                    } catch (const std::exception& error) {
-                        fail(run->label() + ", " + entry.spec.name + ", solver " + solver::method_name(methods[which])
-                             + ": " + error.what());
-                    }
-                }
+            tasks.push_back([run, &entry, &settings, &log] {
+                solve_case(entry, run->network, settings.thresholds, run->label(), log, nullptr);
             });
     }
-    say("running " + std::to_string(tasks.size()) + " tasks");
+    log.say("running " + std::to_string(tasks.size()) + " tasks");
     auto started = std::chrono::steady_clock::now();
     spice::run_tasks(tasks, settings.workers);
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    say("ran " + std::to_string(pool.decks()) + " ngspice decks (" + std::to_string(pool.points())
-        + " transients) and the solver cases in " + spice::short_number(seconds) + " s");
+    double seconds = seconds_since(started);
+    log.say("ran " + std::to_string(pool.decks()) + " ngspice decks (" + std::to_string(pool.points())
+            + " transients) and the solver cases in " + spice::short_number(seconds) + " s");
 
     // compare every case
     LinearBenchResult result;
-    result.failures = failures;
+    result.failures = log.failures();
     for (NetworkRun* run : order) {
-        for (std::size_t index = 0; index < run->cases.size(); ++index) {
-            const CaseRun& entry = run->cases[index];
-            const std::vector<ReferenceNet>& reference = run->reference[index];
-            if (reference.empty() || !entry.results[0] || !entry.results[1])
-                continue;
-            try {
-                for (int which = 0; which < 2; ++which) {
-                    Comparison base;
-                    base.route = run->route.name;
-                    base.segment = wire::segment_name(run->segment);
-                    base.segments = run->segments;
-                    base.method = solver::method_name(methods[which]);
-                    base.case_name = entry.spec.name;
-                    compare_case(*entry.results[which], reference, run->network, entry.stimulus,
-                                 settings.thresholds.vdd, base, result.comparisons, result.widths);
-                }
-                ++result.cases;
-            } catch (const std::exception& error) {
-                result.failures.push_back(run->label() + ", " + entry.spec.name + ": " + error.what());
-            }
-        }
+        Comparison base;
+        base.route = run->route.name;
+        base.segment = wire::segment_name(run->segment);
+        base.segments = run->segments;
+        result.cases += compare_cases(run->cases, run->reference, run->network, settings.thresholds.vdd, base,
+                                      run->label(), result.comparisons, result.widths, result.failures);
     }
     if (!result.failures.empty())
         return result;
@@ -525,24 +433,20 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
             auto begin = std::chrono::steady_clock::now();
             solver::simulate(run->network, entry.stimulus, mode_for(entry.spec.switching),
                              solver::Method::Trapezoidal, settings.thresholds);
-            result.solver_seconds_50 =
-                std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+            result.solver_seconds_50 = seconds_since(begin);
 
             std::vector<ReferenceCase> cases = {{entry.spec.name, entry.stimulus}};
             std::string deck = render_reference_deck(run->spice, cases, settings.thresholds, run->label() + " timing");
             begin = std::chrono::steady_clock::now();
             spice::RunResult ran = pool.run(run->folder / "ngspice_timing", deck);
-            result.ngspice_seconds_50 =
-                std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-            if (ran.exit_code != 0)
-                throw spice::RunFailed("ngspice exited with " + std::to_string(ran.exit_code) + " in "
-                                       + ran.folder.string());
+            result.ngspice_seconds_50 = seconds_since(begin);
+            check_exit(ran);
             read_reference(ran.output, run->spice, cases);
         }
     }
     if (std::isnan(result.solver_seconds_50) || std::isnan(result.ngspice_seconds_50))
         throw std::runtime_error("no opposite rise case on " + settings.timing_route + " pi 50 to time");
-    say("timed one solver and one ngspice run on " + settings.timing_route + " pi 50, opposite rise");
+    log.say("timed one solver and one ngspice run on " + settings.timing_route + " pi 50, opposite rise");
     return result;
 }
 

@@ -1,0 +1,100 @@
+// Steps the boundary benches share
+#pragma once
+
+#include <chrono>
+#include <filesystem>
+#include <functional>
+#include <mutex>
+#include <optional>
+#include <ostream>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "boundary/bench_linear.hpp"
+#include "boundary/linear.hpp"
+#include "boundary/reference.hpp"
+#include "solver/solver.hpp"
+#include "spice/pool.hpp"
+#include "wire/ladder.hpp"
+#include "wire/route.hpp"
+#include "wire/spef.hpp"
+
+namespace epoxy::boundary {
+
+// progress lines under the bench's name, failures and summed times, from any worker
+class BenchLog {
+public:
+    BenchLog(std::string bench, std::ostream& progress);
+
+    void say(const std::string& line);
+    void fail(const std::string& what);
+    void spent(double& total, double seconds);
+    std::vector<std::string> failures() const;
+
+private:
+    std::string bench;
+    std::ostream& progress;
+    mutable std::mutex lock;
+    std::vector<std::string> failed;
+};
+
+double seconds_since(std::chrono::steady_clock::time_point start);
+
+// throws spice::RunFailed when ngspice exited with other than 0
+void check_exit(const spice::RunResult& ran);
+
+// every route case of the folder; throws naming the first of `needed` that is missing
+std::vector<wire::Route> read_routes(const std::filesystem::path& folder, const std::vector<std::string>& needed);
+
+// a route's ladder written as FOLDER/network.spef, read back and converted there; the folder
+// is emptied first
+struct WrittenNetwork {
+    wire::Spef spef;
+    SpiceNetwork spice;
+};
+WrittenNetwork write_network(const wire::Route& route, wire::Segment segment, int segments,
+                             const wire::SpefUnits& units, const std::filesystem::path& folder);
+
+// runs every labelled step on `workers` threads, then throws the first failure in the steps'
+// order as "LABEL: reason"
+void run_steps(const std::vector<std::pair<std::string, std::function<void()>>>& steps, int workers);
+
+// one switching case of a network
+struct CaseSpec {
+    std::string name;
+    Switching switching = Switching::Quiet;
+    Edge edge = Edge::Rise;
+    bool slow = false;
+    bool late = false;
+    bool loaded = false;
+};
+
+struct CaseRun {
+    CaseSpec spec;
+    solver::Stimulus stimulus;
+    std::optional<solver::Result> results[2];   // be, trap
+};
+
+extern const solver::Method bench_methods[2];
+
+// groups the cases into decks: a case joins the first deck whose first case it has no
+// conflict with, else starts a deck of its own
+using DeckConflict = std::string (*)(const solver::Stimulus&, const solver::Stimulus&);
+std::vector<std::vector<std::size_t>> group_decks(const std::vector<CaseRun>& cases, DeckConflict conflict);
+
+// the reference cases of one deck
+std::vector<ReferenceCase> deck_cases(const std::vector<CaseRun>& cases, const std::vector<std::size_t>& chosen);
+
+// solves a case with both methods; a failure goes to the log as "LABEL, CASE, solver METHOD:
+// reason", and each run's seconds are added to `seconds` when it is given
+void solve_case(CaseRun& entry, const wire::Spef& network, const solver::Thresholds& thresholds,
+                const std::string& label, BenchLog& log, double* seconds);
+
+// compares both methods of every case that both sides ran; a failure goes to `failures` as
+// "LABEL, CASE: reason". Returns the cases compared.
+int compare_cases(const std::vector<CaseRun>& cases, const std::vector<std::vector<ReferenceNet>>& reference,
+                  const wire::Spef& network, double vdd, const Comparison& base, const std::string& label,
+                  std::vector<Comparison>& comparisons, WidthsLeftOut& widths, std::vector<std::string>& failures);
+
+}
