@@ -10,6 +10,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "boundary/deck_text.hpp"
 #include "spice/deck.hpp"
 #include "spice/output.hpp"
 
@@ -19,28 +20,12 @@ namespace epoxy::boundary {
 
 namespace {
 
-std::vector<std::string> words_of(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word)
-        words.push_back(word);
-    return words;
-}
-
 double parse_value(const std::string& word, const std::string& where)
 {
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != word.size() || !std::isfinite(value))
+    std::optional<double> value = whole_number(word);
+    if (!value)
         throw std::runtime_error(where + ": value '" + word + "' is not a number");
-    return value;
+    return *value;
 }
 
 bool driving(const SpiceNetwork::Connection& connection)
@@ -55,14 +40,7 @@ bool loading(const SpiceNetwork::Connection& connection)
 
 const solver::Drive* drive_of(const solver::Stimulus& stimulus, const std::string& net)
 {
-    const solver::Drive* found = nullptr;
-    for (const solver::Drive& drive : stimulus.drives)
-        if (drive.net == net) {
-            if (found)
-                throw std::runtime_error("net " + net + " has two drives");
-            found = &drive;
-        }
-    return found;
+    return drive_of_net(stimulus.drives, net, "drives");
 }
 
 bool is_switching(const solver::Drive* drive)
@@ -82,8 +60,6 @@ double initial_level(const solver::Stimulus& stimulus, const std::string& net)
 struct Levels {
     double from = 0;
     double to = 0;
-    double start = 0;
-    double end = 0;
     double initial = 0;
 };
 
@@ -430,13 +406,7 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
                                          + spice::short_number(drive.ramp.start) + " s for "
                                          + spice::short_number(drive.ramp.duration) + " s");
         }
-        const std::string conflict = deck_conflict(first.stimulus, entry.stimulus);
-        if (!conflict.empty())
-            throw std::runtime_error("case " + entry.name + " cannot share a deck with case " + first.name + ": "
-                                     + conflict);
-        for (const auto& [net, level] : entry.stimulus.initial)
-            if (!known.count(net))
-                throw std::runtime_error("case " + entry.name + " sets the level of unknown net " + net);
+        check_deck_case(entry, first, known, deck_conflict);
     }
 
     auto levels_of = [&](const ReferenceCase& entry, const std::string& net) {
@@ -445,8 +415,6 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
         if (const solver::Drive* drive = drive_of(entry.stimulus, net)) {
             levels.from = drive->ramp.from;
             levels.to = drive->ramp.to;
-            levels.start = drive->ramp.start;
-            levels.end = drive->ramp.start + drive->ramp.duration;
         }
         return levels;
     };
@@ -460,23 +428,15 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
         const std::string tag = std::to_string(index);
         const Levels levels = levels_of(first, net);
         parameters += " vinit" + tag + "=" + spice::number(levels.initial);
-        initial += ".ic";
-        for (const std::string& node : network.nodes.at(net))
-            initial += " v(" + node + ")={vinit" + tag + "}";
-        initial += "\n";
+        initial += initial_line(tag, network.nodes.at(net));
 
         const solver::Drive* drive = drive_of(first.stimulus, net);
         if (!drive)
             continue;
-        parameters += " vfrom" + tag + "=" + spice::number(levels.from) + " vto" + tag + "="
-                      + spice::number(levels.to) + " tstart" + tag + "=" + spice::number(levels.start) + " tend"
-                      + tag + "=" + spice::number(levels.end);
+        parameters += ramp_parameters(tag, drive->ramp);
         const std::string& driver = network.spice_node(network.driver(net));
         const std::string source = drive->resistance > 0 ? "src" + tag : driver;
-        std::string ramp = drive->ramp.start > 0 ? "pwl(0 {vfrom" + tag + "} {tstart" + tag + "} {vfrom" + tag
-                                                       + "} {tend" + tag + "} {vto" + tag + "})"
-                                                 : "pwl(0 {vfrom" + tag + "} {tend" + tag + "} {vto" + tag + "})";
-        drives += "vdrive" + tag + " " + source + " 0 " + ramp + "\n";
+        drives += "vdrive" + tag + " " + source + " 0 " + ramp_pwl(tag, drive->ramp.start > 0) + "\n";
         if (drive->resistance > 0) {
             drives += "rdrive" + tag + " " + source + " " + driver + " " + spice::number(drive->resistance) + "\n";
             initial += ".ic v(" + source + ")={vinit" + tag + "}\n";
@@ -501,12 +461,10 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
             const solver::Drive* drive = drive_of(entry.stimulus, net);
             runs += "alterparam vinit" + tag + "=" + spice::number(levels.initial) + "\n";
             if (drive)
-                runs += "alterparam vfrom" + tag + "=" + spice::number(levels.from) + "\nalterparam vto" + tag + "="
-                        + spice::number(levels.to) + "\nalterparam tstart" + tag + "=" + spice::number(levels.start)
-                        + "\nalterparam tend" + tag + "=" + spice::number(levels.end) + "\n";
+                runs += ramp_alters(tag, drive->ramp);
 
             const std::string far = "v(" + network.spice_node(network.load(net)) + ")";
-            const std::string prefix = "c" + std::to_string(which) + "n" + tag;
+            const std::string prefix = measure_prefix(which, index);
             probes += " " + far;
             if (is_switching(drive)) {
                 const std::string source = "v(" + (drive->resistance > 0 ? "src" + tag
@@ -525,19 +483,13 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
             }
         }
 
-        // Take 2500 steps over the window, or 50 over the fastest ramp where that is finer.
         // Twice as many steps move no reference value by more than 0.5% of its bound.
         const double stop = reference_stop(network, entry.stimulus);
-        const double step = std::min(stop / 2500, shortest_ramp(entry.stimulus) / 50);
+        const double step = time_step(stop, shortest_ramp(entry.stimulus));
         runs += "reset\nsave" + probes + "\ntran " + spice::number(step) + " " + spice::number(stop) + " uic\n"
                 + measures;
     }
 
-    auto trimmed = [](std::string text) {
-        text.erase(0, text.find_first_not_of(" \n"));
-        text.erase(text.find_last_not_of(" \n") + 1);
-        return text;
-    };
     return spice::render(spice::read_template("linear"), {{"title", title},
                                                           {"parameters", trimmed(parameters)},
                                                           {"network", trimmed(network.elements)},
@@ -558,7 +510,7 @@ std::vector<std::vector<ReferenceNet>> read_reference(const std::string& log, co
         const ReferenceCase& entry = cases[which];
         std::vector<ReferenceNet> nets;
         for (std::size_t index = 0; index < network.nets.size(); ++index) {
-            const std::string prefix = "c" + std::to_string(which) + "n" + std::to_string(index);
+            const std::string prefix = measure_prefix(which, index);
             ReferenceNet net;
             net.net = network.nets[index];
             net.initial = initial_level(entry.stimulus, net.net);

@@ -7,6 +7,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "boundary/deck_text.hpp"
 #include "driver/source.hpp"
 #include "driver/stage.hpp"
 #include "spice/deck.hpp"
@@ -27,16 +28,10 @@ struct Nets {
 
 double parse_value(const std::string& word, const std::string& line)
 {
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(word, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used != word.size() || !std::isfinite(value) || value < 0)
+    std::optional<double> value = whole_number(word);
+    if (!value || *value < 0)
         throw std::runtime_error("deck network: value '" + word + "' is not a plain number: " + line);
-    return value;
+    return *value;
 }
 
 Nets nets_of(const DeckNetwork& network)
@@ -54,11 +49,7 @@ Nets nets_of(const DeckNetwork& network)
     std::istringstream lines(network.elements);
     std::string line;
     while (std::getline(lines, line)) {
-        std::istringstream stream(line);
-        std::vector<std::string> words;
-        std::string word;
-        while (stream >> word)
-            words.push_back(word);
+        std::vector<std::string> words = words_of(line);
         if (words.empty() || words[0][0] == '*')
             continue;
         char kind = static_cast<char>(std::toupper(static_cast<unsigned char>(words[0][0])));
@@ -131,14 +122,7 @@ Nets nets_of(const DeckNetwork& network)
 
 const solver::TableDrive* table_of(const solver::Stimulus& stimulus, const std::string& net)
 {
-    const solver::TableDrive* found = nullptr;
-    for (const solver::TableDrive& table : stimulus.tables)
-        if (table.net == net) {
-            if (found)
-                throw std::runtime_error("net " + net + " has two table drives");
-            found = &table;
-        }
-    return found;
+    return drive_of_net(stimulus.tables, net, "table drives");
 }
 
 // the output edge whose Miller value a drive takes: the edge that ends at its final level. The
@@ -179,13 +163,6 @@ double shortest_ramp(const solver::Stimulus& stimulus)
         if (is_switching(&table))
             shortest = std::min(shortest, table.input.duration);
     return shortest;
-}
-
-std::string trimmed(std::string text)
-{
-    text.erase(0, text.find_first_not_of(" \n"));
-    text.erase(text.find_last_not_of(" \n") + 1);
-    return text;
 }
 
 }
@@ -285,13 +262,7 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
                                                + table.stage->name() + " (" + spice::short_number(axis.front())
                                                + " V to " + spice::short_number(axis.back()) + " V)");
         }
-        const std::string conflict = table_deck_conflict(first.stimulus, entry.stimulus);
-        if (!conflict.empty())
-            throw std::runtime_error("case " + entry.name + " cannot share a deck with case " + first.name + ": "
-                                     + conflict);
-        for (const auto& [net, level] : entry.stimulus.initial)
-            if (!known.count(net))
-                throw std::runtime_error("case " + entry.name + " sets the level of unknown net " + net);
+        check_deck_case(entry, first, known, table_deck_conflict);
     }
 
     // write parameters, input ramps, stages and initial levels
@@ -303,23 +274,15 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
         const std::string& net = network.nets[index];
         const std::string tag = std::to_string(index);
         parameters += " vinit" + tag + "=" + spice::number(initial_level(first.stimulus, net));
-        initial += ".ic";
-        for (const std::string& node : nets.nodes.at(net))
-            initial += " v(" + node + ")={vinit" + tag + "}";
-        initial += "\n";
+        initial += initial_line(tag, nets.nodes.at(net));
 
         const solver::TableDrive* table = table_of(first.stimulus, net);
         if (!table)
             continue;
         const solver::Ramp& input = table->input;
-        parameters += " vfrom" + tag + "=" + spice::number(input.from) + " vto" + tag + "=" + spice::number(input.to)
-                      + " tstart" + tag + "=" + spice::number(input.start) + " tend" + tag + "="
-                      + spice::number(input.start + input.duration);
+        parameters += ramp_parameters(tag, input);
         const std::string pin = "in" + tag;
-        std::string ramp = input.start > 0 ? "pwl(0 {vfrom" + tag + "} {tstart" + tag + "} {vfrom" + tag + "} {tend"
-                                                 + tag + "} {vto" + tag + "})"
-                                           : "pwl(0 {vfrom" + tag + "} {tend" + tag + "} {vto" + tag + "})";
-        inputs += "vin" + tag + " " + pin + " 0 " + ramp + "\n";
+        inputs += "vin" + tag + " " + pin + " 0 " + ramp_pwl(tag, input.start > 0) + "\n";
         initial += ".ic v(" + pin + ")={vfrom" + tag + "}\n";
         drivers += driver::table_source(*table->stage, "drv" + tag, pin, network.driver.at(net),
                                         edge_rising(*table));
@@ -348,7 +311,7 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
             const solver::TableDrive* table = table_of(entry.stimulus, net);
             runs += "alterparam vinit" + tag + "=" + spice::number(level) + "\n";
             const std::string receiver = "v(" + network.receiver.at(net) + ")";
-            const std::string prefix = "c" + std::to_string(which) + "n" + tag;
+            const std::string prefix = measure_prefix(which, index);
             probes += " " + receiver;
             if (!table) {
                 measures += quiet_measures(prefix, receiver, level);
@@ -357,9 +320,7 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
 
             // set the ramp and the Miller capacitor of the output edge
             const solver::Ramp& input = table->input;
-            runs += "alterparam vfrom" + tag + "=" + spice::number(input.from) + "\nalterparam vto" + tag + "="
-                    + spice::number(input.to) + "\nalterparam tstart" + tag + "=" + spice::number(input.start)
-                    + "\nalterparam tend" + tag + "=" + spice::number(input.start + input.duration) + "\n";
+            runs += ramp_alters(tag, input);
             const bool rising = edge_rising(*table);
             millers += "alter cdrv" + tag + "_miller = " + spice::number(table->stage->miller(rising)) + "\n";
 
@@ -388,11 +349,10 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
                                            thresholds);
         }
 
-        // Take 2500 steps over the window, or 50 over the fastest ramp where that is finer.
         // Twice as many steps moved no value by more than 4% of its bound on met2_1000_three
         // L 50 and met3_100_two T 50 with synthetic stages.
         const double stop = table_reference_stop(network, entry.stimulus);
-        const double step = std::min(stop / 2500, shortest_ramp(entry.stimulus) / 50);
+        const double step = time_step(stop, shortest_ramp(entry.stimulus));
         runs += "reset\n" + millers + "save" + probes + "\ntran " + spice::number(step) + " " + spice::number(stop)
                 + " uic\n" + measures;
     }
@@ -418,7 +378,7 @@ std::vector<std::vector<ReferenceNet>> read_table_reference(const std::string& l
         const ReferenceCase& entry = cases[which];
         std::vector<ReferenceNet> nets;
         for (std::size_t index = 0; index < network.nets.size(); ++index) {
-            const std::string prefix = "c" + std::to_string(which) + "n" + std::to_string(index);
+            const std::string prefix = measure_prefix(which, index);
             ReferenceNet net;
             net.net = network.nets[index];
             const std::string where = "case " + entry.name + ", net " + net.net;
