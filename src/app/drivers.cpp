@@ -12,6 +12,7 @@
 #include "characterise/bench.hpp"
 #include "driver/measure.hpp"
 #include "liberty/ccsn.hpp"
+#include "liberty/writer.hpp"
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
 
@@ -63,11 +64,8 @@ std::string cell_group(const kit::Cell& cell, const std::vector<characterise::Ar
         for (std::size_t k = 0; k < arcs.size(); ++k) {
             if (arcs[k].output_pin != pin.name)
                 continue;
-            out << "            timing () {\n"
-                << "                related_pin : \"" << arcs[k].related_pin << "\";\n"
-                << "                timing_sense : \"" << arcs[k].timing_sense << "\";\n"
-                << "                timing_type : \"combinational\";\n"
-                << liberty::write_stage(stages[k], header, 16) << "            }\n";
+            out << liberty::timing_group(arcs[k].related_pin, arcs[k].timing_sense,
+                                         liberty::write_stage(stages[k], header, 16), 12, 16);
         }
         out << "        }\n";
     }

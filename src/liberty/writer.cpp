@@ -150,16 +150,20 @@ std::string write_cell(const kit::Cell& cell, double area, const characterise::C
                     stage.side.clear();
                 timing << write_stage(stage, header, 12);
             }
-            out << "            timing () {\n"
-                << "            related_pin : \"" << arc.arc.related_pin << "\";\n"
-                << "            timing_sense : \"" << arc.arc.timing_sense << "\";\n"
-                << "            timing_type : \"combinational\";\n"
-                << timing.str() << "            }\n";
+            out << timing_group(arc.arc.related_pin, arc.arc.timing_sense, timing.str(), 12, 12);
         }
         out << "        }\n";
     }
     out << "    }\n";
     return out.str();
+}
+
+std::string timing_group(const std::string& related_pin, const std::string& timing_sense, const std::string& body,
+                         int indent, int attribute_indent)
+{
+    const std::string open(indent, ' '), inside(attribute_indent, ' ');
+    return open + "timing () {\n" + inside + "related_pin : \"" + related_pin + "\";\n" + inside + "timing_sense : \""
+           + timing_sense + "\";\n" + inside + "timing_type : \"combinational\";\n" + body + open + "}\n";
 }
 
 std::string write_library(const kit::Header& header, const kit::Corner& corner,

@@ -20,6 +20,11 @@ std::string write_library(const kit::Header& header, const kit::Corner& corner,
 
 std::string format_number(double value);
 
+// a combinational timing group around `body`, which is written as given; the group opens and
+// closes at `indent` spaces and its own attributes stand at `attribute_indent`
+std::string timing_group(const std::string& related_pin, const std::string& timing_sense, const std::string& body,
+                         int indent, int attribute_indent);
+
 // a library-level lu_table_template named STEM_RxC whose indices only count, since every
 // table gives its own
 std::string table_template(const std::string& stem, const std::string& variable_1, const std::string& variable_2,
