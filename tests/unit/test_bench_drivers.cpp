@@ -7,6 +7,7 @@
 #include <iostream>
 #include <sstream>
 
+#include "bench_fixtures.hpp"
 #include "boundary/bench_drivers.hpp"
 #include "kit_library.hpp"
 #include "liberty/ccsn.hpp"
@@ -20,14 +21,10 @@ namespace fs = std::filesystem;
 
 namespace {
 
+using test::plain;
+
 constexpr double vdd = 1.8;
 
-solver::Thresholds plain()
-{
-    solver::Thresholds thresholds;
-    thresholds.vdd = vdd;
-    return thresholds;
-}
 
 DriverCell synthetic_cell(const std::string& name)
 {

@@ -11,6 +11,7 @@
 #include <string>
 #include <vector>
 
+#include "bench_fixtures.hpp"
 #include "boundary/bench_ladder.hpp"
 #include "kit/header.hpp"
 #include "kit_library.hpp"
@@ -25,14 +26,11 @@ namespace fs = std::filesystem;
 
 namespace {
 
+using test::plain;
+using test::failure;
+
 constexpr double vdd = 1.8;
 
-solver::Thresholds plain()
-{
-    solver::Thresholds thresholds;
-    thresholds.vdd = vdd;
-    return thresholds;
-}
 
 LadderDriver linear_driver()
 {
@@ -44,23 +42,11 @@ LadderDriver linear_driver()
 
 fs::path scratch(const std::string& name)
 {
-    const std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
-    fs::path folder = fs::temp_directory_path() / ("epoxy-bench-ladder-" + test + "-" + name);
-    fs::remove_all(folder);
+    fs::path folder = test::scratch_folder("epoxy-bench-ladder-", name);
     fs::create_directories(folder);
     return folder;
 }
 
-template <typename Call>
-std::string failure(Call call)
-{
-    try {
-        call();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "";
-}
 
 const LadderCase& case_named(const std::string& name)
 {

@@ -9,6 +9,7 @@
 #include <map>
 #include <set>
 
+#include "bench_fixtures.hpp"
 #include "boundary/bench_linear.hpp"
 #include "boundary/linear.hpp"
 #include "boundary/reference.hpp"
@@ -25,23 +26,14 @@ namespace fs = std::filesystem;
 
 namespace {
 
+using test::plain;
+
 constexpr double vdd = 1.8;
 
-solver::Thresholds plain()
-{
-    solver::Thresholds thresholds;
-    thresholds.vdd = vdd;
-    return thresholds;
-}
 
-// name the folder after the running test too, because ctest -j runs tests as separate
-// processes at once and several tests convert the same hand network
 fs::path scratch(const std::string& name)
 {
-    const std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
-    fs::path folder = fs::temp_directory_path() / ("epoxy-bench-linear-" + test + "-" + name);
-    fs::remove_all(folder);
-    return folder;
+    return test::scratch_folder("epoxy-bench-linear-", name);
 }
 
 Comparison with_share(const std::string& method, const std::string& segment, double share)

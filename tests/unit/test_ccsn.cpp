@@ -12,6 +12,7 @@
 #include <map>
 #include <string>
 
+#include "bench_fixtures.hpp"
 #include "characterise/cell.hpp"
 #include "kit/header.hpp"
 #include "liberty/ccsn.hpp"
@@ -23,6 +24,8 @@ using namespace epoxy;
 namespace fs = std::filesystem;
 
 namespace {
+
+using test::failure;
 
 const kit::Header& hd_header()
 {
@@ -97,17 +100,6 @@ void expect_same(const driver::Stage& read, const driver::Stage& written)
     expect_relative(read.output_cap, written.output_cap, "stage_output_cap");
 }
 
-// the message of what `read` throws, empty when it does not
-template <typename Read>
-std::string failure(Read read)
-{
-    try {
-        read();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "";
-}
 
 // the written group with one piece of text replaced
 std::string garbled(const std::string& from, const std::string& to)

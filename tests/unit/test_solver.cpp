@@ -7,6 +7,7 @@
 #include <iostream>
 #include <map>
 
+#include "bench_fixtures.hpp"
 #include "kit/header.hpp"
 #include "kit_library.hpp"
 #include "solver/solver.hpp"
@@ -23,14 +24,11 @@ namespace fs = std::filesystem;
 
 namespace {
 
+using test::plain;
+using test::failure;
+
 constexpr double vdd = 1.8;
 
-Thresholds plain()
-{
-    Thresholds thresholds;
-    thresholds.vdd = vdd;
-    return thresholds;
-}
 
 struct LineSpec {
     std::string name;
@@ -104,16 +102,6 @@ Drive drive(const std::string& net, double ohms, double from, double to, double 
     return Drive{net, ohms, Ramp{from, to, start, duration}};
 }
 
-template <typename Call>
-std::string failure(Call call)
-{
-    try {
-        call();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "";
-}
 
 }
 
@@ -636,18 +624,7 @@ TEST(Solver, ThreeCoupledLinesFiftySegments)
     stimulus.drives.push_back(drive("b", 3000, vdd, 0, 0, 1e-9));
     stimulus.loads["r_v:A"] = 2e-15;
 
-    std::map<Method, NetResult> victims;
-    for (Method method : {Method::BackwardEuler, Method::Trapezoidal}) {
-        auto begin = std::chrono::steady_clock::now();
-        Result result = simulate(spef, stimulus, Mode::Switching, method, plain());
-        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-        victims[method] = result.net("v");
-        std::cout << "  " << method_name(method) << ": " << result.steps << " steps of " << result.window.step * 1e12
-                  << " ps to " << result.stopped_at * 1e9 << " ns (window " << result.window.end * 1e9 << " ns) in "
-                  << seconds << " s; victim delay " << result.net("v").delay * 1e12 << " ps, slew "
-                  << result.net("v").slew * 1e12 << " ps" << std::endl;
-        EXPECT_FALSE(result.tail_cut);
-    }
+    std::map<Method, NetResult> victims = test::victim_by_method(spef, stimulus, plain(), "v");
     const NetResult& euler = victims[Method::BackwardEuler];
     const NetResult& trapezoidal = victims[Method::Trapezoidal];
     EXPECT_NEAR(euler.delay, trapezoidal.delay, 0.005 * trapezoidal.delay);

@@ -7,6 +7,7 @@
 #include <iostream>
 #include <map>
 
+#include "bench_fixtures.hpp"
 #include "driver/stage.hpp"
 #include "solver/solver.hpp"
 #include "wire/elmore.hpp"
@@ -18,14 +19,11 @@ using namespace epoxy::solver;
 
 namespace {
 
+using test::plain;
+using test::failure;
+
 constexpr double vdd = 1.8;
 
-Thresholds plain()
-{
-    Thresholds thresholds;
-    thresholds.vdd = vdd;
-    return thresholds;
-}
 
 std::vector<double> axis(double from, double to, int points)
 {
@@ -102,16 +100,6 @@ wire::Spef two_lines(double ohms, double ground_farads, double coupling_farads, 
     return wire::build_ladder(route, wire::Segment::Pi, segments);
 }
 
-template <typename Call>
-std::string failure(Call call)
-{
-    try {
-        call();
-    } catch (const std::exception& error) {
-        return error.what();
-    }
-    return "";
-}
 
 bool contains(const std::string& text, const std::string& part)
 {
@@ -521,18 +509,7 @@ TEST(SolverTable, ThreeNonlinearDriversOnFiftySegments)
     for (const char* line : {"victim", "aggressor1", "aggressor2"})
         stimulus.loads[wire::receiver_node(line)] = 2e-15;
 
-    std::map<Method, NetResult> victims;
-    for (Method method : {Method::BackwardEuler, Method::Trapezoidal}) {
-        auto begin = std::chrono::steady_clock::now();
-        Result result = simulate(spef, stimulus, Mode::Switching, method, thresholds);
-        double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-        victims[method] = result.net("victim");
-        std::cout << "  " << method_name(method) << ": " << result.steps << " steps of " << result.window.step * 1e12
-                  << " ps to " << result.stopped_at * 1e9 << " ns (window " << result.window.end * 1e9 << " ns) in "
-                  << seconds << " s; victim delay " << result.net("victim").delay * 1e12 << " ps, slew "
-                  << result.net("victim").slew * 1e12 << " ps" << std::endl;
-        EXPECT_FALSE(result.tail_cut);
-    }
+    std::map<Method, NetResult> victims = test::victim_by_method(spef, stimulus, thresholds, "victim");
     const NetResult& euler = victims[Method::BackwardEuler];
     const NetResult& trapezoidal = victims[Method::Trapezoidal];
     EXPECT_NEAR(euler.delay, trapezoidal.delay, 0.01 * trapezoidal.delay);

@@ -9,6 +9,7 @@
 #include <regex>
 #include <sstream>
 
+#include "bench_fixtures.hpp"
 #include "boundary/bench_drivers.hpp"
 #include "boundary/linear.hpp"
 #include "boundary/reference.hpp"
@@ -26,23 +27,14 @@ namespace fs = std::filesystem;
 
 namespace {
 
+using test::plain;
+
 constexpr double vdd = 1.8;
 
-solver::Thresholds plain()
-{
-    solver::Thresholds thresholds;
-    thresholds.vdd = vdd;
-    return thresholds;
-}
 
-// name the folder after the running test too, because ctest -j runs tests as separate
-// processes at once
 fs::path scratch(const std::string& name)
 {
-    const std::string test = ::testing::UnitTest::GetInstance()->current_test_info()->name();
-    fs::path folder = fs::temp_directory_path() / ("epoxy-table-reference-" + test + "-" + name);
-    fs::remove_all(folder);
-    return folder;
+    return test::scratch_folder("epoxy-table-reference-", name);
 }
 
 const SpiceNetwork& hand_network()
