@@ -58,9 +58,7 @@ std::string cell_group(const kit::Cell& cell, const std::vector<characterise::Ar
     for (const kit::Pin& pin : cell.pins) {
         if (pin.direction != "output")
             continue;
-        out << "        pin (\"" << pin.name << "\") {\n"
-            << "            direction : \"output\";\n"
-            << "            function : \"" << pin.function << "\";\n";
+        out << liberty::output_pin_opening(pin);
         for (std::size_t k = 0; k < arcs.size(); ++k) {
             if (arcs[k].output_pin != pin.name)
                 continue;

@@ -123,9 +123,7 @@ std::string write_cell(const kit::Cell& cell, double area, const characterise::C
     for (const kit::Pin& pin : cell.pins) {
         if (pin.direction != "output")
             continue;
-        out << "        pin (\"" << pin.name << "\") {\n"
-            << "            direction : \"output\";\n"
-            << "            function : \"" << pin.function << "\";\n";
+        out << output_pin_opening(pin);
         auto max_load = result.max_capacitance.find(pin.name);
         if (max_load != result.max_capacitance.end())
             out << "            max_capacitance : " << format_number(max_load->second) << ";\n"
@@ -156,6 +154,12 @@ std::string write_cell(const kit::Cell& cell, double area, const characterise::C
     }
     out << "    }\n";
     return out.str();
+}
+
+std::string output_pin_opening(const kit::Pin& pin)
+{
+    return "        pin (\"" + pin.name + "\") {\n            direction : \"output\";\n            function : \"" + pin.function
+           + "\";\n";
 }
 
 std::string timing_group(const std::string& related_pin, const std::string& timing_sense, const std::string& body,

@@ -20,6 +20,9 @@ std::string write_library(const kit::Header& header, const kit::Corner& corner,
 
 std::string format_number(double value);
 
+// the first lines of an output pin group in a cell: its name, direction and function
+std::string output_pin_opening(const kit::Pin& pin);
+
 // a combinational timing group around `body`, which is written as given; the group opens and
 // closes at `indent` spaces and its own attributes stand at `attribute_indent`
 std::string timing_group(const std::string& related_pin, const std::string& timing_sense, const std::string& body,
