@@ -128,3 +128,59 @@ every file but the patched one. Within ``signoff run``, the logic check took
 took 8 s. The cause of that growth was not looked into. The build
 took 97 s against 42 s in the first run, with 171 tests and four new source
 folders to compile.
+
+With driver stages and the solver on table drivers
+--------------------------------------------------
+
+The CI run of commit 5ce72f0 on a clean clone (``CI=true taskset -c 0,1 bash
+.ci/run``, 2026-12-22, empty ccache, no apt installs) passed in 2,295 s. It
+adds the driver stages to characterisation, the stage measurement at
+sky130_fd_sc_hd ss_n40C_1v60 and its comparison with the kit, the
+``check-drivers`` own check, the ``driver_solver`` and ``ladder_fine`` spec
+rows at every corner of both configurations and the ``single_segment`` fault
+in ``signoff/hd.toml``.
+
+.. list-table:: Step times of the run of commit 5ce72f0 on 2 cores
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Budget on 2 cores
+   * - apt and build (ccache cold)
+     - 164 s
+     - 6 min
+   * - unit tests (255 tests)
+     - 26 s
+     - 1 min
+   * - extraction of the 12 cells
+     - 3 s
+     - 1 min
+   * - NLDM library and driver stages (24,842 transient analyses in 115
+       decks)
+     - 566 s
+     - 14 min and 2 min
+   * - stages at ss_n40C_1v60 and the kit comparison
+     - 8 s
+     - none
+   * - own checks (pin capacitance, max_capacitance, SPEF totals, driver
+       stages)
+     - 13 s
+     - 2 min
+   * - ``signoff run`` on both configurations, with two faults
+     - 1,513 s
+     - 8 min and 10 min for the faults
+   * - total
+     - 2,295 s
+     - 50 min
+
+The driver stages added 24 decks and 158 s to the characterisation step
+against the run of commit 63cd723: one stage deck and one check deck a cell
+and corner, each of which loads the device models again. The ``signoff`` step
+grew from 199 s to 1,513 s. The spec rows took 664 s for sky130_fd_sc_hd and
+729 s for sky130_fd_sc_hdll, most of it in the ``driver_solver`` bench, which
+runs 360 cases a corner in the solver (both methods) and in ngspice, where
+the behavioural source of a 41 x 61 table is slow to evaluate. The two faults
+took 116 s. The spec benches and the fault are therefore past their budget
+rows, and the whole run sits 12 minutes inside the 60 minute limit. The other
+four cells will need the repair of the characterisation cost and a cheaper
+``driver_solver`` bench before they are added.

@@ -415,3 +415,52 @@ SPEF totals disagree in 1 PF, 1 KOHM. With the patch applied by hand to a
 scratch copy, every picofarad total of the reader was 1000 times low (232.086
 fF read as 0.232086 fF for the met2_1000_three victim), and every femtofarad
 file still passed.
+
+Table drivers and the fine line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit 5ce72f0 on a clean clone (``CI=true taskset -c 0,1 bash
+.ci/run``, 2026-12-22) gave these worst shares, from the logs under
+``build/signoff/NAME/spec/ROW/CORNER/``. Each ``driver_solver`` corner
+compared 3,408 figures in 360 cases, and each ``ladder_fine`` corner 224
+figures in 48 cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - ``driver_solver``
+     - ``ladder_fine``
+   * - sky130_fd_sc_hd
+     - tt_025C_1v80
+     - 0.045
+     - 0.272
+   * - sky130_fd_sc_hd
+     - ss_n40C_1v44
+     - 0.026
+     - 0.269
+   * - sky130_fd_sc_hd
+     - ff_100C_1v95
+     - 0.048
+     - 0.456
+   * - sky130_fd_sc_hdll
+     - tt_025C_1v80
+     - 0.045
+     - 0.153
+   * - sky130_fd_sc_hdll
+     - ss_n40C_1v44
+     - 0.030
+     - 0.141
+   * - sky130_fd_sc_hdll
+     - ff_100C_1v95
+     - 0.051
+     - 0.536
+
+The worst ``ladder_fine`` figures are slews at the receivers, where 50 L
+segments are a few percent slower than the 400-section line. In the same run
+the ``single_segment`` fault was caught by ``ladder_fine`` with shares of
+16.9 to 27.0 at the three corners of sky130_fd_sc_hd. In a run of the faulty
+bench by hand at hd tt (2026-12-22), 88 of the 224 figures were past their
+bound. On met2_1000_three the victim delay became 10.4 to 10.9% shorter and its
+slews 10 to 37% longer.
