@@ -460,7 +460,7 @@ figures in 48 cases.
 The worst ``ladder_fine`` figures are slews at the receivers, where 50 L
 segments are a few percent slower than the 400-section line. In the same run
 the ``single_segment`` fault was caught by ``ladder_fine`` with shares of
-16.9 to 27.0 at the three corners of sky130_fd_sc_hd. In a run of the faulty
-bench by hand at hd tt (2026-12-22), 88 of the 224 figures were past their
-bound. On met2_1000_three the victim delay became 10.4 to 10.9% shorter and its
+16.9 to 27.0 at the three corners of sky130_fd_sc_hd. In a separate run of the
+faulty bench at hd tt in a scratch clone (2026-12-22), 88 of the 224 figures
+were past their bound. On met2_1000_three the victim delay became 10.4 to 10.9% shorter and its
 slews 10 to 37% longer.
