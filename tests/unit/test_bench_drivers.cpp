@@ -25,7 +25,6 @@ using test::plain;
 
 constexpr double vdd = 1.8;
 
-
 DriverCell synthetic_cell(const std::string& name)
 {
     DriverCell cell;

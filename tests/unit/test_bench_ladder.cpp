@@ -31,7 +31,6 @@ using test::failure;
 
 constexpr double vdd = 1.8;
 
-
 LadderDriver linear_driver()
 {
     LadderDriver driver;
@@ -46,7 +45,6 @@ fs::path scratch(const std::string& name)
     fs::create_directories(folder);
     return folder;
 }
-
 
 const LadderCase& case_named(const std::string& name)
 {

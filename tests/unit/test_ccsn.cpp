@@ -100,7 +100,6 @@ void expect_same(const driver::Stage& read, const driver::Stage& written)
     expect_relative(read.output_cap, written.output_cap, "stage_output_cap");
 }
 
-
 // the written group with one piece of text replaced
 std::string garbled(const std::string& from, const std::string& to)
 {

@@ -29,7 +29,6 @@ using test::failure;
 
 constexpr double vdd = 1.8;
 
-
 struct LineSpec {
     std::string name;
     double ohms = 0;
@@ -101,7 +100,6 @@ Drive drive(const std::string& net, double ohms, double from, double to, double 
 {
     return Drive{net, ohms, Ramp{from, to, start, duration}};
 }
-
 
 }
 

@@ -24,7 +24,6 @@ using test::failure;
 
 constexpr double vdd = 1.8;
 
-
 std::vector<double> axis(double from, double to, int points)
 {
     std::vector<double> values;
@@ -99,7 +98,6 @@ wire::Spef two_lines(double ohms, double ground_farads, double coupling_farads, 
     route.couplings.push_back({"v", "g", coupling_farads / 1000, 0, 1000});
     return wire::build_ladder(route, wire::Segment::Pi, segments);
 }
-
 
 bool contains(const std::string& text, const std::string& part)
 {

@@ -31,7 +31,6 @@ using test::plain;
 
 constexpr double vdd = 1.8;
 
-
 fs::path scratch(const std::string& name)
 {
     return test::scratch_folder("epoxy-table-reference-", name);
