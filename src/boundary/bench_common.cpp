@@ -163,4 +163,18 @@ int compare_cases(const std::vector<CaseRun>& cases, const std::vector<std::vect
     return compared;
 }
 
+bool print_failures(const std::string& bench, const std::vector<std::string>& failures,
+                    const std::vector<std::string>& extra, std::ostream& out)
+{
+    if (failures.empty() && extra.empty())
+        return false;
+    out << bench << ": " << failures.size() << " failed:\n";
+    for (const std::string& failure : failures)
+        out << "  " << failure << "\n";
+    for (const std::string& line : extra)
+        out << "  " << line << "\n";
+    out.flush();
+    return true;
+}
+
 }

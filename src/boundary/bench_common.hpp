@@ -22,6 +22,11 @@
 
 namespace epoxy::boundary {
 
+// prints "NAME: N failed:" and one indented line a failure, then the extra lines; returns
+// false, printing nothing, when there is no failure and no extra line
+bool print_failures(const std::string& bench, const std::vector<std::string>& failures,
+                    const std::vector<std::string>& extra, std::ostream& out);
+
 // progress lines under the bench's name, failures and summed times, from any worker
 class BenchLog {
 public:

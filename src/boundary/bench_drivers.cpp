@@ -302,13 +302,8 @@ void print_driver_bench(const DriverBenchResult& result, std::ostream& out)
                   "time: %.1f s wall, %.1f s in ngspice (%d decks, %ld transients), %.1f s in the solver\n",
                   result.wall_seconds, result.ngspice_seconds, result.decks, result.transients, result.solver_seconds);
     out << line;
-    if (!result.failures.empty()) {
-        out << "bench-drivers: " << result.failures.size() << " failed:\n";
-        for (const std::string& failure : result.failures)
-            out << "  " << failure << "\n";
-        out.flush();
+    if (print_failures("bench-drivers", result.failures, {}, out))
         return;
-    }
 
     // print the worst by method, segment type, case type and cell
     auto by_method = worst_by(result.comparisons, [](const Comparison& comparison) { return comparison.method; });

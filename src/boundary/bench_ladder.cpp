@@ -337,15 +337,11 @@ LadderWorst ladder_worst(const std::vector<Comparison>& comparisons)
 
 void print_ladder_bench(const LadderBenchResult& result, std::ostream& out)
 {
-    if (!result.failures.empty() || result.comparisons.empty()) {
-        out << "bench-ladder: " << result.failures.size() << " failed:\n";
-        for (const std::string& failure : result.failures)
-            out << "  " << failure << "\n";
-        if (result.comparisons.empty())
-            out << "  nothing was compared\n";
-        out.flush();
+    std::vector<std::string> extra;
+    if (result.comparisons.empty())
+        extra.push_back("nothing was compared");
+    if (print_failures("bench-ladder", result.failures, extra, out))
         return;
-    }
 
     // print the worst by route and by case
     const LadderWorst found = ladder_worst(result.comparisons);

@@ -468,13 +468,8 @@ void write_comparisons(const std::vector<Comparison>& comparisons, const fs::pat
 
 void print_linear_bench(const LinearBenchResult& result, std::ostream& out)
 {
-    if (!result.failures.empty()) {
-        out << "bench-linear: " << result.failures.size() << " failed:\n";
-        for (const std::string& failure : result.failures)
-            out << "  " << failure << "\n";
-        out.flush();
+    if (print_failures("bench-linear", result.failures, {}, out))
         return;
-    }
 
     // print the worst by method and segment type
     auto by_method = worst_by(result.comparisons, [](const Comparison& comparison) { return comparison.method; });
