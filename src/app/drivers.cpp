@@ -13,6 +13,7 @@
 #include "driver/measure.hpp"
 #include "liberty/ccsn.hpp"
 #include "liberty/writer.hpp"
+#include "kit/models.hpp"
 #include "spice/deck.hpp"
 #include "spice/pool.hpp"
 
@@ -84,6 +85,7 @@ bool measure_cell(spice::Pool& pool, const kit::Kit& kit, const kit::Corner& cor
         setup.netlist = build / "extracted" / kit.name / (name + ".spice");
         if (!fs::exists(setup.netlist))
             throw std::runtime_error("no extracted netlist " + setup.netlist.string() + "; run extract first");
+        setup.models = kit::section_models(build / "models", corner.process);
         setup.ports = characterise::subckt_ports(setup.netlist, name);
         std::vector<characterise::Arc> arcs = characterise::combinational_arcs(setup.cell);
         if (arcs.empty())
@@ -174,6 +176,7 @@ int drivers_command(const Context& context)
                 failed += future.get() ? 0 : 1;
         }
     }
+    std::cout << spice::format_tallies(pool.tallies());
     std::cout << failed << " cell-corners failed" << std::endl;
     return failed == 0 ? 0 : 1;
 }

@@ -1,5 +1,6 @@
 // run and characterise subcommands
 #include <algorithm>
+#include <atomic>
 #include <chrono>
 #include <future>
 #include <iostream>
@@ -10,7 +11,9 @@
 #include "characterise/cell.hpp"
 #include "driver/report.hpp"
 #include "kit/lef.hpp"
+#include "kit/models.hpp"
 #include "liberty/writer.hpp"
+#include "spice/deck.hpp"
 #include "spice/pool.hpp"
 
 namespace fs = std::filesystem;
@@ -20,7 +23,8 @@ namespace epoxy::app {
 namespace {
 
 // characterise one kit at one corner, writing a cell group or a failure file a cell
-bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::string>& cells, const fs::path& build)
+bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::string>& cells, const fs::path& build,
+                  std::atomic<long>& trials)
 {
     liberty::Group library = liberty::read_file(job.kit->liberty(job.corner));
     kit::Header header = kit::read_header(library);
@@ -38,6 +42,7 @@ bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::stri
             setup.header = header;
             setup.cell = kit::read_cell(library, name);
             setup.netlist = build / "extracted" / job.kit->name / (name + ".spice");
+            setup.models = kit::section_models(build / "models", job.corner.process);
             setup.ports = characterise::subckt_ports(setup.netlist, name);
             fs::remove(out / (name + ".lib"));
             fs::remove(out / (name + ".failed"));
@@ -45,6 +50,8 @@ bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::stri
 
             characterise::CellResult result =
                 characterise::characterise_cell(pool, setup, {}, build / "runs" / job.kit->name / job.corner.name / name);
+            for (const characterise::ArcTables& arc : result.arcs)
+                trials += arc.trials;
             if (!result.ok) {
                 std::string reasons;
                 for (const std::string& reason : result.failures)
@@ -107,15 +114,25 @@ int run_jobs(const Context& context, bool extract_first)
     spice::Pool pool(context.workers);
     std::cout << "characterise with " << pool.workers() << " ngspice workers" << std::endl;
     auto started = clock::now();
+    std::atomic<long> trials{0};
     std::vector<std::future<bool>> running;
     for (const Job& job : jobs)
-        running.push_back(std::async(std::launch::async,
-                                     [&, job] { return characterise(pool, job, context.cells, context.build); }));
+        running.push_back(std::async(std::launch::async, [&, job] {
+            return characterise(pool, job, context.cells, context.build, trials);
+        }));
     int failed = 0;
     for (auto& future : running)
         failed += future.get() ? 0 : 1;
+
+    // print counts and core-seconds
     std::cout << "characterisation took " << seconds_since(started) << " s for " << pool.points()
-              << " transient runs in " << pool.decks() << " decks" << std::endl;
+              << " analyses in " << pool.decks() << " decks" << std::endl;
+    std::cout << spice::format_tallies(pool.tallies());
+    std::cout << "NLDM refinement trials: " << trials.load()
+              << " transients at points that the written tables left out" << std::endl;
+    for (const auto& [models, seconds] : pool.load_probes())
+        std::cout << "model loading probe: " << spice::short_number(seconds) << " core-seconds for " << models
+                  << std::endl;
 
     int left_out = 0;
     for (const Job& job : jobs)

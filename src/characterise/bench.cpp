@@ -8,6 +8,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "kit/models.hpp"
 #include "spice/deck.hpp"
 #include "spice/output.hpp"
 
@@ -59,9 +60,11 @@ std::string sources(const Setup& setup, const std::string& driven)
     return text.str();
 }
 
+constexpr double ramp_start = 10e-12;
+
 std::string pwl(const Setup& setup, double slew, bool rising)
 {
-    double start = 10e-12;
+    double start = ramp_start;
     double ramp = ramp_seconds(setup.header, slew, rising);
     double from = rising ? 0.0 : setup.corner.voltage;
     double to = rising ? setup.corner.voltage : 0.0;
@@ -82,6 +85,22 @@ std::string transient(double stop)
 {
     double step = stop / 300;
     return "tran " + number(step) + " " + number(stop) + " 0 " + number(step) + "\n";
+}
+
+// delay from the trigger to the output threshold, and the two slew thresholds
+std::string output_measures(const kit::Header& header, double vdd, const std::string& trigger,
+                            const std::string& output, bool output_rising, const std::string& name)
+{
+    std::string out_edge = output_rising ? "rise=1" : "fall=1";
+    double out_threshold = vdd * (output_rising ? header.output_threshold_rise : header.output_threshold_fall) / 100;
+    double lower_level = vdd * (output_rising ? header.slew_lower_rise : header.slew_lower_fall) / 100;
+    double upper_level = vdd * (output_rising ? header.slew_upper_rise : header.slew_upper_fall) / 100;
+    std::ostringstream text;
+    text << "meas tran d_" << name << " trig " << trigger << " targ v(" << output << ") val=" << number(out_threshold)
+         << " " << out_edge << "\n"
+         << "meas tran lo_" << name << " when v(" << output << ")=" << number(lower_level) << " " << out_edge << "\n"
+         << "meas tran hi_" << name << " when v(" << output << ")=" << number(upper_level) << " " << out_edge << "\n";
+    return text.str();
 }
 
 }
@@ -114,33 +133,58 @@ std::string supply_source(const Setup& setup, const std::string& port)
 
 std::map<std::string, std::string> deck_fields(const Setup& setup)
 {
+    if (setup.models.empty())
+        throw std::logic_error("a deck of " + setup.cell.name + " names no device models");
     std::string ports;
     for (const std::string& port : setup.ports)
         ports += (ports.empty() ? "" : " ") + port;
     return {{"cell", setup.cell.name},
             {"corner", setup.corner.name},
-            {"models", kit::device_models().string()},
+            {"models", setup.models.string()},
             {"process", setup.corner.process},
             {"netlist", std::filesystem::absolute(setup.netlist).string()},
             {"temperature", number(setup.corner.temperature)},
             {"ports", ports}};
 }
 
+spice::Work deck_work(const Setup& setup, const std::string& kind, long analyses)
+{
+    spice::Work work;
+    work.kind = kind;
+    work.analyses = analyses;
+    work.models = kit::models_line(setup.models, setup.corner.process);
+    return work;
+}
+
 std::string edge_measures(const kit::Header& header, double vdd, const std::string& input, const std::string& output,
                           bool input_rising, bool output_rising, const std::string& name)
 {
     std::string in_edge = input_rising ? "rise=1" : "fall=1";
-    std::string out_edge = output_rising ? "rise=1" : "fall=1";
     double in_threshold = vdd * (input_rising ? header.input_threshold_rise : header.input_threshold_fall) / 100;
-    double out_threshold = vdd * (output_rising ? header.output_threshold_rise : header.output_threshold_fall) / 100;
-    double lower_level = vdd * (output_rising ? header.slew_lower_rise : header.slew_lower_fall) / 100;
-    double upper_level = vdd * (output_rising ? header.slew_upper_rise : header.slew_upper_fall) / 100;
-    std::ostringstream text;
-    text << "meas tran d_" << name << " trig v(" << input << ") val=" << number(in_threshold) << " " << in_edge
-         << " targ v(" << output << ") val=" << number(out_threshold) << " " << out_edge << "\n"
-         << "meas tran lo_" << name << " when v(" << output << ")=" << number(lower_level) << " " << out_edge << "\n"
-         << "meas tran hi_" << name << " when v(" << output << ")=" << number(upper_level) << " " << out_edge << "\n";
-    return text.str();
+    return output_measures(header, vdd, "v(" + input + ") val=" + number(in_threshold) + " " + in_edge, output,
+                           output_rising, name);
+}
+
+std::string stop_when(const kit::Header& header, double vdd, const std::string& output, bool output_rising)
+{
+    double percent = output_rising ? std::max(header.slew_upper_rise, header.output_threshold_rise) + 1.0
+                                   : std::min(header.slew_lower_fall, header.output_threshold_fall) - 1.0;
+    if (!(percent > 0.0 && percent < 100.0))
+        throw std::runtime_error("the stop level " + spice::short_number(percent) + "% of VDD lies outside the rails");
+    return "stop when v(" + output + ") " + (output_rising ? "> " : "< ") + number(vdd * percent / 100) + "\n";
+}
+
+std::string edge_measures_from(const kit::Header& header, double vdd, double input_crossing, const std::string& output,
+                               bool output_rising, const std::string& name)
+{
+    return output_measures(header, vdd, "at=" + number(input_crossing), output, output_rising, name);
+}
+
+double input_crossing(const Setup& setup, double slew, bool rising)
+{
+    double ramp = ramp_seconds(setup.header, slew, rising);
+    double fraction = rising ? setup.header.input_threshold_rise / 100 : 1 - setup.header.input_threshold_fall / 100;
+    return ramp_start + ramp * fraction;
 }
 
 Outcome read_edge(const kit::Header& header, const std::map<std::string, double>& values, const std::string& name,
@@ -215,10 +259,10 @@ std::vector<Outcome> run_arc(spice::Pool& pool, const Setup& setup, const Arc& a
         control << "* run " << k << "\n"
                 << pwl(setup, run.slew, run.input_rising) << side_levels(setup, state.levels)
                 << "alter cload = " << number(run.load * header.farads_per_capacitance_unit) << "\n"
-                << transient(run.stop)
-                << edge_measures(header, vdd, arc.related_pin, arc.output_pin, run.input_rising, output_rising,
-                                 std::to_string(k))
-                << "destroy all\n";
+                << stop_when(header, vdd, arc.output_pin, output_rising) << transient(run.stop)
+                << edge_measures_from(header, vdd, input_crossing(setup, run.slew, run.input_rising), arc.output_pin,
+                                      output_rising, std::to_string(k))
+                << "destroy all\ndelete all\n";
     }
 
     auto fields = deck_fields(setup);
@@ -227,7 +271,7 @@ std::vector<Outcome> run_arc(spice::Pool& pool, const Setup& setup, const Arc& a
     fields["sources"] = sources(setup, arc.related_pin);
     fields["runs"] = control.str();
     std::string deck = spice::render(spice::read_template("arc"), fields);
-    spice::RunResult result = pool.run(folder, deck, static_cast<int>(runs.size()));
+    spice::RunResult result = pool.run(folder, deck, deck_work(setup, "NLDM", static_cast<long>(runs.size())));
 
     // read every run's measurements
     auto values = spice::measurements(result.output);
@@ -278,7 +322,7 @@ std::vector<double> run_capacitance(spice::Pool& pool, const Setup& setup, doubl
     fields["loads"] = loads;
     fields["runs"] = control.str();
     std::string deck = spice::render(spice::read_template("capacitance"), fields);
-    spice::RunResult result = pool.run(folder, deck, static_cast<int>(runs.size()));
+    spice::RunResult result = pool.run(folder, deck, deck_work(setup, "NLDM", static_cast<long>(runs.size())));
     if (result.exit_code != 0)
         throw spice::RunFailed("ngspice exited with " + std::to_string(result.exit_code) + " in " +
                                folder.string());

@@ -19,6 +19,7 @@ struct Setup {
     kit::Header header;
     kit::Cell cell;
     std::filesystem::path netlist;        // extracted, with the kit schematic's port order
+    std::filesystem::path models;         // the corner's process section of the device models
     std::vector<std::string> ports;       // the netlist's subckt ports
 };
 
@@ -31,8 +32,12 @@ double supply_level(const Setup& setup, const std::string& port);
 // the dc source line of a supply port, vsupply_PORT
 std::string supply_source(const Setup& setup, const std::string& port);
 
-// template fields every cell deck shares: cell, corner, models, process, netlist, temperature, ports
+// template fields every cell deck shares: cell, corner, models, process, netlist, temperature, ports;
+// throws when the setup names no device models
 std::map<std::string, std::string> deck_fields(const Setup& setup);
+
+// the summary line and model loading of a cell deck
+spice::Work deck_work(const Setup& setup, const std::string& kind, long analyses);
 
 std::vector<std::string> subckt_ports(const std::filesystem::path& netlist, const std::string& cell);
 
@@ -58,6 +63,20 @@ struct Outcome {
 // (the slew thresholds), all at the header's thresholds
 std::string edge_measures(const kit::Header& header, double vdd, const std::string& input, const std::string& output,
                           bool input_rising, bool output_rising, const std::string& name);
+
+// the same measurements with the delay taken from a known input crossing time (seconds)
+std::string edge_measures_from(const kit::Header& header, double vdd, double input_crossing, const std::string& output,
+                               bool output_rising, const std::string& name);
+
+// the time (seconds) at which the bench's input ramp for that slew crosses its threshold
+double input_crossing(const Setup& setup, double slew, bool rising);
+
+// the control line that ends a transient once its output is 1% of VDD past the last level it
+// must cross (the far slew threshold, or the delay threshold should that lie further). Every
+// measured crossing comes before that point, so the values are those of the whole window; a
+// window that ends first leaves a measurement missing, and the run fails. Throws when that
+// level lies outside the rails.
+std::string stop_when(const kit::Header& header, double vdd, const std::string& output, bool output_rising);
 
 // delay and slew of the edge NAME in time units, the slew divided by slew_derate; throws
 // spice::RunFailed when a measurement is missing

@@ -202,6 +202,8 @@ ArcTables characterise_arc(spice::Pool& pool, const Setup& setup, const Arc& arc
                 tables.cell_fall = table_from(index1, index2, fall_delay);
                 tables.fall_transition = table_from(index1, index2, fall_slew);
             }
+            tables.residual_miss = split.worst;
+            tables.trials = tables.simulated - static_cast<int>(index1.size() * index2.size() * arc.states.size() * 2);
             tables.ok = true;
             return tables;
         }
@@ -339,7 +341,10 @@ CellResult characterise_cell(spice::Pool& pool, const Setup& setup, const Option
             report(setup, arcs[k].related_pin + " to " + arcs[k].output_pin + ": " +
                               std::to_string(tables.cell_rise.index1.size()) + " x " +
                               std::to_string(tables.cell_rise.index2.size()) + " points, " +
-                              std::to_string(tables.simulated) + " runs");
+                              std::to_string(tables.simulated) + " runs, " + std::to_string(tables.trials) +
+                              " of them at points left out, largest midpoint miss " +
+                              spice::short_number(tables.residual_miss) + " of the refinement tolerance" +
+                              (tables.residual_miss > 1 ? " (axis limit reached)" : ""));
         result.arcs.push_back(std::move(tables));
     }
 

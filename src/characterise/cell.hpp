@@ -22,6 +22,9 @@ struct ArcTables {
     std::string reason;
     Table cell_rise, rise_transition, cell_fall, fall_transition;
     int simulated = 0;                     // transient runs spent on this arc
+    int trials = 0;                        // of those, runs at points that the final table left out
+    double residual_miss = 0;              // largest probe miss over the refinement tolerance at the end;
+                                           // above 1 only where an axis reached its point limit
     // the driver stage, present only when it passed its unseen-point check; otherwise the
     // reason, with the measured error, that keeps it out of the library
     std::optional<driver::Stage> stage;

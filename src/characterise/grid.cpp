@@ -70,6 +70,7 @@ Split refine(const std::vector<double>& index1, const std::vector<double>& index
 {
     std::vector<double> score1(index1.size() - 1, 0.0), score2(index2.size() - 1, 0.0);
     std::vector<std::pair<std::size_t, std::size_t>> centres;
+    double worst = 0;
 
     for (const Samples& samples : quantities) {
         Table grid = table_from(index1, index2, samples);
@@ -97,10 +98,17 @@ Split refine(const std::vector<double>& index1, const std::vector<double>& index
             for (std::size_t j = 0; j + 1 < index2.size(); ++j) {
                 double x = midpoint(index1, i), y = midpoint(index2, j);
                 double simulated = sample(samples, x, y);
-                if (std::fabs(grid.interpolate(x, y) - simulated) > tolerance.allowed(simulated))
+                double miss = std::fabs(grid.interpolate(x, y) - simulated) / tolerance.allowed(simulated);
+                worst = std::max(worst, miss);
+                if (miss > 1.0)
                     centres.push_back({i, j});
             }
     }
+
+    for (double score : score1)
+        worst = std::max(worst, score);
+    for (double score : score2)
+        worst = std::max(worst, score);
 
     // a centre that misses while both its edges pass splits both axes
     for (auto [i, j] : centres)
@@ -109,7 +117,7 @@ Split refine(const std::vector<double>& index1, const std::vector<double>& index
             score2[j] = std::nextafter(1.0, 2.0);
         }
 
-    return {split_axis(index1, score1, limit), split_axis(index2, score2, limit)};
+    return {split_axis(index1, score1, limit), split_axis(index2, score2, limit), worst};
 }
 
 Table table_from(const std::vector<double>& index1, const std::vector<double>& index2,

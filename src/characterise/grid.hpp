@@ -25,6 +25,7 @@ std::vector<Point> probe_points(const std::vector<double>& index1, const std::ve
 struct Split {
     std::vector<double> index1;
     std::vector<double> index2;
+    double worst = 0;   // the largest probe miss over its tolerance, before any split
 };
 
 // flags intervals whose midpoints bilinear interpolation misses by more than the tolerance,

@@ -306,7 +306,7 @@ std::vector<Measured> measure_stages(spice::Pool& pool, const Setup& setup, cons
 {
     std::string deck = stage_deck(setup, arcs, ramp);
     std::filesystem::remove_all(folder);
-    spice::RunResult result = pool.run(folder, deck, static_cast<int>(arcs.size() * 17));
+    spice::RunResult result = pool.run(folder, deck, characterise::deck_work(setup, "driver stages", static_cast<long>(arcs.size() * 17)));
     return read_stage_run(setup, arcs, result, ramp);
 }
 

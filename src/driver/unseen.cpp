@@ -241,7 +241,7 @@ std::vector<ReportRow> check_stages(spice::Pool& pool, const Setup& setup, const
 {
     std::string deck = check_deck(setup, arcs, stages);
     std::filesystem::remove_all(folder);
-    spice::RunResult result = pool.run(folder, deck, static_cast<int>(arcs.size() * 2));
+    spice::RunResult result = pool.run(folder, deck, characterise::deck_work(setup, "driver stages", static_cast<long>(arcs.size() * 2)));
     return read_check_run(setup, arcs, stages, result);
 }
 

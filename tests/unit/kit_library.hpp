@@ -7,6 +7,7 @@
 #include <utility>
 
 #include "kit/kit.hpp"
+#include "kit/models.hpp"
 #include "liberty/group.hpp"
 #include "spice/deck.hpp"
 
@@ -28,6 +29,12 @@ inline const liberty::Group& kit_library(const std::string& kit, const std::stri
     if (found == cache.end())
         found = cache.emplace(key, liberty::read_file(kit::kit(kit).liberty(kit::corner(corner)))).first;
     return found->second;
+}
+
+// The kit's device models of one process section, written once into the test scratch folder.
+inline std::filesystem::path section_models(const std::string& section)
+{
+    return kit::section_models(std::filesystem::temp_directory_path() / "epoxy-test-models", section);
 }
 
 }

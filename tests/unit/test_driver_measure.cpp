@@ -43,6 +43,7 @@ characterise::Setup toy_setup()
     setup.cell.pg_pins = {{"VPWR", "primary_power"}, {"VGND", "primary_ground"}};
     setup.cell.pins = {{"A", "input", "", ""}, {"Y", "output", "!A", ""}};
     setup.netlist = test::case_file("driver/toy_stage.spice");
+    setup.models = test::section_models("tt");
     setup.ports = characterise::subckt_ports(setup.netlist, setup.cell.name);
     return setup;
 }
@@ -67,6 +68,7 @@ characterise::Setup inverter_setup()
     setup.header = kit::read_header(library);
     setup.cell = kit::read_cell(library, "sky130_fd_sc_hd__inv_2");
     setup.netlist = test::case_file("driver/sky130_fd_sc_hd__inv_2.spice");
+    setup.models = test::section_models("tt");
     setup.ports = characterise::subckt_ports(setup.netlist, setup.cell.name);
     return setup;
 }

@@ -45,6 +45,7 @@ TEST(Grid, MissJustPastTheBoundAddsAnIndex)
     EXPECT_EQ(split.index1.size(), 4u);
     EXPECT_DOUBLE_EQ(split.index1[2], 0.55);
     EXPECT_EQ(split.index2.size(), 3u);
+    EXPECT_GT(split.worst, 1.0);
 }
 
 TEST(Grid, MissJustInsideTheBoundAddsNothing)
@@ -57,6 +58,17 @@ TEST(Grid, MissJustInsideTheBoundAddsNothing)
     Split split = refine(slews, loads, {samples}, tolerance, 14);
     EXPECT_EQ(split.index1.size(), 3u);
     EXPECT_EQ(split.index2.size(), 3u);
+    EXPECT_LT(split.worst, 1.0);
+    EXPECT_GT(split.worst, 0.98);
+}
+
+TEST(Grid, LimitReachedKeepsTheMissInWorst)
+{
+    Point probe{0.55, 0.01};
+    Samples samples = plane_samples(slews, loads, probe, 0.05);
+    Split split = refine(slews, loads, {samples}, Tolerance{}, 3);
+    EXPECT_EQ(split.index1.size(), 3u);
+    EXPECT_GT(split.worst, 1.0);
 }
 
 TEST(Grid, AbsoluteBoundRulesSmallValues)

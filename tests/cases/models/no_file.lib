@@ -1,0 +1,4 @@
+* toy combined model library with an .include that names no file
+.lib tt
+.include
+.endl tt
