@@ -47,7 +47,7 @@ struct Finished {
 // is read, and take its core-seconds from wait4
 Finished run_ngspice(const std::filesystem::path& folder)
 {
-    static const std::string program = find_on_path("ngspice");
+    const std::string program = find_on_path("ngspice");
 
     // build the environment before forking, because the child of a threaded process may
     // only make async-signal-safe calls

@@ -1,9 +1,12 @@
 // ngspice worker pool tests
 #include <gtest/gtest.h>
 
+#include <cstdlib>
 #include <filesystem>
+#include <iostream>
 
 #include "spice/output.hpp"
+#include "kit_library.hpp"
 #include "spice/pool.hpp"
 
 using namespace epoxy::spice;
@@ -57,5 +60,67 @@ TEST(Pool, GarbledDeckIsNotASuccess)
     bool reported = result.exit_code != 0 || result.output.find("rror") != std::string::npos;
     EXPECT_TRUE(reported) << result.output;
     EXPECT_EQ(result.output.find("x = "), std::string::npos) << result.output;
+    fs::remove_all(folder);
+}
+
+TEST(Pool, TalliesCountDecksByKindWithLoadingApart)
+{
+    std::cout << "running decks of two kinds, two of them loading the same models" << std::endl;
+    Pool pool(2);
+    fs::path folder = scratch("tallies");
+    std::string models = ".lib \"" + epoxy::test::section_models("tt").string() + "\" tt";
+    std::string loading = "* loads models\n" + models + "\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n";
+    Work first{"cell", 3, models};
+    Work second{"cell", 4, models};
+    Work plain{"bench", 2, ""};
+    EXPECT_EQ(pool.run(folder / "first", loading, first).exit_code, 0);
+    EXPECT_EQ(pool.run(folder / "second", loading, second).exit_code, 0);
+    EXPECT_EQ(pool.run(folder / "plain", divider, plain).exit_code, 0);
+
+    // one probe for the models line, charged to both decks that name it
+    auto probes = pool.load_probes();
+    ASSERT_EQ(probes.size(), 1u);
+    double probe = probes.at(models);
+    EXPECT_GT(probe, 0.05);
+    EXPECT_TRUE(fs::exists(folder / "first_load_probe" / "run.log"));
+    EXPECT_FALSE(fs::exists(folder / "second_load_probe"));
+
+    auto tallies = pool.tallies();
+    ASSERT_EQ(tallies.size(), 2u);
+    EXPECT_EQ(tallies.at("cell").decks, 2);
+    EXPECT_EQ(tallies.at("cell").analyses, 7);
+    EXPECT_DOUBLE_EQ(tallies.at("cell").loading, 2 * probe);
+    EXPECT_GT(tallies.at("cell").seconds, 0.05);
+    EXPECT_EQ(tallies.at("bench").decks, 1);
+    EXPECT_EQ(tallies.at("bench").loading, 0.0);
+    EXPECT_EQ(pool.decks(), 3);
+    EXPECT_EQ(pool.points(), 9);
+
+    std::string text = format_tallies(tallies);
+    EXPECT_NE(text.find("ngspice cell: 2 decks, 7 analyses"), std::string::npos) << text;
+    EXPECT_NE(text.find("ngspice bench: 1 decks, 2 analyses"), std::string::npos) << text;
+    fs::remove_all(folder);
+}
+
+TEST(Pool, MissingNgspiceFails)
+{
+    std::cout << "running a deck with no ngspice on PATH" << std::endl;
+    std::string path = std::getenv("PATH") ? std::getenv("PATH") : "";
+    ::setenv("PATH", "/nonexistent", 1);
+    Pool pool(1);
+    fs::path folder = scratch("no-ngspice");
+    EXPECT_THROW(pool.run(folder, divider), std::runtime_error);
+    ::setenv("PATH", path.c_str(), 1);
+    EXPECT_EQ(pool.decks(), 0);
+    fs::remove_all(folder);
+}
+
+TEST(Pool, FailedProbeFailsTheDeck)
+{
+    std::cout << "running a deck whose models line names no file" << std::endl;
+    Pool pool(1);
+    fs::path folder = scratch("bad-models");
+    Work work{"cell", 1, ".lib \"/nonexistent/models.lib\" tt"};
+    EXPECT_THROW(pool.run(folder, divider, work), std::runtime_error);
     fs::remove_all(folder);
 }
