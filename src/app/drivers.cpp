@@ -85,7 +85,7 @@ bool measure_cell(spice::Pool& pool, const kit::Kit& kit, const kit::Corner& cor
         setup.netlist = build / "extracted" / kit.name / (name + ".spice");
         if (!fs::exists(setup.netlist))
             throw std::runtime_error("no extracted netlist " + setup.netlist.string() + "; run extract first");
-        setup.models = kit::section_models(build / "models", corner.process);
+        setup.models = kit::cell_models(build / "models", corner.process, setup.netlist);
         setup.ports = characterise::subckt_ports(setup.netlist, name);
         std::vector<characterise::Arc> arcs = characterise::combinational_arcs(setup.cell);
         if (arcs.empty())

@@ -42,7 +42,7 @@ bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::stri
             setup.header = header;
             setup.cell = kit::read_cell(library, name);
             setup.netlist = build / "extracted" / job.kit->name / (name + ".spice");
-            setup.models = kit::section_models(build / "models", job.corner.process);
+            setup.models = kit::cell_models(build / "models", job.corner.process, setup.netlist);
             setup.ports = characterise::subckt_ports(setup.netlist, name);
             fs::remove(out / (name + ".lib"));
             fs::remove(out / (name + ".failed"));

@@ -119,9 +119,9 @@ struct Results {
     std::map<std::tuple<double, double, std::size_t, bool>, Outcome> outcomes;
 };
 
-// per point, the slowest combination's delay and slew
+// per point, the slowest combination's delay and slew, and which combination it was
 void pick(const Arc& arc, const Results& results, const std::set<Point>& points, bool output_rising,
-          Samples& delay, Samples& slew)
+          Samples& delay, Samples& slew, std::map<Point, int>& picked)
 {
     auto list = combinations(arc, output_rising);
     for (const Point& point : points) {
@@ -136,6 +136,7 @@ void pick(const Arc& arc, const Results& results, const std::set<Point>& points,
         std::size_t slowest_index = slowest(delays);
         delay[point] = chosen[slowest_index]->delay;
         slew[point] = chosen[slowest_index]->slew;
+        picked[point] = static_cast<int>(slowest_index);
     }
 }
 
@@ -149,50 +150,72 @@ ArcTables characterise_arc(spice::Pool& pool, const Setup& setup, const Arc& arc
     Results results;
     std::set<Point> known;
 
-    for (int round = 0;; ++round) {
-        // gather grid and probe points not yet simulated
-        std::vector<Point> wanted;
-        for (double x : index1)
-            for (double y : index2)
-                wanted.push_back({x, y});
-        for (const Point& point : probe_points(index1, index2))
-            wanted.push_back(point);
+    // simulate the points not yet known in one deck; false when a run failed
+    auto simulate = [&](const std::vector<Point>& wanted, const std::string& name) {
         std::vector<Run> runs;
-        std::vector<Point> fresh;
         for (const Point& point : wanted) {
             if (known.count(point))
                 continue;
             known.insert(point);
-            fresh.push_back(point);
             for (std::size_t state = 0; state < arc.states.size(); ++state)
                 for (bool rising : {true, false})
                     runs.push_back({state, rising, point.first, point.second,
                                     stop_seconds(setup, sweep, point.first, point.second)});
         }
-
-        // simulate them in one deck
         if (runs.empty())
-            throw std::logic_error("refinement split an interval but found no new point");
-        auto outcomes = run_arc(pool, setup, arc, runs,
-                                folder / ("round" + std::to_string(round)));
+            return true;
+        auto outcomes = run_arc(pool, setup, arc, runs, folder / name);
         tables.simulated += static_cast<int>(runs.size());
         for (std::size_t k = 0; k < runs.size(); ++k) {
             if (!outcomes[k].ok) {
                 tables.reason = arc.related_pin + " to " + arc.output_pin + ": " + outcomes[k].reason;
-                return tables;
+                return false;
             }
             results.outcomes[{runs[k].slew, runs[k].load, runs[k].state, runs[k].input_rising}] = outcomes[k];
         }
+        return true;
+    };
 
-        // refine against every table
-        Samples rise_delay, rise_slew, fall_delay, fall_slew;
-        pick(arc, results, known, true, rise_delay, rise_slew);
-        pick(arc, results, known, false, fall_delay, fall_slew);
-        std::vector<Samples> quantities;
+    Samples rise_delay, rise_slew, fall_delay, fall_slew;
+    std::map<Point, int> rise_picked, fall_picked;
+    auto quantities = [&] {
+        rise_delay.clear(), rise_slew.clear(), fall_delay.clear(), fall_slew.clear();
+        rise_picked.clear(), fall_picked.clear();
+        pick(arc, results, known, true, rise_delay, rise_slew, rise_picked);
+        pick(arc, results, known, false, fall_delay, fall_slew, fall_picked);
+        std::vector<Samples> list;
         for (Samples* samples : {&rise_delay, &rise_slew, &fall_delay, &fall_slew})
             if (!samples->empty())
-                quantities.push_back(*samples);
-        Split split = refine(index1, index2, quantities, options.tolerance, options.axis_limit);
+                list.push_back(*samples);
+        return list;
+    };
+
+    for (int round = 0;; ++round) {
+        // simulate grid points and edge midpoints
+        std::vector<Point> wanted;
+        for (double x : index1)
+            for (double y : index2)
+                wanted.push_back({x, y});
+        for (const Point& point : edge_points(index1, index2))
+            wanted.push_back(point);
+        std::size_t before = known.size();
+        if (!simulate(wanted, "round" + std::to_string(round)))
+            return tables;
+        if (known.size() == before)
+            throw std::logic_error("refinement split an interval but found no new point");
+
+        // simulate the centres that their edges do not clear, and those where the picked state changes
+        std::vector<Point> centres = centres_to_simulate(index1, index2, quantities(), options.tolerance);
+        for (const std::map<Point, int>* picked : {&rise_picked, &fall_picked})
+            if (!picked->empty())
+                for (const Point& point : centres_with_mixed_labels(index1, index2, *picked))
+                    centres.push_back(point);
+        if (!simulate(centres, "round" + std::to_string(round) + "_centres"))
+            return tables;
+
+        // refine against every table
+        std::vector<Samples> measured = quantities();
+        Split split = refine(index1, index2, measured, options.tolerance, options.axis_limit);
         if (split.index1.size() == index1.size() && split.index2.size() == index2.size()) {
             if (!rise_delay.empty()) {
                 tables.cell_rise = table_from(index1, index2, rise_delay);

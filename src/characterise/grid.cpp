@@ -50,7 +50,7 @@ std::vector<double> split_axis(const std::vector<double>& axis, const std::vecto
 
 }
 
-std::vector<Point> probe_points(const std::vector<double>& index1, const std::vector<double>& index2)
+std::vector<Point> edge_points(const std::vector<double>& index1, const std::vector<double>& index2)
 {
     std::vector<Point> points;
     for (std::size_t i = 0; i + 1 < index1.size(); ++i)
@@ -59,9 +59,88 @@ std::vector<Point> probe_points(const std::vector<double>& index1, const std::ve
     for (double x : index1)
         for (std::size_t j = 0; j + 1 < index2.size(); ++j)
             points.push_back({x, midpoint(index2, j)});
+    return points;
+}
+
+std::vector<Point> centre_points(const std::vector<double>& index1, const std::vector<double>& index2)
+{
+    std::vector<Point> points;
     for (std::size_t i = 0; i + 1 < index1.size(); ++i)
         for (std::size_t j = 0; j + 1 < index2.size(); ++j)
             points.push_back({midpoint(index1, i), midpoint(index2, j)});
+    return points;
+}
+
+std::vector<Point> probe_points(const std::vector<double>& index1, const std::vector<double>& index2)
+{
+    std::vector<Point> points = edge_points(index1, index2);
+    for (const Point& point : centre_points(index1, index2))
+        points.push_back(point);
+    return points;
+}
+
+double predicted_centre_miss(const std::vector<double>& index1, const std::vector<double>& index2,
+                             const Samples& samples, std::size_t i, std::size_t j)
+{
+    Table grid = table_from(index1, index2, samples);
+    auto miss = [&](double x, double y) { return grid.interpolate(x, y) - sample(samples, x, y); };
+    double x = midpoint(index1, i), y = midpoint(index2, j);
+    double along1 = 0.5 * (miss(x, index2[j]) + miss(x, index2[j + 1]));
+    double along2 = 0.5 * (miss(index1[i], y) + miss(index1[i + 1], y));
+    return along1 + along2;
+}
+
+namespace {
+
+// the predicted centre miss over its tolerance, taken at the value the prediction implies
+double predicted_share(const std::vector<double>& index1, const std::vector<double>& index2, const Samples& samples,
+                       const Tolerance& tolerance, std::size_t i, std::size_t j)
+{
+    Table grid = table_from(index1, index2, samples);
+    double miss = predicted_centre_miss(index1, index2, samples, i, j);
+    double value = grid.interpolate(midpoint(index1, i), midpoint(index2, j)) - miss;
+    return std::fabs(miss) / tolerance.allowed(value);
+}
+
+}
+
+std::vector<Point> centres_to_simulate(const std::vector<double>& index1, const std::vector<double>& index2,
+                                       const std::vector<Samples>& quantities, const Tolerance& tolerance)
+{
+    std::vector<Point> points;
+    for (std::size_t i = 0; i + 1 < index1.size(); ++i)
+        for (std::size_t j = 0; j + 1 < index2.size(); ++j) {
+            bool wanted = false;
+            for (const Samples& samples : quantities)
+                wanted = wanted || predicted_share(index1, index2, samples, tolerance, i, j) > tolerance.centre_share;
+            if (wanted)
+                points.push_back({midpoint(index1, i), midpoint(index2, j)});
+        }
+    return points;
+}
+
+std::vector<Point> centres_with_mixed_labels(const std::vector<double>& index1, const std::vector<double>& index2,
+                                             const std::map<Point, int>& labels)
+{
+    auto label = [&](double x, double y) {
+        auto found = labels.find({x, y});
+        if (found == labels.end())
+            throw std::runtime_error("refinement lacks the picked state of a simulated point");
+        return found->second;
+    };
+    std::vector<Point> points;
+    for (std::size_t i = 0; i + 1 < index1.size(); ++i)
+        for (std::size_t j = 0; j + 1 < index2.size(); ++j) {
+            double x = midpoint(index1, i), y = midpoint(index2, j);
+            int first = label(index1[i], index2[j]);
+            bool mixed = false;
+            for (Point around : {Point{index1[i + 1], index2[j]}, Point{index1[i], index2[j + 1]},
+                                 Point{index1[i + 1], index2[j + 1]}, Point{x, index2[j]}, Point{x, index2[j + 1]},
+                                 Point{index1[i], y}, Point{index1[i + 1], y}})
+                mixed = mixed || label(around.first, around.second) != first;
+            if (mixed)
+                points.push_back({x, y});
+        }
     return points;
 }
 
@@ -93,10 +172,15 @@ Split refine(const std::vector<double>& index1, const std::vector<double>& index
                 score2[j] = std::max(score2[j], miss);
             }
 
-        // note missed centres
+        // note missed centres; one left out must be predicted to pass
         for (std::size_t i = 0; i + 1 < index1.size(); ++i)
             for (std::size_t j = 0; j + 1 < index2.size(); ++j) {
                 double x = midpoint(index1, i), y = midpoint(index2, j);
+                if (!samples.count({x, y})) {
+                    if (predicted_share(index1, index2, samples, tolerance, i, j) > tolerance.centre_share)
+                        throw std::runtime_error("refinement lacks a centre that its prediction does not clear");
+                    continue;
+                }
                 double simulated = sample(samples, x, y);
                 double miss = std::fabs(grid.interpolate(x, y) - simulated) / tolerance.allowed(simulated);
                 worst = std::max(worst, miss);

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <filesystem>
+#include <set>
 #include <string>
 
 namespace epoxy::kit {
@@ -13,11 +14,23 @@ namespace epoxy::kit {
 // well under a second to load this text alone.
 std::string section_text(const std::filesystem::path& library, const std::string& section);
 
-// writes section_text of the kit's combined library to FOLDER/SECTION.lib, once a process
-// and section, and returns its path
-std::filesystem::path section_models(const std::filesystem::path& folder, const std::string& section);
-std::filesystem::path section_models(const std::filesystem::path& library, const std::filesystem::path& folder,
-                                     const std::string& section);
+// The same lines, keeping an .include only when its file, with the files it includes in turn,
+// defines one of `devices` (a .subckt or .model name, in lower case) or defines no device at
+// all. Throws naming a device that no file of the section defines, and naming a file that
+// cannot be read.
+std::string section_text(const std::filesystem::path& library, const std::string& section,
+                         const std::set<std::string>& devices);
+
+// the subcircuits and models that the netlist's transistors and subcircuit calls name, in lower
+// case, less the subcircuits that the netlist defines itself
+std::set<std::string> netlist_devices(const std::filesystem::path& netlist);
+
+// writes section_text of the kit's combined library for the devices of a cell netlist to
+// FOLDER/SECTION__DEVICES.lib, once a process, and returns its path
+std::filesystem::path cell_models(const std::filesystem::path& folder, const std::string& section,
+                                  const std::filesystem::path& netlist);
+std::filesystem::path cell_models(const std::filesystem::path& library, const std::filesystem::path& folder,
+                                  const std::string& section, const std::filesystem::path& netlist);
 
 // the .lib line that loads a section file
 std::string models_line(const std::filesystem::path& file, const std::string& section);

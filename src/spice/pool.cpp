@@ -162,22 +162,21 @@ RunResult Pool::execute(const std::filesystem::path& folder, const std::string& 
         freed.wait(guard, [this] { return running < limit; });
         ++running;
     }
-    Finished finished;
-    try {
-        finished = run_ngspice(folder);
-    } catch (...) {
+    auto release = [this] {
         {
             std::lock_guard<std::mutex> guard(lock);
             --running;
         }
         freed.notify_one();
+    };
+    Finished finished;
+    try {
+        finished = run_ngspice(folder);
+    } catch (...) {
+        release();
         throw;
     }
-    {
-        std::lock_guard<std::mutex> guard(lock);
-        --running;
-    }
-    freed.notify_one();
+    release();
 
     RunResult result;
     result.folder = folder;

@@ -2,9 +2,12 @@
 #pragma once
 
 #include <filesystem>
+#include <fstream>
 #include <map>
 #include <string>
 #include <utility>
+
+#include <unistd.h>
 
 #include "kit/kit.hpp"
 #include "kit/models.hpp"
@@ -31,10 +34,22 @@ inline const liberty::Group& kit_library(const std::string& kit, const std::stri
     return found->second;
 }
 
-// The kit's device models of one process section, written once into the test scratch folder.
+// The kit's device models of one process section for a cell netlist's devices, written once
+// into the test scratch folder.
+inline std::filesystem::path cell_models(const std::string& section, const std::filesystem::path& netlist)
+{
+    return kit::cell_models(std::filesystem::temp_directory_path() / "epoxy-test-models", section, netlist);
+}
+
+// The whole process section, for decks whose cells use no kit device.
 inline std::filesystem::path section_models(const std::string& section)
 {
-    return kit::section_models(std::filesystem::temp_directory_path() / "epoxy-test-models", section);
+    std::filesystem::path folder = std::filesystem::temp_directory_path() / "epoxy-test-models";
+    std::filesystem::create_directories(folder);
+    std::filesystem::path path = folder / ("whole_" + section + "_" + std::to_string(::getpid()) + ".lib");
+    std::ofstream file(path);
+    file << kit::section_text(kit::device_models(), section);
+    return path;
 }
 
 }

@@ -68,7 +68,7 @@ characterise::Setup inverter_setup()
     setup.header = kit::read_header(library);
     setup.cell = kit::read_cell(library, "sky130_fd_sc_hd__inv_2");
     setup.netlist = test::case_file("driver/sky130_fd_sc_hd__inv_2.spice");
-    setup.models = test::section_models("tt");
+    setup.models = test::cell_models("tt", setup.netlist);
     setup.ports = characterise::subckt_ports(setup.netlist, setup.cell.name);
     return setup;
 }

@@ -39,7 +39,7 @@ characterise::Setup inverter_setup(const std::string& corner = "tt_025C_1v80")
     setup.header = kit::read_header(library);
     setup.cell = kit::read_cell(library, "sky130_fd_sc_hd__inv_2");
     setup.netlist = test::case_file("driver/sky130_fd_sc_hd__inv_2.spice");
-    setup.models = test::section_models(setup.corner.process);
+    setup.models = test::cell_models(setup.corner.process, setup.netlist);
     setup.ports = characterise::subckt_ports(setup.netlist, setup.cell.name);
     return setup;
 }
@@ -206,27 +206,37 @@ TEST(Transient, WindowEndingBeforeTheCrossingFailsByName)
     fs::remove_all(folder);
 }
 
-TEST(Transient, SectionModelsGiveTheCombinedLibrarysValues)
+TEST(Transient, CellModelsGiveTheCombinedLibrarysValues)
 {
-    std::cout << "running two inv_2 edges on the tt section and on the combined library" << std::endl;
-    characterise::Setup section = inverter_setup();
-    characterise::Setup combined = section;
-    combined.models = kit::device_models();
-    characterise::Arc arc = characterise::combinational_arcs(section.cell).front();
-    auto runs = two_runs();
-    spice::Pool pool(2);
+    std::cout << "running two inv_2 edges on the trimmed section and on the combined library at tt, ss and ff"
+              << std::endl;
+    spice::Pool pool(3);
     fs::path folder = scratch("models");
-    auto cut = characterise::run_arc(pool, section, arc, runs, folder / "section");
-    auto whole = characterise::run_arc(pool, combined, arc, runs, folder / "combined");
+    for (const std::string& corner : {"tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"}) {
+        characterise::Setup trimmed = inverter_setup(corner);
+        characterise::Setup combined = trimmed;
+        combined.models = kit::device_models();
+        characterise::Arc arc = characterise::combinational_arcs(trimmed.cell).front();
+        // widen the windows so that the edges at ss end inside them
+        auto runs = two_runs();
+        for (characterise::Run& run : runs)
+            run.stop *= 3;
+        auto cut = characterise::run_arc(pool, trimmed, arc, runs, folder / (corner + "_trimmed"));
+        auto whole = characterise::run_arc(pool, combined, arc, runs, folder / (corner + "_combined"));
 
-    // the decks differ in their .lib line only
-    EXPECT_NE(spice::read_text(folder / "section" / "deck.sp").find(section.models.string()), std::string::npos);
-    EXPECT_NE(spice::read_text(folder / "combined" / "deck.sp").find(kit::device_models().string()), std::string::npos);
-    for (std::size_t k = 0; k < runs.size(); ++k) {
-        ASSERT_TRUE(cut[k].ok) << cut[k].reason;
-        ASSERT_TRUE(whole[k].ok) << whole[k].reason;
-        EXPECT_NEAR(cut[k].delay, whole[k].delay, 1e-3 * std::fabs(whole[k].delay)) << k;
-        EXPECT_NEAR(cut[k].slew, whole[k].slew, 1e-3 * whole[k].slew) << k;
+        // the decks differ in their .lib line only
+        EXPECT_NE(spice::read_text(folder / (corner + "_trimmed") / "deck.sp").find(trimmed.models.string()),
+                  std::string::npos);
+        EXPECT_NE(spice::read_text(folder / (corner + "_combined") / "deck.sp").find(kit::device_models().string()),
+                  std::string::npos);
+        for (std::size_t k = 0; k < runs.size(); ++k) {
+            ASSERT_TRUE(cut[k].ok) << corner << " " << cut[k].reason;
+            ASSERT_TRUE(whole[k].ok) << corner << " " << whole[k].reason;
+            std::cout << "  " << corner << " run " << k << ": delay " << cut[k].delay << " and " << whole[k].delay
+                      << " ns, slew " << cut[k].slew << " and " << whole[k].slew << " ns" << std::endl;
+            EXPECT_NEAR(cut[k].delay, whole[k].delay, 1e-3 * std::fabs(whole[k].delay)) << corner << " " << k;
+            EXPECT_NEAR(cut[k].slew, whole[k].slew, 1e-3 * whole[k].slew) << corner << " " << k;
+        }
     }
     fs::remove_all(folder);
 }
