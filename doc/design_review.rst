@@ -620,3 +620,99 @@ drivers written as ``driver::table_source`` writes them. The share is
        that no unseen point is checked.
      - DriverCorner.NameGivesProcessTemperatureAndVoltage, and the
        ``drivers`` step of ``tests/run``
+
+Findings on the plan for cheaper characterisation
+-------------------------------------------------
+
+Before the centre prediction of the refinement was kept, the plan that makes
+characterisation cheaper was given to a reviewer who had no part in it, with
+the request to break it with worked cases at the worst corner. The plan had
+four parts: decks that load one process section of the device models, a
+transient that stops once its output is past its last threshold, a delay
+triggered at the input ramp's own crossing time, and cell centres simulated
+only where the edge midpoints predict a miss. The reviewer replayed the
+refinement on the logged runs of all 18 arcs of the first build, ran about 30
+ngspice decks of its own, and ran a build of the plan on mux2i_1 and a21oi_2
+(both kits, all three corners, 36 arcs) with every skipped centre simulated
+afterwards. A share is a miss over the refinement tolerance (2.5% or 1 ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 34 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - The centre prediction fails where the picked side state changes
+     - hd ff_100C_1v95 mux2i_1 S to Y, cell at a 336 ps ramp and 0.913 fF:
+       the slowest combination switches between two states whose rise slews
+       differ by 19 ps while their delays differ by under 1 ps. The
+       rise_transition centre was predicted at 0.07 and missed by 1.82.
+     - A centre is also simulated when its four corners and four edge
+       midpoints did not all pick the same state and input edge, for either
+       output edge.
+     - Grid.CentreWhoseNeighboursPickedAnotherStateIsSimulated and
+       Grid.MixedLabelsWithoutAPointFail
+   * - C2
+     - The step cap follows the arc's slowest edge
+     - hdll ss_n40C_1v44 a21oi_2 B1 to Y: the window follows the slowest edge
+       at that load, so a 22 ps fall gets steps of up to 7.7 ps, and a centre
+       predicted at 0.49 misses by 1.12. hd ss mux2i_1 S: fall_transition
+       71.0 ps against 62.1 ps with a step of a thousandth of the window. For
+       inv_2 and nand2_4 the step error stays at or under 0.06.
+     - Not fixed. Each edge needs its own window before a21oi_2 and mux2i_1
+       are characterised, and the centre prediction must then be judged
+       again on them.
+     - ``epoxy:characterise:step_per_edge`` in ``signoff/pending``
+   * - C3
+     - The evidence for the prediction was taken on final grids only
+     - On the final grids every simulated centre passes by construction. On
+       every round's grid of the 18 arcs the prediction is off by up to 0.75
+       (hd ss inv_2 round 0, fall_transition, predicted 0.61, simulated
+       1.36). With the prediction in use, the 18 arcs end on the same grids
+       as before, and no skipped centre misses by more than 0.61.
+     - The threshold stays at half the tolerance, and the written tables are
+       compared with those of the first build on every grid.
+     - Grid.CentrePredictedJustPastItsShareIsSimulated, and the comparison
+       of the written tables in ``doc/ci.rst``
+   * - C4
+     - The cost estimate of the plan did not hold
+     - The prediction saves 17% of the transients, not 23%, because a
+       centre is simulated when any of its four tables predicts a miss, and
+       it adds a deck a round. The reviewer's run of the plan took 241
+       core-seconds in the NLDM decks, 2% inside a quarter of the first
+       build's whole run.
+     - The decks load only the files of the section that define the cell's
+       devices, with the parameter files (0.15 s a deck against 0.3 s). A
+       device that no file defines fails by name.
+     - Models.TrimmedSectionKeepsParametersAndUsedDevices,
+       Models.DeviceThatNoFileDefinesFails and
+       Transient.CellModelsGiveTheCombinedLibrarysValues (tt, ss and ff)
+   * - C5
+     - The early stop holds
+     - 13,632 measurements of 4,544 runs (nand2_4 B at all six corners, hd ff
+       and ss inv_2, hdll ss nand2_4 A) were the same to every printed digit
+       with and without the stop. Without ``delete all`` the second run of a
+       deck stops at once and every later measurement fails.
+     - None needed.
+     - Transient.StopEndsEarlyWithTheSameMeasurements and
+       Transient.StopBeforeTheInputThresholdKeepsTheDelay
+   * - C6
+     - The computed input crossing holds
+     - The crossing time and ngspice's own trigger on the input agree within
+       1 fs for rising and falling inputs at all three corners of both kits.
+       The kits' 50% thresholds cannot show a swapped edge.
+     - None needed.
+     - Transient.InputCrossingMatchesHand (40% and 30% thresholds)
+   * - C7
+     - The section file holds
+     - Ours against the combined library: the same to every printed digit at
+       tt, ss and ff in both kits (8,676 values). A file named by section
+       alone would be overwritten by a second library with the same section
+       name.
+     - The file is named by section and devices, and its first line names
+       the library it was cut from.
+     - Models.KitCellFileSaysHowItWasMade
