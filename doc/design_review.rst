@@ -686,7 +686,7 @@ afterwards. A share is a miss over the refinement tolerance (2.5% or 1 ps).
        core-seconds in the NLDM decks, 2% inside a quarter of the first
        build's whole run.
      - The decks load only the files of the section that define the cell's
-       devices, with the parameter files (0.15 s a deck against 0.3 s). A
+       devices, with the parameter files (0.08 s a deck against 0.3 s). A
        device that no file defines fails by name.
      - Models.TrimmedSectionKeepsParametersAndUsedDevices,
        Models.DeviceThatNoFileDefinesFails and

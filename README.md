@@ -53,7 +53,7 @@ The mission's cells are inv_2, nand2_4, a21oi_2, mux2i_1, ebufn_2 and dfrtp_1. B
 
 Units, thresholds, slew derate and `default_max_transition` are read from each kit's Liberty header at each corner, and the written Liberty carries them. The input is a straight ramp whose full swing takes the library slew times `slew_derate_from_library` over the slew threshold span, so that an hdll slew means what OpenSTA means by it. The delay runs from the ramp's own threshold crossing, whose time is known from the ramp, to the output's. The slew axis runs from 5 ps to the corner's `default_max_transition`, and the load axis from 0.5 fF to `max_capacitance`, the load at which the output slew reaches that transition.
 
-Each table is refined until bilinear interpolation agrees with ngspice within 2.5% or 1 ps at the midpoints of its intervals, up to 14 points an axis. Every midpoint of an interval along either axis is simulated. A cell's centre is simulated only where the misses at the midpoints of its four edges predict a miss of more than half that tolerance, because for a smooth table the centre misses by the sum of the mean misses along each axis. A table that reaches 14 points on an axis keeps the misses that remain, and `run` prints the largest. Each refinement round of an arc is one ngspice deck (two when centres are simulated) in its own folder under `build/runs/`, run with one thread. Every transient stops once the output is 1% of the supply past the last threshold it must cross, so the time after the edge costs nothing, and a window that ends before that point fails the run by name. The decks load one process section of the kit's combined device models, copied by `epoxy-seam` to `build/models/SECTION.lib`, because reading the combined library costs about 6 s a deck. At the end, `run` prints the decks, analyses, refinement trials and core-seconds of each kind of deck, with model loading apart.
+Each table is refined until bilinear interpolation agrees with ngspice within 2.5% or 1 ps at the midpoints of its intervals, up to 14 points an axis. Every midpoint of an interval along either axis is simulated. A cell's centre is simulated only where the misses at the midpoints of its four edges predict a miss of more than half that tolerance, because for a smooth table the centre misses by the sum of the mean misses along each axis. A table that reaches 14 points on an axis keeps the misses that remain, and `run` prints the largest. Each refinement round of an arc is one ngspice deck (two when centres are simulated) in its own folder under `build/runs/`, run with one thread. Every transient stops once the output is 1% of the supply past the last threshold it must cross, so the time after the edge costs nothing, and a window that ends before that point fails the run by name. The decks load one process section of the kit's combined device models, cut by `epoxy-seam` to the parameter files and the files that define the cell's own devices and written to `build/models/SECTION__DEVICES.lib`, because reading the combined library costs about 6 s a deck and the cut file about 0.08 s. At the end, `run` prints the decks, analyses, refinement trials and core-seconds of each kind of deck, with model loading apart.
 
 | folder | contents |
 |---|---|
