@@ -184,3 +184,150 @@ took 116 s. The spec benches and the fault are therefore past their budget
 rows, and the whole run sits 12 minutes inside the 60 minute limit. The other
 four cells will need the repair of the characterisation cost and a cheaper
 ``driver_solver`` bench before they are added.
+
+Cheaper characterisation
+------------------------
+
+Before the other four cells come in, the NLDM step was made about four and a
+half times cheaper a table, with the same grids and the same values. Four
+changes did it.
+
+.. list-table:: Changes to the NLDM decks
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Change
+     - What it does
+     - Tests
+   * - Model file of the cell
+     - ngspice spent about 6 core-seconds a deck reading the kit's combined
+       library, whichever one section a deck asked for. Each deck now names a
+       file that ``epoxy-seam`` cuts from that library: the lines of the
+       corner's process section, less every include whose files define only
+       devices that the cell does not use (bipolar transistors, diodes,
+       resistors, capacitors, and the corner files of the special, legacy and
+       RF devices). The cut file loads in about 0.08 core-seconds.
+     - Models.* and Transient.CellModelsGiveTheCombinedLibrarysValues (inv_2
+       at tt, ss and ff, two points, within 0.1%)
+   * - Early stop
+     - Each transient stops once its output is 1% of the supply past the
+       last threshold it must cross. The step cap is still the window over
+       300, so every time point before the stop is the one the whole window
+       gives, and the measurements are the same to every printed digit.
+     - Transient.StopEndsEarlyWithTheSameMeasurements and
+       Transient.WindowEndingBeforeTheCrossingFailsByName
+   * - Input crossing
+     - The delay starts at the time at which the ramp crosses the input
+       threshold, computed from the ramp, because at ff a light load's output
+       can pass its stop level before a slow input reaches its threshold.
+     - Transient.StopBeforeTheInputThresholdKeepsTheDelay and
+       Transient.InputCrossingMatchesHand
+   * - Centre prediction
+     - A cell's centre is simulated only where the misses at its four edge
+       midpoints predict a miss of more than half the refinement tolerance,
+       or where its corners and edge midpoints did not all pick the same side
+       state and input edge (``doc/design_review.rst``, findings C1 to C7).
+     - Grid.Centre* and Grid.MixedLabelsWithoutAPointFail
+
+At the end of each run, ``epoxy-seam run`` prints a line for the NLDM decks
+and one for the driver stage decks, with the decks, the analyses and the
+core-seconds, of which those spent loading models are given apart. The
+loading is measured once a model file by a deck that loads only that file,
+and each deck that names the file is counted at that cost. It then prints the
+refinement trials, the transients at points that the written tables left out.
+The core-seconds of a deck are the user and system time of its ngspice
+process.
+
+Side by side with commit ccf2632
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit ccf2632 and commit 4047089 (the code of this change) were built in
+two worktrees and run at the same time on 2026-12-23, each from empty build
+folders with ``taskset -c 0,1`` and ``taskset -c 2,3`` respectively, as
+``/usr/bin/time build/bin/epoxy-seam run -j 2``. Nothing else ran on the
+machine. Both wrote every table on the same grid, and no table value moved by
+more than 0.02% of itself, or of 1 ps where the value is smaller (a script
+outside the project compared the two sets of cell files). Extraction took 3.5 core-seconds in each, measured apart and
+taken off below.
+
+.. list-table:: The same NLDM step of both commits on 2 cores each
+   :header-rows: 1
+
+   * - Figure
+     - ccf2632
+     - 4047089
+   * - NLDM decks
+     - 91
+     - 146
+   * - NLDM transients
+     - 24,512
+     - 20,194
+   * - of them refinement trials
+     - 17,212
+     - 12,894
+   * - model loading a deck
+     - about 6 core-seconds
+     - 0.077 core-seconds
+   * - NLDM core-seconds (whole process less extraction and driver stages)
+     - 855.6
+     - 190.4
+   * - of them in ngspice's NLDM decks, loading apart
+     - not counted
+     - 185.3 (11.2 loading, 174.1 in analyses)
+   * - driver stage decks
+     - not built
+     - 24 decks, 19.4 core-seconds
+   * - characterisation, wall time
+     - 427 s
+     - 105 s (driver stages included)
+
+The NLDM step costs 4.49 times less than that of commit ccf2632 (855.6 against
+190.4 core-seconds), and the whole characterisation with its driver stages
+4.08 times less (855.6 against 209.8). The refinement trials fell by a
+quarter and the transients by a sixth. Most of the saving is the model
+loading (about 540 core-seconds) and the time after each output edge, which
+the whole windows spent at the same step as the edge.
+
+Projection for six cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The measured cost is 2.57 ngspice core-seconds a table (185.3 for 72 tables:
+12 a kit and corner, at six kit-corners). The six cells hold 67 tables a kit
+and corner in the kits' own libraries (inv_2 4, nand2_4 8, a21oi_2 12,
+mux2i_1 16, ebufn_2 12 and dfrtp_1 15), 402 in all, which at the same cost a
+table is 1,034 core-seconds, or about 8.6 minutes on 2 cores.
+
+That cost does not hold for every table, so the projection below weights
+each table by its side states and by its transistor count, against
+inv_2 and nand2_4 now. a21oi_2's B1 arc has three side states and each
+mux2i_1 arc two. dfrtp_1 has 28 transistors, and its nine constraint tables
+are taken on the kits' 3 by 3 grid with a 14-step bisection a point (126
+transients a table, against 280 a delay table now). The cost of a step grows
+more slowly than the transistor count (inv_2 with 4 and nand2_4 with 16
+differ by a factor of about 2.7 a transient), so this weighting errs on the
+high side.
+
+.. list-table:: Weighted tables a kit and corner (tables times side states times transistors)
+   :header-rows: 1
+
+   * - Cell
+     - Weight
+   * - inv_2
+     - 16
+   * - nand2_4
+     - 128
+   * - a21oi_2
+     - 240
+   * - mux2i_1
+     - 320
+   * - ebufn_2
+     - 144
+   * - dfrtp_1
+     - 281 (168 for its delay tables, 113 for its constraints)
+   * - all six
+     - 1,129, or 7.84 times inv_2 and nand2_4
+
+At 7.84 times 185.3 core-seconds, the six cells' NLDM step would take about
+1,450 core-seconds, or about 12 minutes on 2 cores, inside its budget of 14.
+The step cap of fast edges (``epoxy:characterise:step_per_edge``) must be
+mended before a21oi_2 and mux2i_1 are built, and that may cost more steps.

@@ -14,22 +14,21 @@
 #include "driver/measure.hpp"
 #include "driver/unseen.hpp"
 #include "kit/kit.hpp"
+#include "inverter_setup.hpp"
 #include "kit_library.hpp"
 #include "spice/deck.hpp"
 #include "spice/output.hpp"
 #include "spice/pool.hpp"
 
 using namespace epoxy;
+using test::inverter_setup;
 namespace fs = std::filesystem;
 
 namespace {
 
-// a folder of this process alone, since ctest runs the tests of this file side by side
 fs::path scratch(const std::string& name)
 {
-    fs::path folder = fs::temp_directory_path() / ("epoxy-driver-" + name + "-" + std::to_string(getpid()));
-    fs::remove_all(folder);
-    return folder;
+    return test::scratch_folder("driver", name);
 }
 
 // the toy stage of tests/cases/driver: one input, one output, both supplies
@@ -56,21 +55,6 @@ characterise::Arc toy_arc()
     arc.timing_sense = "negative_unate";
     arc.states = {{{}, true}};
     return arc;
-}
-
-// the extracted hd inv_2, copied into the cases so the test runs before extraction
-characterise::Setup inverter_setup()
-{
-    const liberty::Group& library = test::kit_library("sky130_fd_sc_hd", "tt_025C_1v80");
-    characterise::Setup setup;
-    setup.kit = &kit::kit("sky130_fd_sc_hd");
-    setup.corner = kit::corner("tt_025C_1v80");
-    setup.header = kit::read_header(library);
-    setup.cell = kit::read_cell(library, "sky130_fd_sc_hd__inv_2");
-    setup.netlist = test::case_file("driver/sky130_fd_sc_hd__inv_2.spice");
-    setup.models = test::cell_models("tt", setup.netlist);
-    setup.ports = characterise::subckt_ports(setup.netlist, setup.cell.name);
-    return setup;
 }
 
 double seconds_since(std::chrono::steady_clock::time_point start)

@@ -12,36 +12,21 @@
 #include "characterise/arc.hpp"
 #include "characterise/bench.hpp"
 #include "kit/models.hpp"
+#include "inverter_setup.hpp"
 #include "kit_library.hpp"
 #include "spice/deck.hpp"
 #include "spice/output.hpp"
 #include "spice/pool.hpp"
 
 using namespace epoxy;
+using test::inverter_setup;
 namespace fs = std::filesystem;
 
 namespace {
 
 fs::path scratch(const std::string& name)
 {
-    fs::path folder = fs::temp_directory_path() / ("epoxy-transient-" + name + "-" + std::to_string(getpid()));
-    fs::remove_all(folder);
-    return folder;
-}
-
-// the extracted hd inv_2, copied into the cases so the test runs before extraction
-characterise::Setup inverter_setup(const std::string& corner = "tt_025C_1v80")
-{
-    const liberty::Group& library = test::kit_library("sky130_fd_sc_hd", corner);
-    characterise::Setup setup;
-    setup.kit = &kit::kit("sky130_fd_sc_hd");
-    setup.corner = kit::corner(corner);
-    setup.header = kit::read_header(library);
-    setup.cell = kit::read_cell(library, "sky130_fd_sc_hd__inv_2");
-    setup.netlist = test::case_file("driver/sky130_fd_sc_hd__inv_2.spice");
-    setup.models = test::cell_models(setup.corner.process, setup.netlist);
-    setup.ports = characterise::subckt_ports(setup.netlist, setup.cell.name);
-    return setup;
+    return test::scratch_folder("transient", name);
 }
 
 // a fast edge at a light load and a slow one at a heavy load, both inputs rising, with
