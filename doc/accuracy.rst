@@ -52,6 +52,15 @@ Against the kit's tables
      - 1252
      - 4.25%
 
+The cheaper characterisation of ``doc/ci.rst`` left these figures as they
+were. The CI run of commit f2f2ae4 on a clean clone (``.ci/run`` on 2 cores,
+2026-12-23) gave every kit and corner above the same number of entries and the
+same median error to two decimals, and every signed median of the table below
+to one decimal. Its arcs check passed at every written cell and corner (45
+items for sky130_fd_sc_hd and 63 for sky130_fd_sc_hdll). The medians of that
+run were taken from the same reference csv files by a script outside the
+project.
+
 The median hides a pattern that the tables show when split by kind. The
 signed medians below are from the same run.
 

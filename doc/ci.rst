@@ -189,8 +189,8 @@ Cheaper characterisation
 ------------------------
 
 Before the other four cells come in, the NLDM step was made about four and a
-half times cheaper a table, with the same grids and the same values. Four
-changes did it.
+half times cheaper a table. The tables keep their grids, and their values
+move by at most 0.02%. Four changes did it.
 
 .. list-table:: Changes to the NLDM decks
    :header-rows: 1
@@ -247,8 +247,10 @@ folders with ``taskset -c 0,1`` and ``taskset -c 2,3`` respectively, as
 ``/usr/bin/time build/bin/epoxy-seam run -j 2``. Nothing else ran on the
 machine. Both wrote every table on the same grid, and no table value moved by
 more than 0.02% of itself, or of 1 ps where the value is smaller (a script
-outside the project compared the two sets of cell files). Extraction took 3.5 core-seconds in each, measured apart and
-taken off below.
+outside the project compared the two sets of cell files). Extraction took
+3.5 core-seconds in each, measured apart and taken off below. Commit ccf2632
+prints no refinement trials, so its figure is its transients less those of
+the written tables, less the load sweeps and the capacitance runs.
 
 .. list-table:: The same NLDM step of both commits on 2 cores each
    :header-rows: 1
@@ -331,3 +333,45 @@ At 7.84 times 185.3 core-seconds, the six cells' NLDM step would take about
 1,450 core-seconds, or about 12 minutes on 2 cores, inside its budget of 14.
 The step cap of fast edges (``epoxy:characterise:step_per_edge``) must be
 mended before a21oi_2 and mux2i_1 are built, and that may cost more steps.
+
+CI with the cheaper characterisation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit f2f2ae4 on a clean clone (``CI=true taskset -c 0,1 bash
+.ci/run``, 2026-12-23, empty ccache, no apt installs) passed in 1,691 s, with
+both configurations SIGNOFF OPEN and the same cells written as before.
+
+.. list-table:: Step times of the run of commit f2f2ae4 on 2 cores
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Budget on 2 cores
+   * - apt and build (ccache cold)
+     - 156 s
+     - 6 min
+   * - unit tests (282 tests)
+     - 35 s
+     - 1 min
+   * - extraction, NLDM library and driver stages (20,524 analyses in 170
+       decks)
+     - 105 s
+     - 1 min, 14 min and 2 min
+   * - stages at ss_n40C_1v60 and the kit comparison
+     - 4 s
+     - none
+   * - own checks
+     - 12 s
+     - 2 min
+   * - ``signoff run`` on both configurations, with two faults
+     - 1,379 s
+     - 8 min and 10 min for the faults
+   * - total
+     - 1,691 s
+     - 50 min
+
+In that run the NLDM decks took 178.3 core-seconds (10.6 of them loading
+models) and the driver stage decks 19.7. The signoff step is now most of the
+run: its spec rows took 570 s for sky130_fd_sc_hd and 702 s for
+sky130_fd_sc_hdll, and they stay past their budget rows, as before. The
+``driver_solver`` bench has not been made cheaper.
