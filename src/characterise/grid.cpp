@@ -79,29 +79,33 @@ std::vector<Point> probe_points(const std::vector<double>& index1, const std::ve
     return points;
 }
 
-double predicted_centre_miss(const std::vector<double>& index1, const std::vector<double>& index2,
-                             const Samples& samples, std::size_t i, std::size_t j)
+namespace {
+
+double centre_miss_on(const Table& grid, const Samples& samples, std::size_t i, std::size_t j)
 {
-    Table grid = table_from(index1, index2, samples);
     auto miss = [&](double x, double y) { return grid.interpolate(x, y) - sample(samples, x, y); };
-    double x = midpoint(index1, i), y = midpoint(index2, j);
-    double along1 = 0.5 * (miss(x, index2[j]) + miss(x, index2[j + 1]));
-    double along2 = 0.5 * (miss(index1[i], y) + miss(index1[i + 1], y));
+    double x = midpoint(grid.index1, i), y = midpoint(grid.index2, j);
+    double along1 = 0.5 * (miss(x, grid.index2[j]) + miss(x, grid.index2[j + 1]));
+    double along2 = 0.5 * (miss(grid.index1[i], y) + miss(grid.index1[i + 1], y));
     return along1 + along2;
 }
-
-namespace {
 
 // the predicted centre miss over its tolerance, taken at the value the prediction implies
 double predicted_share(const std::vector<double>& index1, const std::vector<double>& index2, const Samples& samples,
                        const Tolerance& tolerance, std::size_t i, std::size_t j)
 {
     Table grid = table_from(index1, index2, samples);
-    double miss = predicted_centre_miss(index1, index2, samples, i, j);
+    double miss = centre_miss_on(grid, samples, i, j);
     double value = grid.interpolate(midpoint(index1, i), midpoint(index2, j)) - miss;
     return std::fabs(miss) / tolerance.allowed(value);
 }
 
+}
+
+double predicted_centre_miss(const std::vector<double>& index1, const std::vector<double>& index2,
+                             const Samples& samples, std::size_t i, std::size_t j)
+{
+    return centre_miss_on(table_from(index1, index2, samples), samples, i, j);
 }
 
 std::vector<Point> centres_to_simulate(const std::vector<double>& index1, const std::vector<double>& index2,
