@@ -63,4 +63,13 @@ for cell in "${cells[@]}"; do
         exit 1
     fi
 done
+
+# write sa, sb and sd from the layout
+python=${PYTHON_EXE:-python3}
+for cell in "${cells[@]}"; do
+    if ! "$python" "$(dirname "$0")/../klayout/lod.py" "$gds" "$cell" "$out/$cell.spice"; then
+        echo "extract.sh: no length of diffusion for $cell" >&2
+        exit 1
+    fi
+done
 rm -rf "$work"

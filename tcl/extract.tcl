@@ -104,6 +104,30 @@ proc reorder_ports {cell source target schematic_ports} {
     return "ports [llength $ordered] devices $devices capacitors $capacitors"
 }
 
+# have ext2spice write each device's position
+proc add_positions {path} {
+    # ext2spice writes x= and y= (a gate corner, in um) only for devices whose
+    # parameters line maps x and y, which the kit's tech file leaves out
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines {}
+    set mapped 0
+    foreach line [split $text "\n"] {
+        if {[regexp {^parameters\s} $line]} {
+            append line " x=x y=y"
+            incr mapped
+        }
+        lappend lines $line
+    }
+    if {$mapped == 0} {
+        fail "$path has no parameters line to map positions in"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines "\n"]
+    close $channel
+}
+
 proc main {} {
     set gds [require EPOXY_GDS]
     set schematic [require EPOXY_SCHEMATIC]
@@ -146,6 +170,7 @@ proc main {} {
         select top cell
         promote_labels $schematic_ports
         extract all
+        add_positions [file join $work $cell.ext]
         set target [file join $out $cell.spice]
         file delete $target
         set source [file join $work $cell.spice]

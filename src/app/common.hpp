@@ -95,6 +95,7 @@ int solve_command(const Context& context);
 int bench_linear_command(const Context& context);
 int bench_drivers_command(const Context& context);
 int check_spef_command(const Context& context);
+int check_lod_command(const Context& context);
 int check_drivers_command(const Context& context);
 int compare_kit_drivers_command(const Context& context);
 int bench_ladder_command(const Context& context);

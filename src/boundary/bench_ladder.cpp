@@ -21,10 +21,12 @@
 #include "liberty/group.hpp"
 #include "spice/deck.hpp"
 #include "spice/output.hpp"
+#include "spice/shell.hpp"
 #include "spice/pool.hpp"
 #include "wire/route.hpp"
 
 namespace fs = std::filesystem;
+using epoxy::spice::shell_quoted;
 
 namespace epoxy::boundary {
 
@@ -53,12 +55,6 @@ std::string last_line(const std::string& text)
     return last;
 }
 
-std::string quoted(const fs::path& path)
-{
-    if (path.string().find('\'') != std::string::npos)
-        throw std::runtime_error("path " + path.string() + " holds a quote");
-    return "'" + path.string() + "'";
-}
 
 // the one load of each net of a SPEF network
 std::map<std::string, std::string> spef_receivers(const wire::Spef& spef)
@@ -180,10 +176,12 @@ wire::Spef write_route_spef(const fs::path& binary, const fs::path& root, const 
     fs::remove(spef);
 
     // run the installed binary
-    const std::string command = quoted(binary) + " spef " + quoted(fs::absolute(route_file)) + " --segment L --segments "
-                                + std::to_string(segments) + " -o " + quoted(fs::absolute(spef));
-    const int status = std::system(("cd " + quoted(root) + " && " + command + " > " + quoted(fs::absolute(log))
-                                    + " 2>&1").c_str());
+    const std::string command = shell_quoted(binary.string()) + " spef " +
+                                shell_quoted(fs::absolute(route_file).string()) + " --segment L --segments " +
+                                std::to_string(segments) + " -o " + shell_quoted(fs::absolute(spef).string());
+    const int status = std::system(("cd " + shell_quoted(root.string()) + " && " + command + " > " +
+                                    shell_quoted(fs::absolute(log).string()) + " 2>&1")
+                                       .c_str());
     std::string said = fs::exists(log) ? last_line(spice::read_text(log)) : "";
     if (status != 0) {
         const int code = WIFEXITED(status) ? WEXITSTATUS(status) : status;

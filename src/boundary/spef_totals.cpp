@@ -11,8 +11,11 @@
 #include <sstream>
 
 #include "spice/deck.hpp"
+#include "spice/shell.hpp"
 
 namespace fs = std::filesystem;
+using epoxy::spice::on_path;
+using epoxy::spice::shell_quoted;
 
 namespace epoxy::boundary {
 namespace {
@@ -244,30 +247,6 @@ StaReport Parser::parse()
         fail_at_end("no capacitance unit from report_units");
     report.farads_per_unit = *farads_per_unit_;
     return report;
-}
-
-std::string shell_quoted(const std::string& text)
-{
-    if (text.find('\'') != std::string::npos)
-        throw std::runtime_error("cannot quote " + text + " for the shell");
-    return "'" + text + "'";
-}
-
-bool on_path(const std::string& tool)
-{
-    const char* path = std::getenv("PATH");
-    if (!path)
-        return false;
-    std::istringstream folders(path);
-    std::string folder;
-    while (std::getline(folders, folder, ':')) {
-        std::error_code error;
-        const fs::path candidate = fs::path(folder.empty() ? "." : folder) / tool;
-        if (fs::is_regular_file(candidate, error) &&
-            (fs::status(candidate, error).permissions() & fs::perms::others_exec) != fs::perms::none)
-            return true;
-    }
-    return false;
 }
 
 std::string last_lines(const std::string& text, int count)
