@@ -2,21 +2,23 @@ Accuracy
 ========
 
 Every table in the written libraries comes from the project's own ngspice
-runs of the cells that Magic extracted from each kit's GDS. ``signoff run``
-judges the tables twice. Its arcs check simulates the extracted netlist again
-at points off the grid, and its reference check compares each table entry with
-the kit's own Liberty. A cell whose tables miss the kit by more than the
-specification's bound is left out of the written library and listed in
-``signoff/pending`` with its measured error.
+runs of the cells that Magic extracted from each kit's GDS, with each
+transistor's length of diffusion (``sa``, ``sb`` and ``sd``) taken from the same
+layout. ``signoff run`` judges the tables twice. Its arcs check simulates the
+extracted netlist again at points off the grid, and its reference check
+compares each table entry with the kit's own Liberty. A cell whose tables miss
+the kit by more than the specification's bound is left out of the written
+library and listed in ``signoff/pending`` with its measured error.
 
-The figures below come from the CI run of commit 2a6d2f5 on a clean clone
-(``.ci/run`` on 2 cores, 2026-12-22). They are the medians of the reference
-csv files that ``signoff run signoff/hd.toml`` and ``signoff run
-signoff/hdll.toml`` write under ``build/signoff/NAME/models/``. The error is
-our value over the kit's value, minus one.
+The error is our value over the kit's value, minus one. The medians are taken
+from the reference csv files that ``signoff`` writes under
+``build/signoff/NAME/models/``, by a script outside the project.
 
 Against the kit's tables
 ------------------------
+
+The figures below come from the CI run of commit CIRUN on a clean clone
+(``.ci/run``, 2026-12-23).
 
 .. list-table:: Kit median error of the written libraries
    :header-rows: 1
@@ -29,105 +31,309 @@ Against the kit's tables
    * - sky130_fd_sc_hd
      - tt_025C_1v80
      - inv_2, nand2_4
-     - 1924
-     - 4.19%
+     - 1824
+     - 4.55%
+   * - sky130_fd_sc_hd
+     - ss_n40C_1v44
+     - inv_2
+     - 624
+     - 9.49%
    * - sky130_fd_sc_hd
      - ff_100C_1v95
      - nand2_4
      - 1288
-     - 9.03%
+     - 9.36%
    * - sky130_fd_sc_hdll
      - tt_025C_1v80
      - inv_2, nand2_4
-     - 1884
-     - 4.97%
+     - 1784
+     - 5.10%
    * - sky130_fd_sc_hdll
      - ss_n40C_1v44
-     - nand2_4
-     - 1040
-     - 6.02%
+     - inv_2, nand2_4
+     - 1768
+     - 6.52%
    * - sky130_fd_sc_hdll
      - ff_100C_1v95
      - nand2_4
      - 1252
-     - 4.25%
+     - 4.20%
 
-The cheaper characterisation of ``doc/ci.rst`` left these figures as they
-were. The CI run of commit f2f2ae4 on a clean clone (``.ci/run`` on 2 cores,
-2026-12-23) gave every kit and corner above the same number of entries and the
-same median error to two decimals, and every signed median of the table below
-to one decimal. Its arcs check passed at every written cell and corner (45
-items for sky130_fd_sc_hd and 63 for sky130_fd_sc_hdll). The medians of that
-run were taken from the same reference csv files by a script outside the
-project.
+Length of diffusion
+-------------------
 
-The median hides a pattern that the tables show when split by kind. The
-signed medians below are from the same run.
+Magic's netlists carried no ``sa``, ``sb`` or ``sd`` before commit 9735e72, so
+the stress terms of the kit's BSIM4 models were never applied, and
+single-finger devices missed the kit's tables most. The table below gives
+every first cell-corner without and with the values that the extraction now
+writes, including the cell-corners that the written libraries leave out. Each
+row comes from ``epoxy-seam run -j 6`` followed by ``signoff run
+--only reference,arcs`` on a copy of each configuration that lists inv_2 and
+nand2_4 at all three corners with every characterised cell in the library,
+2026-12-23. The rows without the values were made at commit 7ccc4f2 and the
+rows with them at commit 9735e72, each in a clean work tree. The arcs check
+passed 81 of 81 items in each kit in both runs, so fresh ngspice runs agree
+with every table of both builds. Median is the median of the absolute error,
+and the other columns are signed medians by table.
 
-.. list-table:: Signed median error by table
+.. list-table:: Error against the kit's tables without and with sa, sb and sd
    :header-rows: 1
+   :widths: 16 10 10 8 8 10 10 14 14
 
    * - Kit and corner
      - Cell
+     - sa, sb, sd
+     - Entries
+     - Median
      - cell_rise
      - cell_fall
      - rise_transition
      - fall_transition
    * - hd tt_025C_1v80
      - inv_2
+     - without
+     - 728
+     - 6.7%
      - +16.1%
      - 0.0%
      - +9.3%
      - +2.9%
    * - hd tt_025C_1v80
+     - inv_2
+     - with
+     - 672
+     - 5.9%
+     - +6.5%
+     - +7.6%
+     - +7.0%
+     - +3.8%
+   * - hd tt_025C_1v80
      - nand2_4
+     - without
+     - 1196
+     - 3.3%
      - -0.7%
      - +0.7%
      - -2.6%
      - -5.2%
+   * - hd tt_025C_1v80
+     - nand2_4
+     - with
+     - 1152
+     - 3.7%
+     - -1.5%
+     - +1.7%
+     - -3.1%
+     - -5.1%
+   * - hd ss_n40C_1v44
+     - inv_2
+     - without
+     - 728
+     - 10.6%
+     - +9.4%
+     - -17.2%
+     - +10.2%
+     - -4.4%
+   * - hd ss_n40C_1v44
+     - inv_2
+     - with
+     - 624
+     - 9.5%
+     - -5.2%
+     - -12.1%
+     - -9.8%
+     - -3.7%
+   * - hd ss_n40C_1v44
+     - nand2_4
+     - without
+     - 1092
+     - 15.7%
+     - -8.4%
+     - -18.4%
+     - -16.6%
+     - -18.2%
+   * - hd ss_n40C_1v44
+     - nand2_4
+     - with
+     - 1144
+     - 15.6%
+     - -9.2%
+     - -17.2%
+     - -17.4%
+     - -17.7%
+   * - hd ff_100C_1v95
+     - inv_2
+     - without
+     - 728
+     - 18.3%
+     - +27.4%
+     - +10.9%
+     - +28.2%
+     - +1.1%
+   * - hd ff_100C_1v95
+     - inv_2
+     - with
+     - 728
+     - 16.6%
+     - +20.3%
+     - +14.0%
+     - +24.4%
+     - +2.3%
    * - hd ff_100C_1v95
      - nand2_4
+     - without
+     - 1288
+     - 9.0%
      - +10.0%
      - +7.7%
      - +12.2%
      - -5.1%
+   * - hd ff_100C_1v95
+     - nand2_4
+     - with
+     - 1288
+     - 9.4%
+     - +9.6%
+     - +8.7%
+     - +12.1%
+     - -4.5%
    * - hdll tt_025C_1v80
      - inv_2
+     - without
+     - 728
+     - 4.8%
      - +14.8%
      - -0.2%
      - +7.6%
      - +1.4%
    * - hdll tt_025C_1v80
+     - inv_2
+     - with
+     - 728
+     - 4.6%
+     - +5.7%
+     - +6.4%
+     - +5.1%
+     - +2.6%
+   * - hdll tt_025C_1v80
      - nand2_4
+     - without
+     - 1156
+     - 5.1%
      - -1.5%
      - -1.0%
      - -6.5%
      - -7.7%
+   * - hdll tt_025C_1v80
+     - nand2_4
+     - with
+     - 1056
+     - 5.7%
+     - -2.2%
+     - -0.9%
+     - -7.1%
+     - -8.6%
+   * - hdll ss_n40C_1v44
+     - inv_2
+     - without
+     - 624
+     - 17.8%
+     - +16.3%
+     - -16.6%
+     - +26.2%
+     - -10.6%
+   * - hdll ss_n40C_1v44
+     - inv_2
+     - with
+     - 676
+     - 2.5%
+     - +1.8%
+     - -12.5%
+     - +1.9%
+     - -8.7%
    * - hdll ss_n40C_1v44
      - nand2_4
+     - without
+     - 1040
+     - 6.0%
      - -2.1%
      - -19.0%
      - -4.6%
      - -20.9%
+   * - hdll ss_n40C_1v44
+     - nand2_4
+     - with
+     - 1092
+     - 7.2%
+     - -3.1%
+     - -17.8%
+     - -6.1%
+     - -20.0%
+   * - hdll ff_100C_1v95
+     - inv_2
+     - without
+     - 728
+     - 13.7%
+     - +21.4%
+     - +10.9%
+     - +13.3%
+     - -0.4%
+   * - hdll ff_100C_1v95
+     - inv_2
+     - with
+     - 672
+     - 10.9%
+     - +14.1%
+     - +14.4%
+     - +11.4%
+     - +0.7%
    * - hdll ff_100C_1v95
      - nand2_4
+     - without
+     - 1252
+     - 4.3%
      - +3.1%
      - +6.8%
      - -0.9%
      - -6.5%
+   * - hdll ff_100C_1v95
+     - nand2_4
+     - with
+     - 1252
+     - 4.2%
+     - +2.4%
+     - +7.6%
+     - -1.3%
+     - -6.1%
 
-Note that inv_2's rise is about 15% slower than the kit's in both kits at tt,
-while nand2_4, whose pull-up uses the same sky130_fd_pr__pfet_01v8_hvt
-devices of the same size, agrees within 2%. At ss our falls are about 20%
-faster than the kit's, and at ff our delays are slower. Fresh ngspice runs of
-the same netlists agree with our tables (the arcs check passes at every
-written cell and corner), so the difference lies between our decks and the
-conditions of the kit's own characterisation, not in table fitting.
 
-A probe on 2026-12-22 looked for the cause on sky130_fd_sc_hd__inv_2 at four
-interior points of the kit's tables at each corner, both edges (97 ngspice
-runs, with scripts outside the project). Copies of our decks gave our table
-values within 0.6 ps. Changing one choice at a time gave these results.
+The kits' device models give the nfet a negative ``ku0``, so an nfet finger
+near the end of its diffusion becomes slower, while a pfet finger there becomes
+faster. Single-finger inv_2 therefore rises faster and falls slower than
+before. Its cell_rise came about 9 points nearer the kit at tt in both kits, while
+its cell_fall moved from 0.0% to +7.6% (hd) and from -0.2% to +6.4% (hdll).
+nand2_4, whose eight fingers a row share one diffusion, moved by less than 2
+points in every table and corner.
+
+Two cell-corners returned to the library: hd inv_2 at ss_n40C_1v44 (10.6% to
+9.5%) and hdll inv_2 at ss_n40C_1v44 (17.8% to 2.5%). With inv_2 back,
+sky130_fd_sc_hd has a library at ss_n40C_1v44 again. The values do not
+explain the rest of the miss. At ss our cell_fall stays 12 to 18% below the
+kit's, and at ff every inv_2 table stays above the kit's.
+
+The values are checked apart from the code that writes them.
+``epoxy-seam check-lod`` walks Magic's own tiles outward from each gate, on
+every 5 nm row across the gate's width, averages the rows as BSIM4 does, and
+compares ``sa``, ``sb`` and ``sd`` with the netlist within 1 nm. In the same
+run all 164 devices of the six mission cells in both kits agreed, among them
+hd dfrtp_1 X9, whose diffusion falls into three strips (``sa`` 0.7071 and
+``sb`` 0.6136, where its middle row alone would give 3.33 and 2.98).
+
+A probe on 2026-12-22, before the values were written, looked for other
+causes on sky130_fd_sc_hd__inv_2 at four interior points of the kit's tables
+at each corner, both edges (97 ngspice runs, with scripts outside the
+project). Copies of our decks gave our table values within 0.6 ps. Changing
+one choice at a time gave these results.
 
 * The kit's schematic netlist in place of the extracted one made both edges
   2 to 13 ps faster. That brings the rises nearer the kit's values but moves
@@ -144,19 +350,19 @@ values within 0.6 ps. Changing one choice at a time gave these results.
   Neither set of models gives the kit's tables at every corner.
 
 At ss_n40C_1v44 with a 0.63 ns input slew and 4.5 fF, our fall transition
-equals the kit's (99.0 ps) while our delay is 66 ps shorter, which points to a
-different switching threshold in the devices, not a different drive. The kit's
-tables therefore look to have been made with device models other than the ones
-installed here. The project keeps the combined models, because they are the
-models that ``signoff`` simulates, and leaves each missing cell-corner out.
+equalled the kit's (99.0 ps) while our delay was 66 ps shorter, which points
+to a different switching threshold in the devices, not a different drive. The
+kit's tables therefore look to have been made with device models other than
+the ones installed here. The project keeps the combined models, because they
+are the models that ``signoff`` simulates, and leaves each missing cell-corner
+out.
 
 Cells and corners left out
 --------------------------
 
-These cell-corners missed the 10% bound in the signoff runs made before they
-were left out (``signoff run`` on both configurations, 2026-12-22, with every
-characterised cell in the library). They are listed by name in
-``signoff/pending`` and are not in the written libraries.
+These cell-corners miss the 10% bound in the runs with the length of
+diffusion above. They are listed by name in ``signoff/pending`` and are not in
+the written libraries.
 
 .. list-table::
    :header-rows: 1
@@ -166,28 +372,17 @@ characterised cell in the library). They are listed by name in
      - Corner
      - Median error
    * - sky130_fd_sc_hd
-     - inv_2
-     - ss_n40C_1v44
-     - 10.6%
-   * - sky130_fd_sc_hd
      - nand2_4
      - ss_n40C_1v44
-     - 15.7%
+     - 15.6%
    * - sky130_fd_sc_hd
      - inv_2
      - ff_100C_1v95
-     - 18.3%
-   * - sky130_fd_sc_hdll
-     - inv_2
-     - ss_n40C_1v44
-     - 17.8%
+     - 16.6%
    * - sky130_fd_sc_hdll
      - inv_2
      - ff_100C_1v95
-     - 13.7%
-
-With both cells out at ss_n40C_1v44, sky130_fd_sc_hd has no library at that
-corner.
+     - 10.9%
 
 Against fresh simulation
 ------------------------

@@ -10,8 +10,9 @@ exists.
 
 The CI run is ``.ci/run``, which calls ``tests/run``. It builds the project,
 runs the unit tests, characterises inv_2 and nand2_4 of both kits at
-tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, runs the own checks of pin
-capacitance and max_capacitance, and then runs ``signoff run`` on
+tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, runs the own checks (pin
+capacitance, max_capacitance, SPEF totals, driver stages and length of
+diffusion), and then runs ``signoff run`` on
 ``signoff/hd.toml`` and ``signoff/hdll.toml``. Unit tests are named as
 GoogleTest names them (``Suite.Test``).
 
@@ -364,10 +365,13 @@ These were found by ``signoff`` runs on the first libraries, not by a review.
        was now judged at that corner. The pending row then had nothing failing
        under it and failed the CI run, although sky130_fd_sc_hd still has no
        library at ss_n40C_1v44.
-     - The corner stands on a row of the project's own,
-       ``epoxy:corner:hd/ss_n40C_1v44``, whose reason starts with ``tool:``,
-       and the library writer leaves the corner out by that row as well.
-     - Pending.CornerRowLeavesTheWholeCornerOut and the CI run
+     - The corner stood on a row of the project's own,
+       ``epoxy:corner:hd/ss_n40C_1v44``, whose reason started with ``tool:``,
+       and the library writer left the corner out by that row as well. The
+       row went once inv_2 returned to that corner with the length of
+       diffusion (``doc/accuracy.rst``), and the writer still reads such a
+       row.
+     - Pending.CornerRowLeavesTheWholeCornerOut
 
 Findings on the changed plan
 ----------------------------
@@ -716,3 +720,83 @@ afterwards. A share is a miss over the refinement tolerance (2.5% or 1 ps).
      - The file is named by section and devices, and its first line names
        the library it was cut from.
      - Models.KitCellFileSaysHowItWasMade
+
+Findings on the plan for the length of diffusion
+------------------------------------------------
+
+Before the extraction wrote ``sa``, ``sb`` and ``sd``, the plan was given to a
+reviewer who had no part in it, with the request to break it with worked cases
+at the worst corner. The plan had five parts: positions written by Magic's
+``ext2spice``, the gate under each position found in the GDS by KLayout, ``sa``
+and ``sb`` by BSIM4's definitions with its rule for an irregular diffusion,
+``sd`` as the spacing to the nearest gate, and all values in micrometres. The
+reviewer extracted nine cells of each kit with the plan's Magic edit, scanned
+every cell of both kits in KLayout for awkward geometry, read the BSIM4 code of
+ngspice, and ran its own ngspice decks, one point a cell, corner and edge, and
+the A arc over the kit's 7 by 7 grid with and without the new values. It found
+no fault that gives a wrong value without failing. D4 was found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 34 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - No test or hand check reached the rule for a diffusion that is not a
+       rectangle
+     - 22 devices of ebufn_2 and dfrtp_1 in both kits sit on such diffusion.
+       hd dfrtp_1 X9 (w=0.64) has three strips, and BSIM4's rule gives
+       sa=0.7071 and sb=0.6136. Its middle line gives 3.33 and 2.98, the
+       nearest edge 0.25 and 0.27, and a plain mean of the strips 2.110 and
+       1.794. On rectangles, as in the toy layout and inv_2, all four readings
+       agree.
+     - The toy layout gains a diffusion in three strips with its value worked
+       by hand and a finger that reaches through two gates. ``check-lod``
+       walks Magic's tiles outward from the gate on every 5 nm row across its
+       width and averages the rows by BSIM4's rule in its own code, for every
+       device of the six cells in both kits. The distance is the first
+       diffusion edge met along the row.
+     - Lod.test_hand_measured_values (X5 to X8),
+       LodCheck.StripsAreAveragedAsBsim4Does, and ``check-lod`` in
+       ``tests/run`` (164 devices, hd dfrtp_1 X9 at 0.7071 and 0.6136)
+   * - D2
+     - The plan expected no direction of change and gave no rule for a cell
+       in the library that fails afterwards
+     - The nfet's bins have ku0 below zero, so every nfet finger near a
+       diffusion end gets slower while the pfet fingers get faster. The
+       reviewer's grid moved inv_2's cell_fall signed median from -1.4% to
+       +4.1% at hd tt, and nand2_4's median error rose at 4 of its 6
+       cell-corners, at hd ff from 7.15% to 7.77%, where nand2_4 was the only
+       cell.
+     - The expected signs are written in ``doc/accuracy.rst``. A cell-corner
+       that misses after the change leaves the library with its new error, by
+       the rule of B2, and a corner whose last cell leaves loses its ``lib``.
+       No cell in the library missed after the change (hd ff nand2_4 went
+       from 9.0% to 9.4%).
+     - ``doc/accuracy.rst``, section Length of diffusion, and the CI run, whose
+       reference check passes at every corner of both kits
+   * - D3
+     - The hdll pull-up pfet sits on a length bin edge of the models
+     - hdll's pfet_01v8_hvt has l=0.18, where the bins meet and saref jumps
+       from 1.1 to 1.25 um. With sa=0.27 and sb=0.74 its current at tt rises
+       by 10.3% under ``ngbehavior=hsa`` and by 9.5% without it, and hdll inv_2's
+       rise at ss shortens by 13.2% and 10.9%.
+     - None needed beyond B1. Every deck of the project and of ``signoff``
+       runs with ``ngbehavior=hsa``, so the tables and the arcs check pick
+       the same bin.
+     - B1, and the CI run, where the arcs check passes at every written
+       hdll cell and corner
+   * - D4
+     - Magic's first chunk selection of a session reports a box of no paint
+     - In the first version of the walk, the first device of each Magic
+       session (hd inv_2 X0 and hdll inv_2 X0, both pfets) took a chunk of
+       the nfet gate type, which has no paint there, and Magic reported a box
+       at the origin larger than the probe. The walk took it for the gate and
+       failed both devices.
+     - A gate is taken only when its rectangle holds the probe square.
+     - ``check-lod`` in ``tests/run``, which passes at the first device of
+       each kit

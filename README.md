@@ -2,7 +2,7 @@
 
 epoxy-seam signs off the nets at a macro's boundary for crosstalk and noise. For each boundary pin it is meant to show how far OpenSTA's static view, which grounds coupling capacitors, lies from a coupled transistor-level run, and how much coupled noise the integrator's first gate can take. It works on the twin libraries sky130_fd_sc_hd and sky130_fd_sc_hdll, and every number comes from its own ngspice runs.
 
-This release builds the foundation and the wire side. It extracts kit cells from the kits' GDS with Magic, characterises their delay and slew tables and pin capacitance in ngspice, and writes Liberty that `signoff` judges against fresh simulations and against the kits' own tables. It writes a route of two or three coupled lines as SPEF, reads SPEF in every unit that IEEE 1481 allows, and runs its own transient solver on the SPEF's network, which `signoff` holds to ngspice on the same network. Each cell's output stage is measured as a CCS noise driver table (`ccsn_first_stage`), checked against the extracted cell at a point off the grid, and written into the Liberty; the solver drives the routes with these tables, and `signoff` holds it to ngspice with the same tables and the route's ladder to a 400-section line. The transistor-level boundary views, noise tables and the verdict are not built yet. `signoff/pending` lists every part of the mission that is still open.
+This release builds the foundation and the wire side. It extracts kit cells from the kits' GDS with Magic, writes each transistor's length of diffusion (`sa`, `sb` and `sd`) from the same layout, characterises their delay and slew tables and pin capacitance in ngspice, and writes Liberty that `signoff` judges against fresh simulations and against the kits' own tables. It writes a route of two or three coupled lines as SPEF, reads SPEF in every unit that IEEE 1481 allows, and runs its own transient solver on the SPEF's network, which `signoff` holds to ngspice on the same network. Each cell's output stage is measured as a CCS noise driver table (`ccsn_first_stage`), checked against the extracted cell at a point off the grid, and written into the Liberty; the solver drives the routes with these tables, and `signoff` holds it to ngspice with the same tables and the route's ladder to a 400-section line. The transistor-level boundary views, noise tables and the verdict are not built yet. `signoff/pending` lists every part of the mission that is still open.
 
 ## Commands
 
@@ -11,7 +11,7 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | command | what it does |
 |---|---|
 | `.ci/setup && build/bin/epoxy-seam run` | the main job on its embedded default: inv_2 and nand2_4 of both kits at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, written to `build/lib/KIT/KIT__CORNER.lib` |
-| `tests/run` | the tests: build, unit tests, the main job, the driver stages at the kit's CCS noise corner and their comparison with the kit, the own checks of pin capacitance, max_capacitance, SPEF totals and driver stages, and `signoff run` on both configurations |
+| `tests/run` | the tests: build, unit tests, the main job, the driver stages at the kit's CCS noise corner and their comparison with the kit, the own checks of pin capacitance, max_capacitance, SPEF totals, driver stages and length of diffusion, and `signoff run` on both configurations |
 
 `epoxy-seam help` lists the subcommands, and `epoxy-seam COMMAND --help` a command's own options. Shared options select kits, corners and cells (`--kit sky130_fd_sc_hdll --corner ss_n40C_1v44 --cells inv_2`) and the number of ngspice workers (`-j`, default all cores).
 
@@ -27,6 +27,7 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | `drivers` | measures driver stages only, at any corner that the kit ships (used at sky130_fd_sc_hd ss_n40C_1v60 for the kit comparison) |
 | `check-spef` | own check of every route case's SPEF totals against the route and OpenSTA, in both units |
 | `check-drivers` | own check of the driver stage reports (`build/char/KIT/CORNER/CELL.drivers`) against `signoff/pending` and the written libraries |
+| `check-lod` | own check of every extracted device's `sa` and `sb` against the gate and diffusion extents that Magic reads from the same GDS |
 | `compare-kit-drivers` | our `dc_current` and Miller capacitance at sky130_fd_sc_hd ss_n40C_1v60 (`build/drivers`) against the kit's CCS noise library |
 | `header`, `twin` | print a kit header, map a cell to its twin |
 
@@ -38,6 +39,7 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 |---|---|
 | ngspice | every characterisation run, with one process section of the kit's `libs.tech/combined/sky130.lib.spice` |
 | Magic | cell extraction with C-only parasitics |
+| KLayout's Python module (`klayout.db`, in `$PYTHON_EXE`, else `python3`) | the length of diffusion of every extracted transistor |
 | OpenSTA (`sta`) and Yosys | reading the written Liberty, inside `signoff`; OpenSTA also reads every SPEF in `check-spef` |
 | Tcl (`tclsh`) | the reference converter from SPEF to an ngspice netlist |
 | `signoff` | the project's sign-off |
@@ -50,6 +52,8 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 The mission's cells are inv_2, nand2_4, a21oi_2, mux2i_1, ebufn_2 and dfrtp_1. Both kits ship all six at these drives, so no twin falls back to another drive. The twin mapping still reports a fallback by name where a kit lacks a drive (sky130_fd_sc_hdll ships nand2_6, nand2_12 and nand2_16, which sky130_fd_sc_hd lacks), and an unknown kit fails with an error.
 
 ## Method
+
+Each cell is extracted by Magic from the kit's GDS into a flat netlist with C-only parasitics, one device line for each finger. Magic writes no `sa`, `sb` or `sd`, so without them the models' stress terms (BSIM4's length of diffusion) are never applied, and a single-finger device, whose diffusion ends closest to its gate, is simulated furthest from its layout. Magic's `ext2spice` therefore writes each device's position (the lower-left corner of its gate), and `klayout/lod.py` reads the same cell from the GDS and finds the gate (diffusion and poly) under that position. Its length and width must equal the line's `l` and `w` within 1 nm, each gate must get one device and no more, and anything else fails by the device's name. `sa` is the distance from the gate to the end of the diffusion on the side of lower x (lower y for a horizontal gate), and `sb` the distance on the other side. Both run through any neighbouring gates, since the diffusion runs under them, so each finger gets its own term of BSIM4's sum for a multi-finger device. Where the diffusion is not a rectangle, the gate's width is cut into strips at the diffusion's corners and the distances are averaged as BSIM4 does for an irregular diffusion, 1/(`sa` + `l`/2) being the width-weighted mean of the strips' 1/(distance + `l`/2). `sd` is the spacing to the nearest other gate on the same diffusion, and 0 for a gate that stands alone (BSIM4 reads it only for `nf` above 1, and every device here has `nf` = 1). The values are in micrometres, like `w` and `l`, because the kit's models scale all of them by `.option scale=1.0u`. Each cell's report, `build/extracted/KIT/CELL.lod`, lists every device with its position and values, and `check-lod` compares them with the gate and diffusion extents that Magic measures separately.
 
 Units, thresholds, slew derate and `default_max_transition` are read from each kit's Liberty header at each corner, and the written Liberty carries them. The input is a straight ramp whose full swing takes the library slew times `slew_derate_from_library` over the slew threshold span, so that an hdll slew means what OpenSTA means by it. The delay runs from the ramp's own threshold crossing, whose time is known from the ramp, to the output's. The slew axis runs from 5 ps to the corner's `default_max_transition`, and the load axis from 0.5 fF to `max_capacitance`, the load at which the output slew reaches that transition.
 
@@ -66,7 +70,8 @@ Each table is refined until bilinear interpolation agrees with ngspice within 2.
 | `src/boundary` | switching cases, the ngspice reference of a SPEF, the linear bench, SPEF totals against OpenSTA |
 | `src/app` | the `epoxy-seam` command, one file a subcommand |
 | `decks` | ngspice deck templates |
-| `tcl` | the Magic scripts (cells, parallel lines), the OpenSTA SPEF script and the SPEF-to-SPICE converter |
+| `tcl` | the Magic scripts (cells, parallel lines, the gate and diffusion measurement of `check-lod`), the OpenSTA SPEF script and the SPEF-to-SPICE converter |
+| `klayout` | the length-of-diffusion script, run on every extracted cell |
 | `signoff` | sign-off configurations, locked limits and `pending` |
 | `tests` | unit tests, test cases (`tests/cases`, with the route cases under `routes/`), planted faults (`tests/faults`) and the test command |
 | `doc` | CI timing (`doc/ci.rst`), measured accuracy (`doc/accuracy.rst`), wire and solver (`doc/wire_and_solver.rst`), driver stages (`doc/drivers.rst`) and the design review table (`doc/design_review.rst`) |
