@@ -17,8 +17,8 @@ from the reference csv files that ``signoff`` writes under
 Against the kit's tables
 ------------------------
 
-The figures below come from the CI run of commit CIRUN on a clean clone
-(``.ci/run``, 2026-12-23).
+The figures below come from the CI run of commit 25b6233 on a clean clone
+(``.ci/run`` on 8 cores, 2026-12-23).
 
 .. list-table:: Kit median error of the written libraries
    :header-rows: 1
@@ -387,9 +387,9 @@ the written libraries.
 Against fresh simulation
 ------------------------
 
-``signoff``'s arcs check passed 45 of 45 items for sky130_fd_sc_hd and 63 of 63
-for sky130_fd_sc_hdll in the same run, and its logic check passed 3 of 3 and 4
-of 4. Each table is refined until bilinear interpolation agrees with ngspice
+``signoff``'s arcs check passed 54 of 54 items for sky130_fd_sc_hd and 72 of 72
+for sky130_fd_sc_hdll in the CI run of commit 25b6233, and its logic check
+passed 4 of 4 and 5 of 5. Each table is refined until bilinear interpolation agrees with ngspice
 within 2.5% or 1 ps at the midpoints of its intervals.
 
 Pin capacitance
@@ -399,8 +399,8 @@ Pin capacitance is the charge that the input source delivers over the swing,
 divided by the swing. ``epoxy-seam check-capacitance`` compares each written
 input pin with a hand estimate from the extracted netlist, the gate area on the
 pin times the oxide capacitance of a 4.148 nm oxide, and fails outside 0.75 to
-1.5 times the estimate, so a factor of 2 fails. In the same run all 12 written
-pins passed with ratios from 0.96 to 1.22.
+1.5 times the estimate, so a factor of 2 fails. In the CI run of commit 25b6233
+all 14 written pins passed with ratios from 0.96 to 1.22.
 
 .. list-table:: Pin capacitance at tt_025C_1v80
    :header-rows: 1
@@ -412,9 +412,9 @@ pins passed with ratios from 0.96 to 1.22.
      - Ratio
    * - sky130_fd_sc_hd__inv_2
      - A
-     - 4.701 fF
+     - 4.735 fF
      - 4.121 fF
-     - 1.14
+     - 1.15
    * - sky130_fd_sc_hd__nand2_4
      - A
      - 9.403 fF
@@ -422,9 +422,9 @@ pins passed with ratios from 0.96 to 1.22.
      - 1.14
    * - sky130_fd_sc_hdll__inv_2
      - A
-     - 5.083 fF
+     - 5.124 fF
      - 4.620 fF
-     - 1.10
+     - 1.11
    * - sky130_fd_sc_hdll__nand2_4
      - A
      - 10.149 fF
@@ -443,24 +443,24 @@ input slew and load from every table of an output, which runs apart from the
 sweep made, and fails when it lies more than 5% from
 ``default_max_transition`` (the bound of signoff's arcs check). It also fails
 when a table's axes do not end at ``default_max_transition`` and
-``max_capacitance``. In the same run all seven written outputs passed with
-ratios from 0.999 to 1.000.
+``max_capacitance``. In the CI run of commit 25b6233 all nine written outputs
+passed with ratios from 0.999 to 1.000.
 
 Driver stages
 -------------
 
 Each driver stage is checked at one point off the grid against the extracted
-cell (``doc/drivers.rst``). In ``epoxy-seam characterise -j 6`` at commit
-da76ea7 (2026-12-22) every stage of arc A to Y passed, with worst shares of
-0.19 to 0.52 for sky130_fd_sc_hd and 0.21 to 0.91 for sky130_fd_sc_hdll, the
-largest being hdll inv_2 at tt. The stages of nand2_4 from B failed their
-measurement at every corner and are left out.
+cell (``doc/drivers.rst``). In the CI run of commit 25b6233 every stage of arc
+A to Y passed at every corner, with worst shares of 0.19 to 0.55 for
+sky130_fd_sc_hd and 0.28 to 0.75 for sky130_fd_sc_hdll, the largest being
+hdll inv_2 at ff. The stages of nand2_4 from B failed their measurement at
+every corner and are left out.
 
 Against the kit's CCS noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``epoxy-seam drivers --kit sky130_fd_sc_hd --corner ss_n40C_1v60`` and
-``epoxy-seam compare-kit-drivers`` at commit dcf0204 (2026-12-22) compared our
+``epoxy-seam compare-kit-drivers`` in the CI run of commit 25b6233 compared our
 ``dc_current`` with the kit's at the kit's grid points inside our sweep. Each
 error is a share of the largest kit current of its group. This comparison is
 reported and not bounded.
@@ -477,38 +477,40 @@ reported and not bounded.
    * - inv_2 A to Y
      - pull-up
      - 205
-     - 3.9%
-     - 6.9% at 0.32 V in, 0 V out (ours 0.031 mA, kit 0.040 mA)
+     - 0.8%
+     - 12.5% at 0 V in, 0 V out (ours 0.145 mA, kit 0.129 mA)
    * - inv_2 A to Y
      - pull-down
      - 236
-     - 11.3%
-     - 16.0% at 1.36 V in, 1.6 V out (ours -0.268 mA, kit -0.209 mA)
+     - 7.8%
+     - 11.3% at 1.28 V in, 1.6 V out (ours -0.202 mA, kit -0.161 mA)
    * - inv_2 A to Y
      - outside rails
      - 168
-     - 0.9%
-     - 51% at 1.6 V in, -1.6 V out (ours 7.26 mA, kit 4.79 mA)
+     - 0.7%
+     - 51% at 1.44 V in, -1.6 V out (ours 7.22 mA, kit 4.77 mA)
    * - nand2_4 A to Y
      - pull-up
      - 196
-     - 2.5%
-     - 26% at 0 V in, 0 V out (ours 0.248 mA, kit 0.197 mA)
+     - 2.8%
+     - 27% at 0 V in, 0 V out (ours 0.250 mA, kit 0.197 mA)
    * - nand2_4 A to Y
      - pull-down
      - 245
-     - 13.8%
-     - 33% at 1.6 V in, 1.6 V out (ours -0.482 mA, kit -0.361 mA)
+     - 12.8%
+     - 32% at 1.6 V in, 1.6 V out (ours -0.476 mA, kit -0.361 mA)
    * - nand2_4 A to Y
      - outside rails
      - 168
      - 1.0%
      - 115% at 1.6 V in, -1.6 V out (ours 14.3 mA, kit 4.32 mA)
 
-Our pull-down is stronger than the kit's by 11 to 14% at the median, which
-matches the falls that are faster than the kit's tables at ss
-(*Against the kit's tables*). The largest differences outside the rails lie
-where the output is a full VDD below ground and the drain junctions conduct
-hard. Our Miller capacitances are 1.18 and 1.25 fF for inv_2 (kit 1.13 and
-1.54 fF) and 2.77 and 2.38 fF for nand2_4 A (kit 3.36 and 3.17 fF), rise and
-fall.
+The length of diffusion brought inv_2 nearer the kit's CCS noise in both
+groups. Before it, at commit dcf0204, the medians were 3.9% (pull-up) and
+11.3% (pull-down) for inv_2, and 2.5% and 13.8% for nand2_4. Our pull-down is
+still stronger than the kit's, by 8 to 13% at the median, which matches the
+falls that are faster than the kit's tables at ss (*Length of diffusion*). The
+largest differences outside the rails lie where the output is a full VDD below
+ground and the drain junctions conduct hard. Our Miller capacitances are 1.20
+and 1.29 fF for inv_2 (kit 1.13 and 1.54 fF) and 2.77 and 2.38 fF for nand2_4
+A (kit 3.36 and 3.17 fF), rise and fall.

@@ -27,7 +27,7 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | `drivers` | measures driver stages only, at any corner that the kit ships (used at sky130_fd_sc_hd ss_n40C_1v60 for the kit comparison) |
 | `check-spef` | own check of every route case's SPEF totals against the route and OpenSTA, in both units |
 | `check-drivers` | own check of the driver stage reports (`build/char/KIT/CORNER/CELL.drivers`) against `signoff/pending` and the written libraries |
-| `check-lod` | own check of every extracted device's `sa` and `sb` against the gate and diffusion extents that Magic reads from the same GDS |
+| `check-lod` | own check of every extracted device's `sa`, `sb` and `sd` against a walk in Magic of the diffusion beside its gate, on every 5 nm row across the gate (`--cells` with all six cells in `tests/run`) |
 | `compare-kit-drivers` | our `dc_current` and Miller capacitance at sky130_fd_sc_hd ss_n40C_1v60 (`build/drivers`) against the kit's CCS noise library |
 | `header`, `twin` | print a kit header, map a cell to its twin |
 
@@ -53,7 +53,7 @@ The mission's cells are inv_2, nand2_4, a21oi_2, mux2i_1, ebufn_2 and dfrtp_1. B
 
 ## Method
 
-Each cell is extracted by Magic from the kit's GDS into a flat netlist with C-only parasitics, one device line for each finger. Magic writes no `sa`, `sb` or `sd`, so without them the models' stress terms (BSIM4's length of diffusion) are never applied, and a single-finger device, whose diffusion ends closest to its gate, is simulated furthest from its layout. Magic's `ext2spice` therefore writes each device's position (the lower-left corner of its gate), and `klayout/lod.py` reads the same cell from the GDS and finds the gate (diffusion and poly) under that position. Its length and width must equal the line's `l` and `w` within 1 nm, each gate must get one device and no more, and anything else fails by the device's name. `sa` is the distance from the gate to the end of the diffusion on the side of lower x (lower y for a horizontal gate), and `sb` the distance on the other side. Both run through any neighbouring gates, since the diffusion runs under them, so each finger gets its own term of BSIM4's sum for a multi-finger device. Where the diffusion is not a rectangle, the gate's width is cut into strips at the diffusion's corners and the distances are averaged as BSIM4 does for an irregular diffusion, 1/(`sa` + `l`/2) being the width-weighted mean of the strips' 1/(distance + `l`/2). `sd` is the spacing to the nearest other gate on the same diffusion, and 0 for a gate that stands alone (BSIM4 reads it only for `nf` above 1, and every device here has `nf` = 1). The values are in micrometres, like `w` and `l`, because the kit's models scale all of them by `.option scale=1.0u`. Each cell's report, `build/extracted/KIT/CELL.lod`, lists every device with its position and values, and `check-lod` compares them with the gate and diffusion extents that Magic measures separately.
+Each cell is extracted by Magic from the kit's GDS into a flat netlist with C-only parasitics, one device line for each finger. Magic writes no `sa`, `sb` or `sd`, so without them the models' stress terms (BSIM4's length of diffusion) are never applied, and a single-finger device, whose diffusion ends closest to its gate, is simulated furthest from its layout. Magic's `ext2spice` therefore writes each device's position (the lower-left corner of its gate), and `klayout/lod.py` reads the same cell from the GDS and finds the gate (diffusion and poly) under that position. Its length and width must equal the line's `l` and `w` within 1 nm, each gate must get one device and no more, and anything else fails by the device's name. `sa` is the distance from the gate to the first end of the diffusion met on the side of lower x (lower y for a horizontal gate), and `sb` the distance on the other side. Both run through any neighbouring gates, since the diffusion runs under them, so each finger gets its own term of BSIM4's sum for a multi-finger device. Where the diffusion is not a rectangle, the gate's width is cut into strips at the diffusion's corners and the distances are averaged as BSIM4 does for an irregular diffusion, 1/(`sa` + `l`/2) being the width-weighted mean of the strips' 1/(distance + `l`/2). `sd` is the spacing to the nearest other gate on the same diffusion, and 0 for a gate that stands alone (BSIM4 reads it only for `nf` above 1, and every device here has `nf` = 1). The values are in micrometres, like `w` and `l`, because the kit's models scale all of them by `.option scale=1.0u`. Each cell's report, `build/extracted/KIT/CELL.lod`, lists every device with its position and values. `check-lod` walks Magic's tiles outward from each gate on every 5 nm row across its width, averages the rows in its own code, and compares `sa`, `sb` and `sd` with the netlist within 1 nm.
 
 Units, thresholds, slew derate and `default_max_transition` are read from each kit's Liberty header at each corner, and the written Liberty carries them. The input is a straight ramp whose full swing takes the library slew times `slew_derate_from_library` over the slew threshold span, so that an hdll slew means what OpenSTA means by it. The delay runs from the ramp's own threshold crossing, whose time is known from the ramp, to the output's. The slew axis runs from 5 ps to the corner's `default_max_transition`, and the load axis from 0.5 fF to `max_capacitance`, the load at which the output slew reaches that transition.
 
