@@ -375,3 +375,48 @@ models) and the driver stage decks 19.7. The signoff step is now most of the
 run: its spec rows took 570 s for sky130_fd_sc_hd and 702 s for
 sky130_fd_sc_hdll, and they stay past their budget rows, as before. The
 ``driver_solver`` bench has not been made cheaper.
+
+CI with the length of diffusion
+-------------------------------
+
+The CI run of commit 77b113b on a clean clone (``CI=true taskset -c 0,1 bash
+.ci/run``, 2026-12-23, empty ccache, no apt installs) passed in 1,783 s, with
+both configurations SIGNOFF OPEN. The extraction now writes ``sa``, ``sb`` and
+``sd`` with KLayout, the own checks walk every device of the six cells in
+Magic, and sky130_fd_sc_hd has a library at ss_n40C_1v44 again, so its arcs
+check judges 54 items instead of 45 and its spec rows run there against a
+written cell.
+
+.. list-table:: Step times of the run of commit 77b113b on 2 cores
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Budget on 2 cores
+   * - apt and build (ccache cold)
+     - 180 s
+     - 6 min
+   * - unit tests (293 tests)
+     - 34 s
+     - 1 min
+   * - extraction, NLDM library and driver stages (20,194 analyses in 170
+       decks)
+     - 112 s
+     - 1 min, 14 min and 2 min
+   * - stages at ss_n40C_1v60 and the kit comparison
+     - 3 s
+     - none
+   * - own checks, ``check-lod`` among them
+     - 45 s
+     - 2 min
+   * - ``signoff run`` on both configurations, with two faults
+     - 1,409 s
+     - 8 min and 10 min for the faults
+   * - total
+     - 1,783 s
+     - 50 min
+
+In that run the extraction took 5 s for twelve cells, the NLDM decks 182.5
+core-seconds (11.5 of them loading models) and the driver stage decks 22.1.
+``check-lod`` runs one Magic session a kit, both at once, and took about 33 s
+of the own checks. The spec rows stay past their budget rows, as before.
