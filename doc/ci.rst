@@ -418,5 +418,6 @@ written cell.
 
 In that run the extraction took 5 s for twelve cells, the NLDM decks 182.5
 core-seconds (11.5 of them loading models) and the driver stage decks 22.1.
-``check-lod`` runs one Magic session a kit, both at once, and took about 33 s
-of the own checks. The spec rows stay past their budget rows, as before.
+``check-lod`` runs one Magic session a kit, both at once, and took 33 s when
+run alone on 8 cores the same day. The spec rows stay past their budget rows,
+as before.
