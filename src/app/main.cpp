@@ -46,8 +46,8 @@ const std::map<std::string, Command>& commands()
                                                                           "OpenSTA's reading"}},
         {"check-drivers", {app::check_drivers_command, {}, "driver stage reports against signoff/pending and the "
                                                            "written libraries"}},
-        {"check-lod", {app::check_lod_command, {}, "sa and sb of the extracted devices against Magic's gate and "
-                                                   "diffusion extents"}},
+        {"check-lod", {app::check_lod_command, {}, "sa, sb and sd of the extracted devices against a walk of "
+                                                   "their diffusion in Magic"}},
         {"compare-kit-drivers", {app::compare_kit_drivers_command, {}, "our dc_current at sky130_fd_sc_hd "
                                                                        "ss_n40C_1v60 against the kit's CCS noise"}},
         {"bench-ladder", {app::bench_ladder_command, app::bench_ladder_options, "each route's 50-segment ladder "
