@@ -63,8 +63,8 @@ int bench_drivers_command(const Context& context)
               << " ps, in " << settings.folder.string() << std::endl;
     for (const boundary::DriverCell& cell : settings.cells)
         std::cout << "bench-drivers: " << cell.stage.name() << ", table resistance "
-                  << driver::table_resistance(cell.stage, true) << " ohm rising, "
-                  << driver::table_resistance(cell.stage, false) << " ohm falling, receiver pin "
+                  << liberty::table_resistance(cell.stage, true) << " ohm rising, "
+                  << liberty::table_resistance(cell.stage, false) << " ohm falling, receiver pin "
                   << cell.receiver_cap * 1e15 << " fF" << std::endl;
 
     boundary::DriverBenchResult result = boundary::run_driver_bench(settings, std::cout);

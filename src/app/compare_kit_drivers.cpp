@@ -53,16 +53,16 @@ int compare_kit_drivers_command(const Context& context)
         const std::string cell = full_name(kit, short_name);
         try {
             const fs::path ours_file = context.build / "drivers" / kit.name / corner_name / (cell + ".lib");
-            std::vector<driver::Stage> ours = liberty::read_stages(liberty::read_file(ours_file), header, vdd);
+            std::vector<liberty::Stage> ours = liberty::read_stages(liberty::read_file(ours_file), header, vdd);
             const liberty::Group* kit_cell = library.child("cell", cell);
             if (!kit_cell)
                 throw std::runtime_error(shipped.string() + " has no cell " + cell);
-            std::vector<driver::Stage> theirs = liberty::read_stages(*kit_cell, header, vdd, kit_reading);
+            std::vector<liberty::Stage> theirs = liberty::read_stages(*kit_cell, header, vdd, kit_reading);
             if (ours.empty())
                 throw std::runtime_error(ours_file.string() + " holds no stage");
 
             // every arc of either side must have its counterpart, unless signoff/pending leaves ours out
-            for (const driver::Stage& stage : theirs) {
+            for (const liberty::Stage& stage : theirs) {
                 auto row = listed.find(kit.name + "/" + corner_name + "/" + cell + "/" + stage.related_pin);
                 if (row != listed.end()) {
                     std::cout << cell << " " << stage.related_pin << " to " << stage.output_pin
@@ -71,8 +71,8 @@ int compare_kit_drivers_command(const Context& context)
                 }
                 driver::stage_of(ours, stage.related_pin, stage.output_pin, stage.group, ours_file.string());
             }
-            for (const driver::Stage& stage : ours) {
-                const driver::Stage& match =
+            for (const liberty::Stage& stage : ours) {
+                const liberty::Stage& match =
                     driver::stage_of(theirs, stage.related_pin, stage.output_pin, stage.group, "the kit's " + cell);
                 driver::KitComparison comparison = driver::compare_with_kit(stage, match);
                 std::string prefix = cell + " " + stage.related_pin + " to " + stage.output_pin;

@@ -52,7 +52,7 @@ std::string femtofarads(double farads)
 
 // a cell group with the output pins' timing groups, each holding its stage
 std::string cell_group(const kit::Cell& cell, const std::vector<characterise::Arc>& arcs,
-                       const std::vector<driver::Stage>& stages, const kit::Header& header)
+                       const std::vector<liberty::Stage>& stages, const kit::Header& header)
 {
     std::ostringstream out;
     out << "    cell (\"" << cell.name << "\") {\n";
@@ -99,7 +99,7 @@ bool measure_cell(spice::Pool& pool, const kit::Kit& kit, const kit::Corner& cor
         // keep the arcs that have a stage; a failed one counts unless signoff/pending lists it
         const auto listed = kit::left_out_stages(spice::project_root() / "signoff" / "pending");
         std::vector<characterise::Arc> kept;
-        std::vector<driver::Stage> stages;
+        std::vector<liberty::Stage> stages;
         std::size_t unlisted = 0;
         for (std::size_t k = 0; k < arcs.size(); ++k) {
             if (!measured[k].stage) {
@@ -110,7 +110,7 @@ bool measure_cell(spice::Pool& pool, const kit::Kit& kit, const kit::Corner& cor
                     (known ? " (listed in signoff/pending)" : "") + ": " + measured[k].reason);
                 continue;
             }
-            const driver::Stage& stage = *measured[k].stage;
+            const liberty::Stage& stage = *measured[k].stage;
             if (listed.count(kit.name + "/" + corner.name + "/" + name + "/" + arcs[k].related_pin)) {
                 ++unlisted;
                 say(prefix + arcs[k].related_pin + " to " + arcs[k].output_pin +

@@ -10,6 +10,7 @@
 #include "characterise/bench.hpp"
 #include "characterise/cell.hpp"
 #include "driver/report.hpp"
+#include "driver/stages.hpp"
 #include "kit/lef.hpp"
 #include "kit/models.hpp"
 #include "liberty/writer.hpp"
@@ -48,8 +49,11 @@ bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::stri
             fs::remove(out / (name + ".failed"));
             fs::remove(out / (name + ".drivers"));
 
-            characterise::CellResult result =
-                characterise::characterise_cell(pool, setup, {}, build / "runs" / job.kit->name / job.corner.name / name);
+            const fs::path runs = build / "runs" / job.kit->name / job.corner.name / name;
+            characterise::CellResult result = characterise::characterise_cell(pool, setup, {}, runs);
+            std::vector<driver::ReportRow> rows;
+            if (result.ok)
+                rows = driver::add_stages(pool, setup, result.arcs, runs);
             for (const characterise::ArcTables& arc : result.arcs)
                 trials += arc.trials;
             if (!result.ok) {
@@ -63,19 +67,18 @@ bool characterise(spice::Pool& pool, const Job& job, const std::vector<std::stri
             auto size = sizes.find(name);
             if (size == sizes.end())
                 throw std::runtime_error(name + " is not in " + job.kit->lef().string());
-            write_all(out / (name + ".lib"), liberty::write_cell(setup.cell, size->second.area(), result, header));
+            write_all(out / (name + ".lib"),
+                      liberty::write_cell(setup.cell, size->second.area(), characterise::cell_tables(result), header));
 
             // report every arc's driver stage
-            std::vector<driver::ReportRow> rows;
-            for (const characterise::ArcTables& arc : result.arcs) {
-                driver::ReportRow row = arc.stage_verdict;
-                std::replace_if(row.detail.begin(), row.detail.end(), [](char c) { return c == '\t' || c == '\n' || c == '\r'; }, ' ');
+            for (driver::ReportRow& row : rows) {
+                std::replace_if(row.detail.begin(), row.detail.end(),
+                                [](char c) { return c == '\t' || c == '\n' || c == '\r'; }, ' ');
                 if (row.detail.empty())
                     row.detail = "no detail";
                 std::cout << job.kit->name << " " << job.corner.name << " " << name << ": driver " << row.related
                           << " to " << row.output << " " << driver::outcome_name(row.outcome) << ", share "
                           << row.share << ", " << row.detail << std::endl;
-                rows.push_back(std::move(row));
             }
             std::string report = driver::format_report(rows);
             write_all(out / (name + ".drivers"), report);

@@ -64,12 +64,12 @@ std::vector<CaseSpec> cases_for(const wire::Route& route, const DriverBenchSetti
 
 }
 
-driver::Stage arc_stage(std::vector<driver::Stage> stages, const std::string& cell, const std::string& related,
+liberty::Stage arc_stage(std::vector<liberty::Stage> stages, const std::string& cell, const std::string& related,
                         const std::string& output)
 {
-    std::optional<driver::Stage> found;
+    std::optional<liberty::Stage> found;
     int count = 0;
-    for (driver::Stage& stage : stages)
+    for (liberty::Stage& stage : stages)
         if (stage.related_pin == related && stage.output_pin == output && stage.group == "ccsn_first_stage") {
             found = std::move(stage);
             ++count;

@@ -9,7 +9,7 @@
 
 #include "boundary/bench_linear.hpp"
 #include "boundary/linear.hpp"
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 #include "kit/header.hpp"
 #include "liberty/group.hpp"
 #include "solver/solver.hpp"
@@ -22,13 +22,13 @@ namespace epoxy::boundary {
 // net's receiver
 struct DriverCell {
     std::string name;            // short name: "nand2_4"
-    driver::Stage stage;         // arc A to Y
+    liberty::Stage stage;         // arc A to Y
     double receiver_cap = 0;     // input pin A, farads
 };
 
 // the one ccsn_first_stage of the arc from `related` to `output` among a cell's stages; throws
 // naming the cell when there is none or more than one
-driver::Stage arc_stage(std::vector<driver::Stage> stages, const std::string& cell, const std::string& related,
+liberty::Stage arc_stage(std::vector<liberty::Stage> stages, const std::string& cell, const std::string& related,
                         const std::string& output);
 
 // an input pin's `capacitance` in farads; throws naming the cell and pin when it is missing

@@ -87,7 +87,7 @@ LadderDriver read_ladder_driver(const fs::path& cell_file, const kit::Header& he
     int count = 0;
     liberty::StageReading reading;
     reading.source = where;
-    for (const driver::Stage& stage : liberty::read_stages(cell, header, vdd, reading))
+    for (const liberty::Stage& stage : liberty::read_stages(cell, header, vdd, reading))
         if (stage.related_pin == related && stage.output_pin == output && stage.group == "ccsn_first_stage") {
             found.stage = stage;
             ++count;

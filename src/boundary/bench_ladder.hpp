@@ -9,7 +9,7 @@
 
 #include "boundary/bench_linear.hpp"
 #include "boundary/linear.hpp"
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 #include "kit/header.hpp"
 #include "solver/solver.hpp"
 #include "wire/spef.hpp"
@@ -18,7 +18,7 @@ namespace epoxy::boundary {
 
 // the stage that drives every line, and the pin capacitance that loads every line's receiver
 struct LadderDriver {
-    driver::Stage stage;
+    liberty::Stage stage;
     double receiver_farads = 0;
 };
 

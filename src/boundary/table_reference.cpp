@@ -9,7 +9,7 @@
 
 #include "boundary/deck_text.hpp"
 #include "driver/source.hpp"
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 #include "spice/deck.hpp"
 #include "spice/output.hpp"
 
@@ -215,7 +215,7 @@ double table_reference_stop(const DeckNetwork& network, const solver::Stimulus& 
         double capacitance = nets.ground.at(net) + 2 * nets.coupling.at(net);
         if (const solver::TableDrive* table = table_of(stimulus, net)) {
             const bool rising = edge_rising(*table);
-            resistance += driver::table_resistance(*table->stage, rising);
+            resistance += liberty::table_resistance(*table->stage, rising);
             capacitance += table->stage->output_cap + table->stage->miller(rising);
         }
         for (const auto& [node, farads] : stimulus.loads)
@@ -257,7 +257,7 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
             const std::vector<double>& axis = table.stage->input_voltage;
             for (double level : {input.from, input.to})
                 if (!(level >= axis.front() && level <= axis.back()))
-                    throw driver::OutsideTable("case " + entry.name + ", net " + table.net + ": input level of "
+                    throw liberty::OutsideTable("case " + entry.name + ", net " + table.net + ": input level of "
                                                + spice::short_number(level) + " V lies outside the table of "
                                                + table.stage->name() + " (" + spice::short_number(axis.front())
                                                + " V to " + spice::short_number(axis.back()) + " V)");
@@ -399,7 +399,7 @@ std::vector<std::vector<ReferenceNet>> read_table_reference(const std::string& l
                 double least = require(prefix + "dmin");
                 double most = require(prefix + "dmax");
                 if (least < axis.front() || most > axis.back())
-                    throw driver::OutsideTable(where + ": driver node " + network.driver.at(net.net) + " went from "
+                    throw liberty::OutsideTable(where + ": driver node " + network.driver.at(net.net) + " went from "
                                                + spice::short_number(least) + " V to " + spice::short_number(most)
                                                + " V, outside the table of " + table->stage->name() + " ("
                                                + spice::short_number(axis.front()) + " V to "

@@ -36,14 +36,14 @@ double table_reference_stop(const DeckNetwork& network, const solver::Stimulus& 
 // loads; every case's stimulus has table drives only (no ideal drives). Each case sets its
 // input ramps and Miller capacitors, runs one transient and measures every net at its
 // receiver, and checks that every driver node stayed inside its table. A load's node is a
-// SPEF node of spef_nodes or a node of the deck. Throws driver::OutsideTable when an input
+// SPEF node of spef_nodes or a node of the deck. Throws liberty::OutsideTable when an input
 // ramp leaves its stage's input axis.
 std::string render_table_deck(const DeckNetwork& network, const std::vector<ReferenceCase>& cases,
                               const solver::Thresholds& thresholds, const std::string& title);
 
 // the measurements of every case and net, in the order of the cases and of network.nets;
 // throws spice::RunFailed naming the case, the net and the missing or unreadable measurement,
-// and driver::OutsideTable when a driver node left its table
+// and liberty::OutsideTable when a driver node left its table
 std::vector<std::vector<ReferenceNet>> read_table_reference(const std::string& log, const DeckNetwork& network,
                                                             const std::vector<ReferenceCase>& cases);
 

@@ -11,8 +11,6 @@
 #include <stdexcept>
 
 #include "characterise/grid.hpp"
-#include "driver/measure.hpp"
-#include "driver/unseen.hpp"
 #include "spice/deck.hpp"
 
 namespace epoxy::characterise {
@@ -235,63 +233,6 @@ ArcTables characterise_arc(spice::Pool& pool, const Setup& setup, const Arc& arc
     }
 }
 
-// measure every arc's stage in one deck and check it in another; a stage that cannot be
-// measured or misses its check stays out of the library, and the cell does not fail for it
-void add_stages(spice::Pool& pool, const Setup& setup, std::vector<ArcTables>& arcs,
-                const std::filesystem::path& folder)
-{
-    using clock = std::chrono::steady_clock;
-    auto seconds_since = [](clock::time_point start) {
-        return spice::short_number(std::chrono::duration<double>(clock::now() - start).count());
-    };
-    std::vector<Arc> plain;
-    for (const ArcTables& tables : arcs)
-        plain.push_back(tables.arc);
-
-    for (ArcTables& tables : arcs)
-        tables.stage_verdict = {tables.arc.related_pin, tables.arc.output_pin, driver::Outcome::failed, std::nan(""), "", 0};
-    try {
-        auto started = clock::now();
-        auto measured = driver::measure_stages(pool, setup, plain, folder / "stages");
-        std::string measuring = seconds_since(started);
-
-        // check the measured ones in one deck
-        std::vector<ArcTables> checked;
-        std::vector<driver::Stage> stages;
-        std::vector<std::size_t> indices;
-        for (std::size_t k = 0; k < arcs.size(); ++k) {
-            if (measured[k].stage) {
-                checked.push_back(arcs[k]);
-                stages.push_back(*measured[k].stage);
-                indices.push_back(k);
-            } else {
-                arcs[k].stage_verdict.detail = measured[k].reason;
-            }
-        }
-        started = clock::now();
-        if (!checked.empty()) {
-            auto verdicts = driver::check_stages(pool, setup, checked, stages, folder / "stage_check");
-            for (std::size_t m = 0; m < indices.size(); ++m) {
-                arcs[indices[m]].stage_verdict = verdicts.at(m);
-                if (verdicts[m].outcome == driver::Outcome::pass)
-                    arcs[indices[m]].stage = stages[m];
-            }
-        }
-        report(setup, "driver stages measured in " + measuring + " s, checked in " + seconds_since(started) +
-                          " s, waits for a free ngspice worker included");
-    } catch (const std::exception& error) {
-        for (ArcTables& tables : arcs)
-            if (tables.stage_verdict.detail.empty())
-                tables.stage_verdict.detail = setup.cell.name + " " + tables.arc.related_pin + " to " +
-                                              tables.arc.output_pin + ": " + error.what();
-    }
-
-    // give the stages left out their reason
-    for (ArcTables& tables : arcs)
-        if (!tables.stage)
-            tables.stage_reason = driver::outcome_name(tables.stage_verdict.outcome) + ", share " +
-                                  spice::short_number(tables.stage_verdict.share) + ": " + tables.stage_verdict.detail;
-}
 
 }
 
@@ -399,9 +340,30 @@ CellResult characterise_cell(spice::Pool& pool, const Setup& setup, const Option
     }
 
     result.ok = result.failures.empty();
-    if (result.ok)
-        add_stages(pool, setup, result.arcs, folder);
     return result;
+}
+
+liberty::CellTables cell_tables(const CellResult& result)
+{
+    if (!result.ok)
+        throw std::invalid_argument(result.cell + " failed characterisation and cannot be written");
+    liberty::CellTables tables;
+    tables.capacitances = result.capacitances;
+    tables.max_capacitance = result.max_capacitance;
+    for (const ArcTables& arc : result.arcs) {
+        liberty::TimingArc timing;
+        timing.related_pin = arc.arc.related_pin;
+        timing.output_pin = arc.arc.output_pin;
+        timing.timing_sense = arc.arc.timing_sense;
+        timing.several_states = arc.arc.states.size() > 1;
+        timing.cell_rise = arc.cell_rise;
+        timing.rise_transition = arc.rise_transition;
+        timing.cell_fall = arc.cell_fall;
+        timing.fall_transition = arc.fall_transition;
+        timing.stage = arc.stage;
+        tables.arcs.push_back(std::move(timing));
+    }
+    return tables;
 }
 
 }

@@ -11,8 +11,8 @@
 #include "characterise/bench.hpp"
 #include "characterise/grid.hpp"
 #include "characterise/table.hpp"
-#include "driver/stage.hpp"
-#include "driver/report.hpp"
+#include "liberty/stage.hpp"
+#include "liberty/writer.hpp"
 
 namespace epoxy::characterise {
 
@@ -27,15 +27,11 @@ struct ArcTables {
                                            // above 1 only where an axis reached its point limit
     // the driver stage, present only when it passed its unseen-point check; otherwise the
     // reason, with the measured error, that keeps it out of the library
-    std::optional<driver::Stage> stage;
+    std::optional<liberty::Stage> stage;
     std::string stage_reason;
-    driver::ReportRow stage_verdict;         // the .drivers report line, for passing stages too
 };
 
-struct PinCapacitance {
-    std::string pin;
-    double rise = 0, fall = 0;             // capacitance units
-};
+using liberty::PinCapacitance;
 
 struct CellResult {
     std::string cell;
@@ -54,8 +50,13 @@ struct Options {
     Tolerance tolerance;
 };
 
+// the NLDM tables, pin capacitance and max_capacitance of every arc; the driver stages are
+// measured apart (driver::add_stages)
 CellResult characterise_cell(spice::Pool& pool, const Setup& setup, const Options& options,
                              const std::filesystem::path& folder);
+
+// the cell as the Liberty writer takes it; throws for a cell that failed
+liberty::CellTables cell_tables(const CellResult& result);
 
 // the load at which the slew sweep first reaches `limit`, by log-log interpolation; throws
 // when no pair of simulated loads brackets it

@@ -26,7 +26,7 @@ struct Point {
     double input, output, ours, kit;
 };
 
-GroupError judge(const std::vector<Point>& points, const Stage& ours, const std::string& group)
+GroupError judge(const std::vector<Point>& points, const liberty::Stage& ours, const std::string& group)
 {
     if (points.empty())
         throw std::runtime_error(ours.name() + ": no " + group + " point of the kit's table lies inside our sweep");
@@ -61,7 +61,7 @@ double median(std::vector<double> values)
     return values.size() % 2 ? values[middle] : 0.5 * (values[middle - 1] + values[middle]);
 }
 
-KitComparison compare_with_kit(const Stage& ours, const Stage& kit)
+KitComparison compare_with_kit(const liberty::Stage& ours, const liberty::Stage& kit)
 {
     ours.check();
     kit.check();
@@ -101,10 +101,10 @@ KitComparison compare_with_kit(const Stage& ours, const Stage& kit)
     return comparison;
 }
 
-const Stage& stage_of(const std::vector<Stage>& stages, const std::string& related, const std::string& output,
+const liberty::Stage& stage_of(const std::vector<liberty::Stage>& stages, const std::string& related, const std::string& output,
                       const std::string& group, const std::string& where)
 {
-    for (const Stage& stage : stages)
+    for (const liberty::Stage& stage : stages)
         if (stage.related_pin == related && stage.output_pin == output && stage.group == group)
             return stage;
     throw std::runtime_error(where + " has no " + group + " from " + related + " to " + output);

@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 
 namespace epoxy::driver {
 
@@ -36,13 +36,13 @@ struct KitComparison {
 
 // our stage against the kit's at the kit's grid points inside our sweep, ours interpolated
 // there; throws when the supplies differ or a group has no such point
-KitComparison compare_with_kit(const Stage& ours, const Stage& kit);
+KitComparison compare_with_kit(const liberty::Stage& ours, const liberty::Stage& kit);
 
 // median of the values; throws on none
 double median(std::vector<double> values);
 
 // the stage of one arc and stage group; throws naming `where`, the cell and the arc when there is none
-const Stage& stage_of(const std::vector<Stage>& stages, const std::string& related, const std::string& output,
+const liberty::Stage& stage_of(const std::vector<liberty::Stage>& stages, const std::string& related, const std::string& output,
                       const std::string& group, const std::string& where);
 
 }

@@ -225,7 +225,7 @@ std::string stage_deck(const Setup& setup, const std::vector<Arc>& arcs, double 
     return spice::render(spice::read_template("driver"), fields);
 }
 
-Stage read_stage(const Setup& setup, const std::vector<Arc>& arcs, std::size_t k, const spice::RunResult& result,
+liberty::Stage read_stage(const Setup& setup, const std::vector<Arc>& arcs, std::size_t k, const spice::RunResult& result,
                  double ramp)
 {
     double vdd = setup.corner.voltage;
@@ -235,7 +235,7 @@ Stage read_stage(const Setup& setup, const std::vector<Arc>& arcs, std::size_t k
         throw spice::RunFailed(name + ": stage deck: ngspice exited with " + std::to_string(result.exit_code) +
                                " in " + result.folder.string() + spice::first_error(result.output));
 
-    Stage stage;
+    liberty::Stage stage;
     stage.cell = setup.cell.name;
     stage.related_pin = arc.related_pin;
     stage.output_pin = arc.output_pin;

@@ -8,7 +8,7 @@
 
 #include "characterise/arc.hpp"
 #include "characterise/bench.hpp"
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 #include "spice/pool.hpp"
 
 namespace epoxy::driver {
@@ -25,7 +25,7 @@ std::vector<double> output_axis(double vdd);
 
 // one arc's stage, or why it has none
 struct Measured {
-    std::optional<Stage> stage;
+    std::optional<liberty::Stage> stage;
     std::string reason;        // names the cell, the arc and what failed
 };
 
@@ -43,7 +43,7 @@ std::vector<Measured> read_stage_run(const characterise::Setup& setup, const std
                                      const spice::RunResult& result, double ramp);
 
 // the stage of arc k of one run; throws spice::RunFailed naming the cell, the arc and what failed
-Stage read_stage(const characterise::Setup& setup, const std::vector<characterise::Arc>& arcs, std::size_t k,
+liberty::Stage read_stage(const characterise::Setup& setup, const std::vector<characterise::Arc>& arcs, std::size_t k,
                  const spice::RunResult& result, double ramp);
 
 }

@@ -7,7 +7,7 @@
 
 namespace epoxy::driver {
 
-std::string table_source(const Stage& stage, const std::string& prefix, const std::string& input,
+std::string table_source(const liberty::Stage& stage, const std::string& prefix, const std::string& input,
                          const std::string& output, bool output_rising)
 {
     stage.check();

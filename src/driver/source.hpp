@@ -3,7 +3,7 @@
 
 #include <string>
 
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 
 namespace epoxy::driver {
 
@@ -13,7 +13,7 @@ namespace epoxy::driver {
 // `input` to `output` for the given output edge and the output capacitor. Element names start
 // with `prefix`. ngspice's pwl extrapolates past its ends, so a deck that uses these lines
 // must check that its nodes stayed inside the table.
-std::string table_source(const Stage& stage, const std::string& prefix, const std::string& input,
+std::string table_source(const liberty::Stage& stage, const std::string& prefix, const std::string& input,
                          const std::string& output, bool output_rising);
 
 }

@@ -48,7 +48,7 @@ bool has_edge(const ArcTables& tables, bool output_rising)
     return !(output_rising ? tables.cell_rise : tables.cell_fall).index1.empty();
 }
 
-double window(const Setup& setup, const ArcTables& tables, const Stage& stage, const UnseenPoint& point,
+double window(const Setup& setup, const ArcTables& tables, const liberty::Stage& stage, const UnseenPoint& point,
               bool output_rising, double ramp)
 {
     // take the slower of the NLDM figures and ten table time constants
@@ -57,7 +57,7 @@ double window(const Setup& setup, const ArcTables& tables, const Stage& stage, c
     double nldm = (delay.interpolate(point.slew, point.load) + slew.interpolate(point.slew, point.load)) *
                   setup.header.seconds_per_time_unit;
     double load = point.load * setup.header.farads_per_capacitance_unit;
-    double tau = table_resistance(stage, output_rising) * (load + stage.output_cap + stage.miller(output_rising));
+    double tau = liberty::table_resistance(stage, output_rising) * (load + stage.output_cap + stage.miller(output_rising));
     return 10e-12 + ramp + std::max(4 * nldm, 10 * tau) + 50e-12;
 }
 
@@ -100,7 +100,7 @@ std::size_t worst_figure(const std::vector<Figure>& figures)
     return worst;
 }
 
-std::string check_deck(const Setup& setup, const std::vector<ArcTables>& arcs, const std::vector<Stage>& stages)
+std::string check_deck(const Setup& setup, const std::vector<ArcTables>& arcs, const std::vector<liberty::Stage>& stages)
 {
     if (arcs.size() != stages.size())
         throw std::invalid_argument(setup.cell.name + ": " + std::to_string(arcs.size()) + " arcs but " +
@@ -126,7 +126,7 @@ std::string check_deck(const Setup& setup, const std::vector<ArcTables>& arcs, c
     for (std::size_t k = 0; k < arcs.size(); ++k) {
         const ArcTables& tables = arcs[k];
         const characterise::Arc& arc = tables.arc;
-        const Stage& stage = stages[k];
+        const liberty::Stage& stage = stages[k];
         if (stage.related_pin != arc.related_pin || stage.output_pin != arc.output_pin)
             throw std::invalid_argument(stage.name() + " is checked against the arc " + arc.related_pin + " to " +
                                         arc.output_pin);
@@ -177,7 +177,7 @@ std::string check_deck(const Setup& setup, const std::vector<ArcTables>& arcs, c
 }
 
 std::vector<ReportRow> read_check_run(const Setup& setup, const std::vector<ArcTables>& arcs,
-                                    const std::vector<Stage>& stages, const spice::RunResult& result)
+                                    const std::vector<liberty::Stage>& stages, const spice::RunResult& result)
 {
     const kit::Header& header = setup.header;
     auto values = spice::measurements(result.output);
@@ -208,7 +208,7 @@ std::vector<ReportRow> read_check_run(const Setup& setup, const std::vector<ArcT
                 // keep the table's output inside its sweep, since pwl extrapolates past it
                 double low = spice::require(values, "low_t" + name, result.output);
                 double high = spice::require(values, "high_t" + name, result.output);
-                const Stage& stage = stages[k];
+                const liberty::Stage& stage = stages[k];
                 if (low < stage.output_voltage.front() || high > stage.output_voltage.back())
                     throw spice::RunFailed("the table's output went from " + spice::short_number(low) + " V to " +
                                            spice::short_number(high) + " V with the " + edge +
@@ -237,7 +237,7 @@ std::vector<ReportRow> read_check_run(const Setup& setup, const std::vector<ArcT
 }
 
 std::vector<ReportRow> check_stages(spice::Pool& pool, const Setup& setup, const std::vector<ArcTables>& arcs,
-                                  const std::vector<Stage>& stages, const std::filesystem::path& folder)
+                                  const std::vector<liberty::Stage>& stages, const std::filesystem::path& folder)
 {
     std::string deck = check_deck(setup, arcs, stages);
     std::filesystem::remove_all(folder);

@@ -7,7 +7,7 @@
 
 #include "characterise/bench.hpp"
 #include "characterise/cell.hpp"
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 #include "driver/report.hpp"
 #include "spice/pool.hpp"
 
@@ -39,14 +39,14 @@ std::size_t worst_figure(const std::vector<Figure>& figures);
 // the same value. stages[k] belongs to arcs[k], whose NLDM tables give the grid. A stage
 // passes when the worst share over delay and slew of both edges is at most 1.
 std::vector<ReportRow> check_stages(spice::Pool& pool, const characterise::Setup& setup,
-                                  const std::vector<characterise::ArcTables>& arcs, const std::vector<Stage>& stages,
+                                  const std::vector<characterise::ArcTables>& arcs, const std::vector<liberty::Stage>& stages,
                                   const std::filesystem::path& folder);
 
 // the deck that check_stages runs, and the reading of its log
 std::string check_deck(const characterise::Setup& setup, const std::vector<characterise::ArcTables>& arcs,
-                       const std::vector<Stage>& stages);
+                       const std::vector<liberty::Stage>& stages);
 std::vector<ReportRow> read_check_run(const characterise::Setup& setup,
                                     const std::vector<characterise::ArcTables>& arcs,
-                                    const std::vector<Stage>& stages, const spice::RunResult& result);
+                                    const std::vector<liberty::Stage>& stages, const spice::RunResult& result);
 
 }

@@ -126,7 +126,7 @@ const Attribute& required(const Group& group, const std::string& name, const Pla
     return *found;
 }
 
-void read_table(const Group& table, driver::Stage& stage, double volts, double amperes, const Place& outer)
+void read_table(const Group& table, Stage& stage, double volts, double amperes, const Place& outer)
 {
     const Place place{outer.source, "dc_current of " + outer.what};
     std::vector<double> inputs = list(required(table, "index_1", place), place);
@@ -172,11 +172,11 @@ void read_table(const Group& table, driver::Stage& stage, double volts, double a
     stage.output_voltage = std::move(outputs);
 }
 
-driver::Stage read_stage(const Group& group, const std::string& cell, const std::string& pin,
+Stage read_stage(const Group& group, const std::string& cell, const std::string& pin,
                          const std::string& related, const kit::Header& header, double vdd,
                          const StageReading& reading, const std::string& source)
 {
-    driver::Stage stage;
+    Stage stage;
     stage.cell = cell;
     stage.related_pin = related;
     stage.output_pin = pin;
@@ -185,7 +185,7 @@ driver::Stage read_stage(const Group& group, const std::string& cell, const std:
     const Place place{source, group.type + " of " + stage.name()};
 
     double volts = kit::volts_per_voltage_unit(header.voltage_unit);
-    double amperes = driver::amperes_per_current_unit(header.current_unit);
+    double amperes = liberty::amperes_per_current_unit(header.current_unit);
     double farads = header.farads_per_capacitance_unit;
     if (!(farads > 0))
         place.fail(group.line, "the header has no capacitance unit");
@@ -228,13 +228,13 @@ driver::Stage read_stage(const Group& group, const std::string& cell, const std:
 
 }
 
-std::string write_stage(const driver::Stage& stage, const kit::Header& header, int indent)
+std::string write_stage(const Stage& stage, const kit::Header& header, int indent)
 {
     stage.check();
     if (stage.group != "ccsn_first_stage" && stage.group != "ccsn_last_stage")
         throw std::invalid_argument(stage.name() + ": unknown stage group '" + stage.group + "'");
     double volts = kit::volts_per_voltage_unit(header.voltage_unit);
-    double amperes = driver::amperes_per_current_unit(header.current_unit);
+    double amperes = liberty::amperes_per_current_unit(header.current_unit);
     double farads = header.farads_per_capacitance_unit;
     if (!(farads > 0))
         throw std::invalid_argument(stage.name() + ": the header has no capacitance unit");
@@ -265,7 +265,7 @@ std::string write_stage(const driver::Stage& stage, const kit::Header& header, i
     return out.str();
 }
 
-std::vector<driver::Stage> read_stages(const Group& cell, const kit::Header& header, double vdd,
+std::vector<Stage> read_stages(const Group& cell, const kit::Header& header, double vdd,
                                        const StageReading& reading)
 {
     const std::string source = !reading.source.empty() ? reading.source
@@ -276,7 +276,7 @@ std::vector<driver::Stage> read_stages(const Group& cell, const kit::Header& hea
                                  cell.type);
     const std::string& name = cell.names.front();
 
-    std::vector<driver::Stage> stages;
+    std::vector<Stage> stages;
     for (const Group* pin : cell.children("pin")) {
         const Place pin_place{source, "pin of " + name};
         if (pin->names.size() != 1)

@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 #include "kit/header.hpp"
 #include "liberty/group.hpp"
 
@@ -13,7 +13,7 @@ namespace epoxy::liberty {
 // the stage's ccsn_first_stage or ccsn_last_stage group, in the header's units, as it goes
 // inside the output pin's timing group; `indent` spaces before each line. A stage with side
 // inputs gets them as the group's `when`.
-std::string write_stage(const driver::Stage& stage, const kit::Header& header, int indent);
+std::string write_stage(const Stage& stage, const kit::Header& header, int indent);
 
 struct StageReading {
     // file named in messages; empty takes the cell group's own source (set when it is the root)
@@ -28,7 +28,7 @@ struct StageReading {
 // hold its own index_1 and index_2, under the template "ccsn_dc" (the kit's) or
 // "ccsn_dc_RxC" of its own size. Throws std::runtime_error naming the file, line and group
 // when one is garbled or truncated.
-std::vector<driver::Stage> read_stages(const Group& cell, const kit::Header& header, double vdd,
+std::vector<Stage> read_stages(const Group& cell, const kit::Header& header, double vdd,
                                        const StageReading& reading = {});
 
 // the library-level lines that the stage groups need (user attribute and templates), empty when

@@ -47,12 +47,12 @@ std::string quoted_list(const std::vector<double>& values)
     return text + "\"";
 }
 
-std::string template_name(const characterise::Table& table)
+std::string template_name(const Table& table)
 {
     return "delay_template_" + std::to_string(table.index1.size()) + "x" + std::to_string(table.index2.size());
 }
 
-void write_table(std::ostringstream& out, const std::string& kind, const characterise::Table& table)
+void write_table(std::ostringstream& out, const std::string& kind, const Table& table)
 {
     if (table.values.empty())
         return;
@@ -78,11 +78,8 @@ std::string supply_of(const kit::Cell& cell, const std::string& type)
 
 }
 
-std::string write_cell(const kit::Cell& cell, double area, const characterise::CellResult& result,
-                       const kit::Header& header)
+std::string write_cell(const kit::Cell& cell, double area, const CellTables& result, const kit::Header& header)
 {
-    if (!result.ok)
-        throw std::invalid_argument(cell.name + " failed characterisation and cannot be written");
     std::string power = supply_of(cell, "primary_power");
     std::string ground = supply_of(cell, "primary_ground");
     std::ostringstream out;
@@ -102,7 +99,7 @@ std::string write_cell(const kit::Cell& cell, double area, const characterise::C
     for (const kit::Pin& pin : cell.pins) {
         if (pin.direction != "input")
             continue;
-        const characterise::PinCapacitance* measured = nullptr;
+        const PinCapacitance* measured = nullptr;
         for (const auto& capacitance : result.capacitances)
             if (capacitance.pin == pin.name)
                 measured = &capacitance;
@@ -131,7 +128,7 @@ std::string write_cell(const kit::Cell& cell, double area, const characterise::C
         out << "            related_power_pin : \"" << power << "\";\n"
             << "            related_ground_pin : \"" << ground << "\";\n";
         for (const auto& arc : result.arcs) {
-            if (arc.arc.output_pin != pin.name)
+            if (arc.output_pin != pin.name)
                 continue;
             std::ostringstream timing;
             write_table(timing, "cell_rise", arc.cell_rise);
@@ -140,15 +137,15 @@ std::string write_cell(const kit::Cell& cell, double area, const characterise::C
             write_table(timing, "fall_transition", arc.fall_transition);
             if (arc.stage) {
                 // name the side inputs only where a single state does not follow from the arc
-                if (arc.stage->related_pin != arc.arc.related_pin || arc.stage->output_pin != arc.arc.output_pin)
-                    throw std::invalid_argument(cell.name + " arc " + arc.arc.related_pin + " to " + arc.arc.output_pin +
+                if (arc.stage->related_pin != arc.related_pin || arc.stage->output_pin != arc.output_pin)
+                    throw std::invalid_argument(cell.name + " arc " + arc.related_pin + " to " + arc.output_pin +
                                                 " holds the stage of " + arc.stage->name());
-                driver::Stage stage = *arc.stage;
-                if (arc.arc.states.size() < 2)
+                Stage stage = *arc.stage;
+                if (!arc.several_states)
                     stage.side.clear();
                 timing << write_stage(stage, header, 12);
             }
-            out << timing_group(arc.arc.related_pin, arc.arc.timing_sense, timing.str(), 12, 12);
+            out << timing_group(arc.related_pin, arc.timing_sense, timing.str(), 12, 12);
         }
         out << "        }\n";
     }

@@ -48,7 +48,7 @@ std::vector<std::string> own_nodes(const wire::Net& net)
 void stamp_table(Network& network, NetNodes& entry)
 {
     const TableDrive& table = *entry.table;
-    const driver::Stage& stage = *table.stage;
+    const liberty::Stage& stage = *table.stage;
     entry.initial = stage.rest_level(table.input.from);
     entry.final = stage.rest_level(table.input.to);
 
@@ -129,19 +129,19 @@ std::map<std::string, const TableDrive*> tables_by_net(const wire::Spef& spef, c
         check_ramp(table.input, what);
 
         // check the stage and find both rest levels
-        const driver::Stage& stage = *table.stage;
+        const liberty::Stage& stage = *table.stage;
         try {
             stage.check();
             for (double level : {table.input.from, table.input.to})
                 if (!(level >= stage.input_voltage.front() && level <= stage.input_voltage.back()))
-                    throw driver::OutsideTable("input ramp from " + spice::short_number(table.input.from) + " V to "
+                    throw liberty::OutsideTable("input ramp from " + spice::short_number(table.input.from) + " V to "
                                                + spice::short_number(table.input.to) + " V leaves the table's "
                                                + spice::short_number(stage.input_voltage.front()) + " V to "
                                                + spice::short_number(stage.input_voltage.back()) + " V");
             stage.rest_level(table.input.from);
             stage.rest_level(table.input.to);
-        } catch (const driver::OutsideTable& error) {
-            throw driver::OutsideTable(what + " (" + stage.name() + "): " + error.what());
+        } catch (const liberty::OutsideTable& error) {
+            throw liberty::OutsideTable(what + " (" + stage.name() + "): " + error.what());
         } catch (const std::exception& error) {
             throw std::runtime_error(what + ": " + error.what());
         }

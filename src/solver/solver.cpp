@@ -211,11 +211,11 @@ private:
             const TableDrive& table = *tables[which]->table;
             double input = table.input.at(time);
             try {
-                driver::Stage::Sample point = table.stage->at(input, level[which]);
+                liberty::Stage::Sample point = table.stage->at(input, level[which]);
                 current[which] = point.current;
                 slope[which] = point.d_output;
-            } catch (const driver::OutsideTable& error) {
-                throw driver::OutsideTable("net " + tables[which]->net->name + " at " + format_time(time) + ": "
+            } catch (const liberty::OutsideTable& error) {
+                throw liberty::OutsideTable("net " + tables[which]->net->name + " at " + format_time(time) + ": "
                                            + error.what());
             }
         }
@@ -232,8 +232,8 @@ auto naming(const TableDrive& table, Call call)
 {
     try {
         return call();
-    } catch (const driver::OutsideTable& error) {
-        throw driver::OutsideTable("table drive of net " + table.net + ": " + error.what());
+    } catch (const liberty::OutsideTable& error) {
+        throw liberty::OutsideTable("table drive of net " + table.net + ": " + error.what());
     } catch (const std::exception& error) {
         throw std::runtime_error("table drive of net " + table.net + ": " + error.what());
     }
@@ -322,8 +322,8 @@ bool output_rising(const TableDrive& table)
 double internal_delay(const TableDrive& table)
 {
     bool rising = output_rising(table);
-    const driver::Stage& stage = *table.stage;
-    return std::log(2.0) * driver::table_resistance(stage, rising) * (stage.output_cap + stage.miller(rising));
+    const liberty::Stage& stage = *table.stage;
+    return std::log(2.0) * liberty::table_resistance(stage, rising) * (stage.output_cap + stage.miller(rising));
 }
 
 Window window_for(const wire::Spef& network, const Stimulus& stimulus)
@@ -347,7 +347,7 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
             const TableDrive& found = *table->second;
             double delay = naming(found, [&] { return internal_delay(found); });
             last_ramp = std::max(last_ramp, found.input.start + found.input.duration + delay);
-            resistance = naming(found, [&] { return driver::table_resistance(*found.stage, output_rising(found)); });
+            resistance = naming(found, [&] { return liberty::table_resistance(*found.stage, output_rising(found)); });
             stage_farads = found.stage->output_cap + found.stage->miller(naming(found, [&] { return output_rising(found); }));
         } else {
             continue;

@@ -8,7 +8,7 @@
 #include <string>
 #include <vector>
 
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 #include "kit/header.hpp"
 #include "wire/spef.hpp"
 
@@ -64,7 +64,7 @@ struct NewtonFailed : std::runtime_error {
 // input switches, settles at the rest level with the input at input.to.
 struct TableDrive {
     std::string net;
-    const driver::Stage* stage = nullptr;
+    const liberty::Stage* stage = nullptr;
     Ramp input;
 };
 
@@ -131,7 +131,7 @@ struct Result {
 
 // runs the network as written. Table currents are solved by Newton at every step until every
 // node moves less than 1 uV and every table node's current balance is within 1 pA, in at most
-// 50 iterations. Throws WindowExceeded, NewtonFailed or driver::OutsideTable naming the net and
+// 50 iterations. Throws WindowExceeded, NewtonFailed or liberty::OutsideTable naming the net and
 // time, or std::runtime_error on a bad stimulus.
 Result simulate(const wire::Spef& network, const Stimulus& stimulus, Mode mode, Method method,
                 const Thresholds& thresholds, std::optional<Window> window = std::nullopt);

@@ -6,14 +6,14 @@
 #include <string>
 
 #include "driver/measure.hpp"
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 
 namespace epoxy::test {
 
 // the project's grid, as the stage measurement sweeps it
-inline driver::Stage gridded_stage(const std::string& cell, double vdd)
+inline liberty::Stage gridded_stage(const std::string& cell, double vdd)
 {
-    driver::Stage stage;
+    liberty::Stage stage;
     stage.cell = cell;
     stage.related_pin = "A";
     stage.output_pin = "Y";
@@ -25,10 +25,10 @@ inline driver::Stage gridded_stage(const std::string& cell, double vdd)
 
 // an inverter that is a linear resistor to the level VDD - input, which bilinear interpolation
 // holds exactly, so a deck with it is a linear network that a hand calculation can follow
-inline driver::Stage linear_stage(double vdd, double ohms, double miller_rise, double miller_fall,
+inline liberty::Stage linear_stage(double vdd, double ohms, double miller_rise, double miller_fall,
                                   double output_cap)
 {
-    driver::Stage stage = gridded_stage("linear", vdd);
+    liberty::Stage stage = gridded_stage("linear", vdd);
     for (double input : stage.input_voltage)
         for (double output : stage.output_voltage)
             stage.current.push_back((vdd - input - output) / ohms);
@@ -40,10 +40,10 @@ inline driver::Stage linear_stage(double vdd, double ohms, double miller_rise, d
 
 // an inverter of two alpha-power transistors whose drain current saturates smoothly, with
 // pull-up and pull-down saturation currents at full gate drive (amperes)
-inline driver::Stage transistor_like_stage(const std::string& cell, double vdd, double pull_up, double pull_down,
+inline liberty::Stage transistor_like_stage(const std::string& cell, double vdd, double pull_up, double pull_down,
                                            double miller_rise, double miller_fall, double output_cap)
 {
-    driver::Stage stage = gridded_stage(cell, vdd);
+    liberty::Stage stage = gridded_stage(cell, vdd);
     const double threshold = 0.4;
     const double saturation = 0.3 * vdd;
     auto drive = [&](double gate) {

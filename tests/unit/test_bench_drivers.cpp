@@ -96,21 +96,21 @@ TEST(BenchDriversStimulus, InvertingInputsMakeTheNetsEdge)
 TEST(BenchDriversCells, PicksTheArcsFirstStage)
 {
     std::cout << "the arc's stage among a cell's stages" << std::endl;
-    driver::Stage first = synthetic_cell("toy").stage;
-    driver::Stage second = first;
+    liberty::Stage first = synthetic_cell("toy").stage;
+    liberty::Stage second = first;
     second.related_pin = "B";
     second.miller_rise = 9e-15;
-    driver::Stage last = first;
+    liberty::Stage last = first;
     last.group = "ccsn_last_stage";
     for (int order = 0; order < 2; ++order) {
-        std::vector<driver::Stage> stages = order == 0 ? std::vector<driver::Stage>{first, second, last}
-                                                       : std::vector<driver::Stage>{last, second, first};
+        std::vector<liberty::Stage> stages = order == 0 ? std::vector<liberty::Stage>{first, second, last}
+                                                       : std::vector<liberty::Stage>{last, second, first};
         EXPECT_DOUBLE_EQ(arc_stage(stages, "toy", "A", "Y").miller_rise, 2e-15);
         EXPECT_DOUBLE_EQ(arc_stage(stages, "toy", "B", "Y").miller_rise, 9e-15);
     }
     EXPECT_THROW(arc_stage({second, last}, "toy", "A", "Y"), std::runtime_error);
     EXPECT_THROW(arc_stage({first, first}, "toy", "A", "Y"), std::runtime_error);
-    driver::Stage garbled = first;
+    liberty::Stage garbled = first;
     garbled.current.pop_back();
     EXPECT_THROW(arc_stage({garbled}, "toy", "A", "Y"), std::runtime_error);
 }
@@ -145,7 +145,7 @@ TEST(BenchDriversCells, ReadsACharacterisedCellGroup)
 {
     std::cout << "stage and receiver pin of a cell group with a written stage" << std::endl;
     const kit::Header header = kit::read_header(test::kit_library("sky130_fd_sc_hd", "tt_025C_1v80"));
-    driver::Stage written = synthetic_cell("sky130_fd_sc_hd__nand2_4").stage;
+    liberty::Stage written = synthetic_cell("sky130_fd_sc_hd__nand2_4").stage;
     auto cell_text = [&](const std::string& stages) {
         return "cell (\"sky130_fd_sc_hd__nand2_4\") {\n"
                "  pin (\"A\") { direction : \"input\"; capacitance : 0.0088; }\n"
@@ -248,7 +248,7 @@ TEST(BenchDriversRun, SyntheticStageOnOneRoute)
 
     // a Miller capacitor that kicks the driver node out of a narrow table fails the bench by case
     DriverCell narrow = synthetic_cell("narrow");
-    driver::Stage& stage = narrow.stage;
+    liberty::Stage& stage = narrow.stage;
     stage.miller_rise = stage.miller_fall = 40e-15;
     std::vector<double> columns, current;
     for (std::size_t i = 0; i < stage.input_voltage.size(); ++i)

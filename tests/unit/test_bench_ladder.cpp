@@ -261,7 +261,7 @@ TEST(BenchLadderDriver, ReadsTheStageAndReceiverPinOfACellGroup)
 {
     std::cout << "stage A to Y and pin A of a written cell group, in the header's units" << std::endl;
     const fs::path folder = scratch("driver");
-    driver::Stage stage = test::transistor_like_stage("sky130_fd_sc_hd__nand2_4", vdd, 2e-3, 2.5e-3, 1.1e-15,
+    liberty::Stage stage = test::transistor_like_stage("sky130_fd_sc_hd__nand2_4", vdd, 2e-3, 2.5e-3, 1.1e-15,
                                                       1.3e-15, 4e-15);
     auto cell = [&](const std::string& stages, const std::string& capacitance) {
         return "cell (\"sky130_fd_sc_hd__nand2_4\") {\n"

@@ -34,9 +34,9 @@ const kit::Header& hd_header()
 }
 
 // a 21 x 41 stage on the plan's axes at 1.8 V, every value different and some tiny
-driver::Stage swept_stage()
+liberty::Stage swept_stage()
 {
-    driver::Stage stage;
+    liberty::Stage stage;
     stage.cell = "sky130_fd_sc_hd__nand2_4";
     stage.related_pin = "A";
     stage.output_pin = "Y";
@@ -77,7 +77,7 @@ void expect_relative(double read, double written, const std::string& what)
     EXPECT_LE(std::fabs(read - written), 1e-6 * std::fabs(written)) << what << ": " << read << " against " << written;
 }
 
-void expect_same(const driver::Stage& read, const driver::Stage& written)
+void expect_same(const liberty::Stage& read, const liberty::Stage& written)
 {
     EXPECT_EQ(read.cell, written.cell);
     EXPECT_EQ(read.related_pin, written.related_pin);
@@ -116,7 +116,7 @@ std::string read_failure(const std::string& text, const liberty::StageReading& r
 }
 
 // a characterised-looking inv_2 with one arc and its stage
-characterise::CellResult inverter_result(const driver::Stage& stage)
+characterise::CellResult inverter_result(const liberty::Stage& stage)
 {
     characterise::CellResult result;
     result.cell = "sky130_fd_sc_hd__inv_2";
@@ -139,9 +139,9 @@ characterise::CellResult inverter_result(const driver::Stage& stage)
     return result;
 }
 
-driver::Stage inverter_stage()
+liberty::Stage inverter_stage()
 {
-    driver::Stage stage = swept_stage();
+    liberty::Stage stage = swept_stage();
     stage.cell = "sky130_fd_sc_hd__inv_2";
     stage.side.clear();
     return stage;
@@ -151,7 +151,7 @@ std::string inverter_library()
 {
     const liberty::Group& shipped = test::kit_library("sky130_fd_sc_hd", "tt_025C_1v80");
     std::string cell = liberty::write_cell(kit::read_cell(shipped, "sky130_fd_sc_hd__inv_2"), 3.75,
-                                           inverter_result(inverter_stage()), hd_header());
+                                           characterise::cell_tables(inverter_result(inverter_stage())), hd_header());
     return liberty::write_library(hd_header(), kit::corner("tt_025C_1v80"), {cell});
 }
 
@@ -167,13 +167,13 @@ int line_of(const std::string& text, const std::string& what)
 TEST(Ccsn, RoundTripKeepsEveryValue)
 {
     std::cout << "write a 21 x 41 stage in the hd header's units and read it back" << std::endl;
-    driver::Stage stage = swept_stage();
+    liberty::Stage stage = swept_stage();
     std::string text = cell_text(liberty::write_stage(stage, hd_header(), 12));
     EXPECT_NE(text.find("dc_current (\"ccsn_dc_21x41\")"), std::string::npos);
     EXPECT_NE(text.find("when : \"B\";"), std::string::npos);
     EXPECT_NE(text.find("stage_output_cap : 0.007654321;"), std::string::npos) << "capacitance in pF";
 
-    std::vector<driver::Stage> read = liberty::read_stages(liberty::parse(text, "written"), hd_header(), 1.8);
+    std::vector<liberty::Stage> read = liberty::read_stages(liberty::parse(text, "written"), hd_header(), 1.8);
     ASSERT_EQ(read.size(), 1u);
     expect_same(read.front(), stage);
 
@@ -184,14 +184,14 @@ TEST(Ccsn, RoundTripKeepsEveryValue)
 
 TEST(Ccsn, RoundTripOfLastStageWithSideInputsAndNoInversion)
 {
-    driver::Stage stage = swept_stage();
+    liberty::Stage stage = swept_stage();
     stage.group = "ccsn_last_stage";
     stage.inverting = false;
     stage.side = {{"B", false}, {"C", true}};
     std::string text = cell_text(liberty::write_stage(swept_stage(), hd_header(), 12) +
                                  liberty::write_stage(stage, hd_header(), 12));
     EXPECT_NE(text.find("when : \"!B&C\";"), std::string::npos);
-    std::vector<driver::Stage> read = liberty::read_stages(liberty::parse(text, "written"), hd_header(), 1.8);
+    std::vector<liberty::Stage> read = liberty::read_stages(liberty::parse(text, "written"), hd_header(), 1.8);
     ASSERT_EQ(read.size(), 2u);
     expect_same(read[0], swept_stage());
     expect_same(read[1], stage);
@@ -297,7 +297,7 @@ TEST(Ccsn, OutputCapacitanceMayBeMissingOnlyWhenAllowed)
     EXPECT_NE(read_failure(text).find("missing stage_output_cap"), std::string::npos);
     liberty::StageReading reading;
     reading.output_cap_optional = true;
-    std::vector<driver::Stage> read = liberty::read_stages(liberty::parse(text, "case.lib"), hd_header(), 1.8, reading);
+    std::vector<liberty::Stage> read = liberty::read_stages(liberty::parse(text, "case.lib"), hd_header(), 1.8, reading);
     ASSERT_EQ(read.size(), 1u);
     EXPECT_EQ(read.front().output_cap, 0);
 }
@@ -332,9 +332,9 @@ TEST(Ccsn, KitInverterGroupReads)
     liberty::StageReading reading;
     reading.source = path.string();
     reading.output_cap_optional = true;
-    std::vector<driver::Stage> stages = liberty::read_stages(*cell, header, 1.6, reading);
+    std::vector<liberty::Stage> stages = liberty::read_stages(*cell, header, 1.6, reading);
     ASSERT_EQ(stages.size(), 1u);
-    const driver::Stage& stage = stages.front();
+    const liberty::Stage& stage = stages.front();
     EXPECT_EQ(stage.related_pin, "A");
     EXPECT_EQ(stage.output_pin, "Y");
     EXPECT_TRUE(stage.inverting);
@@ -352,7 +352,7 @@ TEST(Ccsn, KitInverterGroupReads)
 TEST(Ccsn, DeclarationsNameTemplatesAndTheUserAttribute)
 {
     EXPECT_EQ(liberty::stage_declarations({"cell (x) { }"}), "");
-    driver::Stage last = swept_stage();
+    liberty::Stage last = swept_stage();
     last.group = "ccsn_last_stage";
     std::string text = liberty::stage_declarations(
         {cell_text(liberty::write_stage(swept_stage(), hd_header(), 12)), cell_text(liberty::write_stage(last, hd_header(), 12))});
@@ -375,25 +375,25 @@ TEST(Ccsn, WrittenLibraryCarriesTheStageInItsTimingGroup)
     EXPECT_NE(text.find("lu_table_template (\"ccsn_dc_21x41\")"), std::string::npos);
     EXPECT_LT(text.find("define (\"stage_output_cap\""), text.find("cell (")) << "declared before the cells";
 
-    std::vector<driver::Stage> read = liberty::read_stages(*cell, kit::read_header(library), 1.8);
+    std::vector<liberty::Stage> read = liberty::read_stages(*cell, kit::read_header(library), 1.8);
     ASSERT_EQ(read.size(), 1u);
     expect_same(read.front(), inverter_stage());
 }
 
 TEST(Ccsn, WriterNamesSideInputsOnlyForSeveralStates)
 {
-    driver::Stage stage = inverter_stage();
+    liberty::Stage stage = inverter_stage();
     stage.side = {{"B", true}};
     characterise::CellResult result = inverter_result(stage);
     const liberty::Group& shipped = test::kit_library("sky130_fd_sc_hd", "tt_025C_1v80");
     kit::Cell cell = kit::read_cell(shipped, "sky130_fd_sc_hd__inv_2");
-    EXPECT_EQ(liberty::write_cell(cell, 3.75, result, hd_header()).find("when :"), std::string::npos);
+    EXPECT_EQ(liberty::write_cell(cell, 3.75, characterise::cell_tables(result), hd_header()).find("when :"), std::string::npos);
     result.arcs.front().arc.states.push_back(characterise::SideState{{}, true});
-    EXPECT_NE(liberty::write_cell(cell, 3.75, result, hd_header()).find("when : \"B\";"), std::string::npos);
+    EXPECT_NE(liberty::write_cell(cell, 3.75, characterise::cell_tables(result), hd_header()).find("when : \"B\";"), std::string::npos);
 
     // a stage of another arc is refused
     result.arcs.front().stage->related_pin = "B";
-    EXPECT_NE(failure([&] { liberty::write_cell(cell, 3.75, result, hd_header()); }).find("holds the stage of"),
+    EXPECT_NE(failure([&] { liberty::write_cell(cell, 3.75, characterise::cell_tables(result), hd_header()); }).find("holds the stage of"),
               std::string::npos);
 }
 

@@ -63,9 +63,9 @@ double seconds_since(std::chrono::steady_clock::time_point start)
 }
 
 // the inverter's stage at a ramp, measured once for every test that needs it
-const driver::Stage& inverter_stage(double ramp)
+const liberty::Stage& inverter_stage(double ramp)
 {
-    static std::map<double, driver::Stage> measured;
+    static std::map<double, liberty::Stage> measured;
     auto found = measured.find(ramp);
     if (found == measured.end()) {
         std::cout << "measuring hd inv_2 at tt with a " << ramp * 1e12 << " ps ramp" << std::endl;
@@ -141,7 +141,7 @@ TEST(DriverMeasure, ToyStageGivesItsOwnCapacitancesAndCurrent)
     std::cout << "  took " << seconds_since(start) << " s" << std::endl;
     ASSERT_EQ(measured.size(), 1u);
     ASSERT_TRUE(measured[0].stage) << measured[0].reason;
-    const driver::Stage& stage = *measured[0].stage;
+    const liberty::Stage& stage = *measured[0].stage;
     ASSERT_EQ(stage.input_voltage.size(), 41u);
     ASSERT_EQ(stage.output_voltage.size(), 61u);
     EXPECT_NEAR(stage.output_voltage.front(), -1.8, 1e-12);
@@ -163,7 +163,7 @@ TEST(DriverMeasure, ToyStageGivesItsOwnCapacitancesAndCurrent)
 
 TEST(DriverMeasure, HandCheckOfTheInverterAgainstAnOperatingPoint)
 {
-    const driver::Stage& stage = inverter_stage(driver::capacitance_ramp);
+    const liberty::Stage& stage = inverter_stage(driver::capacitance_ramp);
     characterise::Setup setup = inverter_setup();
 
     // hold input and output with sources at a pull-up and a pull-down point, both on the grid
@@ -199,8 +199,8 @@ TEST(DriverMeasure, HandCheckOfTheInverterAgainstAnOperatingPoint)
 
 TEST(DriverMeasure, RampAndTwiceTheRampAgreeWithinOnePercent)
 {
-    const driver::Stage& ramp = inverter_stage(driver::capacitance_ramp);
-    const driver::Stage& twice = inverter_stage(2 * driver::capacitance_ramp);
+    const liberty::Stage& ramp = inverter_stage(driver::capacitance_ramp);
+    const liberty::Stage& twice = inverter_stage(2 * driver::capacitance_ramp);
     std::cout << "  Miller rise " << ramp.miller_rise << " and " << twice.miller_rise << " F, fall " << ramp.miller_fall
               << " and " << twice.miller_fall << " F, output " << ramp.output_cap << " and " << twice.output_cap << " F"
               << std::endl;
@@ -279,10 +279,10 @@ TEST(DriverMeasure, GarbledOrTruncatedRunFails)
 
 TEST(DriverUnseen, MeasuredTablePassesAndHalfTheCurrentMisses)
 {
-    const driver::Stage& stage = inverter_stage(driver::capacitance_ramp);
+    const liberty::Stage& stage = inverter_stage(driver::capacitance_ramp);
     characterise::Setup setup = inverter_setup();
     characterise::Arc arc = characterise::combinational_arcs(setup.cell).at(0);
-    driver::Stage half = stage;
+    liberty::Stage half = stage;
     for (double& value : half.current)
         value *= 0.5;
 
@@ -304,7 +304,7 @@ TEST(DriverUnseen, GarbledOrOutOfRangeRunFails)
 {
     std::cout << "reading made-up check runs" << std::endl;
     characterise::Setup setup = toy_setup();
-    driver::Stage stage;
+    liberty::Stage stage;
     stage.cell = "toy_stage";
     stage.related_pin = "A";
     stage.output_pin = "Y";

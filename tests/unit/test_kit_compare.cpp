@@ -15,9 +15,9 @@ namespace {
 
 // a kit-like table over wider axes than our sweep: input -1 to 2, output -1 to 3, VDD 1.6.
 // In mA, I = (1.6 - input) - 0.4 output + 0.05 input output; `ground` is the column at 0 V.
-driver::Stage kit_like(double ground = 0)
+liberty::Stage kit_like(double ground = 0)
 {
-    driver::Stage stage;
+    liberty::Stage stage;
     stage.cell = "toy";
     stage.related_pin = "A";
     stage.output_pin = "Y";
@@ -34,9 +34,9 @@ driver::Stage kit_like(double ground = 0)
 
 // our sweep: the kit's points with the input from 0 to 1.6 V and the output from `low` to
 // `high`, so ours equals the kit on them
-driver::Stage ours_like(const driver::Stage& kit, double low = -0.8, double high = 2.4)
+liberty::Stage ours_like(const liberty::Stage& kit, double low = -0.8, double high = 2.4)
 {
-    driver::Stage stage = kit;
+    liberty::Stage stage = kit;
     stage.input_voltage.clear();
     stage.output_voltage.clear();
     stage.current.clear();
@@ -68,7 +68,7 @@ std::size_t index_of(const std::vector<double>& axis, double value)
     throw std::logic_error("no such grid point");
 }
 
-double& at(driver::Stage& stage, double input, double output)
+double& at(liberty::Stage& stage, double input, double output)
 {
     return stage.current[index_of(stage.input_voltage, input) * stage.output_voltage.size() +
                          index_of(stage.output_voltage, output)];
@@ -103,7 +103,7 @@ TEST(KitCompare, MedianOfOddAndEvenCounts)
 
 TEST(KitCompare, EqualTablesInsideTheSweepGiveNoError)
 {
-    driver::Stage kit = kit_like();
+    liberty::Stage kit = kit_like();
     driver::KitComparison comparison = driver::compare_with_kit(ours_like(kit), kit);
     // 20 points inside the sweep. Inside the rails they split by the kit's sign, and at input
     // 1.6 V and output 0 V the kit's current is exactly 0, which belongs to neither sense.
@@ -125,11 +125,11 @@ TEST(KitCompare, EqualTablesInsideTheSweepGiveNoError)
 
 TEST(KitCompare, ErrorIsAShareOfTheLargestKitCurrentOfItsGroup)
 {
-    driver::Stage kit = kit_like();
+    liberty::Stage kit = kit_like();
 
     // pull-up: 0.16 mA at input 0.8 V, output 0.8 V (kit 0.512 mA) is 10% of 1.6 mA
     {
-        driver::Stage ours = ours_like(kit);
+        liberty::Stage ours = ours_like(kit);
         at(ours, 0.8, 0.8) += 0.16e-3;
         driver::KitComparison comparison = driver::compare_with_kit(ours, kit);
         print("pull-up off by 0.16 mA", comparison.pull_up);
@@ -145,7 +145,7 @@ TEST(KitCompare, ErrorIsAShareOfTheLargestKitCurrentOfItsGroup)
 
     // pull-down: 0.0512 mA at input 1.2 V, output 1.6 V (kit -0.144 mA) is 10% of 0.512 mA
     {
-        driver::Stage ours = ours_like(kit);
+        liberty::Stage ours = ours_like(kit);
         at(ours, 1.2, 1.6) -= 0.0512e-3;
         driver::KitComparison comparison = driver::compare_with_kit(ours, kit);
         print("pull-down off by 0.0512 mA", comparison.pull_down);
@@ -161,7 +161,7 @@ TEST(KitCompare, ErrorIsAShareOfTheLargestKitCurrentOfItsGroup)
     // outside the rails: 0.192 mA at input 1.6 V, output -0.8 V is 10% of 1.92 mA. The kit's
     // current there is +0.256 mA (the pull-down conducting backwards), which is no pull-up.
     {
-        driver::Stage ours = ours_like(kit);
+        liberty::Stage ours = ours_like(kit);
         at(ours, 1.6, -0.8) += 0.192e-3;
         driver::KitComparison comparison = driver::compare_with_kit(ours, kit);
         print("outside the rails off by 0.192 mA", comparison.outside_rails);
@@ -177,7 +177,7 @@ TEST(KitCompare, ErrorIsAShareOfTheLargestKitCurrentOfItsGroup)
     // a pull-up table low by a factor of 2 at its largest point reads as 50%, not as a share
     // of the larger currents outside the rails
     {
-        driver::Stage ours = ours_like(kit);
+        liberty::Stage ours = ours_like(kit);
         at(ours, 0, 0) *= 0.5;
         driver::KitComparison comparison = driver::compare_with_kit(ours, kit);
         EXPECT_NEAR(comparison.pull_up.worst, 50.0, 1e-9);
@@ -187,7 +187,7 @@ TEST(KitCompare, ErrorIsAShareOfTheLargestKitCurrentOfItsGroup)
 TEST(KitCompare, RailsBoundTheGroups)
 {
     // the kit's columns at 0 V and at VDD lie inside the rails
-    driver::Stage kit = kit_like();
+    liberty::Stage kit = kit_like();
     driver::KitComparison comparison = driver::compare_with_kit(ours_like(kit), kit);
     EXPECT_EQ(comparison.outside_rails.count, 8);
 
@@ -212,7 +212,7 @@ TEST(KitCompare, RailsBoundTheGroups)
         std::cout << "supply 1 uV " << (vdd < 1.6 ? "below" : "above") << " the 1.6 V column" << std::endl;
         kit = kit_like();
         kit.vdd = vdd;
-        driver::Stage ours = ours_like(kit);
+        liberty::Stage ours = ours_like(kit);
         comparison = driver::compare_with_kit(ours, kit);
         bool below = vdd < 1.6;
         EXPECT_EQ(comparison.pull_up.count, below ? 6 : 8);
@@ -223,7 +223,7 @@ TEST(KitCompare, RailsBoundTheGroups)
 
 TEST(KitCompare, WorstAndMedianPicksInBothOrders)
 {
-    driver::Stage kit = kit_like();
+    liberty::Stage kit = kit_like();
     struct Case {
         const char* name;
         const std::vector<GridPoint>& points;
@@ -237,7 +237,7 @@ TEST(KitCompare, WorstAndMedianPicksInBothOrders)
     // errors of 0.01, 0.02 ... mA on the group's points, first to last and last to first
     for (const Case& test : cases)
         for (bool reversed : {false, true}) {
-            driver::Stage ours = ours_like(kit);
+            liberty::Stage ours = ours_like(kit);
             std::size_t count = test.points.size();
             for (std::size_t k = 0; k < count; ++k) {
                 const GridPoint& point = test.points[reversed ? count - 1 - k : k];
@@ -263,7 +263,7 @@ TEST(KitCompare, WorstAndMedianPicksInBothOrders)
 
 TEST(KitCompare, NoPointOfAGroupFails)
 {
-    auto expect_failure = [](const driver::Stage& ours, const driver::Stage& kit, const std::string& message) {
+    auto expect_failure = [](const liberty::Stage& ours, const liberty::Stage& kit, const std::string& message) {
         try {
             driver::compare_with_kit(ours, kit);
             ADD_FAILURE() << "no failure, expected " << message;
@@ -274,7 +274,7 @@ TEST(KitCompare, NoPointOfAGroupFails)
     };
 
     // every current out of the cell: no pull-down
-    driver::Stage kit = kit_like();
+    liberty::Stage kit = kit_like();
     for (double& value : kit.current)
         value = std::fabs(value) + 1e-6;
     expect_failure(ours_like(kit), kit, "no pull-down point");
@@ -289,14 +289,14 @@ TEST(KitCompare, NoPointOfAGroupFails)
     expect_failure(ours_like(kit, 0, 1.6), kit, "no outside-rails point");
 
     // supplies that differ
-    driver::Stage ours = ours_like(kit);
+    liberty::Stage ours = ours_like(kit);
     ours.vdd = 1.8;
     expect_failure(ours, kit, "supply");
 }
 
 TEST(KitCompare, MissingArcFails)
 {
-    std::vector<driver::Stage> stages = {kit_like()};
+    std::vector<liberty::Stage> stages = {kit_like()};
     EXPECT_EQ(&driver::stage_of(stages, "A", "Y", "ccsn_first_stage", "ours"), &stages.front());
     try {
         driver::stage_of(stages, "B", "Y", "ccsn_first_stage", "the kit's toy");
@@ -315,11 +315,11 @@ TEST(KitCompare, KitInverterAgainstItsOwnSweepGivesNoError)
     kit::Header header = kit::read_header(library);
     liberty::StageReading reading;
     reading.output_cap_optional = true;
-    driver::Stage kit = liberty::read_stages(*library.child("cell", "sky130_fd_sc_hd__inv_2"), header, 1.6, reading).front();
+    liberty::Stage kit = liberty::read_stages(*library.child("cell", "sky130_fd_sc_hd__inv_2"), header, 1.6, reading).front();
 
     // keep the kit's own points with the input from 0 to VDD and the output from -VDD to 2 VDD
     // (the kit's whole output axis) as "ours"
-    driver::Stage ours = ours_like(kit, -1.6, 3.2);
+    liberty::Stage ours = ours_like(kit, -1.6, 3.2);
     ASSERT_EQ(ours.input_voltage.size(), 21u);
     ASSERT_EQ(ours.output_voltage.size(), 29u);
 

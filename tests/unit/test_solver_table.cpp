@@ -8,7 +8,7 @@
 #include <map>
 
 #include "bench_fixtures.hpp"
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 #include "solver/solver.hpp"
 #include "wire/elmore.hpp"
 #include "wire/ladder.hpp"
@@ -33,10 +33,10 @@ std::vector<double> axis(double from, double to, int points)
 }
 
 // a stage on the conventional 21 x 41 grid (or the output axis given) from a current function
-driver::Stage stage_from(const std::function<double(double, double)>& current, bool inverting,
+liberty::Stage stage_from(const std::function<double(double, double)>& current, bool inverting,
                          std::vector<double> output = axis(-0.5 * vdd, 1.5 * vdd, 41))
 {
-    driver::Stage stage;
+    liberty::Stage stage;
     stage.cell = "toy";
     stage.related_pin = "A";
     stage.output_pin = "Y";
@@ -51,7 +51,7 @@ driver::Stage stage_from(const std::function<double(double, double)>& current, b
 }
 
 // an inverter that is a resistor R to VDD minus its input, exact under bilinear interpolation
-driver::Stage linear_inverter(double ohms)
+liberty::Stage linear_inverter(double ohms)
 {
     return stage_from([ohms](double input, double output) { return (vdd - input - output) / ohms; }, true);
 }
@@ -66,10 +66,10 @@ double square_law(double drive, double drain)
     return drain < drive ? drive * drain - drain * drain / 2 : drive * drive / 2;
 }
 
-driver::Stage nonlinear_inverter(double up, double down)
+liberty::Stage nonlinear_inverter(double up, double down)
 {
     const double threshold = 0.45;
-    driver::Stage stage = stage_from(
+    liberty::Stage stage = stage_from(
         [&](double input, double output) {
             return up * square_law(vdd - input - threshold, vdd - output)
                    - down * square_law(input - threshold, output);
@@ -111,7 +111,7 @@ TEST(SolverTable, LinearTableMatchesTheIdealRampThroughItsResistance)
     std::cout << "linear inverter table of 300 ohm against an ideal ramp through 300 ohm, 20 pi segments" << std::endl;
     const double ohms = 300;
     wire::Spef spef = one_line(500, 60e-15, 20);
-    driver::Stage stage = linear_inverter(ohms);
+    liberty::Stage stage = linear_inverter(ohms);
     for (Method method : {Method::BackwardEuler, Method::Trapezoidal})
         for (bool rising : {true, false}) {
             Stimulus ideal, table;
@@ -138,7 +138,7 @@ TEST(SolverTable, LinearTableMatchesTheIdealRampThroughItsResistance)
         Stimulus ideal, table;
         ideal.drives.push_back({"v", 700, Ramp{0, 0, 0, 0}});
         table.tables.push_back({"v", nullptr, Ramp{vdd, vdd, 0, 0}});
-        driver::Stage holding = linear_inverter(700);
+        liberty::Stage holding = linear_inverter(700);
         table.tables.back().stage = &holding;
         for (Stimulus* stimulus : {&ideal, &table})
             stimulus->drives.push_back({"g", 300, Ramp{0, vdd, 0, 50e-12}});
@@ -157,7 +157,7 @@ TEST(SolverTable, MillerFeedthroughMatchesTheAnalyticWaveform)
     std::cout << "one node: 2 kohm linear inverter, Miller 4 fF rise and 10 fF fall, 5 fF output, 10 fF load"
               << std::endl;
     const double ohms = 2000, load = 10e-15, ramp = 5e-12;
-    driver::Stage stage = linear_inverter(ohms);
+    liberty::Stage stage = linear_inverter(ohms);
     stage.miller_rise = 4e-15;
     stage.miller_fall = 10e-15;
     stage.output_cap = 5e-15;
@@ -220,7 +220,7 @@ TEST(SolverTable, NewtonThatCyclesFailsByName)
 {
     std::cout << "table with a notch of 1 mA between 10 mA neighbours, so Newton jumps across it" << std::endl;
     const double rest = 0.3;
-    driver::Stage stage = stage_from(
+    liberty::Stage stage = stage_from(
         [&](double input, double output) {
             if (input < vdd / 2)
                 return (rest - output) / 1000;
@@ -253,7 +253,7 @@ TEST(SolverTable, NewtonThatCyclesFailsByName)
 TEST(SolverTable, OutputLeavingTheTableFailsByName)
 {
     std::cout << "Miller overshoot of 1.2 V past a table that ends at 1.9 V" << std::endl;
-    driver::Stage stage = stage_from([](double input, double output) { return (vdd - input - output) / 5000; }, true,
+    liberty::Stage stage = stage_from([](double input, double output) { return (vdd - input - output) / 5000; }, true,
                                      axis(-0.9, 1.9, 29));
     stage.miller_fall = 20e-15;
     wire::Spef spef = one_line(1e-3, 0, 1);
@@ -263,13 +263,13 @@ TEST(SolverTable, OutputLeavingTheTableFailsByName)
     for (Method method : {Method::BackwardEuler, Method::Trapezoidal}) {
         std::string message = failure([&] { simulate(spef, stimulus, Mode::Switching, method, plain()); });
         std::cout << "  " << method_name(method) << ": " << message << std::endl;
-        EXPECT_THROW(simulate(spef, stimulus, Mode::Switching, method, plain()), driver::OutsideTable);
+        EXPECT_THROW(simulate(spef, stimulus, Mode::Switching, method, plain()), liberty::OutsideTable);
         EXPECT_EQ(message.rfind("net a at ", 0), 0u);
         EXPECT_TRUE(contains(message, "output voltage of 1.9"));
     }
 
     // the same stage inside a wider table runs
-    driver::Stage wide = stage_from([](double input, double output) { return (vdd - input - output) / 5000; }, true,
+    liberty::Stage wide = stage_from([](double input, double output) { return (vdd - input - output) / 5000; }, true,
                                     axis(-0.9, 3.3, 43));
     wide.miller_fall = 20e-15;
     stimulus.tables.front().stage = &wide;
@@ -282,7 +282,7 @@ TEST(SolverTable, BadTableStimulusFailsClearly)
 {
     std::cout << "a net with a drive and a table drive, and other garbled table drives" << std::endl;
     wire::Spef spef = two_lines(500, 20e-15, 80e-15, 4);
-    driver::Stage stage = linear_inverter(500);
+    liberty::Stage stage = linear_inverter(500);
     auto run = [&](const Stimulus& stimulus) {
         return failure([&] { simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain()); });
     };
@@ -320,7 +320,7 @@ TEST(SolverTable, BadTableStimulusFailsClearly)
     backward.tables[0].input.duration = -1e-12;
     EXPECT_TRUE(contains(run(backward), "table drive of net v has a garbled ramp"));
 
-    driver::Stage short_row = stage;
+    liberty::Stage short_row = stage;
     short_row.current.pop_back();
     Stimulus garbled = good;
     garbled.tables[1].stage = &short_row;
@@ -332,7 +332,7 @@ TEST(SolverTable, BadTableStimulusFailsClearly)
     beyond.tables[0].input.from = 1.9;
     message = failure([&] { simulate(spef, beyond, Mode::Switching, Method::Trapezoidal, plain()); });
     std::cout << "  " << message << std::endl;
-    EXPECT_THROW(simulate(spef, beyond, Mode::Switching, Method::Trapezoidal, plain()), driver::OutsideTable);
+    EXPECT_THROW(simulate(spef, beyond, Mode::Switching, Method::Trapezoidal, plain()), liberty::OutsideTable);
     EXPECT_TRUE(contains(message, "table drive of net v"));
 
     Stimulus stray_level = good;
@@ -349,7 +349,7 @@ TEST(SolverTable, BadTableStimulusFailsClearly)
     EXPECT_TRUE(contains(run(short_swing), "table drive of net v ramps from 1.8 V to 1 V"));
 
     // an input swing whose output rest levels do not span the thresholds
-    driver::Stage weak = stage_from([](double input, double output) { return (1.2 - input / 3 - output) / 500; }, true);
+    liberty::Stage weak = stage_from([](double input, double output) { return (1.2 - input / 3 - output) / 500; }, true);
     Stimulus narrow = good;
     narrow.tables[0].stage = &weak;
     message = run(narrow);
@@ -361,20 +361,20 @@ TEST(SolverTable, WindowUsesTableResistanceAndInternalDelay)
 {
     std::cout << "window of two table-driven nets of unequal internal delay, both orders" << std::endl;
     wire::Spef spef = two_lines(900, 40e-15, 100e-15, 10);
-    driver::Stage slow = nonlinear_inverter(0.6e-3, 0.5e-3);
-    driver::Stage fast = nonlinear_inverter(3e-3, 2.5e-3);
+    liberty::Stage slow = nonlinear_inverter(0.6e-3, 0.5e-3);
+    liberty::Stage fast = nonlinear_inverter(3e-3, 2.5e-3);
     slow.output_cap = 20e-15;
     for (bool slow_first : {true, false}) {
         Stimulus stimulus;
-        const driver::Stage* victim = slow_first ? &slow : &fast;
-        const driver::Stage* aggressor = slow_first ? &fast : &slow;
+        const liberty::Stage* victim = slow_first ? &slow : &fast;
+        const liberty::Stage* aggressor = slow_first ? &fast : &slow;
         stimulus.tables.push_back({"v", victim, Ramp{vdd, 0, 0, 100e-12}});
         stimulus.tables.push_back({"g", aggressor, Ramp{0, vdd, 0, 100e-12}});
         stimulus.loads["r_v:A"] = 2e-15;
         Window window = window_for(spef, stimulus);
 
-        double victim_ohms = driver::table_resistance(*victim, true);
-        double aggressor_ohms = driver::table_resistance(*aggressor, false);
+        double victim_ohms = liberty::table_resistance(*victim, true);
+        double aggressor_ohms = liberty::table_resistance(*aggressor, false);
         double victim_delay = std::log(2.0) * victim_ohms * (victim->output_cap + victim->miller_rise);
         double aggressor_delay = std::log(2.0) * aggressor_ohms * (aggressor->output_cap + aggressor->miller_fall);
         EXPECT_DOUBLE_EQ(internal_delay(stimulus.tables[0]), victim_delay);
@@ -408,7 +408,7 @@ TEST(SolverTable, WindowEdgeFailsJustPastAndPassesJustInside)
     std::cout << "table-driven victim, window cut before the last crossing, before settling, and just after"
               << std::endl;
     wire::Spef spef = two_lines(900, 40e-15, 100e-15, 10);
-    driver::Stage stage = nonlinear_inverter(1e-3, 0.8e-3);
+    liberty::Stage stage = nonlinear_inverter(1e-3, 0.8e-3);
     Stimulus stimulus;
     stimulus.tables.push_back({"v", &stage, Ramp{vdd, 0, 0, 100e-12}});
     stimulus.tables.push_back({"g", &stage, Ramp{0, 0, 0, 0}});
@@ -469,7 +469,7 @@ TEST(SolverTable, WindowEdgeFailsJustPastAndPassesJustInside)
 TEST(SolverTable, HeldDriverStartsAndStaysAtItsRestLevel)
 {
     std::cout << "input held at 0.9 V, output resting between the rails" << std::endl;
-    driver::Stage stage = nonlinear_inverter(1e-3, 1.3e-3);
+    liberty::Stage stage = nonlinear_inverter(1e-3, 1.3e-3);
     double rest = stage.rest_level(0.9);
     ASSERT_GT(rest, 0.2);
     ASSERT_LT(rest, 1.6);
@@ -495,8 +495,8 @@ TEST(SolverTable, ThreeNonlinearDriversOnFiftySegments)
     std::cout << "met2_1000_three, 50 pi segments, three 21 x 41 nonlinear drivers, opposite switching" << std::endl;
     wire::Route route = wire::read_route("tests/cases/routes/met2_1000_three.toml");
     wire::Spef spef = wire::build_ladder(route, wire::Segment::Pi, 50);
-    driver::Stage strong = nonlinear_inverter(2.5e-3, 2e-3);
-    driver::Stage weak = nonlinear_inverter(0.8e-3, 0.6e-3);
+    liberty::Stage strong = nonlinear_inverter(2.5e-3, 2e-3);
+    liberty::Stage weak = nonlinear_inverter(0.8e-3, 0.6e-3);
     ASSERT_EQ(strong.current.size(), 21u * 41u);
     Thresholds thresholds = plain();
     double duration = ramp_duration(100e-12, thresholds);

@@ -6,7 +6,7 @@
 #include <iostream>
 
 #include "driver/source.hpp"
-#include "driver/stage.hpp"
+#include "liberty/stage.hpp"
 #include "spice/deck.hpp"
 #include "spice/output.hpp"
 #include "spice/pool.hpp"
@@ -17,9 +17,9 @@ namespace fs = std::filesystem;
 namespace {
 
 // 3 x 4 table whose every value differs, not separable in its two axes
-driver::Stage small_stage()
+liberty::Stage small_stage()
 {
-    driver::Stage stage;
+    liberty::Stage stage;
     stage.cell = "toy";
     stage.related_pin = "A";
     stage.output_pin = "Y";
@@ -45,7 +45,7 @@ double by_hand(double u, double v, double f00, double f01, double f10, double f1
 TEST(Stage, BilinearOffGridInBothAxesAndInTheLastInterval)
 {
     std::cout << "interpolation inside the first and the last cell" << std::endl;
-    driver::Stage stage = small_stage();
+    liberty::Stage stage = small_stage();
     // first cell, off the grid in both axes
     double first = stage.at(0.3, -0.6).current;
     EXPECT_NEAR(first, by_hand(0.3 / 0.9, 0.3 / 0.9, 1.0e-3, 0.8e-3, 0.5e-3, 0.1e-3), 1e-15);
@@ -59,9 +59,9 @@ TEST(Stage, BilinearOffGridInBothAxesAndInTheLastInterval)
 
 TEST(Stage, DerivativesMatchFiniteDifferences)
 {
-    driver::Stage stage = small_stage();
+    liberty::Stage stage = small_stage();
     for (auto [x, y] : {std::pair{0.3, -0.6}, std::pair{1.5, 2.1}, std::pair{1.1, 0.4}}) {
-        driver::Stage::Sample sample = stage.at(x, y);
+        liberty::Stage::Sample sample = stage.at(x, y);
         double h = 1e-7;
         EXPECT_NEAR(sample.d_input, (stage.at(x + h, y).current - stage.at(x - h, y).current) / (2 * h), 1e-9);
         EXPECT_NEAR(sample.d_output, (stage.at(x, y + h).current - stage.at(x, y - h).current) / (2 * h), 1e-9);
@@ -70,26 +70,26 @@ TEST(Stage, DerivativesMatchFiniteDifferences)
 
 TEST(Stage, PointOutsideTheSweepFails)
 {
-    driver::Stage stage = small_stage();
-    EXPECT_THROW(stage.at(-0.01, 0), driver::OutsideTable);
-    EXPECT_THROW(stage.at(1.81, 0), driver::OutsideTable);
-    EXPECT_THROW(stage.at(0.5, -0.91), driver::OutsideTable);
-    EXPECT_THROW(stage.at(0.5, 2.71), driver::OutsideTable);
+    liberty::Stage stage = small_stage();
+    EXPECT_THROW(stage.at(-0.01, 0), liberty::OutsideTable);
+    EXPECT_THROW(stage.at(1.81, 0), liberty::OutsideTable);
+    EXPECT_THROW(stage.at(0.5, -0.91), liberty::OutsideTable);
+    EXPECT_THROW(stage.at(0.5, 2.71), liberty::OutsideTable);
     EXPECT_NO_THROW(stage.at(1.8, -0.9));
 }
 
 TEST(Stage, GarbledTableFails)
 {
-    driver::Stage short_values = small_stage();
+    liberty::Stage short_values = small_stage();
     short_values.current.pop_back();
     EXPECT_THROW(short_values.check(), std::runtime_error);
-    driver::Stage unordered = small_stage();
+    liberty::Stage unordered = small_stage();
     std::swap(unordered.output_voltage[1], unordered.output_voltage[2]);
     EXPECT_THROW(unordered.check(), std::runtime_error);
-    driver::Stage not_a_number = small_stage();
+    liberty::Stage not_a_number = small_stage();
     not_a_number.current[5] = NAN;
     EXPECT_THROW(not_a_number.check(), std::runtime_error);
-    driver::Stage negative = small_stage();
+    liberty::Stage negative = small_stage();
     negative.miller_fall = -1e-15;
     EXPECT_THROW(negative.check(), std::runtime_error);
     EXPECT_NO_THROW(small_stage().check());
@@ -97,11 +97,11 @@ TEST(Stage, GarbledTableFails)
 
 TEST(Stage, RestLevelIsTheZeroOfTheRow)
 {
-    driver::Stage stage = small_stage();
+    liberty::Stage stage = small_stage();
     // input 0: 0.8 mA at 0 V, 0.3 mA at 1.2 V, -0.2 mA at 2.7 V: zero at 1.2 + 1.5 * 0.3 / 0.5
     EXPECT_NEAR(stage.rest_level(0), 2.1, 1e-9);
     EXPECT_NEAR(stage.rest_level(1.8), -0.9 + 0.9 * 0.2 / 0.5, 1e-9);
-    driver::Stage one_signed = small_stage();
+    liberty::Stage one_signed = small_stage();
     for (double& value : one_signed.current)
         value = std::fabs(value) + 1e-6;
     EXPECT_THROW(one_signed.rest_level(0.9), std::runtime_error);
@@ -109,17 +109,17 @@ TEST(Stage, RestLevelIsTheZeroOfTheRow)
 
 TEST(Stage, CurrentUnits)
 {
-    EXPECT_DOUBLE_EQ(driver::amperes_per_current_unit("1mA"), 1e-3);
-    EXPECT_DOUBLE_EQ(driver::amperes_per_current_unit("1uA"), 1e-6);
-    EXPECT_DOUBLE_EQ(driver::amperes_per_current_unit("1A"), 1);
-    EXPECT_THROW(driver::amperes_per_current_unit("1mV"), std::invalid_argument);
-    EXPECT_THROW(driver::amperes_per_current_unit(""), std::invalid_argument);
+    EXPECT_DOUBLE_EQ(liberty::amperes_per_current_unit("1mA"), 1e-3);
+    EXPECT_DOUBLE_EQ(liberty::amperes_per_current_unit("1uA"), 1e-6);
+    EXPECT_DOUBLE_EQ(liberty::amperes_per_current_unit("1A"), 1);
+    EXPECT_THROW(liberty::amperes_per_current_unit("1mV"), std::invalid_argument);
+    EXPECT_THROW(liberty::amperes_per_current_unit(""), std::invalid_argument);
 }
 
 TEST(Stage, NgspiceSourceInterpolatesAsTheTable)
 {
     std::cout << "the behavioural source in ngspice against Stage::at at 9 points" << std::endl;
-    driver::Stage stage = small_stage();
+    liberty::Stage stage = small_stage();
     const std::vector<std::pair<double, double>> points = {{0, -0.9}, {0.3, -0.6}, {0.9, 0}, {1.5, 2.1}, {1.8, 2.7},
                                                            {1.1, 0.4}, {0.45, 1.95}, {1.79, -0.85}, {0.9, 1.2}};
     std::string deck = "* table source\nvin in 0 0\nvout out 0 0\n" + driver::table_source(stage, "drv", "in", "out", true)

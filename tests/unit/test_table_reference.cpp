@@ -254,7 +254,7 @@ TEST(TableReference, DriverNodeOutsideTheTableFails)
     std::cout << "a stage whose output axis ends just past the rails, kicked below ground by its Miller capacitor"
               << std::endl;
     DriverCell cell = linear_cell();
-    driver::Stage& stage = cell.stage;
+    liberty::Stage& stage = cell.stage;
     stage.miller_rise = stage.miller_fall = 20e-15;
     // keep the columns from -0.09 V to 1.89 V
     std::vector<double> columns;
@@ -280,7 +280,7 @@ TEST(TableReference, DriverNodeOutsideTheTableFails)
     try {
         read_table_reference(ran.output, deck, cases);
         ADD_FAILURE() << "the driver node stayed inside -0.09 V to 1.89 V";
-    } catch (const driver::OutsideTable& error) {
+    } catch (const liberty::OutsideTable& error) {
         std::cout << "  " << error.what() << std::endl;
         EXPECT_NE(std::string(error.what()).find("case quiet rise, net victim: driver node n_d_victim_y"),
                   std::string::npos)
@@ -294,7 +294,7 @@ TEST(TableReference, DriverNodeOutsideTheTableFails)
     inside.replace(found.position(0), found.length(0), "c0n0dmin = -8.9e-02");
     EXPECT_NO_THROW(read_table_reference(inside, deck, cases));
     inside.replace(inside.find("c0n0dmin = -8.9e-02"), 19, "c0n0dmin = -9.1e-02");
-    EXPECT_THROW(read_table_reference(inside, deck, cases), driver::OutsideTable);
+    EXPECT_THROW(read_table_reference(inside, deck, cases), liberty::OutsideTable);
 }
 
 TEST(TableReference, InputRampOutsideTheTableFails)
@@ -303,7 +303,7 @@ TEST(TableReference, InputRampOutsideTheTableFails)
     DriverCell cell = linear_cell();
     std::vector<ReferenceCase> cases = {hand_cases(cell).front()};
     cases[0].stimulus.tables[0].input.from = vdd + 0.01;
-    EXPECT_THROW(render_table_deck(deck_network(hand_network()), cases, plain(), "hand"), driver::OutsideTable);
+    EXPECT_THROW(render_table_deck(deck_network(hand_network()), cases, plain(), "hand"), liberty::OutsideTable);
 }
 
 TEST(TableReference, MissingMeasurementFailsNamingCaseAndNet)

@@ -1,22 +1,29 @@
-// Driver stage tables
-#include "driver/stage.hpp"
+// CCS noise stage tables
+#include "liberty/stage.hpp"
 
 #include <algorithm>
 #include <cmath>
 #include <regex>
 
-#include "spice/deck.hpp"
+#include <cstdio>
 
-namespace epoxy::driver {
+namespace epoxy::liberty {
 
 namespace {
+
+std::string short_number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
 
 // the cell [k, k+1] that holds x; x on an inner grid line takes the cell above it
 std::size_t locate(const std::vector<double>& axis, double x, const Stage& stage, const char* what)
 {
     if (!(x >= axis.front() && x <= axis.back()))
-        throw OutsideTable(stage.name() + ": " + what + " of " + spice::short_number(x) + " V lies outside the table's "
-                           + spice::short_number(axis.front()) + " V to " + spice::short_number(axis.back()) + " V");
+        throw OutsideTable(stage.name() + ": " + what + " of " + short_number(x) + " V lies outside the table's "
+                           + short_number(axis.front()) + " V to " + short_number(axis.back()) + " V");
     auto upper = std::upper_bound(axis.begin(), axis.end(), x);
     std::size_t k = static_cast<std::size_t>(upper - axis.begin());
     k = k == 0 ? 0 : k - 1;
@@ -33,7 +40,7 @@ void check_axis(const std::vector<double>& axis, const Stage& stage, const char*
             throw std::runtime_error(stage.name() + ": " + what + " point " + std::to_string(k + 1) + " is not a number");
         if (k > 0 && !(axis[k] > axis[k - 1]))
             throw std::runtime_error(stage.name() + ": " + what + " is not ascending at point " + std::to_string(k + 1)
-                                     + " (" + spice::short_number(axis[k - 1]) + ", " + spice::short_number(axis[k]) + ")");
+                                     + " (" + short_number(axis[k - 1]) + ", " + short_number(axis[k]) + ")");
     }
 }
 
@@ -58,9 +65,9 @@ void Stage::check() const
     for (auto [value, what] : {std::pair{miller_rise, "miller_cap_rise"}, std::pair{miller_fall, "miller_cap_fall"},
                                std::pair{output_cap, "output capacitance"}})
         if (!(value >= 0) || !std::isfinite(value))
-            throw std::runtime_error(name() + ": " + what + " of " + spice::short_number(value) + " F");
+            throw std::runtime_error(name() + ": " + what + " of " + short_number(value) + " F");
     if (!(vdd > 0))
-        throw std::runtime_error(name() + ": supply of " + spice::short_number(vdd) + " V");
+        throw std::runtime_error(name() + ": supply of " + short_number(vdd) + " V");
 }
 
 Stage::Sample Stage::at(double input, double output) const
@@ -90,9 +97,9 @@ double Stage::rest_level(double input) const
     if (at_high == 0)
         return high;
     if ((at_low > 0) == (at_high > 0))
-        throw std::runtime_error(name() + ": with the input at " + spice::short_number(input)
-                                 + " V the current never changes sign between " + spice::short_number(low) + " V and "
-                                 + spice::short_number(high) + " V, so the output has no rest level");
+        throw std::runtime_error(name() + ": with the input at " + short_number(input)
+                                 + " V the current never changes sign between " + short_number(low) + " V and "
+                                 + short_number(high) + " V, so the output has no rest level");
     for (int round = 0; round < 200 && high - low > 1e-12; ++round) {
         double middle = 0.5 * (low + high);
         double at_middle = at(input, middle).current;
@@ -114,7 +121,7 @@ double table_resistance(const Stage& stage, bool output_rising)
     double current = std::fabs(stage.at(input, stage.vdd / 2).current);
     if (!(current > 0))
         throw std::runtime_error(stage.name() + ": no current at the output's midpoint with the input at "
-                                 + spice::short_number(input) + " V, so the stage cannot pull the output");
+                                 + short_number(input) + " V, so the stage cannot pull the output");
     return stage.vdd / 2 / current;
 }
 

@@ -1,4 +1,4 @@
-// Driver stage tables
+// CCS noise stage tables
 #pragma once
 
 #include <map>
@@ -6,7 +6,7 @@
 #include <string>
 #include <vector>
 
-namespace epoxy::driver {
+namespace epoxy::liberty {
 
 // a bias point outside the swept table; the solver and the reference never extrapolate
 struct OutsideTable : std::runtime_error {
