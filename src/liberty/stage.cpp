@@ -63,7 +63,7 @@ void Stage::check() const
         if (!std::isfinite(current[k]))
             throw std::runtime_error(name() + ": dc_current value " + std::to_string(k + 1) + " is not a number");
     for (auto [value, what] : {std::pair{miller_rise, "miller_cap_rise"}, std::pair{miller_fall, "miller_cap_fall"},
-                               std::pair{output_cap, "output capacitance"}})
+                               std::pair{output_cap, "output capacitance"}, std::pair{input_cap, "input capacitance"}})
         if (!(value >= 0) || !std::isfinite(value))
             throw std::runtime_error(name() + ": " + what + " of " + short_number(value) + " F");
     if (!(vdd > 0))

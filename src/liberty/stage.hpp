@@ -29,6 +29,7 @@ struct Stage {
     double miller_rise = 0;                    // farads, output rising
     double miller_fall = 0;                    // farads, output falling
     double output_cap = 0;                     // farads, output to ground with the input held
+    double input_cap = 0;                      // farads, input to ground with the output held
 
     std::string name() const;                  // "sky130_fd_sc_hd__nand2_4 A to Y"
     double value(std::size_t input, std::size_t output) const { return current[input * output_voltage.size() + output]; }

@@ -77,10 +77,23 @@ bool output_rising(const TableDrive& table);
 // delay of the stage loading itself
 double internal_delay(const TableDrive& table);
 
+// a table stage whose input pin is a node of the network (a net's sink) and which drives a
+// load of its own. Its Miller capacitor joins that node to the stage's output node, its input
+// capacitor joins that node to ground, its output capacitor and the load join the output node
+// to ground, and the table current flows into the output node. The output starts at the
+// stage's rest level with the input at its net's initial level.
+struct Receiver {
+    std::string name;                        // names it in messages and results
+    std::string node;                        // SPEF node of its input pin
+    const liberty::Stage* stage = nullptr;
+    double load = 0;                         // farads, output to ground
+};
+
 // nets without a drive float from their initial level (volts)
 struct Stimulus {
     std::vector<Drive> drives;
     std::vector<TableDrive> tables;
+    std::vector<Receiver> receivers;
     std::map<std::string, double> initial;
     std::map<std::string, double> loads;   // extra capacitance to ground at a node, farads
 };
@@ -118,8 +131,18 @@ struct NetResult {
     double last_crossing = NAN;   // switching: the far end's last threshold crossing
 };
 
+// a receiver's input node and output node, each measured as a net's far end: switching
+// figures from the trigger of the net that the input node belongs to, else glitch figures
+struct ReceiverResult {
+    std::string name;
+    std::string net;
+    NetResult input;
+    NetResult output;
+};
+
 struct Result {
     std::vector<NetResult> nets;
+    std::vector<ReceiverResult> receivers;
     double stopped_at = 0;
     double measured_at = NAN;     // since then every crossing and settling has been in
     bool tail_cut = false;        // the window ended before the 5-tau tail of a switching run
@@ -127,6 +150,7 @@ struct Result {
     Window window;
 
     const NetResult& net(const std::string& name) const;
+    const ReceiverResult& receiver(const std::string& name) const;
 };
 
 // runs the network as written. Table currents are solved by Newton at every step until every
