@@ -80,6 +80,8 @@ boost::program_options::options_description bench_drivers_options();
 boost::program_options::options_description check_spef_options();
 boost::program_options::options_description bench_ladder_options();
 boost::program_options::options_description drivers_options();
+boost::program_options::options_description boundary_options();
+boost::program_options::options_description bench_boundary_options();
 
 // subcommands
 int run_command(const Context& context);
@@ -100,5 +102,7 @@ int check_drivers_command(const Context& context);
 int compare_kit_drivers_command(const Context& context);
 int bench_ladder_command(const Context& context);
 int drivers_command(const Context& context);
+int boundary_command(const Context& context);
+int bench_boundary_command(const Context& context);
 
 }

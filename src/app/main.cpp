@@ -50,6 +50,11 @@ const std::map<std::string, Command>& commands()
                                                    "their diffusion in Magic"}},
         {"compare-kit-drivers", {app::compare_kit_drivers_command, {}, "our dc_current at sky130_fd_sc_hd "
                                                                        "ss_n40C_1v60 against the kit's CCS noise"}},
+        {"boundary", {app::boundary_command, app::boundary_options, "the model and reference views of boundary pins, from\n"
+                                                                    "options or a case file, into build/report/RUN.md and .csv"}},
+        {"bench-boundary", {app::bench_boundary_command, app::bench_boundary_options, "every pin of a kit's boundary "
+                                                                                      "case file, model against "
+                                                                                      "reference"}},
         {"bench-ladder", {app::bench_ladder_command, app::bench_ladder_options, "each route's 50-segment ladder "
                                                                                 "against a 400-section line"}},
     };

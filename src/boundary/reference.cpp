@@ -72,7 +72,7 @@ bool expected_line(const std::string& line)
                                         "now using transient initial conditions", "Doing analysis at TEMP",
                                         "No. of Data Rows", "Note: Simulation executed from .control section",
                                         "Note: Compatibility modes selected", "Circuit: ", "Reset re-loads circuit",
-                                        "Reference value"};
+                                        "Reference value", "option SCALE: Scale is set to"};
     std::size_t start = line.find_first_not_of(" \t\r");
     if (start == std::string::npos)
         return true;

@@ -230,9 +230,21 @@ std::set<std::string> netlist_devices(const fs::path& netlist)
 fs::path cell_models(const fs::path& library, const fs::path& folder, const std::string& section,
                      const fs::path& netlist)
 {
-    std::set<std::string> devices = netlist_devices(netlist);
+    return cell_models(library, folder, section, std::vector<fs::path>{netlist});
+}
+
+fs::path cell_models(const fs::path& library, const fs::path& folder, const std::string& section,
+                     const std::vector<fs::path>& netlists)
+{
+    std::set<std::string> devices;
+    for (const fs::path& netlist : netlists) {
+        std::set<std::string> own = netlist_devices(netlist);
+        if (own.empty())
+            throw std::runtime_error(netlist.string() + " names no device");
+        devices.insert(own.begin(), own.end());
+    }
     if (devices.empty())
-        throw std::runtime_error(netlist.string() + " names no device");
+        throw std::runtime_error("no netlist is given to take devices from");
 
     // name the file by section and devices
     std::string name = section, listed;
@@ -271,6 +283,11 @@ fs::path cell_models(const fs::path& library, const fs::path& folder, const std:
 fs::path cell_models(const fs::path& folder, const std::string& section, const fs::path& netlist)
 {
     return cell_models(device_models(), folder, section, netlist);
+}
+
+fs::path cell_models(const fs::path& folder, const std::string& section, const std::vector<fs::path>& netlists)
+{
+    return cell_models(device_models(), folder, section, netlists);
 }
 
 std::string models_line(const fs::path& file, const std::string& section)

@@ -4,6 +4,7 @@
 #include <filesystem>
 #include <set>
 #include <string>
+#include <vector>
 
 namespace epoxy::kit {
 
@@ -31,6 +32,12 @@ std::filesystem::path cell_models(const std::filesystem::path& folder, const std
                                   const std::filesystem::path& netlist);
 std::filesystem::path cell_models(const std::filesystem::path& library, const std::filesystem::path& folder,
                                   const std::string& section, const std::filesystem::path& netlist);
+
+// the same for the devices of several netlists, such as the cells of one boundary deck
+std::filesystem::path cell_models(const std::filesystem::path& folder, const std::string& section,
+                                  const std::vector<std::filesystem::path>& netlists);
+std::filesystem::path cell_models(const std::filesystem::path& library, const std::filesystem::path& folder,
+                                  const std::string& section, const std::vector<std::filesystem::path>& netlists);
 
 // the .lib line that loads a section file
 std::string models_line(const std::filesystem::path& file, const std::string& section);
