@@ -85,28 +85,43 @@ std::string charge_name(std::size_t arc, const ChargeRun& run, int length)
     return "q" + std::to_string(arc) + "_" + run.name + "_" + std::to_string(length);
 }
 
+// the charge through the input source of a run in which the input ramps
+std::string input_charge_name(std::size_t arc, const ChargeRun& run, int length)
+{
+    return "q" + std::to_string(arc) + "_input_" + run.name + "_" + std::to_string(length);
+}
+
 struct Capacitances {
-    double miller_rise = 0, miller_fall = 0, output = 0;
+    double miller_rise = 0, miller_fall = 0, output = 0, input = 0;
     double total_low = 0, total_high = 0;
+    double input_low = 0, input_high = 0;
 };
 
 Capacitances capacitances(const std::map<std::string, double>& values, const std::string& log, std::size_t k,
                           int length, double vdd)
 {
-    std::map<std::string, double> charge;
-    for (const ChargeRun& run : charge_runs)
+    std::map<std::string, double> charge, input_charge;
+    for (const ChargeRun& run : charge_runs) {
         charge[run.name] = spice::require(values, charge_name(k, run, length), log);
-    auto capacitance = [&](const char* up, const char* down) {
-        return (charge.at(up) - charge.at(down)) / (2 * vdd);
+        if (run.input_ramps)
+            input_charge[run.name] = spice::require(values, input_charge_name(k, run, length), log);
+    }
+    auto capacitance = [&](const std::map<std::string, double>& through, const char* up, const char* down) {
+        return (through.at(up) - through.at(down)) / (2 * vdd);
     };
     Capacitances result;
-    result.miller_rise = capacitance("miller_rise_up", "miller_rise_down");
-    result.miller_fall = capacitance("miller_fall_up", "miller_fall_down");
+    result.miller_rise = capacitance(charge, "miller_rise_up", "miller_rise_down");
+    result.miller_fall = capacitance(charge, "miller_fall_up", "miller_fall_down");
 
     // the source delivers the negative of the charge it takes
-    result.total_low = -capacitance("total_low_up", "total_low_down");
-    result.total_high = -capacitance("total_high_up", "total_high_down");
+    result.total_low = -capacitance(charge, "total_low_up", "total_low_down");
+    result.total_high = -capacitance(charge, "total_high_up", "total_high_down");
     result.output = (result.total_low + result.total_high) / 2 - (result.miller_rise + result.miller_fall) / 2;
+
+    // the input source charges the input to ground and the Miller capacitor to the held output
+    result.input_low = -capacitance(input_charge, "miller_rise_up", "miller_rise_down");
+    result.input_high = -capacitance(input_charge, "miller_fall_up", "miller_fall_down");
+    result.input = ((result.input_low - result.miller_rise) + (result.input_high - result.miller_fall)) / 2;
     return result;
 }
 
@@ -211,11 +226,14 @@ std::string stage_deck(const Setup& setup, const std::vector<Arc>& arcs, double 
                 double from = run.rising ? 0 : vdd, to = run.rising ? vdd : 0;
                 const std::string& moving = run.input_ramps ? input : output;
                 const std::string& still = run.input_ramps ? output : input;
+                std::string interval = " from=" + number(start) + " to=" + number(start + time) + "\n";
                 control << held(still, level) << ramped(moving, from, to, start, time) << "tran " << number(step)
                         << " " << number(stop) << " 0 " << number(step) << "\n"
-                        << "meas tran " << charge_name(k, run, length) << " integ i(" << output
-                        << ") from=" << number(start) << " to=" << number(start + time) << "\n"
-                        << "destroy all\n";
+                        << "meas tran " << charge_name(k, run, length) << " integ i(" << output << ")" << interval;
+                if (run.input_ramps)
+                    control << "meas tran " << input_charge_name(k, run, length) << " integ i(" << input << ")"
+                            << interval;
+                control << "destroy all\n";
             }
     }
 
@@ -259,6 +277,7 @@ liberty::Stage read_stage(const Setup& setup, const std::vector<Arc>& arcs, std:
     stage.miller_rise = once.miller_rise;
     stage.miller_fall = once.miller_fall;
     stage.output_cap = once.output;
+    stage.input_cap = once.input;
     if (!(stage.miller_rise > 0) || !(stage.miller_fall > 0))
         throw spice::RunFailed(name + ": Miller capacitance comes out " + femtofarads(stage.miller_rise) +
                                " rising, " + femtofarads(stage.miller_fall) + " falling in " +
@@ -267,12 +286,18 @@ liberty::Stage read_stage(const Setup& setup, const std::vector<Arc>& arcs, std:
         throw spice::RunFailed(name + ": output capacitance comes out " + femtofarads(stage.output_cap) + " (" +
                                femtofarads(once.total_low) + " and " + femtofarads(once.total_high) +
                                " in all, less the Miller capacitance) in " + result.folder.string());
+    if (!(stage.input_cap >= 0))
+        throw spice::RunFailed(name + ": input capacitance comes out " + femtofarads(stage.input_cap) + " (" +
+                               femtofarads(once.input_low) + " with the output held low and " +
+                               femtofarads(once.input_high) + " held high, each less its Miller capacitance) in " +
+                               result.folder.string());
 
     // fail a value that moves with the ramp, since the cell then does not follow it quasi-statically
     for (auto [what, short_value, long_value] :
          {std::tuple{"miller_cap_rise", once.miller_rise, twice.miller_rise},
           std::tuple{"miller_cap_fall", once.miller_fall, twice.miller_fall},
-          std::tuple{"output capacitance", once.output, twice.output}}) {
+          std::tuple{"output capacitance", once.output, twice.output},
+          std::tuple{"input capacitance", once.input, twice.input}}) {
         double apart = std::fabs(long_value - short_value) / std::max(std::fabs(short_value), std::fabs(long_value));
         if (!(apart <= ramp_agreement))
             throw spice::RunFailed(name + ": " + what + " is " + femtofarads(short_value) + " with a " +

@@ -94,15 +94,22 @@ void write_sweep(const fs::path& path, double vdd, std::size_t lines)
                 file << " " << input << " " << -1e-3 * input - output / 2000 << " " << input << " " << output << "\n";
 }
 
-// charges of a 1.5 fF Miller and 2.7 fF output capacitor at 1.8 V, with 10 fC of DC charge, at
-// the ramp and at twice it
-std::string toy_log(double miller_fall_twice = 1.5e-15)
+// charges of a 1.5 fF Miller, 2.7 fF output and 3 fF input capacitor at 1.8 V, with 10 fC of DC
+// charge through the output source and 0.2 fC through the input source, at the ramp and at twice it
+std::string toy_log(double miller_fall_twice = 1.5e-15, double input_twice = 3e-15)
 {
     std::string text;
     for (int length : {1, 2}) {
         std::string end = "_" + std::to_string(length) + " = ";
         double rise = 1.5e-15 * 1.8, fall = (length == 1 ? 1.5e-15 : miller_fall_twice) * 1.8;
         double total = (4.2e-15 + (length == 1 ? 0 : (miller_fall_twice - 1.5e-15) / 2)) * 1.8;
+        double input = (length == 1 ? 3e-15 : input_twice) * 1.8;
+
+        // the input source delivers its charge, so the integral of its current is negative
+        text += "q0_input_miller_rise_up" + end + spice::number(0.2e-15 - input - rise) + "\n" +
+                "q0_input_miller_rise_down" + end + spice::number(0.2e-15 + input + rise) + "\n" +
+                "q0_input_miller_fall_up" + end + spice::number(0.2e-15 - input - fall) + "\n" +
+                "q0_input_miller_fall_down" + end + spice::number(0.2e-15 + input + fall) + "\n";
         text += "q0_miller_rise_up" + end + spice::number(10e-15 + rise) + "\n" +
                 "q0_miller_rise_down" + end + spice::number(10e-15 - rise) + "\n" +
                 "q0_miller_fall_up" + end + spice::number(10e-15 + fall) + "\n" +
@@ -153,10 +160,13 @@ TEST(DriverMeasure, ToyStageGivesItsOwnCapacitancesAndCurrent)
         EXPECT_NEAR(stage.value(i, j), -1e-3 * input - output / 2000, 1e-9) << input << " V in, " << output << " V out";
     }
 
-    // Miller 1.5 fF both ways; output 2 fF to ground plus 0.7 fF to the supply
+    // Miller 1.5 fF both ways; output 2 fF to ground plus 0.7 fF to the supply; input 3 fF
+    std::cout << "  Miller " << stage.miller_rise << " and " << stage.miller_fall << " F, output " << stage.output_cap
+              << " F, input " << stage.input_cap << " F" << std::endl;
     EXPECT_NEAR(stage.miller_rise, 1.5e-15, 0.005 * 1.5e-15);
     EXPECT_NEAR(stage.miller_fall, 1.5e-15, 0.005 * 1.5e-15);
     EXPECT_NEAR(stage.output_cap, 2.7e-15, 0.005 * 2.7e-15);
+    EXPECT_NEAR(stage.input_cap, 3e-15, 0.005 * 3e-15);
     EXPECT_TRUE(stage.side.empty());
     EXPECT_TRUE(stage.inverting);
 }
@@ -202,11 +212,12 @@ TEST(DriverMeasure, RampAndTwiceTheRampAgreeWithinOnePercent)
     const liberty::Stage& ramp = inverter_stage(driver::capacitance_ramp);
     const liberty::Stage& twice = inverter_stage(2 * driver::capacitance_ramp);
     std::cout << "  Miller rise " << ramp.miller_rise << " and " << twice.miller_rise << " F, fall " << ramp.miller_fall
-              << " and " << twice.miller_fall << " F, output " << ramp.output_cap << " and " << twice.output_cap << " F"
-              << std::endl;
+              << " and " << twice.miller_fall << " F, output " << ramp.output_cap << " and " << twice.output_cap
+              << " F, input " << ramp.input_cap << " and " << twice.input_cap << " F" << std::endl;
     EXPECT_NEAR(ramp.miller_rise, twice.miller_rise, 0.01 * twice.miller_rise);
     EXPECT_NEAR(ramp.miller_fall, twice.miller_fall, 0.01 * twice.miller_fall);
     EXPECT_NEAR(ramp.output_cap, twice.output_cap, 0.01 * twice.output_cap);
+    EXPECT_NEAR(ramp.input_cap, twice.input_cap, 0.01 * twice.input_cap);
 }
 
 TEST(DriverMeasure, GarbledOrTruncatedRunFails)
@@ -227,6 +238,7 @@ TEST(DriverMeasure, GarbledOrTruncatedRunFails)
     ASSERT_TRUE(measured.at(0).stage) << measured[0].reason;
     EXPECT_NEAR(measured[0].stage->miller_rise, 1.5e-15, 1e-20);
     EXPECT_NEAR(measured[0].stage->output_cap, 2.7e-15, 1e-20);
+    EXPECT_NEAR(measured[0].stage->input_cap, 3e-15, 1e-20);
     EXPECT_NEAR(measured[0].stage->at(0.9, 0.45).current, -1e-3 * 0.9 - 0.45 / 2000, 1e-12);
 
     auto fails_naming_the_arc = [&](const spice::RunResult& run, const std::string& what, const std::string& says) {
@@ -274,6 +286,77 @@ TEST(DriverMeasure, GarbledOrTruncatedRunFails)
     EXPECT_TRUE(driver::read_stage_run(setup, arcs, moved, 100e-12).at(0).stage);
     moved.output = toy_log(1.5e-15 / 0.9899);
     fails_naming_the_arc(moved, "Miller moving with the ramp", "quasi-statically");
+    fs::remove_all(folder);
+}
+
+TEST(DriverMeasure, InputCapacitanceFromTheInputSourcesCharge)
+{
+    std::cout << "reading the input source's charges of made-up stage runs" << std::endl;
+    characterise::Setup setup = toy_setup();
+    std::vector<characterise::Arc> arcs = {toy_arc()};
+    fs::path folder = scratch("input");
+    fs::create_directories(folder);
+    write_sweep(folder / "dc_0.txt", 1.8, 2501);
+    spice::RunResult result;
+    result.exit_code = 0;
+    result.folder = folder;
+
+    auto read = [&](const std::string& log) {
+        spice::RunResult run = result;
+        run.output = log;
+        auto measured = driver::read_stage_run(setup, arcs, run, 100e-12);
+        EXPECT_EQ(measured.size(), 1u);
+        return measured.at(0);
+    };
+    auto fails_naming_the_arc = [&](const std::string& log, const std::string& what, const std::string& says) {
+        driver::Measured measured = read(log);
+        EXPECT_FALSE(measured.stage) << what << " was read";
+        EXPECT_NE(measured.reason.find("toy_stage A to Y"), std::string::npos) << measured.reason;
+        EXPECT_NE(measured.reason.find(says), std::string::npos) << measured.reason;
+        std::cout << "  " << what << ": " << measured.reason << std::endl;
+    };
+    // set both input charges of one held level and ramp length to `capacitance` in all
+    auto with_input_total = [](std::string log, const std::string& level, int length, double capacitance) {
+        for (auto [sense, sign] : {std::pair{"up", -1.0}, std::pair{"down", 1.0}}) {
+            std::string name = "q0_input_miller_" + level + "_" + sense + "_" + std::to_string(length);
+            std::size_t at = log.find(name + " = ");
+            if (at == std::string::npos)
+                throw std::logic_error("no " + name + " in the log");
+            log.replace(at, log.find('\n', at) - at, name + " = " + spice::number(0.2e-15 + sign * capacitance * 1.8));
+        }
+        return log;
+    };
+
+    // 3 fF of input capacitance, less the Miller capacitance of each held level
+    driver::Measured measured = read(toy_log());
+    ASSERT_TRUE(measured.stage) << measured.reason;
+    EXPECT_NEAR(measured.stage->input_cap, 3e-15, 1e-20);
+    EXPECT_NEAR(measured.stage->miller_rise, 1.5e-15, 1e-20);
+
+    // 6.5 fF in all with the output held high: 5 fF there, 3 fF with it low, 4 fF in the mean
+    std::string high = with_input_total(with_input_total(toy_log(), "fall", 1, 6.5e-15), "fall", 2, 6.5e-15);
+    measured = read(high);
+    ASSERT_TRUE(measured.stage) << measured.reason;
+    EXPECT_NEAR(measured.stage->input_cap, 4e-15, 1e-20);
+
+    // a missing input charge
+    std::string missing = toy_log();
+    missing.erase(missing.find("q0_input_miller_fall_down_2"), 12);
+    fails_naming_the_arc(missing, "missing input charge", "q0_input_miller_fall_down_2 missing");
+
+    // less charge than the Miller capacitance takes: 1.49 fF in all at both levels is -0.01 fF
+    std::string negative = with_input_total(with_input_total(toy_log(), "rise", 1, 1.49e-15), "fall", 1, 1.49e-15);
+    fails_naming_the_arc(negative, "negative input capacitance", "input capacitance comes out -0.01 fF");
+
+    // 0.9% apart between the ramps passes either way, 1.1% fails
+    for (double factor : {1.009, 0.991}) {
+        measured = read(toy_log(1.5e-15, 3e-15 * factor));
+        EXPECT_TRUE(measured.stage) << factor << ": " << measured.reason;
+    }
+    fails_naming_the_arc(toy_log(1.5e-15, 3e-15 * 1.011), "input capacitance growing with the ramp",
+                         "input capacitance is 3 fF with a 100 ps ramp and 3.033 fF with twice that");
+    fails_naming_the_arc(toy_log(1.5e-15, 3e-15 * 0.989), "input capacitance shrinking with the ramp",
+                         "input capacitance is 3 fF with a 100 ps ramp and 2.967 fF with twice that");
     fs::remove_all(folder);
 }
 
