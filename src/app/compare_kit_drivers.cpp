@@ -40,7 +40,7 @@ int compare_kit_drivers_command(const Context& context)
     const double vdd = header.nom_voltage;
     liberty::StageReading kit_reading;
     kit_reading.source = shipped.string();
-    kit_reading.output_cap_optional = true;
+    kit_reading.own_caps_optional = true;
 
     std::cout << "Pull-up and pull-down hold the kit's points with the output from 0 to " << vdd
               << " V, split by the sign of the kit's current, and outside rails holds the rest inside our sweep. "

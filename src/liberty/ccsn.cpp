@@ -209,8 +209,10 @@ Stage read_stage(const Group& group, const std::string& cell, const std::string&
     }
     stage.miller_rise = number(group, "miller_cap_rise", place) * farads;
     stage.miller_fall = number(group, "miller_cap_fall", place) * farads;
-    if (group.attribute("stage_output_cap") || !reading.output_cap_optional)
+    if (group.attribute("stage_output_cap") || !reading.own_caps_optional)
         stage.output_cap = number(group, "stage_output_cap", place) * farads;
+    if (group.attribute("stage_input_cap") || !reading.own_caps_optional)
+        stage.input_cap = number(group, "stage_input_cap", place) * farads;
 
     // read its one dc_current table
     std::vector<const Group*> tables = group.children("dc_current");
@@ -253,6 +255,7 @@ std::string write_stage(const Stage& stage, const kit::Header& header, int inden
     out << inner << "miller_cap_rise : " << format_number(stage.miller_rise / farads) << ";\n"
         << inner << "miller_cap_fall : " << format_number(stage.miller_fall / farads) << ";\n"
         << inner << "stage_output_cap : " << format_number(stage.output_cap / farads) << ";\n"
+        << inner << "stage_input_cap : " << format_number(stage.input_cap / farads) << ";\n"
         << inner << "dc_current (\"ccsn_dc_" << rows << "x" << columns << "\") {\n"
         << table << "index_1(" << quoted_list(stage.input_voltage, 0, rows, volts) << ");\n"
         << table << "index_2(" << quoted_list(stage.output_voltage, 0, columns, volts) << ");\n"
@@ -316,10 +319,11 @@ std::string stage_declarations(const std::vector<std::string>& cell_groups)
             shapes.insert({std::stoi((*match)[1]), std::stoi((*match)[2])});
     }
 
-    // declare the output capacitance, which Liberty has no name for
+    // declare the output and input capacitances, which Liberty has no names for
     std::ostringstream out;
     for (const std::string& stage : stages)
-        out << "    define (\"stage_output_cap\", \"" << stage << "\", \"float\");\n";
+        for (const char* attribute : {"stage_output_cap", "stage_input_cap"})
+            out << "    define (\"" << attribute << "\", \"" << stage << "\", \"float\");\n";
 
     // each table gives its own voltages, so the templates only count
     for (auto [rows, columns] : shapes)

@@ -18,9 +18,10 @@ std::string write_stage(const Stage& stage, const kit::Header& header, int inden
 struct StageReading {
     // file named in messages; empty takes the cell group's own source (set when it is the root)
     std::string source;
-    // The kit's ccsnoise groups carry no stage_output_cap, which is not a Liberty name; only
-    // then may it be missing, and output_cap is left at 0 and must not be used.
-    bool output_cap_optional = false;
+    // The kit's ccsnoise groups carry neither stage_output_cap nor stage_input_cap, which are
+    // not Liberty names; only then may they be missing, and a missing one is left at 0 and
+    // must not be used.
+    bool own_caps_optional = false;
 };
 
 // every stage group inside the output pins' timing groups of one cell group, in SI units, with

@@ -53,6 +53,7 @@ liberty::Stage swept_stage()
     stage.miller_rise = 1.234567e-15;
     stage.miller_fall = 2.345678e-15;
     stage.output_cap = 7.654321e-15;
+    stage.input_cap = 3.456789e-15;
     return stage;
 }
 
@@ -98,6 +99,7 @@ void expect_same(const liberty::Stage& read, const liberty::Stage& written)
     expect_relative(read.miller_rise, written.miller_rise, "miller_cap_rise");
     expect_relative(read.miller_fall, written.miller_fall, "miller_cap_fall");
     expect_relative(read.output_cap, written.output_cap, "stage_output_cap");
+    expect_relative(read.input_cap, written.input_cap, "stage_input_cap");
 }
 
 // the written group with one piece of text replaced
@@ -172,6 +174,9 @@ TEST(Ccsn, RoundTripKeepsEveryValue)
     EXPECT_NE(text.find("dc_current (\"ccsn_dc_21x41\")"), std::string::npos);
     EXPECT_NE(text.find("when : \"B\";"), std::string::npos);
     EXPECT_NE(text.find("stage_output_cap : 0.007654321;"), std::string::npos) << "capacitance in pF";
+    EXPECT_NE(text.find("stage_output_cap : 0.007654321;\n                stage_input_cap : 0.003456789;\n"),
+              std::string::npos)
+        << "input capacitance in pF after the output capacitance";
 
     std::vector<liberty::Stage> read = liberty::read_stages(liberty::parse(text, "written"), hd_header(), 1.8);
     ASSERT_EQ(read.size(), 1u);
@@ -246,6 +251,10 @@ TEST(Ccsn, GarbledGroupsFailNamingFileLineAndGroup)
          stage_name + ": expected one dc_current table, found 0"},
         {"missing stage_output_cap", garbled("stage_output_cap", "stage_outer_cap"), stage_line,
          stage_name + ": missing stage_output_cap"},
+        {"missing stage_input_cap", garbled("stage_input_cap", "stage_inner_cap"), stage_line,
+         stage_name + ": missing stage_input_cap"},
+        {"non-numeric stage_input_cap", garbled("stage_input_cap : 0.", "stage_input_cap : 0.."),
+         line_of(written, "stage_input_cap"), stage_name + ": stage_input_cap \"0..003456789\" is not a number"},
         {"non-numeric Miller", garbled("miller_cap_rise : 0", "miller_cap_rise : O"), line_of(written, "miller_cap_rise"),
          stage_name + ": miller_cap_rise \"O.001234567\" is not a number"},
         {"missing related_pin", garbled("related_pin", "related_pins"), line_of(written, "timing"),
@@ -296,10 +305,39 @@ TEST(Ccsn, OutputCapacitanceMayBeMissingOnlyWhenAllowed)
     std::string text = garbled("stage_output_cap : 0.007654321;\n", "");
     EXPECT_NE(read_failure(text).find("missing stage_output_cap"), std::string::npos);
     liberty::StageReading reading;
-    reading.output_cap_optional = true;
+    reading.own_caps_optional = true;
     std::vector<liberty::Stage> read = liberty::read_stages(liberty::parse(text, "case.lib"), hd_header(), 1.8, reading);
     ASSERT_EQ(read.size(), 1u);
     EXPECT_EQ(read.front().output_cap, 0);
+    EXPECT_NEAR(read.front().input_cap, 3.456789e-15, 1e-21);
+}
+
+TEST(Ccsn, InputCapacitanceMayBeMissingOnlyWhenAllowed)
+{
+    std::cout << "drop stage_input_cap from our group, then read it as the kit's" << std::endl;
+    std::string text = garbled("stage_input_cap : 0.003456789;\n", "");
+    std::string message = read_failure(text);
+    std::cout << "  ours: " << message << std::endl;
+    EXPECT_NE(message.find("case.lib:" + std::to_string(line_of(text, "ccsn_first_stage")) +
+                           ": ccsn_first_stage of sky130_fd_sc_hd__nand2_4 A to Y: missing stage_input_cap"),
+              std::string::npos)
+        << message;
+
+    liberty::StageReading reading;
+    reading.own_caps_optional = true;
+    std::vector<liberty::Stage> read = liberty::read_stages(liberty::parse(text, "case.lib"), hd_header(), 1.8, reading);
+    ASSERT_EQ(read.size(), 1u);
+    EXPECT_EQ(read.front().input_cap, 0);
+    EXPECT_NEAR(read.front().output_cap, 7.654321e-15, 1e-21);
+
+    // a garbled value fails even where a missing one is allowed
+    std::string garbled_value = garbled("stage_input_cap : 0.003456789;", "stage_input_cap : 3.4fF;");
+    message = read_failure(garbled_value, reading);
+    std::cout << "  garbled: " << message << std::endl;
+    EXPECT_NE(message.find("case.lib:" + std::to_string(line_of(garbled_value, "stage_input_cap")) +
+                           ": ccsn_first_stage of sky130_fd_sc_hd__nand2_4 A to Y: stage_input_cap \"3.4fF\" is not"),
+              std::string::npos)
+        << message;
 }
 
 TEST(Ccsn, ErrorsNameTheGivenSourceForAnInnerCell)
@@ -331,7 +369,7 @@ TEST(Ccsn, KitInverterGroupReads)
 
     liberty::StageReading reading;
     reading.source = path.string();
-    reading.output_cap_optional = true;
+    reading.own_caps_optional = true;
     std::vector<liberty::Stage> stages = liberty::read_stages(*cell, header, 1.6, reading);
     ASSERT_EQ(stages.size(), 1u);
     const liberty::Stage& stage = stages.front();
@@ -347,6 +385,8 @@ TEST(Ccsn, KitInverterGroupReads)
     EXPECT_NEAR(stage.value(0, 4), 0.635018e-3, 1e-12);
     EXPECT_NEAR(stage.miller_rise, 0.00113085e-12, 1e-22);
     EXPECT_NEAR(stage.miller_fall, 0.00153909e-12, 1e-22);
+    EXPECT_EQ(stage.output_cap, 0);
+    EXPECT_EQ(stage.input_cap, 0);
 }
 
 TEST(Ccsn, DeclarationsNameTemplatesAndTheUserAttribute)
@@ -358,6 +398,8 @@ TEST(Ccsn, DeclarationsNameTemplatesAndTheUserAttribute)
         {cell_text(liberty::write_stage(swept_stage(), hd_header(), 12)), cell_text(liberty::write_stage(last, hd_header(), 12))});
     EXPECT_NE(text.find("define (\"stage_output_cap\", \"ccsn_first_stage\", \"float\");"), std::string::npos) << text;
     EXPECT_NE(text.find("define (\"stage_output_cap\", \"ccsn_last_stage\", \"float\");"), std::string::npos) << text;
+    EXPECT_NE(text.find("define (\"stage_input_cap\", \"ccsn_first_stage\", \"float\");"), std::string::npos) << text;
+    EXPECT_NE(text.find("define (\"stage_input_cap\", \"ccsn_last_stage\", \"float\");"), std::string::npos) << text;
     EXPECT_NE(text.find("lu_table_template (\"ccsn_dc_21x41\")"), std::string::npos) << text;
     EXPECT_EQ(text.find("ccsn_dc_21x41", text.find("ccsn_dc_21x41") + 1), std::string::npos) << "declared once";
 }
@@ -374,6 +416,7 @@ TEST(Ccsn, WrittenLibraryCarriesTheStageInItsTimingGroup)
     EXPECT_EQ(pin->children("timing").front()->children("ccsn_first_stage").size(), 1u);
     EXPECT_NE(text.find("lu_table_template (\"ccsn_dc_21x41\")"), std::string::npos);
     EXPECT_LT(text.find("define (\"stage_output_cap\""), text.find("cell (")) << "declared before the cells";
+    EXPECT_LT(text.find("define (\"stage_input_cap\""), text.find("cell (")) << "declared before the cells";
 
     std::vector<liberty::Stage> read = liberty::read_stages(*cell, kit::read_header(library), 1.8);
     ASSERT_EQ(read.size(), 1u);

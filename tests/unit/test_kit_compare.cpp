@@ -314,7 +314,7 @@ TEST(KitCompare, KitInverterAgainstItsOwnSweepGivesNoError)
     liberty::Group library = liberty::read_file(path);
     kit::Header header = kit::read_header(library);
     liberty::StageReading reading;
-    reading.output_cap_optional = true;
+    reading.own_caps_optional = true;
     liberty::Stage kit = liberty::read_stages(*library.child("cell", "sky130_fd_sc_hd__inv_2"), header, 1.6, reading).front();
 
     // keep the kit's own points with the input from 0 to VDD and the output from -VDD to 2 VDD
