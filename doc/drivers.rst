@@ -3,11 +3,17 @@ Driver stages
 
 The solver drives each line of a route with the output stage of a real cell.
 That stage is a current source that depends on the voltage at the cell's input
-pin and at its output, a Miller capacitor from the input pin to the output, and
-an output capacitor to ground. Characterisation measures these for every arc of
-every cell at every corner, and the Liberty writer puts them into the output
-pin's timing group as a ``ccsn_first_stage`` group, in the form of the kits' CCS
-noise files. The solver and the benches read them back from there.
+pin and at its output, a Miller capacitor from the input pin to the output, an
+output capacitor to ground and an input capacitor to ground. Characterisation
+measures these for every arc of every cell at every corner, and the Liberty
+writer puts them into the output pin's timing group as a ``ccsn_first_stage``
+group, in the form of the kits' CCS noise files. The solver and the benches read
+them back from there.
+
+A stage can also serve as a receiver at a net's sink. Its input node then
+carries the Miller capacitor to the stage's output and the input capacitor to
+ground. The pin's Liberty ``capacitance`` is never used there, because it is
+measured with the output switching and so already holds the Miller charge.
 
 What is measured
 ----------------
@@ -39,17 +45,30 @@ nand2_4 from A, B is high).
      - The input is held at each rail in turn while the output source ramps
        over the full swing both ways. The mean of the two capacitances, less
        the mean Miller capacitance, is the output capacitance.
+   * - ``stage_input_cap``
+     - In the four Miller transients the charge that the input source
+       delivers is integrated as well, over the same interval. It charges the
+       input's capacitance to ground and the Miller capacitance to the held
+       output. The difference of the two charges over 2 VDD, less
+       ``miller_cap_rise`` with the output held at 0 V and ``miller_cap_fall``
+       with it held at VDD, gives one value for each level, and the input
+       capacitance is their mean. The supplies and wells count as ground.
 
 Every transient is run again with a 200 ps ramp. An arc whose capacitances move
 by more than 1% does not follow the ramp quasi-statically, and its stage fails
 by name. nand2_4 from B fails this way at every corner, because its stack node
 recharges through the A device at threshold, so its Miller charge keeps growing
 with the ramp. It is left out of the library and listed in ``signoff/pending``.
+A capacitance below zero also fails its stage by name.
 
-Liberty has no attribute for the output capacitance of a CCS noise stage, so
-the library declares one with ``define ("stage_output_cap",
-"ccsn_first_stage", "float")``. The table template is ``ccsn_dc_41x61`` with
-the variables ``input_voltage`` and ``output_voltage``. Currents are in the
+Liberty has no attribute for the output or input capacitance of a CCS noise
+stage, so the library declares both with ``define ("stage_output_cap",
+"ccsn_first_stage", "float")`` and ``define ("stage_input_cap",
+"ccsn_first_stage", "float")``. The stage group carries ``stage_input_cap``
+right after ``stage_output_cap``. A library of our own that lacks either fails
+to read. The kit's CCS noise files carry neither, and are read without them.
+The table template is ``ccsn_dc_41x61`` with the variables ``input_voltage``
+and ``output_voltage``. Currents are in the
 header's ``current_unit`` and capacitances in its ``capacitive_load_unit``.
 OpenSTA and Yosys read the written libraries with no warning.
 
@@ -138,7 +157,7 @@ Hand checks
        1%
    * - DriverMeasure.ToyStageGivesItsOwnCapacitancesAndCurrent
      - the measurement of a subcircuit of linear elements against its own
-       element values (1.5 fF Miller, 2.7 fF output) within 0.5%
+       element values (1.5 fF Miller, 2.7 fF output, 3 fF input) within 0.5%
    * - DriverUnseen.MeasuredTablePassesAndHalfTheCurrentMisses
      - the unseen-point check passes the measured inv_2 table and misses one
        at half its current
