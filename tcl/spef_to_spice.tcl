@@ -204,6 +204,13 @@ foreach raw [split $text "\n"] {
         }
         skip {}
         CONN {
+            # skip an inner node's coordinates
+            if {$keyword eq "*N"} {
+                if {!([llength $words] == 2 || ([llength $words] == 5 && [lindex $words 2] eq "*C"))} {
+                    fail_at "inner node line is not '*N NODE \[*C X Y\]': $content"
+                }
+                continue
+            }
             if {[llength $words] < 3 || $keyword ni {*P *I} || [lindex $words 2] ni {I O B}} {
                 fail_at "connection line is not '*P|*I NODE I|O|B': $content"
             }

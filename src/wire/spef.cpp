@@ -539,6 +539,15 @@ Spef Reader::read(const std::string& text)
                 read_connection(line, spef.nets[net_index]);
                 continue;
             }
+            // skip an inner node's coordinates
+            if (section == Section::Conn && keyword == "*N") {
+                if (line.words.size() != 2 && !(line.words.size() == 5 && line.words[2] == "*C"))
+                    fail(line.number, "*N entry of net " + spef.nets[net_index].name + " must be '*N NODE [*C X Y]'");
+                if (line.words.size() == 5)
+                    for (std::size_t i = 3; i < 5; ++i)
+                        number(line, line.words[i], "coordinate");
+                continue;
+            }
             if (keyword == "*R_NET" || keyword == "*D_PNET" || keyword == "*R_PNET")
                 fail(line.number, keyword + " is not supported, only *D_NET");
             fail(line.number, "unexpected keyword '" + keyword + "'");

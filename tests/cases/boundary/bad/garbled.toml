@@ -1,0 +1,2 @@
+[[pin]
+name = "p"

@@ -1,0 +1,8 @@
+[[pin]]
+name = "p"
+kit = "sky130_fd_sc_hd"
+spef = "../met3_100_two.spef"
+victim = "victim"
+driver = "inv_2"
+receiver = "nand2_4:A"
+corner = "tt_999C_9v99"
