@@ -104,5 +104,6 @@ int bench_ladder_command(const Context& context);
 int drivers_command(const Context& context);
 int boundary_command(const Context& context);
 int bench_boundary_command(const Context& context);
+int check_boundary_command(const Context& context);
 
 }

@@ -55,6 +55,8 @@ const std::map<std::string, Command>& commands()
         {"bench-boundary", {app::bench_boundary_command, app::bench_boundary_options, "every pin of a kit's boundary "
                                                                                       "case file, model against "
                                                                                       "reference"}},
+        {"check-boundary", {app::check_boundary_command, {}, "each receiver stage against the transistor receiver, and\n"
+                                                             "one pin's reference cases against decks of their own"}},
         {"bench-ladder", {app::bench_ladder_command, app::bench_ladder_options, "each route's 50-segment ladder "
                                                                                 "against a 400-section line"}},
     };
