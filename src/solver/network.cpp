@@ -8,6 +8,7 @@
 #include <utility>
 
 #include "spice/deck.hpp"
+#include "wire/elmore.hpp"
 
 namespace epoxy::solver {
 
@@ -80,10 +81,26 @@ const wire::Connection& far_end(const wire::Net& net)
     std::vector<const wire::Connection*> loads = net.loads();
     if (loads.empty())
         throw std::runtime_error("net " + net.name + " has no load, so it has no far end to measure");
-    if (loads.size() > 1)
-        throw std::runtime_error("net " + net.name + " has " + std::to_string(loads.size())
-                                 + " loads; the solver measures exactly one far end");
-    return *loads.front();
+    if (loads.size() == 1)
+        return *loads.front();
+
+    // take the slowest load, the first on a tie
+    const wire::Connection* slowest = nullptr;
+    double longest = 0;
+    for (const wire::Connection* load : loads) {
+        double delay = 0;
+        try {
+            delay = wire::elmore_delay(net, load->node, 0, 1);
+        } catch (const std::exception& error) {
+            throw std::runtime_error("net " + net.name + " has " + std::to_string(loads.size())
+                                     + " loads, and the slowest of them is its far end, but " + error.what());
+        }
+        if (!slowest || delay > longest) {
+            slowest = load;
+            longest = delay;
+        }
+    }
+    return *slowest;
 }
 
 std::map<std::string, const Drive*> drives_by_net(const wire::Spef& spef, const Stimulus& stimulus)

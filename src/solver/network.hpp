@@ -48,7 +48,9 @@ struct Network {
 // std::runtime_error naming the net, node or drive that is wrong
 Network assemble(const wire::Spef& spef, const Stimulus& stimulus);
 
-// the one load of a net, where the solver measures; throws when there is none or several
+// the load of a net where the solver measures: the one load, or of several the one with the
+// greatest Elmore delay from the driver over the wire alone (coupling counted once), the first
+// in file order on a tie; throws when there is none
 const wire::Connection& far_end(const wire::Net& net);
 
 // the drive of each named net; throws on a drive of an unknown net or two drives of one net

@@ -579,13 +579,20 @@ TEST(Solver, BadStimulusFailsClearly)
     EXPECT_NE(failure([&] { simulate(stray, all_switch, Mode::Switching, Method::Trapezoidal, plain()); }).find("z:1"),
               std::string::npos);
 
-    // two loads, so no single far end
+    // two loads measure at the slower one
     wire::Spef forked = spef;
     forked.nets[0].connections.push_back({"r2_v:A", false, 'I'});
     forked.nets[0].resistors.push_back({"v:2", "r2_v:A", 10});
-    EXPECT_NE(failure([&] { simulate(forked, all_switch, Mode::Switching, Method::Trapezoidal, plain()); })
-                  .find("2 loads"),
-              std::string::npos);
+    EXPECT_EQ(simulate(forked, all_switch, Mode::Switching, Method::Trapezoidal, plain()).net("v").far_node, "r_v:A");
+
+    // no load at all
+    wire::Spef unloaded = spef;
+    std::erase_if(unloaded.nets[0].connections, [](const wire::Connection& connection) {
+        return connection.direction == 'I';
+    });
+    message = failure([&] { simulate(unloaded, all_switch, Mode::Switching, Method::Trapezoidal, plain()); });
+    std::cout << "  " << message << std::endl;
+    EXPECT_NE(message.find("net v has no load"), std::string::npos);
 
     // a floating net with nothing to hold its level
     wire::Spef bare = ladder({{"v", 500, 0}, {"g", 500, 20e-15}}, {}, 4);
@@ -600,6 +607,53 @@ TEST(Solver, BadStimulusFailsClearly)
     EXPECT_NE(failure([&] { simulate(spef, all_switch, Mode::Switching, Method::Trapezoidal, plain(), window); })
                   .find("window"),
               std::string::npos);
+}
+
+TEST(Solver, FarEndIsTheSlowerOfTwoSinksInBothOrders)
+{
+    std::cout << "a line with a branch off its middle, either sink slower, in both file orders" << std::endl;
+    for (bool branch_slower : {false, true})
+        for (bool branch_first : {false, true}) {
+            wire::Spef spef = ladder({{"v", 500, 20e-15}}, {}, 4);
+            wire::Net& net = spef.nets[0];
+            net.resistors.push_back({"v:2", "r2_v:A", branch_slower ? 3000.0 : 10.0});
+            net.capacitors.push_back({"r2_v:A", "", 5e-15});
+            wire::Connection branch{"r2_v:A", false, 'I'};
+            if (branch_first)
+                net.connections.insert(net.connections.begin() + 1, branch);
+            else
+                net.connections.push_back(branch);
+
+            double main = wire::elmore_delay(net, "r_v:A", 0, 1);
+            double side = wire::elmore_delay(net, "r2_v:A", 0, 1);
+            Stimulus stimulus;
+            stimulus.drives.push_back(drive("v", 300, 0, vdd, 0, 20e-12));
+            Result result = simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain());
+            std::cout << "  branch " << (branch_first ? "first" : "last") << ": Elmore r_v:A " << main * 1e12
+                      << " ps, r2_v:A " << side * 1e12 << " ps, far end " << result.net("v").far_node << std::endl;
+            ASSERT_NE(main > side, branch_slower);
+            EXPECT_EQ(result.net("v").far_node, branch_slower ? "r2_v:A" : "r_v:A");
+        }
+
+    std::cout << "two sinks of equal Elmore delay take the first in file order" << std::endl;
+    for (bool swapped : {false, true}) {
+        wire::Spef spef;
+        wire::Net net;
+        net.name = "v";
+        net.connections.push_back({"d_v:Y", false, 'O'});
+        net.connections.push_back({"left:A", false, 'I'});
+        net.connections.push_back({"right:A", false, 'I'});
+        if (swapped)
+            std::swap(net.connections[1], net.connections[2]);
+        net.resistors = {{"d_v:Y", "v:1", 100}, {"v:1", "left:A", 200}, {"v:1", "right:A", 200}};
+        net.capacitors = {{"v:1", "", 4e-15}, {"left:A", "", 3e-15}, {"right:A", "", 3e-15}};
+        spef.nets.push_back(net);
+        Stimulus stimulus;
+        stimulus.drives.push_back(drive("v", 300, 0, vdd, 0, 20e-12));
+        std::string far = simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain()).net("v").far_node;
+        std::cout << "  " << (swapped ? "right" : "left") << " first: far end " << far << std::endl;
+        EXPECT_EQ(far, swapped ? "right:A" : "left:A");
+    }
 }
 
 TEST(Solver, ThreeCoupledLinesFiftySegments)
