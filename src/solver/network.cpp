@@ -166,11 +166,104 @@ std::map<std::string, const TableDrive*> tables_by_net(const wire::Spef& spef, c
     return tables;
 }
 
+double receiver_input(const liberty::Stage& stage, double level)
+{
+    // A net that a table holds at a rail rests there only to the rest level's bisection error,
+    // so allow the Newton tolerance past either end of the axis.
+    const double front = stage.input_voltage.front(), back = stage.input_voltage.back();
+    if (level < front && level >= front - 1e-6)
+        return front;
+    if (level > back && level <= back + 1e-6)
+        return back;
+    return level;
+}
+
+std::vector<ReceiverPlan> receivers_checked(const wire::Spef& spef, const Stimulus& stimulus,
+                                            const std::map<std::string, const Drive*>& drives,
+                                            const std::map<std::string, const TableDrive*>& tables)
+{
+    std::vector<ReceiverPlan> plans;
+    if (stimulus.receivers.empty())
+        return plans;
+    std::map<std::string, const wire::Net*> owner;
+    for (const wire::Net& net : spef.nets)
+        for (const std::string& node : own_nodes(net))
+            owner.emplace(node, &net);
+
+    std::set<std::string> names;
+    for (const Receiver& receiver : stimulus.receivers) {
+        const std::string what = "receiver " + receiver.name;
+        if (receiver.name.empty())
+            throw std::runtime_error("a receiver at node " + receiver.node + " has no name");
+        if (!names.insert(receiver.name).second)
+            throw std::runtime_error("two receivers are named " + receiver.name);
+        auto found = owner.find(receiver.node);
+        if (found == owner.end())
+            throw std::runtime_error(what + " has its input at node " + receiver.node
+                                     + ", which no net of the network has");
+        if (!receiver.stage)
+            throw std::runtime_error(what + " has no stage");
+        if (!(receiver.load >= 0) || !std::isfinite(receiver.load))
+            throw std::runtime_error(what + " has a load of " + spice::short_number(receiver.load) + " F");
+
+        // take the levels of its net
+        ReceiverPlan plan;
+        plan.receiver = &receiver;
+        plan.net = found->second;
+        const std::string& net = plan.net->name;
+        const liberty::Stage& stage = *receiver.stage;
+        auto drive = drives.find(net);
+        auto table = tables.find(net);
+        try {
+            if (drive != drives.end()) {
+                plan.input_initial = drive->second->ramp.from;
+                plan.input_final = drive->second->ramp.to;
+                plan.switching = plan.input_final != plan.input_initial;
+            } else if (table != tables.end()) {
+                const TableDrive& driver = *table->second;
+                plan.input_initial = driver.stage->rest_level(driver.input.from);
+                plan.input_final = driver.stage->rest_level(driver.input.to);
+                plan.switching = driver.input.to != driver.input.from;
+            } else {
+                auto level = stimulus.initial.find(net);
+                plan.input_initial = plan.input_final = level == stimulus.initial.end() ? 0 : level->second;
+            }
+
+            // check the stage and find both rest levels
+            stage.check();
+            for (double level : {plan.input_initial, plan.input_final})
+                if (!(level >= stage.input_voltage.front() && level <= stage.input_voltage.back())
+                    && receiver_input(stage, level) == level)
+                    throw liberty::OutsideTable("net " + net + " at " + spice::short_number(level)
+                                               + " V leaves the table's input axis of "
+                                               + spice::short_number(stage.input_voltage.front()) + " V to "
+                                               + spice::short_number(stage.input_voltage.back()) + " V");
+            plan.initial = stage.rest_level(receiver_input(stage, plan.input_initial));
+            plan.final = stage.rest_level(receiver_input(stage, plan.input_final));
+        } catch (const liberty::OutsideTable& error) {
+            throw liberty::OutsideTable(what + " (" + stage.name() + "): " + error.what());
+        } catch (const std::exception& error) {
+            throw std::runtime_error(what + ": " + error.what());
+        }
+
+        // take the edge of its output, or the one that ends at its held level
+        if (plan.switching)
+            plan.rising = (plan.input_final > plan.input_initial) != stage.inverting;
+        else
+            plan.rising = plan.initial > stage.vdd / 2;
+        if (!(stage.output_cap + stage.miller(plan.rising) + receiver.load > 0))
+            throw std::runtime_error(what + " has no capacitance at its output (output, Miller and load are all 0 F)");
+        plans.push_back(plan);
+    }
+    return plans;
+}
+
 Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
 {
     Network network;
     std::map<std::string, const Drive*> drives = drives_by_net(spef, stimulus);
     std::map<std::string, const TableDrive*> tables = tables_by_net(spef, stimulus);
+    std::vector<ReceiverPlan> plans = receivers_checked(spef, stimulus, drives, tables);
     if (spef.nets.empty())
         throw std::runtime_error("the network has no net");
 
@@ -200,6 +293,17 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
         entry.table = table->second;
         entry.input = static_cast<int>(network.names.size());
         network.names.push_back("(input pin of net " + entry.net->name + ")");
+    }
+
+    // add receiver outputs, named the same way
+    for (const ReceiverPlan& plan : plans) {
+        ReceiverNodes entry;
+        entry.plan = plan;
+        entry.net = static_cast<int>(plan.net - spef.nets.data());
+        entry.input = network.index.at(plan.receiver->node);
+        entry.output = static_cast<int>(network.names.size());
+        network.names.push_back("(output of receiver " + plan.receiver->name + ")");
+        network.receivers.push_back(entry);
     }
     network.nodes = static_cast<int>(network.names.size());
     network.unknowns = network.nodes;
@@ -286,6 +390,14 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
         if (!(farads >= 0) || !std::isfinite(farads))
             throw std::runtime_error("load capacitor at node " + node + " is " + spice::short_number(farads) + " F");
         stamp(network.capacitance, found->second, -1, farads);
+    }
+
+    // stamp receivers
+    for (const ReceiverNodes& entry : network.receivers) {
+        const liberty::Stage& stage = *entry.plan.receiver->stage;
+        stamp(network.capacitance, entry.input, entry.output, stage.miller(entry.plan.rising));
+        stamp(network.capacitance, entry.input, -1, stage.input_cap);
+        stamp(network.capacitance, entry.output, -1, stage.output_cap + entry.plan.receiver->load);
     }
 
     // check initial levels

@@ -33,6 +33,26 @@ struct NetNodes {
     std::vector<int> nodes;
 };
 
+// a receiver checked against its net: the levels its input starts and ends at, its output's
+// rest levels at those inputs, and the output edge whose Miller capacitance it takes
+struct ReceiverPlan {
+    const Receiver* receiver = nullptr;
+    const wire::Net* net = nullptr;
+    bool switching = false;         // its net's drive ramps
+    double input_initial = 0;
+    double input_final = 0;
+    double initial = 0;             // output levels
+    double final = 0;
+    bool rising = false;
+};
+
+struct ReceiverNodes {
+    ReceiverPlan plan;
+    int net = 0;                    // index into Network::nets
+    int input = 0;
+    int output = 0;
+};
+
 struct Network {
     std::vector<std::string> names;    // node names by index
     std::map<std::string, int> index;
@@ -42,6 +62,7 @@ struct Network {
     std::vector<Eigen::Triplet<double>> capacitance;
     std::vector<Source> sources;
     std::vector<NetNodes> nets;
+    std::vector<ReceiverNodes> receivers;
 };
 
 // checks the stimulus against the network and stamps every element once; throws
@@ -61,5 +82,17 @@ std::map<std::string, const Drive*> drives_by_net(const wire::Spef& spef, const 
 // garbled stage, a garbled ramp, or an input level without a rest level (OutsideTable when the
 // input ramp leaves the table)
 std::map<std::string, const TableDrive*> tables_by_net(const wire::Spef& spef, const Stimulus& stimulus);
+
+// a receiver's input level, taken onto the stage's input axis when it lies no more than the
+// Newton tolerance (1 uV) past an end; a level further out is returned as it is
+double receiver_input(const liberty::Stage& stage, double level);
+
+// every receiver in stimulus order, checked; throws naming the receiver on a missing name, two
+// receivers of one name, a node that no net of the network names, a missing or garbled stage, a
+// load that is negative or not a number, no capacitance at the output, or an input level without
+// a rest level (OutsideTable when its net's initial or final level leaves the input axis)
+std::vector<ReceiverPlan> receivers_checked(const wire::Spef& spef, const Stimulus& stimulus,
+                                            const std::map<std::string, const Drive*>& drives,
+                                            const std::map<std::string, const TableDrive*>& tables);
 
 }

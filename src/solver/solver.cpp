@@ -62,13 +62,17 @@ struct Crossing {
     double last = NAN;
 };
 
+// a net's far end, or a receiver's input or output
 struct Probe {
-    const NetNodes* net = nullptr;
+    int node = 0;
+    std::string where;              // names it in messages
+    const Ramp* trigger = nullptr;  // the drive's ramp, null on a floating net
     bool switching = false;
     int direction = 0;              // +1 rising, -1 falling
+    double initial = 0;
     double final_level = 0;         // of a driven net
     Crossing lower, middle, upper;
-    std::vector<double> values;     // the far end at every step
+    std::vector<double> values;     // the node at every step
 };
 
 double crossing_time(double time, double step, double before, double after, double level)
@@ -116,67 +120,123 @@ void measure_glitch(NetResult& result, const std::vector<double>& values, double
     result.glitch_width = fall - rise;
 }
 
-// Newton on the table currents. The table currents enter the linear network only at the
-// driver nodes, so a step's solution is x0 + W c, with x0 the solution without them, c the
-// currents and W the columns of the inverse at the driver nodes. Each iteration is then the
-// full network's Newton iteration, solved on the few driver nodes without refactorising.
+// Newton on the table currents. Each table stage, a driver or a receiver, injects its current
+// at its output node only, so a step's solution is x0 + W c, with x0 the solution without them,
+// c the currents and W the columns of the inverse at the output nodes. A driver's current
+// depends on its output and a known input ramp, a receiver's on its output and its input node.
+// Each iteration is the full network's Newton iteration, solved on those few nodes without
+// refactorising.
 class TableNewton {
 public:
     explicit TableNewton(const Network& network)
     {
+        std::map<int, int> slot;
+        auto watch = [&](int node) {
+            auto [found, added] = slot.emplace(node, static_cast<int>(nodes.size()));
+            if (added)
+                nodes.push_back(node);
+            return found->second;
+        };
         for (const NetNodes& entry : network.nets)
-            if (entry.table)
-                tables.push_back(&entry);
+            if (entry.table) {
+                Device device;
+                device.name = "net " + entry.net->name;
+                device.stage = entry.table->stage;
+                device.ramp = &entry.table->input;
+                device.output = entry.driver;
+                devices.push_back(device);
+            }
+        for (const ReceiverNodes& entry : network.receivers) {
+            Device device;
+            device.name = "receiver " + entry.plan.receiver->name;
+            device.stage = entry.plan.receiver->stage;
+            device.output = entry.output;
+            device.input = entry.input;
+            devices.push_back(device);
+        }
+
+        // solve outputs first, then receiver inputs
+        for (Device& device : devices)
+            device.output_slot = watch(device.output);
+        for (Device& device : devices)
+            if (device.input >= 0)
+                device.input_slot = watch(device.input);
+
+        // size the scratch vectors once
+        const int count = static_cast<int>(devices.size());
+        const int span = static_cast<int>(nodes.size());
+        for (Eigen::VectorXd* vector : {&unloaded, &level})
+            vector->resize(span);
+        for (Eigen::VectorXd* vector : {&current, &injected, &by_output, &moved})
+            vector->resize(count);
+        by_input = Eigen::VectorXd::Zero(count);
     }
 
-    bool empty() const { return tables.empty(); }
+    bool empty() const { return devices.empty(); }
 
-    // columns of the inverse at the driver nodes, after every factorisation
+    // columns of the inverse at the output nodes, after every factorisation
     template <typename Solver>
     void prepare(const Solver& solver, int size)
     {
-        const int count = static_cast<int>(tables.size());
+        const int count = static_cast<int>(devices.size());
         columns.resize(size, count);
         Eigen::VectorXd unit(size);
         for (int which = 0; which < count; ++which) {
             unit.setZero();
-            unit[tables[which]->driver] = 1;
+            unit[devices[which].output] = 1;
             columns.col(which) = solver.solve(unit);
         }
-        coupling.resize(count, count);
-        for (int row = 0; row < count; ++row)
-            coupling.row(row) = columns.row(tables[row]->driver);
+        coupling.resize(nodes.size(), count);
+        for (std::size_t row = 0; row < nodes.size(); ++row)
+            coupling.row(row) = columns.row(nodes[row]);
     }
 
     // turns the solution without table currents into the step's solution
-    void solve(Eigen::VectorXd& solution, const Eigen::VectorXd& previous, double time) const
+    void solve(Eigen::VectorXd& solution, const Eigen::VectorXd& previous, double time)
     {
-        const int count = static_cast<int>(tables.size());
-        Eigen::VectorXd unloaded(count), level(count), current(count), slope(count), injected(count);
-        Eigen::VectorXd iterate = previous, next;
-        for (int which = 0; which < count; ++which) {
-            unloaded[which] = solution[tables[which]->driver];
-            level[which] = previous[tables[which]->driver];
+        const int count = static_cast<int>(devices.size());
+        const int span = static_cast<int>(nodes.size());
+        iterate = previous;
+        for (int row = 0; row < span; ++row) {
+            unloaded[row] = solution[nodes[row]];
+            level[row] = previous[nodes[row]];
         }
-        sample(level, time, current, slope);
+        sample(time);
+
+        // the linearised change of every device's current for a change of the watched nodes
+        auto linear = [&](const auto& change) -> const Eigen::VectorXd& {
+            for (int which = 0; which < count; ++which) {
+                const Device& device = devices[which];
+                moved[which] = by_output[which] * change[device.output_slot];
+                if (device.input_slot >= 0)
+                    moved[which] += by_input[which] * change[device.input_slot];
+            }
+            return moved;
+        };
 
         double worst_change = NAN, worst_residual = NAN;
         int worst = 0;
         for (int iteration = 1; iteration <= newton_iterations; ++iteration) {
-            // solve the linearised currents on the driver nodes
-            Eigen::MatrixXd matrix = Eigen::MatrixXd::Identity(count, count) - coupling * slope.asDiagonal();
-            Eigen::VectorXd right = unloaded + coupling * (current - slope.cwiseProduct(level));
+            // solve the linearised currents on the watched nodes
+            Eigen::MatrixXd matrix = Eigen::MatrixXd::Identity(span, span);
+            for (int which = 0; which < count; ++which) {
+                const Device& device = devices[which];
+                matrix.col(device.output_slot) -= coupling.col(which) * by_output[which];
+                if (device.input_slot >= 0)
+                    matrix.col(device.input_slot) -= coupling.col(which) * by_input[which];
+            }
+            Eigen::VectorXd right = unloaded + coupling * (current - linear(level));
             Eigen::FullPivLU<Eigen::MatrixXd> decomposition(matrix);
             if (!decomposition.isInvertible())
-                throw NewtonFailed("net " + tables.front()->net->name + ": the linearised table currents make the "
-                                   "network singular at " + format_time(time));
+                throw NewtonFailed(devices.front().name + ": the linearised table currents make the network "
+                                   "singular at " + format_time(time));
             Eigen::VectorXd solved = decomposition.solve(right);
-            injected = current + slope.cwiseProduct(solved - level);
+            injected = current + linear(solved - level);
             next = solution + columns * injected;
 
-            // judge the change at every node and the residual at every driver node
+            // judge the change at every node and the residual of every device
             level = solved;
-            sample(level, time, current, slope);
+            sample(time);
             Eigen::VectorXd residual = (injected - current).cwiseAbs();
             worst_change = (next - iterate).cwiseAbs().maxCoeff();
             worst_residual = residual.maxCoeff();
@@ -186,44 +246,65 @@ public:
                 return;
             }
 
-            // name the table furthest from converging
+            // name the device furthest from converging
             double score = -1;
             for (int which = 0; which < count; ++which) {
-                int driver = tables[which]->driver;
-                double own = std::max(std::fabs(iterate[driver] - next[driver]) / newton_volts,
+                const Device& device = devices[which];
+                double own = std::max(std::fabs(iterate[device.output] - next[device.output]) / newton_volts,
                                       residual[which] / newton_amperes);
+                if (device.input >= 0)
+                    own = std::max(own, std::fabs(iterate[device.input] - next[device.input]) / newton_volts);
                 if (own > score) {
                     score = own;
                     worst = which;
                 }
             }
         }
-        throw NewtonFailed("net " + tables[worst]->net->name + ": Newton did not converge at " + format_time(time)
-                           + " within " + std::to_string(newton_iterations) + " iterations (last change "
+        throw NewtonFailed(devices[worst].name + ": Newton did not converge at " + format_time(time) + " within "
+                           + std::to_string(newton_iterations) + " iterations (last change "
                            + spice::short_number(worst_change) + " V, last residual "
                            + spice::short_number(worst_residual) + " A, limits 1e-06 V and 1e-12 A)");
     }
 
 private:
-    void sample(const Eigen::VectorXd& level, double time, Eigen::VectorXd& current, Eigen::VectorXd& slope) const
+    struct Device {
+        std::string name;                 // "net NAME" or "receiver NAME"
+        const liberty::Stage* stage = nullptr;
+        const Ramp* ramp = nullptr;       // a driver's known input
+        int output = 0;
+        int input = -1;                   // a receiver's input node
+        int output_slot = 0;              // rows among the watched nodes
+        int input_slot = -1;
+    };
+
+    void sample(double time)
     {
-        for (std::size_t which = 0; which < tables.size(); ++which) {
-            const TableDrive& table = *tables[which]->table;
-            double input = table.input.at(time);
+        for (std::size_t which = 0; which < devices.size(); ++which) {
+            const Device& device = devices[which];
+            double input = device.ramp ? device.ramp->at(time) : level[device.input_slot];
+            double taken = device.ramp ? input : receiver_input(*device.stage, input);
             try {
-                liberty::Stage::Sample point = table.stage->at(input, level[which]);
+                liberty::Stage::Sample point = device.stage->at(taken, level[device.output_slot]);
                 current[which] = point.current;
-                slope[which] = point.d_output;
+                by_output[which] = point.d_output;
+                if (!device.ramp)
+                    by_input[which] = taken == input ? point.d_input : 0;
             } catch (const liberty::OutsideTable& error) {
-                throw liberty::OutsideTable("net " + tables[which]->net->name + " at " + format_time(time) + ": "
-                                           + error.what());
+                throw liberty::OutsideTable(device.name + " at " + format_time(time) + ": " + error.what());
             }
         }
     }
 
-    std::vector<const NetNodes*> tables;
+    std::vector<Device> devices;
+    std::vector<int> nodes;             // watched: every output, then every receiver input
     Eigen::MatrixXd columns;
-    Eigen::MatrixXd coupling;
+    Eigen::MatrixXd coupling;           // rows of the columns at the watched nodes
+
+    // by watched node
+    Eigen::VectorXd unloaded, level;
+    // by device
+    Eigen::VectorXd current, injected, by_output, by_input, moved;
+    Eigen::VectorXd iterate, next;
 };
 
 // a table drive's stage error with the net's name
@@ -330,6 +411,7 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
 {
     std::map<std::string, const Drive*> drives = drives_by_net(network, stimulus);
     std::map<std::string, const TableDrive*> tables = tables_by_net(network, stimulus);
+    std::vector<ReceiverPlan> receivers = receivers_checked(network, stimulus, drives, tables);
     if (drives.empty() && tables.empty())
         throw std::runtime_error("no net is driven, so there is no window to estimate");
 
@@ -369,12 +451,30 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
         // the stage's own capacitance loads its driver node
         if (stage_farads > 0)
             extra[net.driver().node] += stage_farads;
+        for (const ReceiverPlan& plan : receivers)
+            if (plan.net == &net)
+                extra[plan.receiver->node] +=
+                    plan.receiver->stage->input_cap + 2 * plan.receiver->stage->miller(plan.rising);
         tau = std::max(tau, wire::elmore_delay(net, far_end(net).node, resistance, 2, extra));
+    }
+
+    // follow the wire by the slowest receiver's own delay
+    double receiving = 0;
+    for (const ReceiverPlan& plan : receivers) {
+        const liberty::Stage& stage = *plan.receiver->stage;
+        double ohms = 0;
+        try {
+            ohms = liberty::table_resistance(stage, plan.rising);
+        } catch (const std::exception& error) {
+            throw std::runtime_error("receiver " + plan.receiver->name + ": " + error.what());
+        }
+        double farads = plan.receiver->load + stage.output_cap + stage.miller(plan.rising);
+        receiving = std::max(receiving, std::log(2.0) * ohms * farads);
     }
 
     Window window;
     window.tau = tau;
-    window.end = last_ramp + 4 * std::log(5.0) * tau;
+    window.end = last_ramp + 4 * std::log(5.0) * tau + receiving;
     window.step = std::max(0.25e-12, window.end / 200000);
     return window;
 }
@@ -385,6 +485,14 @@ const NetResult& Result::net(const std::string& name) const
         if (result.net == name)
             return result;
     throw std::out_of_range("the result has no net " + name);
+}
+
+const ReceiverResult& Result::receiver(const std::string& name) const
+{
+    for (const ReceiverResult& result : receivers)
+        if (result.name == name)
+            return result;
+    throw std::out_of_range("the result has no receiver " + name);
 }
 
 Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Method method,
@@ -413,49 +521,80 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
 
     // set up probes
     std::vector<Probe> probes;
+    probes.reserve(network.nets.size() + 2 * network.receivers.size());
     double last_ramp = 0;
     int switching = 0;
-    for (const NetNodes& entry : network.nets) {
+    const double lower = vdd * thresholds.slew_lower_pct / 100;
+    const double middle = vdd * thresholds.delay_pct / 100;
+    const double upper = vdd * thresholds.slew_upper_pct / 100;
+    auto spans = [&](double from, double to) { return std::min(from, to) < lower && std::max(from, to) > upper; };
+    auto probe_at = [&](int node, std::string where, double initial) {
         Probe probe;
-        probe.net = &entry;
+        probe.node = node;
+        probe.where = std::move(where);
+        probe.initial = initial;
         probe.values.reserve(steps + 1);
-        probe.values.push_back(entry.initial);
+        probe.values.push_back(initial);
+        probe.lower.level = lower;
+        probe.middle.level = middle;
+        probe.upper.level = upper;
+        return probe;
+    };
+    for (const NetNodes& entry : network.nets) {
+        Probe probe = probe_at(entry.far, "net " + entry.net->name + " far end " + entry.far_node, entry.initial);
         const Ramp* ramp = entry.drive ? &entry.drive->ramp : entry.table ? &entry.table->input : nullptr;
         if (ramp) {
             // a table drive's output lags its input by the stage's own delay
             double lag = entry.table ? naming(*entry.table, [&] { return internal_delay(*entry.table); }) : 0;
             last_ramp = std::max(last_ramp, ramp->start + ramp->duration + lag);
+            probe.trigger = ramp;
             probe.final_level = entry.final;
             probe.switching = ramp->to != ramp->from;
             probe.direction = entry.final > entry.initial ? 1 : -1;
         }
-        probe.lower.level = vdd * thresholds.slew_lower_pct / 100;
-        probe.middle.level = vdd * thresholds.delay_pct / 100;
-        probe.upper.level = vdd * thresholds.slew_upper_pct / 100;
-        auto spans = [&](double from, double to) {
-            return std::min(from, to) < probe.lower.level && std::max(from, to) > probe.upper.level;
-        };
         if (probe.switching) {
             ++switching;
             if (mode == Mode::Switching && !spans(ramp->from, ramp->to))
                 throw std::runtime_error(std::string(entry.table ? "table drive" : "drive") + " of net "
                                          + entry.net->name + " ramps from " + spice::short_number(ramp->from) + " V to "
                                          + spice::short_number(ramp->to) + " V, which does not span the thresholds "
-                                         + spice::short_number(probe.lower.level) + " V to "
-                                         + spice::short_number(probe.upper.level) + " V");
+                                         + spice::short_number(lower) + " V to " + spice::short_number(upper) + " V");
             if (mode == Mode::Switching && !spans(entry.initial, entry.final))
                 throw std::runtime_error("table drive of net " + entry.net->name + " moves its output from rest at "
                                          + spice::short_number(entry.initial) + " V to rest at "
                                          + spice::short_number(entry.final) + " V, which does not span the thresholds "
-                                         + spice::short_number(probe.lower.level) + " V to "
-                                         + spice::short_number(probe.upper.level) + " V");
+                                         + spice::short_number(lower) + " V to " + spice::short_number(upper) + " V");
         }
         probes.push_back(std::move(probe));
     }
     if (mode == Mode::Switching && switching == 0)
         throw std::runtime_error("switching run with no switching net");
-    if (mode == Mode::Glitch && switching == static_cast<int>(probes.size()))
+    if (mode == Mode::Glitch && switching == static_cast<int>(network.nets.size()))
         throw std::runtime_error("glitch run with no quiet net: every net of the network switches");
+
+    // probe each receiver's input as its net's far end, and its output
+    for (const ReceiverNodes& entry : network.receivers) {
+        const Probe& carrier = probes[entry.net];
+        const std::string name = "receiver " + entry.plan.receiver->name;
+        Probe input = probe_at(entry.input, name + " input " + network.names[entry.input], carrier.initial);
+        Probe output = probe_at(entry.output, name + " output", entry.plan.initial);
+        for (Probe* probe : {&input, &output}) {
+            probe->trigger = carrier.trigger;
+            probe->switching = carrier.switching;
+        }
+        input.direction = carrier.direction;
+        input.final_level = carrier.final_level;
+        output.final_level = entry.plan.final;
+        if (output.trigger)
+            output.direction = entry.plan.final > entry.plan.initial ? 1 : -1;
+        if (mode == Mode::Switching && output.switching && !spans(entry.plan.initial, entry.plan.final))
+            throw std::runtime_error(name + " moves its output from rest at " + spice::short_number(entry.plan.initial)
+                                     + " V to rest at " + spice::short_number(entry.plan.final)
+                                     + " V, which does not span the thresholds " + spice::short_number(lower)
+                                     + " V to " + spice::short_number(upper) + " V");
+        probes.push_back(std::move(input));
+        probes.push_back(std::move(output));
+    }
 
     // build both matrices on one pattern
     using Matrix = Eigen::SparseMatrix<double>;
@@ -491,6 +630,8 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         if (entry.table)
             state[entry.input] = entry.table->input.from;
     }
+    for (const ReceiverNodes& entry : network.receivers)
+        state[entry.output] = entry.plan.initial;
     Eigen::VectorXd current = Eigen::VectorXd::Zero(size);   // capacitor current into each node
     Eigen::VectorXd right(size), next(size), change(size);
     Eigen::VectorXd charge = capacitance * state;
@@ -545,11 +686,11 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         state.swap(next);
         taken = index;
 
-        // track far ends
+        // track probes
         for (std::size_t which = 0; which < probes.size(); ++which) {
             Probe& probe = probes[which];
             double before = probe.values.back();
-            double after = state[probe.net->far];
+            double after = state[probe.node];
             probe.values.push_back(after);
             movement[which].add(index, after);
             if (!probe.switching)
@@ -566,7 +707,7 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         for (std::size_t which = 0; which < probes.size() && ready; ++which) {
             const Probe& probe = probes[which];
             double level = probe.values.back();
-            if (probe.net->drive || probe.net->table)
+            if (probe.trigger)
                 ready = std::fabs(level - probe.final_level) <= 0.01 * vdd;
             if (mode == Mode::Switching && probe.switching)
                 ready = ready && !std::isnan(probe.lower.last) && !std::isnan(probe.middle.last)
@@ -595,7 +736,7 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
     if (std::isnan(ready_since)) {
         std::string missing;
         for (const Probe& probe : probes) {
-            const std::string where = "net " + probe.net->net->name + " far end " + probe.net->far_node;
+            const std::string& where = probe.where;
             const char* sense = probe.direction > 0 ? "rising" : "falling";
             double level = probe.values.back();
             if (mode == Mode::Switching && probe.switching) {
@@ -608,7 +749,7 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
                         break;
                     }
             }
-            if (missing.empty() && (probe.net->drive || probe.net->table)
+            if (missing.empty() && probe.trigger
                 && std::fabs(level - probe.final_level) > 0.01 * vdd)
                 missing = where + " has not settled within 1% of VDD of " + spice::short_number(probe.final_level)
                           + " V (at " + spice::short_number(level) + " V)";
@@ -623,34 +764,49 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         throw WindowExceeded("window exceeded: " + missing + " by " + format_time(time));
     }
 
-    // measure far ends
+    // measure probes
+    auto measure = [&](const Probe& probe, const std::string& net, const std::string& node) {
+        NetResult result;
+        result.net = net;
+        result.far_node = node;
+        result.switching = probe.switching;
+        result.final_level = probe.values.back();
+        if (probe.switching) {
+            const Ramp& ramp = *probe.trigger;
+            double driven = ramp.duration > 0
+                                ? ramp.start + ramp.duration * (probe.middle.level - ramp.from) / (ramp.to - ramp.from)
+                                : ramp.start;
+            result.delay = probe.middle.last - driven;
+            result.slew = probe.direction * (probe.upper.last - probe.lower.last) / thresholds.slew_derate;
+            const double crossings[] = {probe.lower.last, probe.middle.last, probe.upper.last};
+            for (double crossing : crossings)
+                if (!std::isnan(crossing))
+                    result.last_crossing =
+                        std::isnan(result.last_crossing) ? crossing : std::max(result.last_crossing, crossing);
+        } else {
+            measure_glitch(result, probe.values, probe.initial, step);
+        }
+        return result;
+    };
     Result result;
     result.window = window;
     result.steps = taken;
     result.stopped_at = time;
     result.measured_at = ready_since;
     result.tail_cut = !stopped;
-    for (const Probe& probe : probes) {
-        NetResult net;
-        net.net = probe.net->net->name;
-        net.far_node = probe.net->far_node;
-        net.switching = probe.switching;
-        net.final_level = probe.values.back();
-        if (probe.switching) {
-            const Ramp& ramp = probe.net->drive ? probe.net->drive->ramp : probe.net->table->input;
-            double driven = ramp.duration > 0
-                                ? ramp.start + ramp.duration * (probe.middle.level - ramp.from) / (ramp.to - ramp.from)
-                                : ramp.start;
-            net.delay = probe.middle.last - driven;
-            net.slew = probe.direction * (probe.upper.last - probe.lower.last) / thresholds.slew_derate;
-            const double crossings[] = {probe.lower.last, probe.middle.last, probe.upper.last};
-            for (double crossing : crossings)
-                if (!std::isnan(crossing))
-                    net.last_crossing = std::isnan(net.last_crossing) ? crossing : std::max(net.last_crossing, crossing);
-        } else {
-            measure_glitch(net, probe.values, probe.net->initial, step);
-        }
-        result.nets.push_back(std::move(net));
+    for (std::size_t which = 0; which < network.nets.size(); ++which) {
+        const NetNodes& entry = network.nets[which];
+        result.nets.push_back(measure(probes[which], entry.net->name, entry.far_node));
+    }
+    for (std::size_t which = 0; which < network.receivers.size(); ++which) {
+        const ReceiverNodes& entry = network.receivers[which];
+        const Probe* pair = &probes[network.nets.size() + 2 * which];
+        ReceiverResult receiver;
+        receiver.name = entry.plan.receiver->name;
+        receiver.net = entry.plan.net->name;
+        receiver.input = measure(pair[0], receiver.net, network.names[entry.input]);
+        receiver.output = measure(pair[1], receiver.net, network.names[entry.output]);
+        result.receivers.push_back(std::move(receiver));
     }
     return result;
 }

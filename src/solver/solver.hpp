@@ -81,7 +81,9 @@ double internal_delay(const TableDrive& table);
 // load of its own. Its Miller capacitor joins that node to the stage's output node, its input
 // capacitor joins that node to ground, its output capacitor and the load join the output node
 // to ground, and the table current flows into the output node. The output starts at the
-// stage's rest level with the input at its net's initial level.
+// stage's rest level with the input at its net's initial level. Its Miller capacitor takes the
+// output's edge when the net switches, else the edge that ends at the output's rest level, as
+// output_rising does for a table drive.
 struct Receiver {
     std::string name;                        // names it in messages and results
     std::string node;                        // SPEF node of its input pin
@@ -111,7 +113,11 @@ struct Window {
 // crossing (series resistance as driver resistance, Miller factor 2 on coupling), step the
 // larger of 0.25 ps and end / 200000. A table drive's ramp ends internal_delay later, and its
 // table resistance stands for the series resistance, with the stage's output and Miller
-// capacitance on its driver node.
+// capacitance on its driver node. A receiver loads its input node with its input capacitance
+// and twice the Miller capacitance of its output edge, as a coupling capacitor counts, and the
+// end moves later by the slowest receiver's own delay, ln 2 times the table resistance of that
+// edge times its load, output and Miller capacitance. Tau, which the stop rules use, leaves
+// that delay out.
 Window window_for(const wire::Spef& network, const Stimulus& stimulus);
 
 struct NetResult {
@@ -154,9 +160,9 @@ struct Result {
 };
 
 // runs the network as written. Table currents are solved by Newton at every step until every
-// node moves less than 1 uV and every table node's current balance is within 1 pA, in at most
-// 50 iterations. Throws WindowExceeded, NewtonFailed or liberty::OutsideTable naming the net and
-// time, or std::runtime_error on a bad stimulus.
+// node moves less than 1 uV and every table stage's current balance is within 1 pA, in at most
+// 50 iterations. Throws WindowExceeded, NewtonFailed or liberty::OutsideTable naming the net or
+// receiver and the time, or std::runtime_error on a bad stimulus.
 Result simulate(const wire::Spef& network, const Stimulus& stimulus, Mode mode, Method method,
                 const Thresholds& thresholds, std::optional<Window> window = std::nullopt);
 
