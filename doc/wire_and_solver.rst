@@ -135,7 +135,10 @@ ground capacitors and coupling capacitors, with each drive as an ideal ramp
 through a series resistor into the net's driver node. It integrates at a fixed
 step by backward Euler, or by the trapezoidal rule after one backward Euler
 step. Eigen's SparseLU analyses the pattern once and factorises at most twice
-a run. Only the far ends are stored.
+a run. Only the far ends and the receivers' nodes are stored. A net with
+several loads is measured at the load with the greatest Elmore delay from its
+driver over the wire alone, every coupling capacitor counted once, and at the
+first of them in file order on a tie.
 
 A net can instead be driven by a cell's output stage, read from the
 ``ccsn_first_stage`` group of our Liberty (``doc/drivers.rst``). The stage's
@@ -151,6 +154,53 @@ current is zero with its input at the start of the ramp. Its Miller capacitor
 takes the value of the output's edge, and a held input takes the edge that
 ends at the held level. The receiver's pin capacitance is a load at the
 net's receiver node.
+
+A sink can instead carry a receiver stage, the table stage of the receiver
+cell's input pin driving a load of its own, so that the solver follows the path
+from the driver input to the receiver output. Each receiver adds one node, its
+output. The stage's Miller capacitor joins the sink to the output, its input
+capacitance goes from the sink to ground, and its output capacitance and the
+load go from the output to ground. The table current flows into the output and
+depends on the sink as well, so Newton solves each receiver's sink and output
+together with the driver nodes, to the same tolerances and iteration limit. A
+step that fails names the receiver. The output starts at the stage's rest level
+with the sink at its net's initial level. Its Miller capacitor takes the edge
+that the output makes between the rest levels at the net's initial and final
+levels, and on a quiet net the edge that ends at the output's rest level.
+
+.. list-table:: Receiver fields and checks (a failure names the receiver)
+   :header-rows: 1
+
+   * - Field
+     - Meaning
+     - Check
+   * - name
+     - names the receiver in results and messages
+     - present and unique
+   * - node
+     - the SPEF node of its input pin
+     - a node that a net of the network names
+   * - stage
+     - the table stage of the receiver's pin
+     - present and passing the stage's own check
+   * - load
+     - farads from the output to ground
+     - finite and not negative, and not zero together with the output and
+       Miller capacitance
+   * - net levels
+     - the sink's initial and final level
+     - inside the stage's input axis, allowing 1 uV at either end
+
+Note that the characterised stages sweep their input from 0 to VDD only. A
+sink that rings past a rail during the run, such as by the driver's Miller
+dip or an aggressor switching the opposite way, leaves that axis. The run then
+fails as outside the table, naming the receiver and the time, because the
+solver never extrapolates.
+
+Each receiver is measured at its sink and at its output, as a far end is. On a
+switching net both delays run from the net's own start (the 50% point of its
+drive's ramp or its table drive's input ramp), and on a quiet net both nodes
+give glitch figures.
 
 Input ramps are built from a library slew as slew times
 ``slew_derate_from_library`` over the slew threshold span, and every measured
@@ -171,30 +221,44 @@ victim that never comes back has no width.
        drive's resistance ahead of the line and every coupling capacitor
        counted twice. A table stage stands for its resistance with VDD/2 over
        its current at the output's midpoint, with its output and Miller
-       capacitance on the driver node.
+       capacitance on the driver node. A receiver puts its input capacitance
+       and twice its Miller capacitance on its sink.
    * - end
      - the last ramp's end, plus 4 ln 5 tau (four times the estimate of the
-       far end's 80% crossing). A table stage's ramp ends later by its
-       internal delay, ln 2 times its resistance times its output and Miller
-       capacitance.
+       far end's 80% crossing), plus the slowest receiver's own delay. A table
+       stage's ramp ends later by its internal delay, ln 2 times its
+       resistance times its output and Miller capacitance. A receiver's own
+       delay is ln 2 times the resistance of its output edge times its load,
+       output and Miller capacitance.
    * - step
      - the larger of 0.25 ps and the end over 200,000
    * - switching stop
-     - every switching far end has crossed all three thresholds, every driven
-       far end is within 1% of VDD of its final level, and 5 tau have passed
-       since the last crossing
+     - every switching far end, receiver sink and receiver output has crossed
+       all three thresholds, every one of them on a driven net is within 1%
+       of VDD of its final level (a receiver output of its rest level at the
+       net's final level), and 5 tau have passed since the last crossing of
+       any of them
    * - glitch stop
-     - 5 tau after the last ramp, every driven far end within 1% of VDD of its
-       final level, and every quiet far end moving less than 1% of VDD over
-       one tau
+     - 5 tau after the last ramp, every driven far end and receiver node
+       within 1% of VDD of its final level, and every quiet far end and
+       receiver node moving less than 1% of VDD over one tau
    * - at the end
-     - a missing crossing or settling fails the case as "window exceeded"
+     - a missing crossing or settling fails the case as "window exceeded",
+       naming the far end or the receiver node (``receiver NAME output has
+       not crossed 0.36 V falling``)
 
 Note that the end lies about 6.4 tau after the last ramp, while a single RC
 line crosses 80% at about 1.6 tau. The switching stop's 5-tau tail is
 therefore often cut short by the end. The run then returns its measurement,
 because every crossing and settling is present, and says that the tail was
 cut.
+
+The receiver's own delay covers its output's 50% crossing, while its 1%
+settling takes about ln 100 of its time constants. A receiver whose time
+constant is longer than the wire's tau can therefore settle past the end, and
+the run fails as window exceeded. A 3 kohm linear receiver with 19 fF on its
+output (57 ps) behind a 42 ps wire does, and its unit tests run three
+windows.
 
 ``epoxy-seam solve FILE.spef --kit KIT --corner CORNER`` runs the solver on a
 SPEF and prints the delay and slew at every line's far end for aggressors
@@ -333,6 +397,33 @@ Hand checks
    * - FineLine.DistributedLineAgainstNgspiceUrc
      - the 400-section line against ngspice's uniform RC line within 2%
        through 1 ohm and 300 ohm, and 0.38 RC within 2% through 1 ohm
+   * - SolverReceiver.LinearReceiverMatchesTheExactWaveform
+     - a 3 kohm linear receiver behind 2 kohm from an ideal ramp against the
+       closed-form waveform of its two nodes, within 0.1% (trapezoidal) and
+       0.5% (backward Euler) in sink delay, output delay and output slew.
+       Doubling or halving any capacitor, or the other edge's Miller value,
+       moves a figure by 7 to 47%
+   * - SolverReceiver.MillerCapacitorTakesTheOutputEdge
+     - with Miller values of 2 and 9 fF in both orders, a rising net takes
+       miller_fall and a falling net miller_rise, within 0.1% of the closed
+       form, and the other value is 45 to 81% away
+   * - SolverReceiver.ReceiverInputCapacitanceIsALoadAtItsPin
+     - a receiver without Miller capacitance gives the far-end figures of a
+       plain load of its input capacitance within 1e-9
+   * - SolverReceiver.CoupledMirrorLinesMatchTheirGroundedEquivalents
+     - two identical coupled lines with antisymmetric linear drivers and
+       receivers. The victim's receiver output delay in opposite switching
+       equals a quiet run with every coupling capacitor replaced by twice its
+       value to ground at both ends, and in same switching a run without the
+       coupling, within 0.5% (measured within 1e-12). Once or four times the
+       coupling to ground misses by 42 to 56%, and swapping same and opposite
+       by 71% or more
+   * - SolverReceiver.CoupledUnequalEdgesStayNearTheirGroundedEquivalents
+     - the same with transistor-like stages whose edges differ by 15%. Same
+       switching stays within 0.5%. Opposite switching is bounded by 5% and
+       measured +4.8% with the victim rising and -7.2% falling, so the
+       falling case misses its bound, while a factor of 2 in the coupling
+       misses by 37 to 59%
    * - TableReference.LinearStageDelaysMatchALumpedHandEstimate
      - the table deck of a 20 kohm linear stage on the hand network gives
        the victim delay of one lumped node with the Miller capacitor of the
