@@ -20,12 +20,23 @@ using spice::number;
 
 namespace {
 
-// The input axis is twice as fine as the output axis, because bilinear interpolation across the
-// switching threshold moved slow-slew delays by up to a third of the bound at VDD/20. The output
-// axis reaches a full VDD past each rail, because coupling drives a victim's driver node to
-// -0.52 VDD at ss_n40C_1v44.
+// Between the rails the input axis is twice as fine as the output axis, because bilinear
+// interpolation across the switching threshold moved slow-slew delays by up to a third of the
+// bound at VDD/20. Both axes reach a full VDD past each rail, as the kits' CCS noise tables do:
+// coupling drives a victim's driver node to -0.52 VDD at ss_n40C_1v44, and a receiver's input
+// to -0.6 VDD. The sweep runs at VDD/40 over the whole input range, and the axis keeps every
+// other point outside the rails.
 constexpr int input_steps = 40;    // VDD/40
 constexpr int output_steps = 20;   // VDD/20
+
+// indices k of the swept inputs vdd * k / input_steps, from -VDD to 2 VDD
+constexpr int first_input = -input_steps;
+constexpr int last_input = 2 * input_steps;
+
+bool kept_input(int k)
+{
+    return (k >= 0 && k <= input_steps) || k % 2 == 0;
+}
 
 // supplies, then a dc source with a constant pwl on every input and every output
 std::string sources(const Setup& setup)
@@ -144,6 +155,16 @@ std::vector<double> read_sweep(const std::filesystem::path& path, double vdd, co
         throw spice::RunFailed(arc + ": dc sweep wrote no " + path.string());
     std::vector<double> inputs = input_axis(vdd), outputs = output_axis(vdd);
     std::vector<double> current(inputs.size() * outputs.size());
+
+    // the swept inputs and the axis index of each kept one
+    std::vector<double> swept;
+    std::vector<int> kept;
+    int next = 0;
+    for (int k = first_input; k <= last_input; ++k) {
+        swept.push_back(vdd * k / input_steps);
+        kept.push_back(kept_input(k) ? next++ : -1);
+    }
+    const std::size_t points = swept.size() * outputs.size();
     std::size_t count = 0;
     std::string line;
     for (int number_of_line = 1; std::getline(file, line); ++number_of_line) {
@@ -155,25 +176,26 @@ std::vector<double> read_sweep(const std::filesystem::path& path, double vdd, co
         if (!(words >> input >> value >> scale >> output) || (words >> rest))
             throw spice::RunFailed(arc + ": " + path.string() + ":" + std::to_string(number_of_line) +
                                    " is not four numbers: " + line);
-        if (count >= current.size())
-            throw spice::RunFailed(arc + ": " + path.string() + " holds more than " +
-                                   std::to_string(current.size()) + " points");
-        std::size_t i = count % inputs.size(), j = count / inputs.size();
+        if (count >= points)
+            throw spice::RunFailed(arc + ": " + path.string() + " holds more than " + std::to_string(points)
+                                   + " points");
+        std::size_t i = count % swept.size(), j = count / swept.size();
         double tolerance = 1e-6 * vdd;
-        if (std::fabs(input - inputs[i]) > tolerance || std::fabs(output - outputs[j]) > tolerance)
+        if (std::fabs(input - swept[i]) > tolerance || std::fabs(output - outputs[j]) > tolerance)
             throw spice::RunFailed(arc + ": " + path.string() + ":" + std::to_string(number_of_line) + " is at " +
                                    spice::short_number(input) + " V in, " + spice::short_number(output) +
-                                   " V out where the sweep puts " + spice::short_number(inputs[i]) + " V, " +
+                                   " V out where the sweep puts " + spice::short_number(swept[i]) + " V, " +
                                    spice::short_number(outputs[j]) + " V");
         if (!std::isfinite(value))
             throw spice::RunFailed(arc + ": " + path.string() + ":" + std::to_string(number_of_line) +
                                    " holds a current that is not a number");
-        current[i * outputs.size() + j] = value;
+        if (kept[i] >= 0)
+            current[kept[i] * outputs.size() + j] = value;
         ++count;
     }
-    if (count != current.size())
-        throw spice::RunFailed(arc + ": " + path.string() + " holds " + std::to_string(count) + " points of " +
-                               std::to_string(current.size()));
+    if (count != points)
+        throw spice::RunFailed(arc + ": " + path.string() + " holds " + std::to_string(count) + " points of "
+                               + std::to_string(points));
     return current;
 }
 
@@ -182,7 +204,16 @@ std::vector<double> read_sweep(const std::filesystem::path& path, double vdd, co
 std::vector<double> input_axis(double vdd)
 {
     std::vector<double> axis;
-    for (int k = 0; k <= input_steps; ++k)
+    for (int k = first_input; k <= last_input; ++k)
+        if (kept_input(k))
+            axis.push_back(vdd * k / input_steps);
+    return axis;
+}
+
+std::vector<double> swept_input_axis(double vdd)
+{
+    std::vector<double> axis;
+    for (int k = first_input; k <= last_input; ++k)
         axis.push_back(vdd * k / input_steps);
     return axis;
 }
@@ -212,7 +243,8 @@ std::string stage_deck(const Setup& setup, const std::vector<Arc>& arcs, double 
                     << held("vin_" + pin, high ? vdd : 0);
 
         // sweep input inside output
-        control << "dc " << input << " 0 " << number(vdd) << " " << number(vdd / input_steps) << " " << output << " "
+        control << "dc " << input << " " << number(-vdd) << " " << number(2 * vdd) << " " << number(vdd / input_steps)
+                << " " << output << " "
                 << number(-vdd) << " " << number(2 * vdd) << " " << number(vdd / output_steps) << "\n"
                 << "wrdata " << sweep_file(k) << " i(" << output << ") v(" << arc.output_pin << ")\n"
                 << "destroy all\n";

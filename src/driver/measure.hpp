@@ -19,8 +19,11 @@ namespace epoxy::driver {
 constexpr double capacitance_ramp = 100e-12;
 constexpr double ramp_agreement = 0.01;
 
-// the sweep axes of a stage: input 0 to VDD in VDD/40 steps, output -VDD to 2 VDD in VDD/20 steps
+// the sweep axes of a stage: input -VDD to 2 VDD in VDD/40 steps between the rails and VDD/20
+// outside them (81 points), output -VDD to 2 VDD in VDD/20 steps; the dc sweep runs the input at
+// VDD/40 over its whole range
 std::vector<double> input_axis(double vdd);
+std::vector<double> swept_input_axis(double vdd);
 std::vector<double> output_axis(double vdd);
 
 // one arc's stage, or why it has none

@@ -458,7 +458,8 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
         tau = std::max(tau, wire::elmore_delay(net, far_end(net).node, resistance, 2, extra));
     }
 
-    // follow the wire by the slowest receiver's own delay
+    // follow the wire by the slowest receiver's own delay; its time constant joins tau, so that the
+    // stop rules wait for its output to settle
     double receiving = 0;
     for (const ReceiverPlan& plan : receivers) {
         const liberty::Stage& stage = *plan.receiver->stage;
@@ -470,6 +471,7 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
         }
         double farads = plan.receiver->load + stage.output_cap + stage.miller(plan.rising);
         receiving = std::max(receiving, std::log(2.0) * ohms * farads);
+        tau = std::max(tau, ohms * farads);
     }
 
     Window window;

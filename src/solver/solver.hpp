@@ -116,8 +116,9 @@ struct Window {
 // capacitance on its driver node. A receiver loads its input node with its input capacitance
 // and twice the Miller capacitance of its output edge, as a coupling capacitor counts, and the
 // end moves later by the slowest receiver's own delay, ln 2 times the table resistance of that
-// edge times its load, output and Miller capacitance. Tau, which the stop rules use, leaves
-// that delay out.
+// edge times its load, output and Miller capacitance. Tau, which the stop rules use, is the
+// larger of the wire's estimate and the slowest receiver's own time constant (table resistance
+// times that capacitance), so a receiver slower than its wire still settles inside the window.
 Window window_for(const wire::Spef& network, const Stimulus& stimulus);
 
 struct NetResult {

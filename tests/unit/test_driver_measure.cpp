@@ -86,7 +86,7 @@ const liberty::Stage& inverter_stage(double ramp)
 void write_sweep(const fs::path& path, double vdd, std::size_t lines)
 {
     std::ofstream file(path);
-    auto inputs = driver::input_axis(vdd), outputs = driver::output_axis(vdd);
+    auto inputs = driver::swept_input_axis(vdd), outputs = driver::output_axis(vdd);
     std::size_t written = 0;
     for (double output : outputs)
         for (double input : inputs)
@@ -149,7 +149,13 @@ TEST(DriverMeasure, ToyStageGivesItsOwnCapacitancesAndCurrent)
     ASSERT_EQ(measured.size(), 1u);
     ASSERT_TRUE(measured[0].stage) << measured[0].reason;
     const liberty::Stage& stage = *measured[0].stage;
-    ASSERT_EQ(stage.input_voltage.size(), 41u);
+    ASSERT_EQ(stage.input_voltage.size(), 81u);
+    EXPECT_NEAR(stage.input_voltage.front(), -1.8, 1e-12);
+    EXPECT_NEAR(stage.input_voltage[20], 0, 1e-12);
+    EXPECT_NEAR(stage.input_voltage[21], 1.8 / 40, 1e-12);
+    EXPECT_NEAR(stage.input_voltage[60], 1.8, 1e-12);
+    EXPECT_NEAR(stage.input_voltage[61], 1.8 + 1.8 / 20, 1e-12);
+    EXPECT_NEAR(stage.input_voltage.back(), 3.6, 1e-12);
     ASSERT_EQ(stage.output_voltage.size(), 61u);
     EXPECT_NEAR(stage.output_voltage.front(), -1.8, 1e-12);
     EXPECT_NEAR(stage.output_voltage.back(), 3.6, 1e-12);
@@ -233,7 +239,7 @@ TEST(DriverMeasure, GarbledOrTruncatedRunFails)
     result.output = toy_log();
 
     // a whole run reads
-    write_sweep(folder / "dc_0.txt", 1.8, 2501);
+    write_sweep(folder / "dc_0.txt", 1.8, 7381);
     auto measured = driver::read_stage_run(setup, arcs, result, 100e-12);
     ASSERT_TRUE(measured.at(0).stage) << measured[0].reason;
     EXPECT_NEAR(measured[0].stage->miller_rise, 1.5e-15, 1e-20);
@@ -256,20 +262,20 @@ TEST(DriverMeasure, GarbledOrTruncatedRunFails)
     fails_naming_the_arc(missing, "missing charge", "q0_total_high_up_2 missing");
 
     // a truncated and a garbled sweep
-    write_sweep(folder / "dc_0.txt", 1.8, 2500);
-    fails_naming_the_arc(result, "truncated sweep", "2500 points of 2501");
-    write_sweep(folder / "dc_0.txt", 1.8, 2501);
+    write_sweep(folder / "dc_0.txt", 1.8, 7380);
+    fails_naming_the_arc(result, "truncated sweep", "7380 points of 7381");
+    write_sweep(folder / "dc_0.txt", 1.8, 7381);
     std::ofstream(folder / "dc_0.txt", std::ios::app) << " 0 abc 0 0\n";
     fails_naming_the_arc(result, "garbled sweep", "is not four numbers");
     fs::remove(folder / "dc_0.txt");
     fails_naming_the_arc(result, "no sweep", "wrote no");
 
     // a sweep at other voltages
-    write_sweep(folder / "dc_0.txt", 1.44, 2501);
+    write_sweep(folder / "dc_0.txt", 1.44, 7381);
     fails_naming_the_arc(result, "sweep at another supply", "where the sweep puts");
 
     // an output capacitance below zero (0.9 fF in all against 1.5 fF Miller), and ngspice failing
-    write_sweep(folder / "dc_0.txt", 1.8, 2501);
+    write_sweep(folder / "dc_0.txt", 1.8, 7381);
     spice::RunResult negative = result;
     for (const char* name : {"q0_total_low_up_1", "q0_total_high_up_1"}) {
         std::size_t at = negative.output.find(name);
@@ -296,7 +302,7 @@ TEST(DriverMeasure, InputCapacitanceFromTheInputSourcesCharge)
     std::vector<characterise::Arc> arcs = {toy_arc()};
     fs::path folder = scratch("input");
     fs::create_directories(folder);
-    write_sweep(folder / "dc_0.txt", 1.8, 2501);
+    write_sweep(folder / "dc_0.txt", 1.8, 7381);
     spice::RunResult result;
     result.exit_code = 0;
     result.folder = folder;

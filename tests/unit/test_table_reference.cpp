@@ -302,7 +302,7 @@ TEST(TableReference, InputRampOutsideTheTableFails)
     std::cout << "an input level past the stage's input axis fails at rendering" << std::endl;
     DriverCell cell = linear_cell();
     std::vector<ReferenceCase> cases = {hand_cases(cell).front()};
-    cases[0].stimulus.tables[0].input.from = vdd + 0.01;
+    cases[0].stimulus.tables[0].input.from = 2 * vdd + 0.01;
     EXPECT_THROW(render_table_deck(deck_network(hand_network()), cases, plain(), "hand"), liberty::OutsideTable);
 }
 
