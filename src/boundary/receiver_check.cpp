@@ -114,10 +114,13 @@ ReceiverPoint receiver_point(const fs::path& cell_group, const std::string& rela
     ReceiverPoint point;
     const std::size_t middle = (slews.size() - 2) / 2;
     point.slew = std::sqrt(slews[middle] * slews[middle + 1]) * header.seconds_per_time_unit;
-    const double load = near_load / header.farads_per_capacitance_unit;
-    std::size_t k = 0;
-    while (k + 2 < loads.size() && loads[k + 1] < load)
-        ++k;
+    std::size_t k = (loads.size() - 2) / 2;
+    if (near_load > 0) {
+        const double load = near_load / header.farads_per_capacitance_unit;
+        k = 0;
+        while (k + 2 < loads.size() && loads[k + 1] < load)
+            ++k;
+    }
     point.load = std::sqrt(loads[k] * loads[k + 1]) * header.farads_per_capacitance_unit;
     return point;
 }

@@ -27,14 +27,15 @@ double stage_share(const CheckFigure& figure);
 std::size_t worst_check(const std::vector<CheckFigure>& figures, double (*share)(const CheckFigure&));
 
 // a receiver's input slew and output load between the grid points of its arc's NLDM tables
-// in the characterised cell group: the geometric mean of the middle slew interval, and of
-// the load interval that holds `near_load`. Seconds and farads.
+// in the characterised cell group: the geometric mean of the middle slew interval, and of the
+// middle load interval, as the driver stage's unseen point, or of the load interval that holds
+// `near_load` when it is above 0. Seconds and farads.
 struct ReceiverPoint {
     double slew = 0;
     double load = 0;
 };
 ReceiverPoint receiver_point(const std::filesystem::path& cell_group, const std::string& related,
-                             const std::string& output, const kit::Header& header, double near_load);
+                             const std::string& output, const kit::Header& header, double near_load = 0);
 
 // the receiver stage driven through a short line by an ideal ramp, in the solver, against the
 // extracted receiver cell in ngspice, both input edges: delay from the ramp's threshold

@@ -35,6 +35,14 @@ std::vector<std::pair<std::string, std::string>> rows(const std::filesystem::pat
 
 }
 
+bool listed_row(const std::filesystem::path& pending, const std::string& key)
+{
+    for (const auto& [row, reason] : rows(pending))
+        if (row == key)
+            return true;
+    return false;
+}
+
 LeftOut left_out_cells(const std::filesystem::path& pending)
 {
     static const std::regex present(R"(^[A-Za-z0-9_*-]+:liberty:([A-Za-z0-9_]+)/([A-Za-z0-9_]+)/present$)");

@@ -15,6 +15,9 @@ using LeftOut = std::map<std::pair<std::string, std::string>, std::string>;
 
 LeftOut left_out_cells(const std::filesystem::path& pending);   // throws on a row without a reason
 
+// whether the list holds a row of exactly that key; throws like left_out_cells
+bool listed_row(const std::filesystem::path& pending, const std::string& key);
+
 // corners of NAME:liberty:CORNER/present rows and of the project's own epoxy:corner:NAME/CORNER
 // rows, which get no library at all; NAME is the configuration's name, hd for sky130_fd_sc_hd.
 // signoff raises the first only while nothing else is judged at the corner.
