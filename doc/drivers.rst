@@ -29,10 +29,12 @@ nand2_4 from A, B is high).
    * - Quantity
      - Method
    * - ``dc_current``
-     - One nested ``.dc`` sweep of the input pin from 0 to VDD in VDD/40 steps
-       and of the output from -VDD to 2 VDD in VDD/20 steps (41 x 61 points).
-       The current is the one that leaves the output pin into the net, so it
-       is positive where the cell pulls up, as in the kits' files.
+     - One nested ``.dc`` sweep of the input pin from -VDD to 2 VDD in VDD/40
+       steps and of the output from -VDD to 2 VDD in VDD/20 steps. The table
+       keeps every input point between the rails and every other one outside
+       them (81 x 61 points). The current is the one that leaves the output pin
+       into the net, so it is positive where the cell pulls up, as in the kits'
+       files.
    * - ``miller_cap_rise``
      - The output is held at 0 V by a source, and the input ramps from 0 to
        VDD and, in a second transient, from VDD to 0, each in 100 ps. The DC
@@ -54,6 +56,14 @@ nand2_4 from A, B is high).
        with it held at VDD, gives one value for each level, and the input
        capacitance is their mean. The supplies and wells count as ground.
 
+Both axes reach a full VDD past each rail, as in the kits' CCS noise tables,
+because coupling drives nodes past the rails. A victim's driver node reaches
+-0.52 VDD at ss_n40C_1v44, and a receiver's input on the boundary pin
+met2_1000_three reaches -0.87 V (-0.60 VDD) at hd ss_n40C_1v44 in opposite
+switching (reference view of ``epoxy-seam boundary`` on 2026-12-23). A stage
+used as a receiver reads its input on this axis, so the input axis must reach
+as far as the output axis.
+
 Every transient is run again with a 200 ps ramp. An arc whose capacitances move
 by more than 1% does not follow the ramp quasi-statically, and its stage fails
 by name. nand2_4 from B fails this way at every corner, because its stack node
@@ -67,7 +77,7 @@ stage, so the library declares both with ``define ("stage_output_cap",
 "ccsn_first_stage", "float")``. The stage group carries ``stage_input_cap``
 right after ``stage_output_cap``. A library of our own that lacks either fails
 to read. The kit's CCS noise files carry neither, and are read without them.
-The table template is ``ccsn_dc_41x61`` with the variables ``input_voltage``
+The table template is ``ccsn_dc_81x61`` with the variables ``input_voltage``
 and ``output_voltage``. Currents are in the
 header's ``current_unit`` and capacitances in its ``capacitive_load_unit``.
 OpenSTA and Yosys read the written libraries with no warning.

@@ -191,11 +191,11 @@ levels, and on a quiet net the edge that ends at the output's rest level.
      - the sink's initial and final level
      - inside the stage's input axis, allowing 1 uV at either end
 
-Note that the characterised stages sweep their input from 0 to VDD only. A
-sink that rings past a rail during the run, such as by the driver's Miller
-dip or an aggressor switching the opposite way, leaves that axis. The run then
-fails as outside the table, naming the receiver and the time, because the
-solver never extrapolates.
+A sink rings past a rail during a run, by the driver's Miller dip or by an
+aggressor switching the opposite way, so the characterised stages sweep their
+input from -VDD to 2 VDD (``doc/drivers.rst``). A sink that leaves even that
+axis fails the run as outside the table, naming the receiver and the time,
+because the solver never extrapolates.
 
 Each receiver is measured at its sink and at its output, as a far end is. On a
 switching net both delays run from the net's own start (the 50% point of its

@@ -53,7 +53,6 @@ int bench_boundary_command(const Context& context)
                                                   : fs::path(folder));
     settings.workers = context.workers > 0 ? context.workers : spice::default_workers();
     settings.signoff_header = environment("SIGNOFF_HEADER");
-    settings.signoff_netlist = environment("SIGNOFF_NETLIST");
     std::cout << "bench-boundary: " << jobs.size() << " pins of " << cases.string() << " at " << bench.corner.name
               << ", models "
               << (settings.signoff_header.empty() ? "cut from the kit's combined library" : settings.signoff_header)

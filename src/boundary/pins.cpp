@@ -89,13 +89,9 @@ std::vector<PinRun> run_pins(const std::vector<PinJob>& jobs, const PinSettings&
                 } else if (name == "reference") {
                     std::string models, netlists;
                     try {
-                        if (!settings.signoff_header.empty() && !settings.signoff_netlist.empty()) {
-                            models = ".include \"" + settings.signoff_header + "\"";
-                            netlists = ".include \"" + settings.signoff_netlist + "\"";
-                        } else {
-                            models = own_models(setup, settings.build);
-                            netlists = own_netlists(setup);
-                        }
+                        models = settings.signoff_header.empty() ? own_models(setup, settings.build)
+                                                                 : ".include \"" + settings.signoff_header + "\"";
+                        netlists = own_netlists(setup);
                     } catch (const std::exception& error) {
                         ViewResult view;
                         view.view = "reference";

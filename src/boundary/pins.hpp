@@ -23,10 +23,10 @@ struct PinSettings {
     std::filesystem::path pending;               // signoff/pending, for the marks of cells left out
     std::filesystem::path folder;                // one subfolder a pin and corner
     int workers = 1;
-    // the files of a signoff bench, loaded in place of the cut models and the extracted cells
-    // when both are set
+    // the models and temperature of a signoff bench's corner, loaded in place of the cut models
+    // when set; the cells are always the extracted netlists, which the sign-off configurations
+    // name as the library's netlists
     std::string signoff_header;
-    std::string signoff_netlist;
 };
 
 // the pins in the order given, each pin's views on one worker, the reference decks through a

@@ -248,12 +248,34 @@ std::string report_markdown(const std::string& run_name, const std::vector<PinRu
                     out << "| " << entry.name << " | " << sink.sink << " | " << figure.words << " (" << figure.unit
                         << ") | " << format(a) << " | " << format(b) << " | " << error << " |\n";
                 };
-                if (glitch)
+                if (glitch) {
                     for (const Figure& figure : glitch_figures)
                         line(figure);
-                else
-                    for (const Figure& figure : switching_figures)
-                        line(figure);
+                    continue;
+                }
+                for (const Figure& figure : switching_figures)
+                    line(figure);
+                if (entry.switching == Switching::Quiet)
+                    continue;
+
+                // the delta delay against the quiet case of the same edge, in each view
+                auto delta = [&](const ViewResult* view, double SinkFigures::*member) -> double {
+                    const CaseResult* moving = view && view->failure.empty() ? find_case(*view, entry.name) : nullptr;
+                    const CaseResult* still =
+                        view && view->failure.empty() ? find_case(*view, quiet_of(entry.name)) : nullptr;
+                    if (!moving || !still || !moving->failure.empty() || !still->failure.empty())
+                        return NAN;
+                    const SinkFigures* a = find_sink(*moving, sink.sink);
+                    const SinkFigures* b = find_sink(*still, sink.sink);
+                    return a && b ? (a->*member - b->*member) * 1e12 : NAN;
+                };
+                for (auto [member, words] : {std::pair{&SinkFigures::delay_in, "delta delay to receiver input"},
+                                             std::pair{&SinkFigures::delay_out, "delta delay to receiver output"}}) {
+                    double a = delta(model, member), b = delta(reference, member);
+                    std::string error = std::isnan(a) || std::isnan(b) ? "" : format(a - b, "%+.2f") + " ps";
+                    out << "| " << entry.name << " | " << sink.sink << " | " << words << " (ps) | " << format(a)
+                        << " | " << format(b) << " | " << error << " |\n";
+                }
             }
         }
     }

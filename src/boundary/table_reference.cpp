@@ -284,8 +284,14 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
         const std::string pin = "in" + tag;
         inputs += "vin" + tag + " " + pin + " 0 " + ramp_pwl(tag, input.start > 0) + "\n";
         initial += ".ic v(" + pin + ")={vfrom" + tag + "}\n";
+        double lowest = std::min(input.from, input.to), highest = std::max(input.from, input.to);
+        for (const ReferenceCase& entry : cases)
+            if (const solver::TableDrive* other = table_of(entry.stimulus, net)) {
+                lowest = std::min({lowest, other->input.from, other->input.to});
+                highest = std::max({highest, other->input.from, other->input.to});
+            }
         drivers += driver::table_source(*table->stage, "drv" + tag, pin, network.driver.at(net),
-                                        edge_rising(*table));
+                                        edge_rising(*table), lowest, highest);
     }
     std::string loads;
     int load_index = 0;

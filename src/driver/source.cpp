@@ -8,15 +8,22 @@
 namespace epoxy::driver {
 
 std::string table_source(const liberty::Stage& stage, const std::string& prefix, const std::string& input,
-                         const std::string& output, bool output_rising)
+                         const std::string& output, bool output_rising, double lowest, double highest)
 {
     stage.check();
+    if (!(lowest <= highest))
+        throw std::invalid_argument(stage.name() + ": input range from " + spice::short_number(lowest) + " V to "
+                                    + spice::short_number(highest) + " V");
     const std::vector<double>& rows = stage.input_voltage;
     const std::vector<double>& columns = stage.output_voltage;
     std::ostringstream out;
     out << "* " << stage.group << " of " << stage.name() << "\n";
     out << "b" << prefix << " 0 " << output << " i = 0";
     for (std::size_t i = 0; i < rows.size(); ++i) {
+        // skip a row whose hat lies wholly outside the input's range
+        if ((i + 1 < rows.size() && rows[i + 1] <= lowest) || (i > 0 && rows[i - 1] >= highest))
+            continue;
+
         // hat of row i: 1 at its own input voltage, 0 at its neighbours' and flat past the
         // table's ends, since pwl extrapolates its end segments
         double before = rows.front() - 1, after = rows.back() + 1;

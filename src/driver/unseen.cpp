@@ -130,7 +130,7 @@ std::string check_deck(const Setup& setup, const std::vector<ArcTables>& arcs, c
         if (stage.related_pin != arc.related_pin || stage.output_pin != arc.output_pin)
             throw std::invalid_argument(stage.name() + " is checked against the arc " + arc.related_pin + " to " +
                                         arc.output_pin);
-        drivers << table_source(stage, prefix(k), arc.related_pin, table_node(k), true)
+        drivers << table_source(stage, prefix(k), arc.related_pin, table_node(k), true, 0, stage.vdd)
                << "c" << prefix(k) << "_load " << table_node(k) << " 0 1f\n";
 
         // both output edges at the unseen point

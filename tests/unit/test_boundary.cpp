@@ -414,5 +414,7 @@ TEST(BoundaryReport, RowsHoldDeltasFailuresAndMarks)
     std::string markdown = boundary::report_markdown("run", {run});
     EXPECT_NE(markdown.find("| opposite_rise | r:A | delay to receiver output (ps) | 130 | 100 | +30.00% |"),
               std::string::npos);
+    EXPECT_NE(markdown.find("| opposite_rise | r:A | delta delay to receiver output (ps) | 30 | 0 | +30.00 ps |"),
+              std::string::npos);
     EXPECT_NE(markdown.find("left out of the written library"), std::string::npos);
 }

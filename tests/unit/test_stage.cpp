@@ -118,30 +118,42 @@ TEST(Stage, CurrentUnits)
 
 TEST(Stage, NgspiceSourceInterpolatesAsTheTable)
 {
-    std::cout << "the behavioural source in ngspice against Stage::at at 9 points" << std::endl;
+    std::cout << "the behavioural source in ngspice against Stage::at at 9 points, and with the rows of an "
+                 "input range only"
+              << std::endl;
     liberty::Stage stage = small_stage();
-    const std::vector<std::pair<double, double>> points = {{0, -0.9}, {0.3, -0.6}, {0.9, 0}, {1.5, 2.1}, {1.8, 2.7},
-                                                           {1.1, 0.4}, {0.45, 1.95}, {1.79, -0.85}, {0.9, 1.2}};
-    std::string deck = "* table source\nvin in 0 0\nvout out 0 0\n" + driver::table_source(stage, "drv", "in", "out", true)
-                       + ".control\nset num_threads=1\n";
-    for (std::size_t k = 0; k < points.size(); ++k)
-        deck += "alter vin dc = " + spice::number(points[k].first) + "\nalter vout dc = "
-                + spice::number(points[k].second) + "\nop\necho \"i_" + std::to_string(k) + " = $&i(vout)\"\n";
-    deck += ".endc\n.end\n";
-    fs::path folder = fs::temp_directory_path() / "epoxy-stage-source";
-    fs::remove_all(folder);
-    spice::Pool pool(1);
-    spice::RunResult run = pool.run(folder, deck);
-    ASSERT_EQ(run.exit_code, 0) << run.output;
-    auto values = spice::measurements(run.output);
-    for (std::size_t k = 0; k < points.size(); ++k) {
-        // the source pushes current into `out`, which flows into vout's positive terminal
-        double ngspice = spice::require(values, "i_" + std::to_string(k), run.output);
-        double table = stage.at(points[k].first, points[k].second).current;
-        std::cout << "  " << points[k].first << " V, " << points[k].second << " V: table " << table * 1e3
-                  << " mA, ngspice " << ngspice * 1e3 << " mA" << std::endl;
-        // echo prints six digits
-        EXPECT_NEAR(ngspice, table, 1e-12 + 1e-5 * std::fabs(table));
-    }
-    fs::remove_all(folder);
+    const std::vector<std::pair<double, double>> all = {{0, -0.9}, {0.3, -0.6}, {0.9, 0}, {1.5, 2.1}, {1.8, 2.7},
+                                                        {1.1, 0.4}, {0.45, 1.95}, {1.79, -0.85}, {0.9, 1.2}};
+    const std::vector<std::pair<double, double>> inside = {{1.1, 0.4}, {1.5, 2.1}, {0.95, -0.5}, {1.7, 1.0}};
+    std::string whole = driver::table_source(stage, "drv", "in", "out", true, stage.input_voltage.front(),
+                                             stage.input_voltage.back());
+    std::string part = driver::table_source(stage, "drv", "in", "out", true, 0.95, 1.7);
+    EXPECT_LT(part.size(), whole.size());
+    EXPECT_THROW(driver::table_source(stage, "drv", "in", "out", true, 1.7, 0.95), std::invalid_argument);
+
+    auto compare = [&](const std::vector<std::pair<double, double>>& points, const std::string& source) {
+        std::string deck = "* table source\nvin in 0 0\nvout out 0 0\n" + source + ".control\nset num_threads=1\n";
+        for (std::size_t k = 0; k < points.size(); ++k)
+            deck += "alter vin dc = " + spice::number(points[k].first) + "\nalter vout dc = "
+                    + spice::number(points[k].second) + "\nop\necho \"i_" + std::to_string(k) + " = $&i(vout)\"\n";
+        deck += ".endc\n.end\n";
+        fs::path folder = fs::temp_directory_path() / "epoxy-stage-source";
+        fs::remove_all(folder);
+        spice::Pool pool(1);
+        spice::RunResult run = pool.run(folder, deck);
+        ASSERT_EQ(run.exit_code, 0) << run.output;
+        auto values = spice::measurements(run.output);
+        for (std::size_t k = 0; k < points.size(); ++k) {
+            // the source pushes current into `out`, which flows into vout's positive terminal
+            double ngspice = spice::require(values, "i_" + std::to_string(k), run.output);
+            double table = stage.at(points[k].first, points[k].second).current;
+            std::cout << "  " << points[k].first << " V, " << points[k].second << " V: table " << table * 1e3
+                      << " mA, ngspice " << ngspice * 1e3 << " mA" << std::endl;
+            // echo prints six digits
+            EXPECT_NEAR(ngspice, table, 1e-12 + 1e-5 * std::fabs(table));
+        }
+        fs::remove_all(folder);
+    };
+    compare(all, whole);
+    compare(inside, part);
 }

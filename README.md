@@ -2,7 +2,7 @@
 
 epoxy-seam signs off the nets at a macro's boundary for crosstalk and noise. For each boundary pin it is meant to show how far OpenSTA's static view, which grounds coupling capacitors, lies from a coupled transistor-level run, and how much coupled noise the integrator's first gate can take. It works on the twin libraries sky130_fd_sc_hd and sky130_fd_sc_hdll, and every number comes from its own ngspice runs.
 
-This release builds the foundation and the wire side. It extracts kit cells from the kits' GDS with Magic, writes each transistor's length of diffusion (`sa`, `sb` and `sd`) from the same layout, characterises their delay and slew tables and pin capacitance in ngspice, and writes Liberty that `signoff` judges against fresh simulations and against the kits' own tables. It writes a route of two or three coupled lines as SPEF, reads SPEF in every unit that IEEE 1481 allows, and runs its own transient solver on the SPEF's network, which `signoff` holds to ngspice on the same network. Each cell's output stage is measured as a CCS noise driver table (`ccsn_first_stage`), checked against the extracted cell at a point off the grid, and written into the Liberty; the solver drives the routes with these tables, and `signoff` holds it to ngspice with the same tables and the route's ladder to a 400-section line. The transistor-level boundary views, noise tables and the verdict are not built yet. `signoff/pending` lists every part of the mission that is still open.
+This release builds the foundation and the wire side. It extracts kit cells from the kits' GDS with Magic, writes each transistor's length of diffusion (`sa`, `sb` and `sd`) from the same layout, characterises their delay and slew tables and pin capacitance in ngspice, and writes Liberty that `signoff` judges against fresh simulations and against the kits' own tables. It writes a route of two or three coupled lines as SPEF, reads SPEF in every unit that IEEE 1481 allows, and runs its own transient solver on the SPEF's network, which `signoff` holds to ngspice on the same network. Each cell's output stage is measured as a CCS noise driver table (`ccsn_first_stage`), checked against the extracted cell at a point off the grid, and written into the Liberty; the solver drives the routes with these tables, and `signoff` holds it to ngspice with the same tables and the route's ladder to a 400-section line. The `boundary` command gives one boundary pin's coupled delays, slews and glitch in two views, the solver with the characterised driver and receiver stages (the model view) and ngspice on the extracted cells and the SPEF element by element (the reference view), and `signoff` holds the first to the second. The static OpenSTA views, SDF, noise tables and the verdict are not built yet. `signoff/pending` lists every part of the mission that is still open.
 
 ## Commands
 
@@ -11,7 +11,7 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | command | what it does |
 |---|---|
 | `.ci/setup && build/bin/epoxy-seam run` | the main job on its embedded default: inv_2 and nand2_4 of both kits at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95, written to `build/lib/KIT/KIT__CORNER.lib` |
-| `tests/run` | the tests: build, unit tests, the main job, the driver stages at the kit's CCS noise corner and their comparison with the kit, the own checks of pin capacitance, max_capacitance, SPEF totals, driver stages and length of diffusion, and `signoff run` on both configurations |
+| `tests/run` | the tests: build, unit tests, the main job, the driver stages at the kit's CCS noise corner and their comparison with the kit, the own checks of pin capacitance, max_capacitance, SPEF totals, driver stages, length of diffusion and the boundary views, and `signoff run` on both configurations |
 
 `epoxy-seam help` lists the subcommands, and `epoxy-seam COMMAND --help` a command's own options. Shared options select kits, corners and cells (`--kit sky130_fd_sc_hdll --corner ss_n40C_1v44 --cells inv_2`) and the number of ngspice workers (`-j`, default all cores).
 
@@ -23,6 +23,9 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | `solve FILE.spef` | runs the solver with ideal ramp drivers and prints delay, slew and glitch at every far end for each switching case |
 | `bench-linear` | the solver against ngspice on every route case, the bench of the `solver_linear` spec row |
 | `bench-drivers` | the solver with table drivers against ngspice with the same tables on every route case, the bench of the `driver_solver` spec row |
+| `boundary` | the model and reference views of boundary pins, from options or a case file, into `build/report/RUN.md` and `RUN.csv` |
+| `bench-boundary` | every pin of `tests/cases/boundary/KIT.toml` at the corner that `signoff` gives, model against reference, the bench of the `boundary_quiet`, `boundary_switching` and `boundary_glitch` spec rows |
+| `check-boundary` | own check of each receiver stage against the transistor receiver at one point off the grid, and of one pin's reference cases against decks of their own |
 | `bench-ladder` | each route's default ladder against a 400-section line, both driven by the nand2_4 stage, the bench of the `ladder_fine` spec row |
 | `drivers` | measures driver stages only, at any corner that the kit ships (used at sky130_fd_sc_hd ss_n40C_1v60 for the kit comparison) |
 | `check-spef` | own check of every route case's SPEF totals against the route and OpenSTA, in both units |
@@ -32,6 +35,31 @@ Both commands do all set-up on a fresh Debian machine of this kind (they install
 | `header`, `twin` | print a kit header, map a cell to its twin |
 
 `doc/wire_and_solver.rst` describes the route cases, the ladder, SPEF and the solver, and `doc/drivers.rst` the driver stages.
+
+## A boundary pin
+
+A boundary pin is a driver cell, the SPEF of two or three coupled lines and a receiver cell. This example takes the committed route `tests/cases/boundary/met3_100_two.spef` (100 um of met3 at minimum spacing beside one aggressor), inv_2 as the driver and pin A of nand2_4 as the receiver, at tt_025C_1v80:
+
+    build/bin/epoxy-seam boundary --kit sky130_fd_sc_hd --corner tt_025C_1v80 \
+        --spef tests/cases/boundary/met3_100_two.spef --victim victim \
+        --driver inv_2 --receiver nand2_4:A
+
+The command needs the extracted cells and the characterised cell groups, which `build/bin/epoxy-seam run` writes. It reads the SPEF, takes the nets that share a coupling capacitor with the victim as its aggressors, and gives every aggressor the victim's driver and receiver unless `--aggressor-driver` and `--aggressor-receiver` name others. Every driver input gets a straight ramp of the library slew (`--slew`, 100 ps by default), and every receiver output drives `--load` (5 fF by default). It runs eight cases: `quiet`, `same` and `opposite` for both edges of the victim at the receiver input, and `glitch_low` and `glitch_high`, in which the victim is held while the aggressors switch towards the other rail.
+
+| view | what it runs |
+|---|---|
+| model | the solver on the SPEF's own nodes, every driver and receiver a table stage from `build/char`, the receiver's input with its Miller capacitance and its input capacitance measured with the output held |
+| reference | one ngspice deck with the extracted cells and the SPEF converted element by element by `tcl/spef_to_spice.tcl`, all eight cases inside it |
+
+It writes `build/report/victim.md` and `victim.csv` (the run is named after the victim, or `--run NAME`). The CSV has one row a pin, view, case, sink and figure. The Markdown report puts the views side by side. These lines come from the run above at commit df8516d on 2026-12-23:
+
+| case | sink | figure | model | reference | error |
+|---|---|---|---|---|---|
+| quiet_rise | r_victim:A | delay to receiver output (ps) | 183.6 | 184.2 | -0.34% |
+| opposite_fall | r_victim:A | delay to receiver output (ps) | 150.5 | 144.3 | +4.29% |
+| glitch_high | r_victim:A | glitch peak at receiver input (V) | -0.3274 | -0.327 | -0.02% of VDD |
+
+Many pins go in a case file, one `[[pin]]` table a pin with the same keys (`name`, `kit`, `corner`, `spef`, `victim`, `driver`, `receiver`, `slew` in ps, `load` in fF, `aggressor-driver`, `aggressor-receiver`, `views`), and run with `epoxy-seam boundary CASES.toml`. A pin without a `corner` runs at the corners of `--corner`. `tests/cases/boundary/sky130_fd_sc_hd.toml` holds the six pins that `signoff` judges for that kit. A cell that the written library leaves out is still simulated from its characterised group, and the report marks it with its kit error. A bad input fails with the file, the net and the cause: a victim that is no `*D_NET`, a net with no driving point or two, a net with no sink, a coupling to a node of no net in the file, an unknown kit, cell or pin, or a garbled case file.
 
 ## Tools the project needs
 
@@ -67,11 +95,11 @@ Each table is refined until bilinear interpolation agrees with ngspice within 2.
 | `src/characterise` | arcs and side states, grids and refinement, benches, pin capacitance |
 | `src/wire` | route cases, ladder builder, SPEF writer and reader, Elmore delay, Verilog of a route |
 | `src/solver` | the transient solver (modified nodal analysis, backward Euler and trapezoidal) |
-| `src/boundary` | switching cases, the ngspice reference of a SPEF, the linear bench, SPEF totals against OpenSTA |
+| `src/boundary` | switching cases, the ngspice reference of a SPEF, the linear, driver and ladder benches, SPEF totals against OpenSTA, boundary pins with their model and reference views, report and bench |
 | `src/app` | the `epoxy-seam` command, one file a subcommand |
 | `decks` | ngspice deck templates |
 | `tcl` | the Magic scripts (cells, parallel lines, the gate and diffusion measurement of `check-lod`), the OpenSTA SPEF script and the SPEF-to-SPICE converter |
 | `klayout` | the length-of-diffusion script, run on every extracted cell |
 | `signoff` | sign-off configurations, locked limits and `pending` |
-| `tests` | unit tests, test cases (`tests/cases`, with the route cases under `routes/`), planted faults (`tests/faults`) and the test command |
+| `tests` | unit tests, test cases (`tests/cases`, with the route cases under `routes/` and the boundary pins under `boundary/`), planted faults (`tests/faults`) and the test command |
 | `doc` | CI timing (`doc/ci.rst`), measured accuracy (`doc/accuracy.rst`), wire and solver (`doc/wire_and_solver.rst`), driver stages (`doc/drivers.rst`) and the design review table (`doc/design_review.rst`) |
