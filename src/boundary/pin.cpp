@@ -138,18 +138,46 @@ PinNetwork pin_network(const wire::Spef& spef, const std::string& victim, const 
     return result;
 }
 
-double pin_coupling(const PinNetwork& network)
+namespace {
+
+// each coupling pair's value, as its first listing net gives it
+std::map<std::pair<std::string, std::string>, double> coupling_pairs(const PinNetwork& network)
 {
-    // one capacitor listed by both nets counts once, as the solver reads it
     std::map<std::pair<std::string, std::string>, std::map<std::string, double>> listed;
     for (const wire::Net& net : network.spef.nets)
         for (const wire::Capacitor& capacitor : net.capacitors)
             if (!capacitor.other.empty())
                 listed[std::minmax(capacitor.node, capacitor.other)][net.name] += capacitor.farads;
-    double total = 0;
+    std::map<std::pair<std::string, std::string>, double> pairs;
     for (const auto& [pair, by_net] : listed)
-        total += by_net.begin()->second;
+        pairs[pair] = by_net.begin()->second;
+    return pairs;
+}
+
+}
+
+double pin_coupling(const PinNetwork& network)
+{
+    // one capacitor listed by both nets counts once, as the solver reads it
+    double total = 0;
+    for (const auto& [pair, farads] : coupling_pairs(network))
+        total += farads;
     return total;
+}
+
+std::map<std::string, double> net_coupling(const PinNetwork& network)
+{
+    std::map<std::string, std::string> owner;
+    for (const wire::Net& net : network.spef.nets)
+        for (const std::string& node : own_nodes(net))
+            owner.emplace(node, net.name);
+    std::map<std::string, double> coupling;
+    for (const wire::Net& net : network.spef.nets)
+        coupling[net.name] = 0;
+    for (const auto& [pair, farads] : coupling_pairs(network))
+        for (const std::string& node : {pair.first, pair.second})
+            coupling[owner.at(node)] += farads;
+    return coupling;
 }
 
 KitCorner read_kit_corner(const std::string& name, const kit::Corner& corner)

@@ -46,6 +46,10 @@ PinNetwork pin_network(const wire::Spef& spef, const std::string& victim, const 
 // the couplings between the pin's nets, each capacitor once however many nets list it, farads
 double pin_coupling(const PinNetwork& network);
 
+// each net's coupling to the other nets of the pin, each capacitor once and counted on both of
+// its nets, whichever net lists it, farads
+std::map<std::string, double> net_coupling(const PinNetwork& network);
+
 // one cell of the pin and the arc from its named input to its output
 struct PinCell {
     std::string role;                   // "victim driver", "aggressor receiver"

@@ -205,13 +205,14 @@ double reference_stop(const PinSetup& setup)
 {
     const double ramp = solver::ramp_duration(setup.pin.slew, setup.kit->thresholds);
     double slowest_net = 0, slowest_receiver = 0;
+    const std::map<std::string, double> coupling = net_coupling(setup.network);
     for (const PinNet& pin_net : setup.network.nets) {
         const wire::Net& net = setup.network.spef.net(pin_net.name);
         double wire_ohms = 0;
         for (const wire::Resistor& resistor : net.resistors)
             wire_ohms += resistor.ohms;
         const PinCell& receiver = receiver_of(setup, pin_net);
-        double farads = net.ground_farads() + 2 * net.coupling_farads()
+        double farads = net.ground_farads() + 2 * coupling.at(net.name)
                         + pin_net.sinks.size() * input_load_of(receiver);
         slowest_net = std::max(slowest_net, (resistance_of(driver_of(setup, pin_net)) + wire_ohms) * farads);
         slowest_receiver =

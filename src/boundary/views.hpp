@@ -79,7 +79,8 @@ std::string own_models(const PinSetup& setup, const std::filesystem::path& build
 std::string own_netlists(const PinSetup& setup);
 
 // end of every reference transient: the ramp, then 6 times the slowest net's (driver + wire
-// resistance) x (ground + twice its coupling + its receivers' input) and the slowest
+// resistance) x (ground + twice its coupling, each capacitor counted on both its nets whichever
+// lists it, + its receivers' input) and the slowest
 // receiver's resistance x (load + its output and Miller capacitance); a cell without a stage
 // counts 20 kohm and 10 fF
 double reference_stop(const PinSetup& setup);

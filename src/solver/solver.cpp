@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <deque>
 #include <limits>
+#include <set>
 
 #include <Eigen/Dense>
 #include <Eigen/SparseLU>
@@ -455,6 +456,27 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
             if (plan.net == &net)
                 extra[plan.receiver->node] +=
                     plan.receiver->stage->input_cap + 2 * plan.receiver->stage->miller(plan.rising);
+
+        // A coupling capacitor that only the other net lists still loads this one, with the
+        // same Miller factor of 2 as the net's own.
+        std::set<std::pair<std::string, std::string>> listed;
+        for (const wire::Capacitor& capacitor : net.capacitors)
+            if (!capacitor.other.empty())
+                listed.insert(std::minmax(capacitor.node, capacitor.other));
+        std::set<std::string> own_nodes;
+        for (const wire::Capacitor& capacitor : net.capacitors)
+            own_nodes.insert(capacitor.node);
+        for (const wire::Connection& connection : net.connections)
+            own_nodes.insert(connection.node);
+        for (const wire::Resistor& resistor : net.resistors) {
+            own_nodes.insert(resistor.from);
+            own_nodes.insert(resistor.to);
+        }
+        for (const wire::Net& other : network.nets)
+            if (&other != &net)
+                for (const wire::Capacitor& capacitor : other.capacitors)
+                    if (own_nodes.count(capacitor.other) && !listed.count(std::minmax(capacitor.node, capacitor.other)))
+                        extra[capacitor.other] += 2 * capacitor.farads;
         tau = std::max(tau, wire::elmore_delay(net, far_end(net).node, resistance, 2, extra));
     }
 

@@ -1,5 +1,7 @@
 // Boundary pins: case files, nets, cells, cases and bench figures
+#include <algorithm>
 #include <cmath>
+#include <iostream>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -12,6 +14,7 @@
 #include "boundary/case.hpp"
 #include "boundary/pin.hpp"
 #include "boundary/report.hpp"
+#include "boundary/views.hpp"
 #include "kit_library.hpp"
 #include "wire/ladder.hpp"
 #include "wire/route.hpp"
@@ -417,4 +420,41 @@ TEST(BoundaryReport, RowsHoldDeltasFailuresAndMarks)
     EXPECT_NE(markdown.find("| opposite_rise | r:A | delta delay to receiver output (ps) | 30 | 0 | +30.00 ps |"),
               std::string::npos);
     EXPECT_NE(markdown.find("left out of the written library"), std::string::npos);
+}
+
+TEST(BoundaryPin, CouplingListedInOneNetLoadsBothNets)
+{
+    // met2_1000_three with the couplings left only in the aggressors' sections
+    wire::Spef both = wire::read_spef(test::case_file("boundary/met2_1000_three.spef"));
+    wire::Spef one = both;
+    for (wire::Net& net : one.nets)
+        if (net.name == "victim")
+            net.capacitors.erase(std::remove_if(net.capacitors.begin(), net.capacitors.end(),
+                                                [](const wire::Capacitor& capacitor) { return !capacitor.other.empty(); }),
+                                 net.capacitors.end());
+    ASSERT_EQ(one.net("victim").coupling_farads(), 0);
+
+    boundary::PinSetup listed_twice, listed_once;
+    listed_twice.pin.slew = listed_once.pin.slew = 100e-12;
+    listed_twice.pin.load = listed_once.pin.load = 5e-15;
+    listed_twice.kit = listed_once.kit = &hd_tt();
+    listed_twice.network = boundary::pin_network(both, "victim", "both");
+    listed_once.network = boundary::pin_network(one, "victim", "one");
+    std::map<std::string, double> twice = boundary::net_coupling(listed_twice.network);
+    std::map<std::string, double> once = boundary::net_coupling(listed_once.network);
+    for (const char* net : {"victim", "aggressor1", "aggressor2"})
+        EXPECT_NEAR(once.at(net), twice.at(net), 1e-21) << net;
+    EXPECT_NEAR(twice.at("victim"), 2 * twice.at("aggressor1"), 0.01e-15);
+    EXPECT_DOUBLE_EQ(boundary::reference_stop(listed_once), boundary::reference_stop(listed_twice));
+
+    // the solver's window sees the same coupling either way
+    solver::Stimulus stimulus;
+    for (const char* net : {"victim", "aggressor1", "aggressor2"})
+        stimulus.drives.push_back({net, 500, solver::Ramp{0, 1.8, 0, 100e-12}});
+    solver::Window window_twice = solver::window_for(both, stimulus);
+    solver::Window window_once = solver::window_for(one, stimulus);
+    std::cout << "  tau " << window_twice.tau * 1e12 << " ps listed twice, " << window_once.tau * 1e12
+              << " ps listed once" << std::endl;
+    EXPECT_NEAR(window_once.tau, window_twice.tau, 1e-6 * window_twice.tau);
+    EXPECT_NEAR(window_once.end, window_twice.end, 1e-6 * window_twice.end);
 }
