@@ -800,3 +800,186 @@ no fault that gives a wrong value without failing. D4 was found while building.
      - A gate is taken only when its rectangle holds the probe square.
      - ``check-lod`` in ``tests/run``, which passes at the first device of
        each kit
+
+Findings on the boundary command
+--------------------------------
+
+Findings 27 to 31 of *Design review of the architecture*, section Review of the
+boundary command, came from one reviewer who worked cases on a built copy of
+the project before the command was planned in detail. Finding 29 belongs to
+the time step of each edge and stands on ``signoff/pending`` as
+``epoxy:characterise:step_per_edge`` until that repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 34 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - 27
+     - The model view and our static view had no stage or table for a cell
+       that the kit-median gate leaves out
+     - inv_2 driving nand2_4 A: the written libraries leave inv_2 out at hd
+       ff and hdll ff, and nand2_4 at hd ss, although fresh ngspice runs
+       agree with every one of their tables.
+     - Every pin reads its stages from the characterised cell groups in
+       ``build/char``, and the report marks a cell that the written library
+       leaves out with the reason of its ``signoff/pending`` row.
+     - BoundaryPin.CellsArcsAndMissingStages and
+       BoundaryReport.RowsHoldDeltasFailuresAndMarks, and the CI run, in which
+       the three boundary rows are met at all three corners of both kits with
+       inv_2 pins at ff and nand2_4 pins at hd ss
+   * - 28
+     - The receiver's input load was counted twice
+     - hd inv_2 through met3_100_two into nand2_4 A at tt: the pin
+       capacitance and the Miller capacitance together made the path 11.4%
+       slow on the load alone.
+     - The receiver is a table stage whose input carries its Miller
+       capacitor to its output and ``stage_input_cap``, measured with the
+       output held, to ground, and never the pin capacitance.
+     - DriverMeasure.InputCapacitanceFromTheInputSourcesCharge,
+       SolverReceiver.ReceiverInputCapacitanceIsALoadAtItsPin,
+       ``check-boundary`` in ``tests/run``, and the met3_100_two pin of the
+       ``boundary_quiet`` row (hd tt quiet_rise 183.6 ps against 184.2 ps to
+       the receiver output)
+   * - 30
+     - The CI budget no longer fits
+     - The benches of the solver rows took 21 of CI's 28 minutes on 2 cores,
+       and the boundary decks, the grounded-coupling fault and the rest of
+       the library had no room left.
+     - ``doc/ci.rst`` measures the boundary benches and the fault on 2 cores.
+       The repair that makes the solver benches four times cheaper is the
+       next issue, before the rest of the library.
+     - ``doc/ci.rst``, section Timing of the boundary command
+   * - 31
+     - OpenSTA drops a coupling capacitor that a SPEF lists only in the other
+       net
+     - met2_1000_three with the couplings only in the aggressors' sections:
+       OpenSTA gives the victim 9.3 fF in all instead of 236.4 fF.
+     - The reader and the reference converter count such a capacitor once,
+       on both of its nets, and so do the reference's stop time and the
+       solver's window (R3 below). The comparison of OpenSTA's totals with
+       the reader's belongs to the static views.
+     - BoundaryPin.OtherToolsSpefReadsAsExpected,
+       BoundaryPin.CouplingListedInOneNetLoadsBothNets, ``epoxy-seam
+       boundary`` on ``tests/cases/boundary/other_tool.spef``; the OpenSTA
+       side stands on ``epoxy:sta:static_view``
+
+Findings on the plan for the boundary views
+-------------------------------------------
+
+Before the receiver stages were built into the characterised groups, the
+changed plan was given to a reviewer with no part in it, with the request to
+break it with worked cases at the worst corner. The plan took the stage's
+input axis past the rails, measured ``stage_input_cap`` with the output held,
+chose the receiver's Miller capacitor by its output edge, and gave the model
+view, the reference deck, the three rows and the grounded-coupling fault. The
+reviewer ran the reference view at all 36 pin-corners, its own decks with the
+extracted receiver replaced by a table of its stage, and the fault by hand.
+It found no fault in a gated row. E1 to E5 were found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 34 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - A receiver stage misses the transistor receiver at a light load
+     - With 5 fF on the output, nand2_4 A's stage is 5.4% to 7.8% slow at 4
+       of 6 kit-corners (hd ff 44.2 ps against 41.0 ps), and inside the
+       boundary networks it carries 4.6 of the 5.4 points of the worst
+       switching error. ``check-boundary`` measured the same through a 100 um
+       line: at the load interval that holds 5 fF, 10 of 12 receivers miss
+       on the output slew (worst share 2.21, hdll ff nand2_4 A, 52.9 ps
+       against 47.7 ps). A Miller capacitance taken with the output held at
+       VDD/2 (2.61 fF against 3.62 fF for hd ff nand2_4) passes the light load
+       only if the output capacitance is not raised by the same amount, so it
+       does not explain the miss.
+     - Open. The receiver stage is held at the driver check's mid-grid point,
+       where all 12 pass (worst share 0.75), and the light-load point stays
+       in ``check-boundary`` as a listed miss. The boundary rows, which judge
+       the path to the receiver output, pass with their worst share at 0.54.
+     - ``check-boundary`` and ``epoxy:test:receiver_light_load``
+   * - R2
+     - A held receiver takes the Miller capacitance measured at the other
+       level, and the output peak flips sign
+     - ``miller_cap_rise`` is measured with the output held low, and the rule
+       gives it to an output resting high. The worst glitch peak moves only
+       from 1.53% to 1.63% of VDD with the level's own value. The receiver
+       output at hd ss met2_1000_three glitch_high dips to -83.8 mV and then
+       rises to +70.3 mV, so its largest excursion flips sign with a 15%
+       change.
+     - The rule stays that of a held driver, since the gated peak hardly
+       moves. The output peak is reported and not judged.
+     - The ``boundary_glitch`` row, and ``epoxy:boundary:output_peak``
+   * - R3
+     - The reference stop counted couplings by where they are listed
+     - A copy of met2_1000_three with the couplings only in the aggressors'
+       sections ended its transients at 12.2 ns instead of 20.2 ns. No figure
+       moved, and the solver's window read the net's own listing the same way.
+     - The stop and the window count every coupling capacitor once on both
+       of its nets, whichever net lists it.
+     - BoundaryPin.CouplingListedInOneNetLoadsBothNets
+   * - R4
+     - The glitch width has no bound
+     - At hdll ff met3_100_two glitch_low the model's width is 116.1 ps
+       against 143.5 ps (-19.1%), from the driver stages.
+     - Reported. The verdict reads the width, so it needs a row first.
+     - ``epoxy:boundary:glitch_width``
+   * - R5
+     - A second simulation without ``ngbehavior=hsa`` reads other bins
+     - hdll inv_2 at ss pulls up 85.3 uA at 0 V in and out without it and 73.4
+       uA with it.
+     - Every deck of ``check-boundary`` runs through the worker pool, which
+       writes the ``.spiceinit`` with ``ngbehavior=hsa``.
+     - ``check-boundary``, whose single-case decks agree with the reference
+       view to the last digit
+   * - E1
+     - Receiver inputs ring past the rails
+     - The reference view takes a victim's sink to -0.87 V (-0.60 VDD) at hd
+       ss met2_1000_three in opposite switching, and the reviewer found
+       -0.894 V in hdll and +0.19 VDD on a quiet aggressor's sink. A stage
+       whose input axis ends at the rails failed every case by name.
+     - The dc_current input axis runs from -VDD to 2 VDD, as the kits' CCS
+       noise tables do, in VDD/40 steps between the rails and VDD/20 outside
+       them. Every case keeps at least 0.38 VDD to spare.
+     - DriverMeasure.ToyStageGivesItsOwnCapacitancesAndCurrent,
+       SolverReceiver.InputPastTheTableDuringTheRunFailsByName, and the
+       boundary rows
+   * - E2
+     - A receiver slower than its wire settled after the window
+     - The window added only ln 2 of the receiver's own time constant, so a
+       57 ps receiver behind a 42 ps wire failed as "window exceeded".
+     - The receiver's time constant joins tau, which the stop rules use.
+     - SolverReceiver.LinearReceiverMatchesTheExactWaveform and
+       SolverReceiver.WindowCountsReceiverCapacitanceAndDelay
+   * - E3
+     - The opposite-switching hand check holds only for mirror waveforms
+     - With transistor-like stages whose pull-up and pull-down differ, the
+       opposite case is -7.17% from a quiet run with twice the coupling to
+       ground (victim falling), past the 5% that the test set before it ran.
+     - The mirror case stays the tight check (3e-13). The unequal case stays
+       in as a listed miss, and still catches a factor of 2 (37 to 59%).
+     - SolverReceiver.CoupledUnequalEdgesStayNearTheirGroundedEquivalents and
+       ``epoxy:test:unequal_edges_opposite``
+   * - E4
+     - The benches' table sources doubled in cost with the input axis
+     - The behavioural source sums a term a row, and the input axis went from
+       41 to 81 rows, while the benches' inputs stay between the rails.
+     - A table source writes only the rows whose hat reaches the input's
+       range.
+     - Stage.NgspiceSourceInterpolatesAsTheTable
+   * - E5
+     - ``$SIGNOFF_NETLIST`` is empty for a bench that names no cell
+     - The boundary bench names several cells, so ``signoff`` gave it an
+       empty netlist and every reference deck failed with an unknown subckt.
+     - The bench loads the corner's models from ``$SIGNOFF_HEADER`` and the
+       extracted netlists that the configurations name as the library's.
+     - The ``boundary`` bench in the CI run
