@@ -4,23 +4,16 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <set>
 
 #include <toml++/toml.hpp>
 
 #include "kit/kit.hpp"
+#include "spice/deck.hpp"
 
 namespace epoxy::boundary {
 
 namespace {
-
-std::string number_text(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%g", value);
-    return text;
-}
 
 bool is_word(const std::string& text)
 {
@@ -102,7 +95,7 @@ private:
             fail(node, label + "." + key, "must be a number");
         const double value = *node->value<double>();
         if (!std::isfinite(value) || !(value > 0))
-            fail(node, label + "." + key, "must be positive and finite, not " + number_text(value));
+            fail(node, label + "." + key, "must be positive and finite, not " + spice::short_number(value));
         return value;
     }
 
@@ -213,9 +206,9 @@ void check_case(const PinCase& pin)
     if (pin.driver.cell.empty() || pin.receiver.cell.empty())
         throw std::runtime_error(where + "a pin needs a driver and a receiver cell");
     if (!(pin.slew > 0) || !std::isfinite(pin.slew))
-        throw std::runtime_error(where + "slew of " + number_text(pin.slew * 1e12) + " ps");
+        throw std::runtime_error(where + "slew of " + spice::short_number(pin.slew * 1e12) + " ps");
     if (!(pin.load >= 0) || !std::isfinite(pin.load))
-        throw std::runtime_error(where + "load of " + number_text(pin.load * 1e15) + " fF");
+        throw std::runtime_error(where + "load of " + spice::short_number(pin.load * 1e15) + " fF");
     if (pin.views.empty())
         throw std::runtime_error(where + "no view is asked for");
     std::set<std::string> seen;

@@ -326,9 +326,13 @@ std::string switching_measures(const std::string& prefix, const std::string& tri
 
 std::string quiet_measures(const std::string& prefix, const std::string& far, double initial)
 {
+    return quiet_measures(prefix, far, spice::number(initial));
+}
+
+std::string quiet_measures(const std::string& prefix, const std::string& far, const std::string& level)
+{
     // largest excursion from the initial level, and its width when the net comes back across
     // half height
-    const std::string level = spice::number(initial);
     std::string measures;
     measures += "meas tran " + prefix + "max max " + far + "\n";
     measures += "meas tran " + prefix + "min min " + far + "\n";

@@ -97,6 +97,9 @@ std::string switching_measures(const std::string& prefix, const std::string& tri
 // across half height, and then PREFIXwidth
 std::string quiet_measures(const std::string& prefix, const std::string& receiver, double initial);
 
+// the same from a level that a vector expression gives, such as a node's first value
+std::string quiet_measures(const std::string& prefix, const std::string& receiver, const std::string& level);
+
 // reads what those lines printed into `net`, by its switching flag; `require` throws on a
 // missing measurement, and a garbled PREFIXback throws spice::RunFailed
 void read_measures(ReferenceNet& net, const std::string& prefix,

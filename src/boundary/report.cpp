@@ -103,30 +103,28 @@ std::vector<ReportRow> report_rows(const std::vector<PinRun>& runs)
         std::string note;
         for (const std::string& mark : run.marks)
             note += (note.empty() ? "" : "; ") + mark;
+        auto failed = [&](ReportRow row, const std::string& reason) {
+            row.figure = "failed";
+            row.note = reason;
+            rows.push_back(row);
+        };
         ReportRow base{run.pin.name, run.kit, run.corner, "", "", "", "", NAN, "", note};
         if (!run.failure.empty()) {
-            ReportRow row = base;
-            row.figure = "failed";
-            row.note = run.failure;
-            rows.push_back(row);
+            failed(base, run.failure);
             continue;
         }
         for (const ViewResult& view : run.views) {
             ReportRow view_row = base;
             view_row.view = view.view;
             if (!view.failure.empty()) {
-                view_row.figure = "failed";
-                view_row.note = view.failure;
-                rows.push_back(view_row);
+                failed(view_row, view.failure);
                 continue;
             }
             for (const CaseResult& entry : view.cases) {
                 ReportRow case_row = view_row;
                 case_row.case_name = entry.name;
                 if (!entry.failure.empty()) {
-                    case_row.figure = "failed";
-                    case_row.note = entry.failure;
-                    rows.push_back(case_row);
+                    failed(case_row, entry.failure);
                     continue;
                 }
                 const bool glitch = is_glitch(entry.name);

@@ -45,33 +45,10 @@ std::string missing_stage(const PinCell& cell)
            + cell.no_stage + ")";
 }
 
-// a node's level at the start, then its largest signed excursion from it; PREFIXback is 1
-// when it comes back across half height, and PREFIXwidth is its width there
+// a node's largest signed excursion from its level at the start, as a quiet net's
 std::string glitch_measures(const std::string& prefix, const std::string& node)
 {
-    std::string text;
-    text += "let " + prefix + "init = " + node + "[0]\n";
-    text += "meas tran " + prefix + "max max " + node + "\n";
-    text += "meas tran " + prefix + "min min " + node + "\n";
-    text += "let " + prefix + "end = " + node + "[length(" + node + ") - 1]\n";
-    text += "let " + prefix + "up = " + prefix + "max - " + prefix + "init\n";
-    text += "let " + prefix + "down = " + prefix + "min - " + prefix + "init\n";
-    text += "if abs(" + prefix + "up) >= abs(" + prefix + "down)\n  let " + prefix + "height = " + prefix
-            + "up\nelse\n  let " + prefix + "height = " + prefix + "down\nend\n";
-    text += "let " + prefix + "half = " + prefix + "init + " + prefix + "height / 2\n";
-    text += "let " + prefix + "back = 0\n";
-    text += "if abs(" + prefix + "end - " + prefix + "init) < abs(" + prefix + "height) / 2\n";
-    text += "  let " + prefix + "back = 1\n";
-    text += "  if " + prefix + "height > 0\n";
-    text += "    meas tran " + prefix + "width trig " + node + " val=$&" + prefix + "half rise=1 targ " + node
-            + " val=$&" + prefix + "half fall=1\n";
-    text += "  else\n";
-    text += "    meas tran " + prefix + "width trig " + node + " val=$&" + prefix + "half fall=1 targ " + node
-            + " val=$&" + prefix + "half rise=1\n";
-    text += "  end\nend\n";
-    text += "echo \"" + prefix + "height = $&" + prefix + "height\"\n";
-    text += "echo \"" + prefix + "back = $&" + prefix + "back\"\n";
-    return text;
+    return "let " + prefix + "init = " + node + "[0]\n" + quiet_measures(prefix, node, prefix + "init");
 }
 
 std::string case_prefix(std::size_t which, std::size_t sink, char side)
