@@ -13,6 +13,7 @@
 
 #include "boundary/case.hpp"
 #include "boundary/pin.hpp"
+#include "boundary/receiver_check.hpp"
 #include "boundary/report.hpp"
 #include "boundary/views.hpp"
 #include "kit_library.hpp"
@@ -457,4 +458,49 @@ TEST(BoundaryPin, CouplingListedInOneNetLoadsBothNets)
               << " ps listed once" << std::endl;
     EXPECT_NEAR(window_once.tau, window_twice.tau, 1e-6 * window_twice.tau);
     EXPECT_NEAR(window_once.end, window_twice.end, 1e-6 * window_twice.end);
+}
+
+TEST(BoundaryCheck, StageShareAndWorstFigure)
+{
+    // 5% of the other figure, or 2 ps where that is more
+    EXPECT_NEAR(boundary::stage_share({"a", 105.1e-12, 100e-12}), 1.02, 1e-9);
+    EXPECT_NEAR(boundary::stage_share({"a", 104.9e-12, 100e-12}), 0.98, 1e-9);
+    EXPECT_NEAR(boundary::stage_share({"a", 22.1e-12, 20e-12}), 1.05, 1e-9);
+    EXPECT_NEAR(boundary::stage_share({"a", 18.1e-12, 20e-12}), 0.95, 1e-9);
+
+    // the worst in both orders, the first on a tie, and a garbled figure always worst
+    std::vector<boundary::CheckFigure> figures = {{"small", 101e-12, 100e-12}, {"large", 96e-12, 100e-12}};
+    EXPECT_EQ(figures[boundary::worst_check(figures, boundary::stage_share)].name, "large");
+    std::swap(figures[0], figures[1]);
+    EXPECT_EQ(figures[boundary::worst_check(figures, boundary::stage_share)].name, "large");
+    figures.push_back({"tie", 104e-12, 100e-12});
+    EXPECT_EQ(figures[boundary::worst_check(figures, boundary::stage_share)].name, "large");
+    figures.push_back({"garbled", NAN, 100e-12});
+    EXPECT_EQ(figures[boundary::worst_check(figures, boundary::stage_share)].name, "garbled");
+    expect_words(failure([] { boundary::worst_check({}, boundary::stage_share); }), {"no figure"});
+}
+
+TEST(BoundaryCheck, ReceiverPointLiesBetweenGridPoints)
+{
+    kit::Header header = hd_tt().header;
+    const fs::path group = test::case_file("boundary/cell_group.lib");
+    // slews 0.01 to 0.64 ns, loads 0.001 to 0.256 pF: the middle intervals, or the one that holds 5 fF
+    boundary::ReceiverPoint middle = boundary::receiver_point(group, "A", "Y", header);
+    EXPECT_NEAR(middle.slew, std::sqrt(0.04 * 0.16) * 1e-9, 1e-18);
+    EXPECT_NEAR(middle.load, std::sqrt(0.004 * 0.016) * 1e-12, 1e-21);
+    boundary::ReceiverPoint light = boundary::receiver_point(group, "A", "Y", header, 5e-15);
+    EXPECT_NEAR(light.slew, middle.slew, 1e-21);
+    EXPECT_NEAR(light.load, std::sqrt(0.004 * 0.016) * 1e-12, 1e-21);
+    boundary::ReceiverPoint heavy = boundary::receiver_point(group, "A", "Y", header, 100e-15);
+    EXPECT_NEAR(heavy.load, std::sqrt(0.064 * 0.256) * 1e-12, 1e-21);
+    boundary::ReceiverPoint lightest = boundary::receiver_point(group, "A", "Y", header, 0.5e-15);
+    EXPECT_NEAR(lightest.load, std::sqrt(0.001 * 0.004) * 1e-12, 1e-21);
+
+    expect_words(failure([&] { boundary::receiver_point(group, "B", "Y", header); }), {"B to Y", "no cell_rise"});
+    expect_words(failure([&] {
+                     boundary::receiver_point(test::case_file("boundary/bad/cell_group_no_index_2.lib"), "A", "Y", header);
+                 }),
+                 {"no index_2"});
+    expect_words(failure([&] { boundary::receiver_point(test::case_file("boundary/missing.lib"), "A", "Y", header); }),
+                 {"missing.lib"});
 }
