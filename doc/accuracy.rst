@@ -456,6 +456,21 @@ sky130_fd_sc_hd and 0.28 to 0.75 for sky130_fd_sc_hdll, the largest being
 hdll inv_2 at ff. The stages of nand2_4 from B failed their measurement at
 every corner and are left out.
 
+Receiver stages
+~~~~~~~~~~~~~~~
+
+A stage also serves as the receiver of a boundary pin, whose input carries the
+Miller capacitor and ``stage_input_cap``. ``check-boundary`` drives inv_2 A and
+nand2_4 A through a 100 um line from an ideal ramp, in the solver with the
+stage and in ngspice with the extracted cell, at the driver check's point
+between the grid points. In the CI run of commit CIRUN all 12 kit-corner
+receivers passed, with worst shares of 0.19 to 0.55 for sky130_fd_sc_hd and
+0.28 to 0.75 for sky130_fd_sc_hdll. At the load interval that holds the 5 fF
+of a boundary pin, 10 of the 12 miss on the output slew, by 3 to 11% (worst
+share 2.21, hdll ff nand2_4 A, 52.9 ps against 47.7 ps with a rising input).
+That case stays in the check as a listed miss,
+``epoxy:test:receiver_light_load``.
+
 Against the kit's CCS noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -514,3 +529,24 @@ largest differences outside the rails lie where the output is a full VDD below
 ground and the drain junctions conduct hard. Our Miller capacitances are 1.20
 and 1.29 fF for inv_2 (kit 1.13 and 1.54 fF) and 2.77 and 2.38 fF for nand2_4
 A (kit 3.36 and 3.17 fF), rise and fall.
+
+Boundary pins
+-------------
+
+``bench-boundary`` runs the six pins of ``tests/cases/boundary/KIT.toml`` at
+each corner, the model view (the solver with the characterised stages)
+against the reference view (ngspice on the extracted cells and the SPEF
+element by element). Each row's figure is its worst share of its bound: 10% of
+the reference delay to the receiver output for the quiet path and for the same
+and opposite cases, and 3% of VDD for the glitch peak at the receiver input.
+The figures below come from the CI run of commit CIRUN on a clean clone, and
+every worst case falls on the victim's one sink.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 12 62
+
+   * - Kit
+     - Corner
+     - Row
+     - Worst share and where it falls

@@ -917,8 +917,11 @@ It found no fault in a gated row. E1 to E5 were found while building.
        rises to +70.3 mV, so its largest excursion flips sign with a 15%
        change.
      - The rule stays that of a held driver, since the gated peak hardly
-       moves. The output peak is reported and not judged.
-     - The ``boundary_glitch`` row, and ``epoxy:boundary:output_peak``
+       moves. The output peak is taken in the direction that the input glitch
+       drives the output (down for an inverting receiver under a rising
+       glitch), in both views, and is reported, not judged.
+     - The ``boundary_glitch`` row, BoundaryCheck.OutputExcursionFollowsTheInputGlitch
+       and SolverReceiver.QuietNetReceiverGivesGlitchFigures
    * - R3
      - The reference stop counted couplings by where they are listed
      - A copy of met2_1000_three with the couplings only in the aggressors'

@@ -38,7 +38,7 @@ const Figure switching_figures[] = {
 const Figure glitch_figures[] = {
     {"glitch_peak", "glitch peak at receiver input", "V", &SinkFigures::peak, 1},
     {"glitch_width", "glitch width at half height", "ps", &SinkFigures::width, 1e12},
-    {"output_peak", "receiver output peak", "V", &SinkFigures::output_peak, 1},
+    {"output_peak", "receiver output peak, the way the glitch drives it", "V", &SinkFigures::output_peak, 1},
 };
 
 bool is_glitch(const std::string& name)

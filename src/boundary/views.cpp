@@ -48,7 +48,8 @@ std::string missing_stage(const PinCell& cell)
 // a node's largest signed excursion from its level at the start, as a quiet net's
 std::string glitch_measures(const std::string& prefix, const std::string& node)
 {
-    return "let " + prefix + "init = " + node + "[0]\n" + quiet_measures(prefix, node, prefix + "init");
+    return "let " + prefix + "init = " + node + "[0]\n" + quiet_measures(prefix, node, prefix + "init") + "echo \""
+           + prefix + "init = $&" + prefix + "init\"\n";
 }
 
 std::string case_prefix(std::size_t which, std::size_t sink, char side)
@@ -106,6 +107,13 @@ double output_load_of(const PinCell& cell)
 
 }
 
+double output_excursion(double input_peak, bool inverting, double up, double down)
+{
+    if (std::isnan(input_peak) || input_peak == 0)
+        return NAN;
+    return (input_peak > 0) != inverting ? up : down;
+}
+
 std::string receiver_name(const std::string& net, const std::string& sink)
 {
     return net + " at " + sink;
@@ -159,7 +167,8 @@ ViewResult model_view(const PinSetup& setup)
                 } else {
                     figures.peak = receiver.input.glitch_height;
                     figures.width = receiver.input.glitch_width;
-                    figures.output_peak = receiver.output.glitch_height;
+                    figures.output_peak = output_excursion(figures.peak, setup.cells.victim_receiver.inverting,
+                                                           receiver.output.glitch_up, receiver.output.glitch_down);
                 }
                 result.sinks.push_back(figures);
             }
@@ -337,7 +346,11 @@ ViewResult read_reference_view(const PinSetup& setup, const spice::RunResult& ru
                 const std::string in = case_prefix(which, sink, 'i'), out = case_prefix(which, sink, 'o');
                 if (cases[which].switching == Switching::Glitch) {
                     figures.peak = require(in + "height");
-                    figures.output_peak = require(out + "height");
+                    const double start = require(out + "init");
+                    figures.output_peak =
+                        output_excursion(figures.peak, setup.cells.victim_receiver.inverting,
+                                         std::max(require(out + "max") - start, 0.0),
+                                         std::min(require(out + "min") - start, 0.0));
                     double back = require(in + "back");
                     if (back != 0 && back != 1)
                         throw spice::RunFailed(in + "back is " + spice::short_number(back) + ", not 0 or 1");

@@ -17,7 +17,8 @@ namespace epoxy::boundary {
 // the figures at one sink of the victim in one case: switching cases give delays from the
 // victim driver's input threshold crossing and slews (divided by the slew derate), glitch cases
 // the signed peak at the receiver input, its width at half height (NaN when it does not come
-// back) and the receiver output's signed peak. Seconds and volts.
+// back) and the receiver output's largest excursion in the direction that the input glitch
+// drives it (output_excursion). Seconds and volts.
 struct SinkFigures {
     std::string sink;                  // SPEF node
     double delay_in = NAN;
@@ -55,6 +56,11 @@ struct PinSetup {
 // sink loaded by its receiver's table stage with the pin's load. Throws std::runtime_error
 // naming the cell whose stage is missing.
 solver::Stimulus model_stimulus(const PinSetup& setup, const BoundaryCase& entry);
+
+// the receiver output's excursion in the direction that an input glitch of `input_peak` drives
+// it, from its largest excursions above (`up`, not negative) and below (`down`, not positive)
+// its start; NaN for no input glitch
+double output_excursion(double input_peak, bool inverting, double up, double down);
 
 // the receiver of sink `index` of net `net` in the stimulus
 std::string receiver_name(const std::string& net, const std::string& sink);

@@ -99,6 +99,9 @@ void measure_glitch(NetResult& result, const std::vector<double>& values, double
     for (std::size_t index = 1; index < values.size(); ++index)
         if (std::fabs(values[index] - initial) > std::fabs(values[peak] - initial))
             peak = index;
+    auto [lowest, highest] = std::minmax_element(values.begin(), values.end());
+    result.glitch_up = std::max(*highest - initial, 0.0);
+    result.glitch_down = std::min(*lowest - initial, 0.0);
     double height = values[peak] - initial;
     result.glitch_height = height;
     result.glitch_time = peak * step;

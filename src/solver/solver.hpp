@@ -134,6 +134,8 @@ struct NetResult {
     double glitch_height = NAN;
     double glitch_time = NAN;
     double glitch_width = NAN;
+    double glitch_up = NAN;       // glitch: largest excursion above the initial level, 0 when none
+    double glitch_down = NAN;     // and below it, 0 or negative
     double final_level = NAN;
     double last_crossing = NAN;   // switching: the far end's last threshold crossing
 };

@@ -504,3 +504,16 @@ TEST(BoundaryCheck, ReceiverPointLiesBetweenGridPoints)
     expect_words(failure([&] { boundary::receiver_point(test::case_file("boundary/missing.lib"), "A", "Y", header); }),
                  {"missing.lib"});
 }
+
+TEST(BoundaryCheck, OutputExcursionFollowsTheInputGlitch)
+{
+    // an output that dips by 84 mV and then overshoots by 70 mV, in both orders of size
+    EXPECT_DOUBLE_EQ(boundary::output_excursion(0.4, true, 0.070, -0.084), -0.084);
+    EXPECT_DOUBLE_EQ(boundary::output_excursion(0.4, true, 0.090, -0.084), -0.084);
+    EXPECT_DOUBLE_EQ(boundary::output_excursion(-0.4, true, 0.070, -0.084), 0.070);
+    EXPECT_DOUBLE_EQ(boundary::output_excursion(-0.4, true, 0.070, -0.060), 0.070);
+    EXPECT_DOUBLE_EQ(boundary::output_excursion(0.4, false, 0.070, -0.084), 0.070);
+    EXPECT_DOUBLE_EQ(boundary::output_excursion(-0.4, false, 0.070, -0.084), -0.084);
+    EXPECT_TRUE(std::isnan(boundary::output_excursion(0, true, 0.07, -0.08)));
+    EXPECT_TRUE(std::isnan(boundary::output_excursion(NAN, true, 0.07, -0.08)));
+}

@@ -588,6 +588,13 @@ TEST(SolverReceiver, QuietNetReceiverGivesGlitchFigures)
         EXPECT_DOUBLE_EQ(victim.input.glitch_height, result.net("v").glitch_height);
         EXPECT_GT(victim.input.glitch_height, 0.05 * vdd);
         EXPECT_LT(victim.output.glitch_height, 0);
+
+        // the excursions either way, the larger of which is the signed height
+        EXPECT_DOUBLE_EQ(victim.input.glitch_up, victim.input.glitch_height);
+        EXPECT_LE(victim.input.glitch_down, 0);
+        EXPECT_DOUBLE_EQ(victim.output.glitch_down, victim.output.glitch_height);
+        EXPECT_GE(victim.output.glitch_up, 0);
+        EXPECT_LE(victim.output.glitch_up, -victim.output.glitch_down);
         EXPECT_GT(victim.output.glitch_width, 0);
         EXPECT_GT(victim.output.glitch_time, victim.input.glitch_time);
         EXPECT_NEAR(victim.output.final_level, receiver.rest_level(0), 0.01 * vdd);
