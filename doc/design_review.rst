@@ -901,7 +901,11 @@ It found no fault in a gated row. E1 to E5 were found while building.
        against 47.7 ps). A Miller capacitance taken with the output held at
        VDD/2 (2.61 fF against 3.62 fF for hd ff nand2_4) passes the light load
        only if the output capacitance is not raised by the same amount, so it
-       does not explain the miss.
+       does not explain the miss. The dc_current table agrees with the
+       transistor cell within 1% over the band where hd ff inv_2's output
+       falls (operating points between the grid points), so the miss lies in
+       the constant Miller and output capacitances, which a fast output edge
+       at a light load does not see.
      - Open. The receiver stage is held at the driver check's mid-grid point,
        where all 12 pass (worst share 0.75), and the light-load point stays
        in ``check-boundary`` as a listed miss. The boundary rows, which judge
