@@ -219,10 +219,13 @@ victim that never comes back has no width.
    * - time constant
      - tau, the largest far-end Elmore delay of the driven nets, with the
        drive's resistance ahead of the line and every coupling capacitor
-       counted twice. A table stage stands for its resistance with VDD/2 over
-       its current at the output's midpoint, with its output and Miller
-       capacitance on the driver node. A receiver puts its input capacitance
-       and twice its Miller capacitance on its sink.
+       counted twice, whichever net lists it. A table stage stands for its
+       resistance with VDD/2 over its current at the output's midpoint, with
+       its output and Miller capacitance on the driver node. A receiver puts
+       its input capacitance and twice its Miller capacitance on its sink.
+       Tau is then raised to the slowest receiver's own time constant, the
+       resistance of its output edge times its load, output and Miller
+       capacitance, where that is longer.
    * - end
      - the last ramp's end, plus 4 ln 5 tau (four times the estimate of the
        far end's 80% crossing), plus the slowest receiver's own delay. A table
@@ -255,10 +258,10 @@ cut.
 
 The receiver's own delay covers its output's 50% crossing, while its 1%
 settling takes about ln 100 of its time constants. A receiver whose time
-constant is longer than the wire's tau can therefore settle past the end, and
-the run fails as window exceeded. A 3 kohm linear receiver with 19 fF on its
-output (57 ps) behind a 42 ps wire does, and its unit tests run three
-windows.
+constant is longer than the wire's tau would therefore settle past the end,
+which is why its time constant joins tau. A 3 kohm linear receiver with 19 fF
+on its output (57 ps) behind a 42 ps wire failed as window exceeded before it
+did.
 
 ``epoxy-seam solve FILE.spef --kit KIT --corner CORNER`` runs the solver on a
 SPEF and prints the delay and slew at every line's far end for aggressors
@@ -422,8 +425,8 @@ Hand checks
      - the same with transistor-like stages whose edges differ by 15%. Same
        switching stays within 0.5%. Opposite switching is bounded by 5% and
        measured +4.8% with the victim rising and -7.2% falling, so the
-       falling case misses its bound, while a factor of 2 in the coupling
-       misses by 37 to 59%
+       falling case misses its bound and stands on ``signoff/pending`` as a
+       listed miss, while a factor of 2 in the coupling misses by 37 to 59%
    * - TableReference.LinearStageDelaysMatchALumpedHandEstimate
      - the table deck of a 20 kohm linear stage on the hand network gives
        the victim delay of one lumped node with the Miller capacitor of the
