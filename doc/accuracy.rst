@@ -463,7 +463,7 @@ A stage also serves as the receiver of a boundary pin, whose input carries the
 Miller capacitor and ``stage_input_cap``. ``check-boundary`` drives inv_2 A and
 nand2_4 A through a 100 um line from an ideal ramp, in the solver with the
 stage and in ngspice with the extracted cell, at the driver check's point
-between the grid points. In the CI run of commit CIRUN all 12 kit-corner
+between the grid points. In the CI run of commit 6e4104e all 12 kit-corner
 receivers passed, with worst shares of 0.19 to 0.55 for sky130_fd_sc_hd and
 0.28 to 0.75 for sky130_fd_sc_hdll. At the load interval that holds the 5 fF
 of a boundary pin, 10 of the 12 miss on the output slew, by 3 to 11% (worst
@@ -539,7 +539,7 @@ against the reference view (ngspice on the extracted cells and the SPEF
 element by element). Each row's figure is its worst share of its bound: 10% of
 the reference delay to the receiver output for the quiet path and for the same
 and opposite cases, and 3% of VDD for the glitch peak at the receiver input.
-The figures below come from the CI run of commit CIRUN on a clean clone, and
+The figures below come from the CI run of commit 6e4104e on a clean clone, and
 every worst case falls on the victim's one sink.
 
 .. list-table::
@@ -550,3 +550,83 @@ every worst case falls on the victim's one sink.
      - Corner
      - Row
      - Worst share and where it falls
+   * - hd
+     - tt_025C_1v80
+     - quiet
+     - 0.38, met3_100_two quiet_fall, delay 139.3 ps against 134.3 ps
+   * - hd
+     - tt_025C_1v80
+     - switching
+     - 0.43, met3_100_two same_fall, delay 116 ps against 111.2 ps
+   * - hd
+     - tt_025C_1v80
+     - glitch
+     - 0.26, met2_1000_three glitch_high, peak -1027 mV against -1041 mV
+   * - hd
+     - ss_n40C_1v44
+     - quiet
+     - 0.42, met3_100_two quiet_fall, delay 272.7 ps against 261.6 ps
+   * - hd
+     - ss_n40C_1v44
+     - switching
+     - 0.49, met3_100_two same_fall, delay 224.9 ps against 214.4 ps
+   * - hd
+     - ss_n40C_1v44
+     - glitch
+     - 0.29, met3_100_two glitch_high, peak -358.3 mV against -345.6 mV
+   * - hd
+     - ff_100C_1v95
+     - quiet
+     - 0.43, met3_100_two quiet_fall, delay 112.2 ps against 107.6 ps
+   * - hd
+     - ff_100C_1v95
+     - switching
+     - 0.51, met3_100_two same_fall, delay 93.65 ps against 89.14 ps
+   * - hd
+     - ff_100C_1v95
+     - glitch
+     - 0.51, met2_1000_three glitch_high, peak -1046 mV against -1076 mV
+   * - hdll
+     - tt_025C_1v80
+     - quiet
+     - 0.42, met3_100_two quiet_fall, delay 138.3 ps against 132.8 ps
+   * - hdll
+     - tt_025C_1v80
+     - switching
+     - 0.48, met3_100_two same_fall, delay 114.3 ps against 109.1 ps
+   * - hdll
+     - tt_025C_1v80
+     - glitch
+     - 0.22, met2_1000_three glitch_high, peak -1049 mV against -1061 mV
+   * - hdll
+     - ss_n40C_1v44
+     - quiet
+     - 0.47, met3_100_two quiet_fall, delay 281 ps against 268.6 ps
+   * - hdll
+     - ss_n40C_1v44
+     - switching
+     - 0.54, met3_100_two same_fall, delay 233 ps against 221.1 ps
+   * - hdll
+     - ss_n40C_1v44
+     - glitch
+     - 0.31, met3_100_two glitch_high, peak -369.9 mV against -356.6 mV
+   * - hdll
+     - ff_100C_1v95
+     - quiet
+     - 0.45, met3_100_two quiet_fall, delay 109.9 ps against 105.2 ps
+   * - hdll
+     - ff_100C_1v95
+     - switching
+     - 0.52, met3_100_two same_fall, delay 91.52 ps against 87 ps
+   * - hdll
+     - ff_100C_1v95
+     - glitch
+     - 0.29, met2_1000_three glitch_high, peak -1059 mV against -1076 mV
+
+The worst delays fall on met3_100_two, the shortest route, where the two
+stages make most of the path, and on the falling victim, whose receiver output
+rises. The worst glitch peaks fall on met2_1000_three, where the held victim
+swings by more than half the supply. Glitch widths and slews are reported in
+``build/report`` and not bounded. The model's slews at both ends of
+met3_100_two run 9 to 22% above the reference, from the stages' slews at a
+light load (*Receiver stages*).

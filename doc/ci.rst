@@ -421,3 +421,53 @@ core-seconds (11.5 of them loading models) and the driver stage decks 22.1.
 ``check-lod`` runs one Magic session a kit, both at once, and took 33 s when
 run alone on 8 cores the same day. The spec rows stay past their budget rows,
 as before.
+
+CI with the boundary command
+----------------------------
+
+The CI run of commit 6e4104e on a clean clone (``CI=true taskset -c 0,1 bash
+.ci/run``, 2026-12-23, empty ccache, no apt installs) passed in 1,935 s, with
+both configurations SIGNOFF OPEN. It adds the ``boundary`` bench with its three
+spec rows to both configurations, the ``grounded_coupling`` fault to
+sky130_fd_sc_hd, and ``check-boundary`` to the own checks. The stages' input
+axis now runs from -VDD to 2 VDD.
+
+.. list-table:: Step times of the run of commit 6e4104e on 2 cores
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Budget on 2 cores
+   * - apt and build (ccache cold)
+     - 197 s
+     - 6 min
+   * - unit tests (323 tests)
+     - 39 s
+     - 1 min
+   * - extraction, NLDM library and driver stages (20,194 analyses in 170
+       decks)
+     - 126 s
+     - 1 min, 14 min and 2 min
+   * - stages at ss_n40C_1v60 and the kit comparison
+     - 6 s
+     - none
+   * - own checks, ``check-lod`` and ``check-boundary`` among them
+     - 89 s
+     - 2 min
+   * - ``signoff run`` on both configurations, with three faults
+     - 1,478 s
+     - 8 min, 3 min for the boundary rows and 10 min for the faults
+   * - total
+     - 1,935 s
+     - 50 min
+
+The spec rows took 621 s for sky130_fd_sc_hd and 687 s for sky130_fd_sc_hdll,
+and the three faults 167 s. The ``boundary`` bench of each configuration ran 18
+pin-corners. Its reference decks took 107 core-seconds for sky130_fd_sc_hd and
+119 for sky130_fd_sc_hdll, and its model views 70 and 85 s, both measured on
+the two shared cores, so the bench takes about 90 s and 100 s of the step,
+3.2 minutes in all against its budget of 3. The slowest pin is met2_1000_three
+at ss_n40C_1v44, 14.9 s in the solver (437,538 steps over eight cases) and 21.2
+core-seconds in ngspice, and the quickest met3_100_two at tt_025C_1v80, 1.3 s
+and 4.7 core-seconds. The solver benches stay past their budget rows, as
+before, until the repair of their cost that comes next.
