@@ -853,7 +853,7 @@ the time step of each edge and stands on ``signoff/pending`` as
      - ``doc/ci.rst`` measures the boundary benches and the fault on 2 cores.
        The repair that makes the solver benches four times cheaper is the
        next issue, before the rest of the library.
-     - ``doc/ci.rst``, section Timing of the boundary command
+     - ``doc/ci.rst``, section CI with the boundary command
    * - 31
      - OpenSTA drops a coupling capacitor that a SPEF lists only in the other
        net
