@@ -11,6 +11,8 @@
 #include <string>
 
 #include "solver/solver.hpp"
+#include "wire/ladder.hpp"
+#include "wire/route.hpp"
 #include "wire/spef.hpp"
 
 namespace epoxy::test {
@@ -66,6 +68,19 @@ inline std::map<solver::Method, solver::NetResult> victim_by_method(const wire::
         EXPECT_FALSE(result.tail_cut);
     }
     return victims;
+}
+
+// two identical 1000 um lines v and g, coupled along their whole length, as a ladder of pi
+// segments; totals in ohms and farads
+inline wire::Spef two_lines(const std::string& name, double ohms, double ground_farads, double coupling_farads,
+                            int segments)
+{
+    wire::Route route;
+    route.name = name;
+    route.lines.push_back({"v", "met2", 1000, ohms / 1000, ground_farads / 1000});
+    route.lines.push_back({"g", "met2", 1000, ohms / 1000, ground_farads / 1000});
+    route.couplings.push_back({"v", "g", coupling_farads / 1000, 0, 1000});
+    return wire::build_ladder(route, wire::Segment::Pi, segments);
 }
 
 }

@@ -51,12 +51,7 @@ wire::Spef single_rc(double ohms, double farads)
 
 wire::Spef two_lines(double ohms, double ground_farads, double coupling_farads, int segments)
 {
-    wire::Route route;
-    route.name = "receiver_pair";
-    route.lines.push_back({"v", "met2", 1000, ohms / 1000, ground_farads / 1000});
-    route.lines.push_back({"g", "met2", 1000, ohms / 1000, ground_farads / 1000});
-    route.couplings.push_back({"v", "g", coupling_farads / 1000, 0, 1000});
-    return wire::build_ladder(route, wire::Segment::Pi, segments);
+    return test::two_lines("receiver_pair", ohms, ground_farads, coupling_farads, segments);
 }
 
 // every coupling capacitor removed, and `factor` times its value put to ground at its own node

@@ -91,12 +91,7 @@ wire::Spef one_line(double ohms, double ground_farads, int segments)
 
 wire::Spef two_lines(double ohms, double ground_farads, double coupling_farads, int segments)
 {
-    wire::Route route;
-    route.name = "table_pair";
-    route.lines.push_back({"v", "met2", 1000, ohms / 1000, ground_farads / 1000});
-    route.lines.push_back({"g", "met2", 1000, ohms / 1000, ground_farads / 1000});
-    route.couplings.push_back({"v", "g", coupling_farads / 1000, 0, 1000});
-    return wire::build_ladder(route, wire::Segment::Pi, segments);
+    return test::two_lines("table_pair", ohms, ground_farads, coupling_farads, segments);
 }
 
 bool contains(const std::string& text, const std::string& part)
