@@ -28,21 +28,6 @@ std::string connection_text(const wire::Connection& connection)
     return std::string(connection.port ? "*P " : "*I ") + connection.node + " " + connection.direction;
 }
 
-// every node that a net names in its own sections
-std::set<std::string> own_nodes(const wire::Net& net)
-{
-    std::set<std::string> nodes;
-    for (const wire::Connection& connection : net.connections)
-        nodes.insert(connection.node);
-    for (const wire::Capacitor& capacitor : net.capacitors)
-        nodes.insert(capacitor.node);
-    for (const wire::Resistor& resistor : net.resistors) {
-        nodes.insert(resistor.from);
-        nodes.insert(resistor.to);
-    }
-    return nodes;
-}
-
 PinNet read_net(const wire::Net& net, const wire::Spef& spef, const std::string& source)
 {
     const std::string where = source + ": net " + net.name + ": ";
@@ -86,7 +71,7 @@ PinNetwork pin_network(const wire::Spef& spef, const std::string& victim, const 
     // map every node to its net
     std::map<std::string, std::string> owner;
     for (const wire::Net& net : spef.nets)
-        for (const std::string& node : own_nodes(net))
+        for (const std::string& node : net.nodes())
             owner.emplace(node, net.name);
     auto net_of = [&](const wire::Net& net, const wire::Capacitor& capacitor) {
         auto found = owner.find(capacitor.other);
@@ -169,7 +154,7 @@ std::map<std::string, double> net_coupling(const PinNetwork& network)
 {
     std::map<std::string, std::string> owner;
     for (const wire::Net& net : network.spef.nets)
-        for (const std::string& node : own_nodes(net))
+        for (const std::string& node : net.nodes())
             owner.emplace(node, net.name);
     std::map<std::string, double> coupling;
     for (const wire::Net& net : network.spef.nets)

@@ -157,13 +157,11 @@ std::vector<double> read_sweep(const std::filesystem::path& path, double vdd, co
     std::vector<double> current(inputs.size() * outputs.size());
 
     // the swept inputs and the axis index of each kept one
-    std::vector<double> swept;
+    const std::vector<double> swept = swept_input_axis(vdd);
     std::vector<int> kept;
     int next = 0;
-    for (int k = first_input; k <= last_input; ++k) {
-        swept.push_back(vdd * k / input_steps);
+    for (int k = first_input; k <= last_input; ++k)
         kept.push_back(kept_input(k) ? next++ : -1);
-    }
     const std::size_t points = swept.size() * outputs.size();
     std::size_t count = 0;
     std::string line;

@@ -24,26 +24,6 @@ void stamp(std::vector<Eigen::Triplet<double>>& entries, int first, int second, 
     entries.emplace_back(second, first, -value);
 }
 
-// every node that a net names in its own sections
-std::vector<std::string> own_nodes(const wire::Net& net)
-{
-    std::vector<std::string> nodes;
-    std::set<std::string> seen;
-    auto add = [&](const std::string& node) {
-        if (seen.insert(node).second)
-            nodes.push_back(node);
-    };
-    for (const wire::Connection& connection : net.connections)
-        add(connection.node);
-    for (const wire::Capacitor& capacitor : net.capacitors)
-        add(capacitor.node);
-    for (const wire::Resistor& resistor : net.resistors) {
-        add(resistor.from);
-        add(resistor.to);
-    }
-    return nodes;
-}
-
 // the input pin as an ideal source, the Miller capacitor from it to the driver node, and the
 // output capacitor; the table current itself is left to the Newton loop
 void stamp_table(Network& network, NetNodes& entry)
@@ -187,7 +167,7 @@ std::vector<ReceiverPlan> receivers_checked(const wire::Spef& spef, const Stimul
         return plans;
     std::map<std::string, const wire::Net*> owner;
     for (const wire::Net& net : spef.nets)
-        for (const std::string& node : own_nodes(net))
+        for (const std::string& node : net.nodes())
             owner.emplace(node, &net);
 
     std::set<std::string> names;
@@ -272,7 +252,7 @@ Network assemble(const wire::Spef& spef, const Stimulus& stimulus)
     for (const wire::Net& net : spef.nets) {
         NetNodes entry;
         entry.net = &net;
-        for (const std::string& node : own_nodes(net)) {
+        for (const std::string& node : net.nodes()) {
             auto [found, added] = owner.emplace(node, net.name);
             if (!added)
                 throw std::runtime_error("node " + node + " is named by net " + found->second + " and by net "

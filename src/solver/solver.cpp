@@ -440,18 +440,12 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
         }
 
         // keep loads on this net's nodes
+        const std::vector<std::string> names = net.nodes();
+        const std::set<std::string> own_nodes(names.begin(), names.end());
         std::map<std::string, double> extra;
-        for (const auto& [node, farads] : stimulus.loads) {
-            bool own = false;
-            for (const wire::Capacitor& capacitor : net.capacitors)
-                own = own || capacitor.node == node;
-            for (const wire::Connection& connection : net.connections)
-                own = own || connection.node == node;
-            for (const wire::Resistor& resistor : net.resistors)
-                own = own || resistor.from == node || resistor.to == node;
-            if (own)
+        for (const auto& [node, farads] : stimulus.loads)
+            if (own_nodes.count(node))
                 extra[node] += farads;
-        }
         // the stage's own capacitance loads its driver node
         if (stage_farads > 0)
             extra[net.driver().node] += stage_farads;
@@ -466,15 +460,6 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
         for (const wire::Capacitor& capacitor : net.capacitors)
             if (!capacitor.other.empty())
                 listed.insert(std::minmax(capacitor.node, capacitor.other));
-        std::set<std::string> own_nodes;
-        for (const wire::Capacitor& capacitor : net.capacitors)
-            own_nodes.insert(capacitor.node);
-        for (const wire::Connection& connection : net.connections)
-            own_nodes.insert(connection.node);
-        for (const wire::Resistor& resistor : net.resistors) {
-            own_nodes.insert(resistor.from);
-            own_nodes.insert(resistor.to);
-        }
         for (const wire::Net& other : network.nets)
             if (&other != &net)
                 for (const wire::Capacitor& capacitor : other.capacitors)

@@ -644,6 +644,25 @@ const Connection& Net::driver() const
     return *found;
 }
 
+std::vector<std::string> Net::nodes() const
+{
+    std::vector<std::string> found;
+    std::set<std::string> seen;
+    auto add = [&](const std::string& node) {
+        if (seen.insert(node).second)
+            found.push_back(node);
+    };
+    for (const Connection& connection : connections)
+        add(connection.node);
+    for (const Capacitor& capacitor : capacitors)
+        add(capacitor.node);
+    for (const Resistor& resistor : resistors) {
+        add(resistor.from);
+        add(resistor.to);
+    }
+    return found;
+}
+
 std::vector<const Connection*> Net::loads() const
 {
     std::vector<const Connection*> out;

@@ -61,6 +61,7 @@ struct Net {
     // the driving connection (an instance output or an input port) and the loads
     const Connection& driver() const;      // throws when there is not exactly one
     std::vector<const Connection*> loads() const;
+    std::vector<std::string> nodes() const;  // every node its own sections name, in first-seen order
     double ground_farads() const;          // sum of the *CAP entries to ground
     double coupling_farads() const;        // sum of the *CAP entries to other nets
 };

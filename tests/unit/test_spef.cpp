@@ -238,7 +238,7 @@ TEST(Spef, ParseFailuresNameTheSource)
 
 TEST(Spef, DriverNeedsExactlyOne)
 {
-    wire::Net net;
+    epoxy::wire::Net net;
     net.name = "floating";
     net.connections = {{"r:A", false, 'I'}};
     EXPECT_THROW(net.driver(), std::runtime_error);
@@ -300,4 +300,15 @@ TEST(Spef, UnitsFromOption)
 }
 
 }
+}
+
+TEST(Spef, NetNodesInFirstSeenOrder)
+{
+    // connections first, then capacitor and resistor nodes, each once
+    epoxy::wire::Net net;
+    net.connections = {{"d:Y", false, 'O'}, {"r:A", false, 'I'}};
+    net.capacitors = {{"n:1", "", 1e-15}, {"r:A", "", 1e-15}, {"n:2", "m:1", 1e-15}};
+    net.resistors = {{"d:Y", "n:1", 10}, {"n:1", "n:3", 10}};
+    EXPECT_EQ(net.nodes(), (std::vector<std::string>{"d:Y", "r:A", "n:1", "n:2", "n:3"}));
+    EXPECT_TRUE(epoxy::wire::Net{}.nodes().empty());
 }
