@@ -1,8 +1,6 @@
 * epoxy-seam table drivers {{title}}
-* each case sets the input ramps with alterparam and reset applies them; the Miller capacitors
-* are altered after the reset, because reset restores their rendered values
-
-.param {{parameters}}
+* each case sets the input ramps and the Miller capacitors with alter, and starts from the
+* operating point with the inputs at their first level, so the deck is parsed once
 
 * network
 {{network}}
@@ -16,9 +14,7 @@
 * receiver pins
 {{loads}}
 
-* start every node at its net's rest level
-{{initial}}
-
+.options noinit
 .control
 set num_threads=1
 {{runs}}

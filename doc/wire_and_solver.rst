@@ -132,10 +132,14 @@ Solver
 
 The solver builds a modified nodal analysis of the SPEF's own nodes, resistors,
 ground capacitors and coupling capacitors, with each drive as an ideal ramp
-through a series resistor into the net's driver node. It integrates at a fixed
-step by backward Euler, or by the trapezoidal rule after one backward Euler
-step. Eigen's SparseLU analyses the pattern once and factorises at most twice
-a run. Only the far ends and the receivers' nodes are stored. A net with
+through a series resistor into the net's driver node. It integrates by
+backward Euler, or by the trapezoidal rule, at a step that follows the
+waveform (see Time step below). A node that an ideal source holds, such as a
+table stage's input pin, is known at every time, so only the other nodes are
+solved. Their matrix, conductance plus scaled capacitance, is symmetric and
+positive definite. The nodes are ordered once a run for little fill (AMD), and
+each step size is factorised once (Cholesky) and kept for the run. Only the far
+ends and the receivers' nodes are stored. A net with
 several loads is measured at the load with the greatest Elmore delay from its
 driver over the wire alone, every coupling capacitor counted once, and at the
 first of them in file order on a tie.
@@ -146,8 +150,11 @@ input pin is a node held by an ideal ramp, the Miller capacitor joins it to
 the net's driver node, and the output capacitor goes from there to ground. The
 table current flows into the driver node. Newton solves the table nodes at
 every step, with the bilinear interpolation's exact derivative, until every
-node moves less than 1 uV and every table node's current balance is within
-1 pA. A step that needs more than 50 iterations fails the run, naming the net
+node moves less than 10 nV and every table node's current balance is within
+1 pA. The voltage tolerance lies well below the step control's, because the
+step control reads second and third differences of the node voltages, and a
+Newton residue of 1 uV made backward Euler's estimates ask for steps below the
+least. A step that needs more than 50 iterations fails the run, naming the net
 and the time, and so does a node that leaves the table, because the solver
 never extrapolates. A table-driven net starts at the level where the table
 current is zero with its input at the start of the ramp. Its Miller capacitor
@@ -233,8 +240,9 @@ victim that never comes back has no width.
        resistance times its output and Miller capacitance. A receiver's own
        delay is ln 2 times the resistance of its output edge times its load,
        output and Miller capacitance.
-   * - step
-     - the larger of 0.25 ps and the end over 200,000
+   * - steps
+     - the largest step is the end over 200, the first step and the first
+       after each ramp corner the end over 20,000, and the least 1 fs
    * - switching stop
      - every switching far end, receiver sink and receiver output has crossed
        all three thresholds, every one of them on a driven net is within 1%
@@ -262,6 +270,79 @@ constant is longer than the wire's tau would therefore settle past the end,
 which is why its time constant joins tau. A 3 kohm linear receiver with 19 fF
 on its output (57 ps) behind a 42 ps wire failed as window exceeded before it
 did.
+
+Time step
+~~~~~~~~~
+
+After each step the solver estimates two errors at every node from the
+divided differences of the points since the last ramp corner. The first is the
+step's local truncation error, h^3 |v'''| / 12 for the trapezoidal rule and
+h^2 |v''| / 2 for backward Euler. The second, at the nodes that are measured
+(far ends and receiver nodes), is the error of reading the waveform by
+straight lines between points, h^2 |v''| / 8, which is how crossings, glitch
+peaks and widths are read. A step is accepted when neither error exceeds the
+tolerance, else it is taken again at a smaller step. The next step is the one
+at which the larger error would be 0.8 of the tolerance, at most twice the
+last.
+
+.. list-table:: Step control
+   :header-rows: 1
+
+   * - Item
+     - Rule
+   * - tolerance
+     - 2e-4 of VDD (0.36 mV at 1.8 V) for both errors at every node. The
+       truncation error of backward Euler at a measured node is held to 4e-7
+       of VDD (0.72 uV at 1.8 V)
+   * - step sizes
+     - the largest step divided by a power of the square root of 2, so that
+       each size is factorised once a run. A step is cut short to land on a
+       breakpoint
+   * - ramp corners
+     - the start and end of every drive's ramp and every table input's ramp.
+       A step never passes one. After it the run starts again with one
+       backward Euler step at the first step size, and the differences start
+       afresh, because the slope of a driven node jumps there
+   * - table rows
+     - the times at which a table drive's input ramp crosses a row of its
+       stage's input axis, where the table current bends. A step never passes
+       one either, but the run goes on without starting again
+   * - least step
+     - 1 fs. A step that the error control would cut below it fails the run as
+       ``StepTooSmall``, naming the node, its net or receiver and the time,
+       never with a default step
+   * - Newton
+     - 10 nV and 1 pA, at most 50 iterations a step
+
+Backward Euler is first order, so its error over an edge grows with the step
+where the trapezoidal rule's grows with its square. During a slow ramp through
+a table stage (a 1.5 ns aggressor), a backward Euler step that met the
+trapezoidal rule's tolerance left the aggressor delay 1 to 10 ps off, and only
+a much tighter tolerance brought it within 0.04 of its bound. Backward Euler's
+measured nodes therefore have a tolerance of their own. It is not applied at
+the other nodes, because a light-loaded driver node at ff settles within a
+picosecond after a ramp corner, and holding its truncation error to 0.72 uV
+asked for steps below 1 fs (hdll ff_100C_1v95, met3_100_two L 50 driven by
+inv_2). That error dies out with the node's own time constant instead of
+building up. The trapezoidal rule, which the boundary command uses, takes about
+200 to 300 steps a case in the test below, and backward Euler 3,800 to 7,400.
+
+The tolerances were chosen on the benches of the three solver rows at
+sky130_fd_sc_hd tt_025C_1v80 (``epoxy-seam bench-linear``, ``bench-drivers``
+and ``bench-ladder`` with ``SIGNOFF_CORNER=tt_025C_1v80``, 2026-12-23),
+comparing every solver figure with the same bench on the fixed step of the old
+rule (the larger of 0.25 ps and the end over 200,000). At the chosen
+tolerances the largest change of a solver figure was 0.012 of its bound
+(trapezoidal) and 0.020 (backward Euler) in ``bench-linear``, 0.037 and 0.038
+in ``bench-drivers``, and 0.016 in ``bench-ladder``, which runs the
+trapezoidal rule only. Without the table-row breakpoints the trapezoidal
+aggressor delay of met2_1000_three L 50 driven by inv_2, slow same fall, moved
+by 0.035 of its bound, and with them by 0.009.
+
+``SolverStep.DefaultStepsMatchAFineFixedStep`` holds ideal, table and receiver
+cases (opposite switching, a 1.5 ns aggressor, a glitch) to a fixed step of
+0.05 ps, within 0.02 of each figure's bound for the trapezoidal rule and 0.05
+for backward Euler, and counts the steps of each.
 
 ``epoxy-seam solve FILE.spef --kit KIT --corner CORNER`` runs the solver on a
 SPEF and prints the delay and slew at every line's far end for aggressors
@@ -356,6 +437,36 @@ its pin A. The cases are aggressors quiet, same and opposite switching with the
 victim rising and falling, and the glitch on a victim held low and held high,
 with 100 ps library slews. The routes include met2_1000_three at minimum
 spacing and the spans near the driver only and near the receiver only.
+
+The three benches share their references' time rules. A case's transient
+ends 5 tau after its last ramp, where tau is the largest net's lumped
+resistance (drive or table resistance and the wire) times its capacitance
+(ground, twice the coupling, the loads, and a table stage's output and Miller
+capacitance), and its step is the smaller of the end over 500 and the
+fastest switching ramp over 50; ngspice's own error control takes shorter
+steps where it needs them. ``BenchReference.LinearDeckConvergesAtItsStep``
+and ``BenchReference.TableDeckConvergesAtItsStepAndFailsWhenCoarse`` run
+decks of met2_1000_three at that step and at a quarter of it, and no figure
+may move by more than 0.1 of its bound (at most 0.005 was measured). The
+second test also runs the deck at 8 times the step, where the check fails
+(0.18).
+
+All decks of a route and corner run in one ngspice process, which sources
+each network's deck in turn with an echoed line before it, and the log is
+split at those lines. An error anywhere in that process fails the route. A
+table deck is parsed once. Each case sets its input ramps with ``alter
+@VIN[pwl]`` and its Miller capacitors with ``alter``, and starts from
+ngspice's operating point with its inputs at their first level, which is
+every stage's rest level, since every net of a table deck is held by its
+driver (``TableReference.OperatingPointStartAgreesWithRestLevelsAsInitialConditions``).
+A linear deck keeps ``.ic`` with ``uic`` and ``reset``, because a floating
+net has no operating point. The behavioural source of a table finds the
+input's cell by a tree of comparisons and interpolates between its two rows,
+so that ngspice evaluates two rows at a time rather than all of them. On the
+bench-drivers deck of met2_1000_three L 50 driven by nand2_4 at
+sky130_fd_sc_hd tt_025C_1v80 (14 cases, ``ngspice -b`` on one core,
+2026-12-23), it gave all 234 measurements to the last printed digit of the old
+sum over rows, in 1.43 s against 3.17 s.
 
 The planted fault ``single_segment`` replaces every ladder by a single L
 segment a line. The receiver then becomes faster, not slower, because the

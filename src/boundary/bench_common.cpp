@@ -2,7 +2,9 @@
 #include "boundary/bench_common.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <fstream>
+#include <sstream>
 #include <stdexcept>
 
 #include "spice/output.hpp"
@@ -77,6 +79,80 @@ WrittenNetwork write_network(const wire::Route& route, wire::Segment segment, in
     written.spef = wire::read_spef(file);
     written.spice = convert_spef(file, folder);
     return written;
+}
+
+std::vector<std::string> run_shared(spice::Pool& pool, const fs::path& folder, const std::vector<SharedDeck>& decks,
+                                    double* seconds)
+{
+    if (decks.empty())
+        throw std::runtime_error("no deck to run in " + folder.string());
+
+    // write each deck and a deck that sources them
+    const std::string marker = "epoxy-seam shared deck ";
+    std::string top = "* epoxy-seam decks run in one process\n.control\n";
+    int analyses = 0;
+    for (std::size_t index = 0; index < decks.size(); ++index) {
+        const fs::path path = fs::absolute(decks[index].folder / "deck.sp");
+        for (char letter : path.string())
+            if (std::isspace(static_cast<unsigned char>(letter)) || letter == '"' || letter == '\'')
+                throw std::runtime_error("deck path " + path.string() + " holds a space or a quote");
+        fs::create_directories(decks[index].folder);
+        std::ofstream out(path);
+        out << decks[index].text;
+        if (!out)
+            throw std::runtime_error("cannot write " + path.string());
+        top += "echo \"" + marker + std::to_string(index) + "\"\nsource " + path.string() + "\nremcirc\n";
+        analyses += decks[index].analyses;
+    }
+    top += "echo \"" + marker + "end\"\n.endc\n.end\n";
+    spice::RunResult ran = pool.run(folder, top, analyses);
+    if (seconds)
+        *seconds += ran.seconds;
+    check_exit(ran);
+    std::vector<std::string> problems = spice::errors(ran.output);
+    if (!problems.empty())
+        throw spice::RunFailed("ngspice reports in the shared run of " + folder.string() + ": " + problems.front());
+
+    // split the log at the echoed lines
+    std::vector<std::string> parts(decks.size());
+    std::vector<bool> seen(decks.size(), false);
+    bool ended = false;
+    int current = -1;
+    std::istringstream lines(ran.output);
+    std::string line;
+    while (std::getline(lines, line)) {
+        if (line.rfind(marker, 0) == 0) {
+            const std::string tail = line.substr(marker.size());
+            if (tail == "end") {
+                ended = true;
+                current = -1;
+                continue;
+            }
+            std::size_t used = 0;
+            int index = -1;
+            try {
+                index = std::stoi(tail, &used);
+            } catch (const std::exception&) {
+                used = 0;
+            }
+            if (used != tail.size() || index < 0 || index >= static_cast<int>(decks.size()) || seen[index])
+                throw spice::RunFailed("unexpected line in the shared run of " + folder.string() + ": " + line);
+            seen[index] = true;
+            current = index;
+            continue;
+        }
+        if (current >= 0)
+            parts[current] += line + "\n";
+        else if (line.find_first_not_of(" \t\r") != std::string::npos)
+            parts.front() += line + "\n";
+    }
+    for (std::size_t index = 0; index < decks.size(); ++index)
+        if (!seen[index])
+            throw spice::RunFailed("the shared run of " + folder.string() + " never reached deck "
+                                   + decks[index].folder.string());
+    if (!ended)
+        throw spice::RunFailed("the shared run of " + folder.string() + " stopped before its last deck ended");
+    return parts;
 }
 
 void run_steps(const std::vector<std::pair<std::string, std::function<void()>>>& steps, int workers)

@@ -61,6 +61,20 @@ struct WrittenNetwork {
 WrittenNetwork write_network(const wire::Route& route, wire::Segment segment, int segments,
                              const wire::SpefUnits& units, const std::filesystem::path& folder);
 
+// one deck of a run that holds several: its folder and its text
+struct SharedDeck {
+    std::filesystem::path folder;
+    std::string text;
+    int analyses = 1;
+};
+
+// writes each deck as FOLDER/deck.sp and runs them all in one ngspice process in `folder`,
+// whose own deck sources them in turn with an echoed line before each; returns each deck's part
+// of the log and adds the process's core-seconds to `seconds` when it is given. Throws
+// spice::RunFailed on a nonzero exit, an error line or a missing part.
+std::vector<std::string> run_shared(spice::Pool& pool, const std::filesystem::path& folder,
+                                    const std::vector<SharedDeck>& decks, double* seconds = nullptr);
+
 // runs every labelled step on `workers` threads, then throws the first failure in the steps'
 // order as "LABEL: reason"
 void run_steps(const std::vector<std::pair<std::string, std::function<void()>>>& steps, int workers);

@@ -231,31 +231,56 @@ DriverBenchResult run_driver_bench(const DriverBenchSettings& settings, std::ost
     spice::Pool pool(settings.workers);
     double solver_seconds = 0, ngspice_seconds = 0;
     std::vector<std::function<void()>> tasks;
-    for (auto& owned : runs) {
-        CellRun* run = owned.get();
-        const std::vector<std::vector<std::size_t>> decks = group_decks(run->cases, table_deck_conflict);
-        for (std::size_t number = 0; number < decks.size(); ++number) {
-            const std::vector<std::size_t> chosen = decks[number];
-            tasks.push_back([run, chosen, number, &pool, &settings, &log, &ngspice_seconds] {
-                std::vector<ReferenceCase> cases = deck_cases(run->cases, chosen);
-                const std::string title = run->label() + ", deck of " + cases.front().name;
-                try {
-                    std::string deck = render_table_deck(run->network->deck, cases, settings.thresholds, title);
-                    auto started = std::chrono::steady_clock::now();
-                    spice::RunResult ran = pool.run(run->network->folder
-                                                        / ("ngspice_" + run->cell->name + "_" + std::to_string(number)),
-                                                    deck, static_cast<int>(cases.size()));
-                    log.spent(ngspice_seconds, seconds_since(started));
-                    check_exit(ran);
-                    std::vector<std::vector<ReferenceNet>> measured =
-                        read_table_reference(ran.output, run->network->deck, cases);
-                    for (std::size_t slot = 0; slot < chosen.size(); ++slot)
-                        run->reference[chosen[slot]] = std::move(measured[slot]);
-                } catch (const std::exception& error) {
-                    log.fail(title + ", ngspice: " + error.what());
+    for (const wire::Route& route : routes) {
+        tasks.push_back([&route, &runs, &pool, &settings, &log, &ngspice_seconds] {
+            struct Slot {
+                CellRun* run;
+                std::vector<std::size_t> chosen;
+                std::vector<ReferenceCase> cases;
+            };
+            std::vector<Slot> slots;
+            std::vector<SharedDeck> decks;
+            for (auto& owned : runs) {
+                CellRun* run = owned.get();
+                if (run->network->route.name != route.name)
+                    continue;
+                const std::vector<std::vector<std::size_t>> groups = group_decks(run->cases, table_deck_conflict);
+                for (std::size_t number = 0; number < groups.size(); ++number) {
+                    Slot slot{run, groups[number], deck_cases(run->cases, groups[number])};
+                    const std::string title = run->label() + ", deck of " + slot.cases.front().name;
+                    try {
+                        decks.push_back({run->network->folder / ("ngspice_" + run->cell->name + "_" + std::to_string(number)),
+                                         render_table_deck(run->network->deck, slot.cases, settings.thresholds, title),
+                                         static_cast<int>(slot.cases.size())});
+                        slots.push_back(std::move(slot));
+                    } catch (const std::exception& error) {
+                        log.fail(title + ", ngspice: " + error.what());
+                    }
                 }
-            });
-        }
+            }
+            if (decks.empty())
+                return;
+            std::vector<std::string> logs;
+            double seconds = 0;
+            try {
+                logs = run_shared(pool, settings.folder / route.name / "ngspice", decks, &seconds);
+                log.spent(ngspice_seconds, seconds);
+            } catch (const std::exception& error) {
+                log.fail("route " + route.name + ", ngspice: " + error.what());
+                return;
+            }
+            for (std::size_t index = 0; index < slots.size(); ++index) {
+                Slot& slot = slots[index];
+                try {
+                    std::vector<std::vector<ReferenceNet>> measured =
+                        read_table_reference(logs[index], slot.run->network->deck, slot.cases);
+                    for (std::size_t which = 0; which < slot.chosen.size(); ++which)
+                        slot.run->reference[slot.chosen[which]] = std::move(measured[which]);
+                } catch (const std::exception& error) {
+                    log.fail(slot.run->label() + ", deck of " + slot.cases.front().name + ", ngspice: " + error.what());
+                }
+            }
+        });
     }
     for (auto& owned : runs) {
         CellRun* run = owned.get();
@@ -274,7 +299,7 @@ DriverBenchResult run_driver_bench(const DriverBenchSettings& settings, std::ost
     result.ngspice_seconds = ngspice_seconds;
     result.decks = pool.decks();
     result.transients = pool.points();
-    log.say("ran " + std::to_string(result.decks) + " ngspice decks (" + std::to_string(result.transients)
+    log.say("ran " + std::to_string(result.decks) + " ngspice processes (" + std::to_string(result.transients)
             + " transients) and the solver cases in " + spice::short_number(result.wall_seconds) + " s");
 
     // compare every case
@@ -299,7 +324,7 @@ void print_driver_bench(const DriverBenchResult& result, std::ostream& out)
         out << line;
     };
     std::snprintf(line, sizeof line,
-                  "time: %.1f s wall, %.1f s in ngspice (%d decks, %ld transients), %.1f s in the solver\n",
+                  "time: %.1f s wall, %.1f core-seconds in ngspice (%d processes, %ld transients), %.1f s in the solver\n",
                   result.wall_seconds, result.ngspice_seconds, result.decks, result.transients, result.solver_seconds);
     out << line;
     if (print_failures("bench-drivers", result.failures, {}, out))

@@ -259,12 +259,11 @@ LadderBenchResult run_ladder_bench(const LadderBenchSettings& settings, const La
                 reference.push_back({cases[index].name, run->reference_stimuli[index]});
             const std::string title = run->route.name + " fine line of " + std::to_string(settings.fine_segments);
             try {
-                const auto begin = std::chrono::steady_clock::now();
                 std::string deck = render_table_deck(run->fine, reference, settings.thresholds, title);
                 spice::RunResult ran = pool.run(run->folder / "ngspice", deck, static_cast<int>(reference.size()));
+                log.spent(result.ngspice_seconds, ran.seconds);
                 check_exit(ran);
                 run->reference = read_table_reference(ran.output, run->fine, reference);
-                log.spent(result.ngspice_seconds, seconds_since(begin));
             } catch (const std::exception& error) {
                 log.fail("route " + run->route.name + ", ngspice: " + error.what());
             }

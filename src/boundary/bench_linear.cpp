@@ -377,36 +377,65 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
     std::stable_sort(order.begin(), order.end(),
                      [](const NetworkRun* left, const NetworkRun* right) { return left->segments > right->segments; });
 
+    // one ngspice process a route, then the solver runs
     std::vector<std::function<void()>> tasks;
-    for (NetworkRun* run : order) {
-        run->reference.resize(run->cases.size());
-        for (const std::vector<std::size_t>& chosen : group_decks(run->cases, deck_conflict)) {
-            tasks.push_back([run, chosen, &pool, &settings, &log] {
-                std::vector<ReferenceCase> cases = deck_cases(run->cases, chosen);
-                const std::string title = run->label() + ", deck of " + cases.front().name;
-                try {
-                    std::string deck = render_reference_deck(run->spice, cases, settings.thresholds, title);
-                    spice::RunResult ran = pool.run(run->folder / ("ngspice_" + folder_word(cases.front().name)),
-                                                    deck, static_cast<int>(cases.size()));
-                    check_exit(ran);
-                    std::vector<std::vector<ReferenceNet>> measured = read_reference(ran.output, run->spice, cases);
-                    for (std::size_t slot = 0; slot < chosen.size(); ++slot)
-                        run->reference[chosen[slot]] = std::move(measured[slot]);
-                } catch (const std::exception& error) {
-                    log.fail(title + ", ngspice: " + error.what());
+    for (const wire::Route& route : routes) {
+        tasks.push_back([&route, &order, &pool, &settings, &log] {
+            struct Slot {
+                NetworkRun* run;
+                std::vector<std::size_t> chosen;
+                std::vector<ReferenceCase> cases;
+            };
+            std::vector<Slot> slots;
+            std::vector<SharedDeck> decks;
+            for (NetworkRun* run : order) {
+                if (run->route.name != route.name)
+                    continue;
+                run->reference.resize(run->cases.size());
+                for (const std::vector<std::size_t>& chosen : group_decks(run->cases, deck_conflict)) {
+                    Slot slot{run, chosen, deck_cases(run->cases, chosen)};
+                    const std::string title = run->label() + ", deck of " + slot.cases.front().name;
+                    try {
+                        decks.push_back({run->folder / ("ngspice_" + folder_word(slot.cases.front().name)),
+                                         render_reference_deck(run->spice, slot.cases, settings.thresholds, title),
+                                         static_cast<int>(slot.cases.size())});
+                        slots.push_back(std::move(slot));
+                    } catch (const std::exception& error) {
+                        log.fail(title + ", ngspice: " + error.what());
+                    }
                 }
-            });
-        }
+            }
+            if (decks.empty())
+                return;
+            std::vector<std::string> logs;
+            try {
+                logs = run_shared(pool, settings.folder / route.name / "ngspice", decks);
+            } catch (const std::exception& error) {
+                log.fail("route " + route.name + ", ngspice: " + error.what());
+                return;
+            }
+            for (std::size_t index = 0; index < slots.size(); ++index) {
+                Slot& slot = slots[index];
+                try {
+                    std::vector<std::vector<ReferenceNet>> measured = read_reference(logs[index], slot.run->spice, slot.cases);
+                    for (std::size_t which = 0; which < slot.chosen.size(); ++which)
+                        slot.run->reference[slot.chosen[which]] = std::move(measured[which]);
+                } catch (const std::exception& error) {
+                    log.fail(slot.run->label() + ", deck of " + slot.cases.front().name + ", ngspice: " + error.what());
+                }
+            }
+        });
+    }
+    for (NetworkRun* run : order)
         for (CaseRun& entry : run->cases)
             tasks.push_back([run, &entry, &settings, &log] {
                 solve_case(entry, run->network, settings.thresholds, run->label(), log, nullptr);
             });
-    }
     log.say("running " + std::to_string(tasks.size()) + " tasks");
     auto started = std::chrono::steady_clock::now();
     spice::run_tasks(tasks, settings.workers);
     double seconds = seconds_since(started);
-    log.say("ran " + std::to_string(pool.decks()) + " ngspice decks (" + std::to_string(pool.points())
+    log.say("ran " + std::to_string(pool.decks()) + " ngspice processes (" + std::to_string(pool.points())
             + " transients) and the solver cases in " + spice::short_number(seconds) + " s");
 
     // compare every case
@@ -423,30 +452,38 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
     if (!result.failures.empty())
         return result;
 
-    // time one run of each on the 50-segment three-line case
+    // time each on the 50-segment three-line case, the least of five runs on one worker
+    constexpr int timing_runs = 5;
     for (NetworkRun* run : order) {
         if (run->route.name != settings.timing_route || run->segment != wire::Segment::Pi || run->segments != 50)
             continue;
         for (const CaseRun& entry : run->cases) {
             if (entry.spec.name != "opposite rise")
                 continue;
-            auto begin = std::chrono::steady_clock::now();
-            solver::simulate(run->network, entry.stimulus, mode_for(entry.spec.switching),
-                             solver::Method::Trapezoidal, settings.thresholds);
-            result.solver_seconds_50 = seconds_since(begin);
-
             std::vector<ReferenceCase> cases = {{entry.spec.name, entry.stimulus}};
             std::string deck = render_reference_deck(run->spice, cases, settings.thresholds, run->label() + " timing");
-            begin = std::chrono::steady_clock::now();
-            spice::RunResult ran = pool.run(run->folder / "ngspice_timing", deck);
-            result.ngspice_seconds_50 = seconds_since(begin);
-            check_exit(ran);
-            read_reference(ran.output, run->spice, cases);
+            for (int repeat = 0; repeat < timing_runs; ++repeat) {
+                auto begin = std::chrono::steady_clock::now();
+                solver::simulate(run->network, entry.stimulus, mode_for(entry.spec.switching),
+                                 solver::Method::Trapezoidal, settings.thresholds);
+                double solver_seconds = seconds_since(begin);
+
+                begin = std::chrono::steady_clock::now();
+                spice::RunResult ran = pool.run(run->folder / "ngspice_timing", deck);
+                double ngspice_seconds = seconds_since(begin);
+                check_exit(ran);
+                read_reference(ran.output, run->spice, cases);
+                if (repeat == 0 || solver_seconds < result.solver_seconds_50)
+                    result.solver_seconds_50 = solver_seconds;
+                if (repeat == 0 || ngspice_seconds < result.ngspice_seconds_50)
+                    result.ngspice_seconds_50 = ngspice_seconds;
+            }
         }
     }
     if (std::isnan(result.solver_seconds_50) || std::isnan(result.ngspice_seconds_50))
         throw std::runtime_error("no opposite rise case on " + settings.timing_route + " pi 50 to time");
-    log.say("timed one solver and one ngspice run on " + settings.timing_route + " pi 50, opposite rise");
+    log.say("timed the solver and ngspice on " + settings.timing_route + " pi 50, opposite rise, the least of "
+            + std::to_string(timing_runs) + " runs each");
     return result;
 }
 

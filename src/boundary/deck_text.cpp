@@ -61,6 +61,14 @@ std::string ramp_pwl(const std::string& tag, bool delayed)
                    : "pwl(0 {vfrom" + tag + "} {tend" + tag + "} {vto" + tag + "})";
 }
 
+std::string ramp_points(const solver::Ramp& ramp)
+{
+    std::string points = "0 " + spice::number(ramp.from);
+    if (ramp.start > 0)
+        points += " " + spice::number(ramp.start) + " " + spice::number(ramp.from);
+    return points + " " + spice::number(ramp.start + ramp.duration) + " " + spice::number(ramp.to);
+}
+
 std::string initial_line(const std::string& tag, const std::vector<std::string>& nodes)
 {
     std::string line = ".ic";
@@ -77,6 +85,11 @@ std::string measure_prefix(std::size_t which, std::size_t index)
 double time_step(double stop, double shortest_ramp)
 {
     return std::min(stop / 2500, shortest_ramp / 50);
+}
+
+double bench_step(double stop, double shortest_ramp)
+{
+    return std::min(stop / 500, shortest_ramp / 50);
 }
 
 void check_deck_case(const ReferenceCase& entry, const ReferenceCase& first, const std::set<std::string>& known,

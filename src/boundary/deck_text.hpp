@@ -43,6 +43,9 @@ std::string ramp_alters(const std::string& tag, const solver::Ramp& ramp);
 // the pwl source of net TAG's ramp; a ramp that starts later holds its first level until then
 std::string ramp_pwl(const std::string& tag, bool delayed);
 
+// the points of a ramp's pwl source, for the source line and for "alter @V[pwl] = [ ... ]"
+std::string ramp_points(const solver::Ramp& ramp);
+
 // an .ic line that starts every node of a net at vinitTAG
 std::string initial_line(const std::string& tag, const std::vector<std::string>& nodes);
 
@@ -51,6 +54,10 @@ std::string measure_prefix(std::size_t which, std::size_t index);
 
 // 2500 steps over the window, or 50 over the fastest ramp where that is finer
 double time_step(double stop, double shortest_ramp);
+
+// the step of the solver benches' references: 500 steps over the window, or 50 over the
+// fastest ramp where that is finer (the convergence check is BenchReference.*)
+double bench_step(double stop, double shortest_ramp);
 
 // throws naming the case when it cannot share the deck of `first` or sets the level of a net
 // that is not `known`

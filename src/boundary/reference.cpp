@@ -72,7 +72,8 @@ bool expected_line(const std::string& line)
                                         "now using transient initial conditions", "Doing analysis at TEMP",
                                         "No. of Data Rows", "Note: Simulation executed from .control section",
                                         "Note: Compatibility modes selected", "Circuit: ", "Reset re-loads circuit",
-                                        "Reference value", "option SCALE: Scale is set to"};
+                                        "Reference value", "option SCALE: Scale is set to",
+                                        "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"};
     std::size_t start = line.find_first_not_of(" \t\r");
     if (start == std::string::npos)
         return true;
@@ -280,7 +281,7 @@ double reference_stop(const SpiceNetwork& network, const solver::Stimulus& stimu
                 capacitance += farads;
         tau = std::max(tau, resistance * capacitance);
     }
-    return last_ramp + 12 * tau;
+    return last_ramp + 5 * tau;
 }
 
 std::string deck_conflict(const solver::Stimulus& first, const solver::Stimulus& other)
@@ -487,9 +488,8 @@ std::string render_reference_deck(const SpiceNetwork& network, const std::vector
             }
         }
 
-        // Twice as many steps move no reference value by more than 0.5% of its bound.
         const double stop = reference_stop(network, entry.stimulus);
-        const double step = time_step(stop, shortest_ramp(entry.stimulus));
+        const double step = bench_step(stop, shortest_ramp(entry.stimulus));
         runs += "reset\nsave" + probes + "\ntran " + spice::number(step) + " " + spice::number(stop) + " uic\n"
                 + measures;
     }

@@ -72,7 +72,7 @@ struct ReferenceNet {
     double final_level = NAN;
 };
 
-// end of a case's transient from the reference's own estimate: the last ramp's end plus 12
+// end of a case's transient from the reference's own estimate: the last ramp's end plus 5
 // times the largest net's (drive + wire resistance) x (ground + twice its coupling)
 double reference_stop(const SpiceNetwork& network, const solver::Stimulus& stimulus);
 

@@ -193,9 +193,6 @@ std::string table_deck_conflict(const solver::Stimulus& first, const solver::Sti
             return "it drives net " + table.net + ", which the other leaves undriven";
         if (before->stage != table.stage)
             return "it drives net " + table.net + " with another stage";
-        if ((before->input.start > 0) != (table.input.start > 0))
-            return "it starts the input ramp of net " + table.net + " at " + spice::short_number(table.input.start)
-                   + " s, and only one of the two starts at zero";
     }
     if (other.loads != first.loads)
         return "its loads differ";
@@ -223,7 +220,7 @@ double table_reference_stop(const DeckNetwork& network, const solver::Stimulus& 
                 capacitance += farads;
         tau = std::max(tau, resistance * capacitance);
     }
-    return last_ramp + 12 * tau;
+    return last_ramp + 5 * tau;
 }
 
 std::string render_table_deck(const DeckNetwork& network, const std::vector<ReferenceCase>& cases,
@@ -265,25 +262,18 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
         check_deck_case(entry, first, known, table_deck_conflict);
     }
 
-    // write parameters, input ramps, stages and initial levels
-    std::string parameters;
+    // write input ramps and stages
     std::string inputs;
     std::string drivers;
-    std::string initial;
     for (std::size_t index = 0; index < network.nets.size(); ++index) {
         const std::string& net = network.nets[index];
         const std::string tag = std::to_string(index);
-        parameters += " vinit" + tag + "=" + spice::number(initial_level(first.stimulus, net));
-        initial += initial_line(tag, nets.nodes.at(net));
-
         const solver::TableDrive* table = table_of(first.stimulus, net);
         if (!table)
             continue;
         const solver::Ramp& input = table->input;
-        parameters += ramp_parameters(tag, input);
         const std::string pin = "in" + tag;
-        inputs += "vin" + tag + " " + pin + " 0 " + ramp_pwl(tag, input.start > 0) + "\n";
-        initial += ".ic v(" + pin + ")={vfrom" + tag + "}\n";
+        inputs += "vin" + tag + " " + pin + " 0 pwl(" + ramp_points(input) + ")\n";
         double lowest = std::min(input.from, input.to), highest = std::max(input.from, input.to);
         for (const ReferenceCase& entry : cases)
             if (const solver::TableDrive* other = table_of(entry.stimulus, net)) {
@@ -315,7 +305,6 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
             const std::string tag = std::to_string(index);
             const double level = initial_level(entry.stimulus, net);
             const solver::TableDrive* table = table_of(entry.stimulus, net);
-            runs += "alterparam vinit" + tag + "=" + spice::number(level) + "\n";
             const std::string receiver = "v(" + network.receiver.at(net) + ")";
             const std::string prefix = measure_prefix(which, index);
             probes += " " + receiver;
@@ -326,7 +315,7 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
 
             // set the ramp and the Miller capacitor of the output edge
             const solver::Ramp& input = table->input;
-            runs += ramp_alters(tag, input);
+            runs += "alter @vin" + tag + "[pwl] = [ " + ramp_points(input) + " ]\n";
             const bool rising = edge_rising(*table);
             millers += "alter cdrv" + tag + "_miller = " + spice::number(table->stage->miller(rising)) + "\n";
 
@@ -355,21 +344,18 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
                                            thresholds);
         }
 
-        // Twice as many steps moved no value by more than 4% of its bound on met2_1000_three
-        // L 50 and met3_100_two T 50 with synthetic stages.
+        // start from the operating point with the inputs at their first level
         const double stop = table_reference_stop(network, entry.stimulus);
-        const double step = time_step(stop, shortest_ramp(entry.stimulus));
-        runs += "reset\n" + millers + "save" + probes + "\ntran " + spice::number(step) + " " + spice::number(stop)
-                + " uic\n" + measures;
+        const double step = bench_step(stop, shortest_ramp(entry.stimulus));
+        runs += millers + "save" + probes + "\ntran " + spice::number(step) + " " + spice::number(stop) + "\n"
+                + measures;
     }
 
     return spice::render(spice::read_template("table"), {{"title", title},
-                                                         {"parameters", trimmed(parameters)},
                                                          {"network", trimmed(network.elements)},
                                                          {"inputs", trimmed(inputs)},
                                                          {"drivers", trimmed(drivers)},
                                                          {"loads", trimmed(loads)},
-                                                         {"initial", trimmed(initial)},
                                                          {"runs", trimmed(runs)}});
 }
 

@@ -23,19 +23,20 @@ struct DeckNetwork {
 // the network that tcl/spef_to_spice.tcl wrote from a SPEF file
 DeckNetwork deck_network(const SpiceNetwork& network);
 
-// why two cases cannot share one table deck: other table nets or stages, a ramp start that is
-// zero in one and not in the other, ideal drives, or other loads; empty when they can
+// why two cases cannot share one table deck: other table nets or stages, ideal drives, or other
+// loads; empty when they can
 std::string table_deck_conflict(const solver::Stimulus& first, const solver::Stimulus& other);
 
-// end of a case's transient: the last input ramp's end plus 12 times the largest net's
+// end of a case's transient: the last input ramp's end plus 5 times the largest net's
 // (table resistance of its output edge + wire resistance) x (ground + twice its coupling +
 // loads + the stage's output and Miller capacitance)
 double table_reference_stop(const DeckNetwork& network, const solver::Stimulus& stimulus);
 
 // one deck for cases that share their table drivers (the same stage on the same nets) and
-// loads; every case's stimulus has table drives only (no ideal drives). Each case sets its
-// input ramps and Miller capacitors, runs one transient and measures every net at its
-// receiver, and checks that every driver node stayed inside its table. A load's node is a
+// loads; every case's stimulus has table drives only (no ideal drives). Each case alters its
+// input ramps and Miller capacitors, runs one transient from the operating point with the
+// inputs at their first level (every net is held by its driver, so each starts at its stage's
+// rest level), and measures every net at its receiver, and checks that every driver node stayed inside its table. A load's node is a
 // SPEF node of spef_nodes or a node of the deck. Throws liberty::OutsideTable when an input
 // ramp leaves its stage's input axis.
 std::string render_table_deck(const DeckNetwork& network, const std::vector<ReferenceCase>& cases,

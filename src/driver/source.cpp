@@ -1,6 +1,7 @@
 // Table driver as ngspice lines
 #include "driver/source.hpp"
 
+#include <functional>
 #include <sstream>
 
 #include "spice/deck.hpp"
@@ -16,30 +17,46 @@ std::string table_source(const liberty::Stage& stage, const std::string& prefix,
                                     + spice::short_number(highest) + " V");
     const std::vector<double>& rows = stage.input_voltage;
     const std::vector<double>& columns = stage.output_voltage;
+    // keep the rows whose cells reach into the input's range
+    std::size_t first = 0, last = rows.size() - 1;
+    while (first + 1 < rows.size() && rows[first + 1] <= lowest)
+        ++first;
+    while (last > first && rows[last - 1] >= highest)
+        --last;
+
+    // the pwl of one row along the output axis
+    auto row = [&](std::size_t i) {
+        std::ostringstream text;
+        text << "pwl(v(" << output << ")";
+        for (std::size_t j = 0; j < columns.size(); ++j)
+            text << (j % 4 == 0 ? "\n+ " : " ") << ", " << spice::number(columns[j]) << ", "
+                 << spice::number(stage.value(i, j));
+        text << ")";
+        return text.str();
+    };
+
+    // Pick the input's cell by a tree of comparisons and interpolate between its two rows, so
+    // that ngspice evaluates two rows at a time rather than every row's product with its hat.
+    // Past the kept rows the end row holds, as the table's edge does.
+    const std::string in = "v(" + input + ")";
+    std::function<std::string(std::size_t, std::size_t)> cells = [&](std::size_t low, std::size_t high) {
+        if (high == low + 1) {
+            const std::string below = spice::number(rows[low]), above = spice::number(rows[high]);
+            return "((" + above + " - " + in + ") * " + row(low) + "\n+ + (" + in + " - " + below + ") * " + row(high)
+                   + ") / " + spice::number(rows[high] - rows[low]);
+        }
+        std::size_t middle = (low + high) / 2;
+        return "(" + in + " < " + spice::number(rows[middle]) + "\n+ ? " + cells(low, middle) + "\n+ : "
+               + cells(middle, high) + ")";
+    };
     std::ostringstream out;
     out << "* " << stage.group << " of " << stage.name() << "\n";
-    out << "b" << prefix << " 0 " << output << " i = 0";
-    for (std::size_t i = 0; i < rows.size(); ++i) {
-        // skip a row whose hat lies wholly outside the input's range
-        if ((i + 1 < rows.size() && rows[i + 1] <= lowest) || (i > 0 && rows[i - 1] >= highest))
-            continue;
-
-        // hat of row i: 1 at its own input voltage, 0 at its neighbours' and flat past the
-        // table's ends, since pwl extrapolates its end segments
-        double before = rows.front() - 1, after = rows.back() + 1;
-        out << "\n+ + pwl(v(" << input << "), " << spice::number(before) << ", " << (i == 0 ? 1 : 0);
-        if (i > 0)
-            out << ", " << spice::number(rows[i - 1]) << ", 0";
-        out << ", " << spice::number(rows[i]) << ", 1";
-        if (i + 1 < rows.size())
-            out << ", " << spice::number(rows[i + 1]) << ", 0";
-        out << ", " << spice::number(after) << ", " << (i + 1 == rows.size() ? 1 : 0);
-        out << ")\n+ * pwl(v(" << output << ")";
-        for (std::size_t j = 0; j < columns.size(); ++j)
-            out << (j % 4 == 0 ? "\n+ " : " ") << ", " << spice::number(columns[j]) << ", "
-                << spice::number(stage.value(i, j));
-        out << ")";
-    }
+    out << "b" << prefix << " 0 " << output << " i = ";
+    if (first == last)
+        out << row(first);
+    else
+        out << "(" << in << " < " << spice::number(rows[first]) << "\n+ ? " << row(first) << "\n+ : (" << in
+            << " >= " << spice::number(rows[last]) << "\n+ ? " << row(last) << "\n+ : " << cells(first, last) << "))";
     out << "\n";
     out << "c" << prefix << "_miller " << input << " " << output << " " << spice::number(stage.miller(output_rising)) << "\n";
     out << "c" << prefix << "_out " << output << " 0 " << spice::number(stage.output_cap) << "\n";

@@ -83,8 +83,8 @@ std::map<std::string, const Drive*> drives_by_net(const wire::Spef& spef, const 
 // input ramp leaves the table)
 std::map<std::string, const TableDrive*> tables_by_net(const wire::Spef& spef, const Stimulus& stimulus);
 
-// a receiver's input level, taken onto the stage's input axis when it lies no more than the
-// Newton tolerance (1 uV) past an end; a level further out is returned as it is
+// a receiver's input level, taken onto the stage's input axis when it lies no more than 1 uV
+// past an end; a level further out is returned as it is
 double receiver_input(const liberty::Stage& stage, double level);
 
 // every receiver in stimulus order, checked; throws naming the receiver on a missing name, two

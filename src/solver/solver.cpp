@@ -2,13 +2,15 @@
 #include "solver/solver.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cstdio>
 #include <deque>
 #include <limits>
 #include <set>
 
 #include <Eigen/Dense>
-#include <Eigen/SparseLU>
+#include <Eigen/OrderingMethods>
+#include <Eigen/SparseCholesky>
 
 #include "solver/network.hpp"
 #include "wire/elmore.hpp"
@@ -20,8 +22,9 @@ namespace {
 
 constexpr long max_steps = 4'000'000;
 constexpr int newton_iterations = 50;
-constexpr double newton_volts = 1e-6;
+constexpr double newton_volts = 1e-8;
 constexpr double newton_amperes = 1e-12;
+constexpr int levels_per_octave = 2;   // step sizes, each factorised once a run
 
 std::string format_time(double seconds)
 {
@@ -30,31 +33,36 @@ std::string format_time(double seconds)
     return text;
 }
 
-// the largest and smallest value over the last few samples
+// the largest and smallest value over the last span of time, from the last sample at or before
+// its start, so that a step longer than the span still compares two samples
 class SlidingRange {
 public:
-    explicit SlidingRange(long span) : span(span) {}
+    explicit SlidingRange(double span) : span(span) {}
 
-    void add(long index, double value)
+    void add(double time, double value)
     {
         while (!highest.empty() && highest.back().second <= value)
             highest.pop_back();
         while (!lowest.empty() && lowest.back().second >= value)
             lowest.pop_back();
-        highest.emplace_back(index, value);
-        lowest.emplace_back(index, value);
-        while (highest.front().first < index - span)
+        highest.emplace_back(time, value);
+        lowest.emplace_back(time, value);
+        times.push_back(time);
+        while (times.size() >= 2 && times[1] <= time - span)
+            times.pop_front();
+        while (highest.front().first < times.front())
             highest.pop_front();
-        while (lowest.front().first < index - span)
+        while (lowest.front().first < times.front())
             lowest.pop_front();
     }
 
     double range() const { return highest.front().second - lowest.front().second; }
 
 private:
-    long span;
-    std::deque<std::pair<long, double>> highest;
-    std::deque<std::pair<long, double>> lowest;
+    double span;
+    std::deque<double> times;
+    std::deque<std::pair<double, double>> highest;
+    std::deque<std::pair<double, double>> lowest;
 };
 
 // the last crossing of one level in the switching direction
@@ -93,7 +101,8 @@ bool watch(Crossing& crossing, int direction, double time, double step, double b
     return true;
 }
 
-void measure_glitch(NetResult& result, const std::vector<double>& values, double initial, double step)
+void measure_glitch(NetResult& result, const std::vector<double>& values, const std::vector<double>& times,
+                    double initial)
 {
     std::size_t peak = 0;
     for (std::size_t index = 1; index < values.size(); ++index)
@@ -104,7 +113,7 @@ void measure_glitch(NetResult& result, const std::vector<double>& values, double
     result.glitch_down = std::min(*lowest - initial, 0.0);
     double height = values[peak] - initial;
     result.glitch_height = height;
-    result.glitch_time = peak * step;
+    result.glitch_time = times[peak];
     if (height == 0)
         return;
 
@@ -119,8 +128,8 @@ void measure_glitch(NetResult& result, const std::vector<double>& values, double
         ++after;
     if (before == 0 || after + 1 == values.size())
         return;
-    double rise = crossing_time(before * step, step, values[before - 1], values[before], half);
-    double fall = crossing_time((after + 1) * step, step, values[after], values[after + 1], half);
+    double rise = crossing_time(times[before], times[before] - times[before - 1], values[before - 1], values[before], half);
+    double fall = crossing_time(times[after + 1], times[after + 1] - times[after], values[after], values[after + 1], half);
     result.glitch_width = fall - rise;
 }
 
@@ -178,21 +187,35 @@ public:
 
     bool empty() const { return devices.empty(); }
 
-    // columns of the inverse at the output nodes, after every factorisation
+    // columns of the inverse at the output nodes, and their rows at the watched nodes
+    struct Columns {
+        Eigen::MatrixXd columns;
+        Eigen::MatrixXd coupling;
+    };
+
+    // the columns of one factorisation; `use` must name them before a solve
     template <typename Solver>
-    void prepare(const Solver& solver, int size)
+    Columns prepare(const Solver& solver, int size) const
     {
         const int count = static_cast<int>(devices.size());
-        columns.resize(size, count);
+        Columns prepared;
+        prepared.columns.resize(size, count);
         Eigen::VectorXd unit(size);
         for (int which = 0; which < count; ++which) {
             unit.setZero();
             unit[devices[which].output] = 1;
-            columns.col(which) = solver.solve(unit);
+            prepared.columns.col(which) = solver.solve(unit);
         }
-        coupling.resize(nodes.size(), count);
+        prepared.coupling.resize(nodes.size(), count);
         for (std::size_t row = 0; row < nodes.size(); ++row)
-            coupling.row(row) = columns.row(nodes[row]);
+            prepared.coupling.row(row) = prepared.columns.row(nodes[row]);
+        return prepared;
+    }
+
+    void use(const Columns& prepared)
+    {
+        columns = &prepared.columns;
+        coupling = &prepared.coupling;
     }
 
     // turns the solution without table currents into the step's solution
@@ -225,18 +248,18 @@ public:
             Eigen::MatrixXd matrix = Eigen::MatrixXd::Identity(span, span);
             for (int which = 0; which < count; ++which) {
                 const Device& device = devices[which];
-                matrix.col(device.output_slot) -= coupling.col(which) * by_output[which];
+                matrix.col(device.output_slot) -= coupling->col(which) * by_output[which];
                 if (device.input_slot >= 0)
-                    matrix.col(device.input_slot) -= coupling.col(which) * by_input[which];
+                    matrix.col(device.input_slot) -= coupling->col(which) * by_input[which];
             }
-            Eigen::VectorXd right = unloaded + coupling * (current - linear(level));
+            Eigen::VectorXd right = unloaded + *coupling * (current - linear(level));
             Eigen::FullPivLU<Eigen::MatrixXd> decomposition(matrix);
             if (!decomposition.isInvertible())
                 throw NewtonFailed(devices.front().name + ": the linearised table currents make the network "
                                    "singular at " + format_time(time));
             Eigen::VectorXd solved = decomposition.solve(right);
             injected = current + linear(solved - level);
-            next = solution + columns * injected;
+            next = solution + *columns * injected;
 
             // judge the change at every node and the residual of every device
             level = solved;
@@ -267,7 +290,8 @@ public:
         throw NewtonFailed(devices[worst].name + ": Newton did not converge at " + format_time(time) + " within "
                            + std::to_string(newton_iterations) + " iterations (last change "
                            + spice::short_number(worst_change) + " V, last residual "
-                           + spice::short_number(worst_residual) + " A, limits 1e-06 V and 1e-12 A)");
+                           + spice::short_number(worst_residual) + " A, limits " + spice::short_number(newton_volts) + " V and "
+                           + spice::short_number(newton_amperes) + " A)");
     }
 
 private:
@@ -301,8 +325,8 @@ private:
 
     std::vector<Device> devices;
     std::vector<int> nodes;             // watched: every output, then every receiver input
-    Eigen::MatrixXd columns;
-    Eigen::MatrixXd coupling;           // rows of the columns at the watched nodes
+    const Eigen::MatrixXd* columns = nullptr;
+    const Eigen::MatrixXd* coupling = nullptr;
 
     // by watched node
     Eigen::VectorXd unloaded, level;
@@ -487,8 +511,32 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
     Window window;
     window.tau = tau;
     window.end = last_ramp + 4 * std::log(5.0) * tau + receiving;
-    window.step = std::max(0.25e-12, window.end / 200000);
+    window.step = window.end / 200;
+    window.start = window.end / 20000;
+    window.least = 1e-15;
+    window.tolerance = step_tolerance;
+    window.euler_tolerance = euler_step_tolerance;
     return window;
+}
+
+StepVerdict judge_step(const StepErrors& errors, double step, int order)
+{
+    const double truncation_ratio = errors.local, interpolation_ratio = errors.interpolation;
+    if (!(truncation_ratio >= 0) || !(interpolation_ratio >= 0) || !(step > 0) || (order != 1 && order != 2))
+        throw std::invalid_argument("step control with error ratios " + spice::short_number(truncation_ratio) + " and "
+                                    + spice::short_number(interpolation_ratio) + " at a step of "
+                                    + spice::short_number(step) + " s, order " + std::to_string(order));
+    StepVerdict verdict;
+    verdict.accepted = truncation_ratio <= 1 && interpolation_ratio <= 1;
+
+    // aim at 0.8 of what is allowed
+    double factor = 2;
+    if (truncation_ratio > 0)
+        factor = std::min(factor, std::pow(0.8 / truncation_ratio, 1.0 / (order + 1)));
+    if (interpolation_ratio > 0)
+        factor = std::min(factor, std::sqrt(0.8 / interpolation_ratio));
+    verdict.next = step * factor;
+    return verdict;
 }
 
 const NetResult& Result::net(const std::string& name) const
@@ -512,14 +560,14 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
 {
     Network network = assemble(spef, stimulus);
     Window window = chosen ? *chosen : window_for(spef, stimulus);
-    if (!(window.step > 0) || !(window.end >= window.step) || !(window.tau >= 0) || !std::isfinite(window.end))
-        throw std::runtime_error("window ends at " + spice::short_number(window.end) + " s with a step of "
-                                 + spice::short_number(window.step) + " s and tau " + spice::short_number(window.tau) + " s");
-    long steps = static_cast<long>(std::floor(window.end / window.step * (1 + 1e-12)));
-    if (steps > max_steps)
-        throw std::runtime_error("window of " + spice::short_number(window.end) + " s at a step of "
-                                 + spice::short_number(window.step) + " s takes " + std::to_string(steps)
-                                 + " steps, more than " + std::to_string(max_steps));
+    if (!(window.end > 0) || !std::isfinite(window.end) || !(window.step > 0) || !(window.start > 0)
+        || !(window.start <= window.step) || !(window.least > 0) || !(window.least <= window.start)
+        || !(window.tau >= 0) || !(window.tolerance > 0) || !(window.euler_tolerance > 0))
+        throw std::runtime_error("window ends at " + spice::short_number(window.end) + " s with steps from "
+                                 + spice::short_number(window.least) + " s (least) and "
+                                 + spice::short_number(window.start) + " s (first) to "
+                                 + spice::short_number(window.step) + " s, tau " + spice::short_number(window.tau)
+                                 + " s and a tolerance of " + spice::short_number(window.tolerance));
     if (!(thresholds.vdd > 0) || !(thresholds.slew_lower_pct > 0)
         || !(thresholds.slew_lower_pct < thresholds.delay_pct) || !(thresholds.delay_pct < thresholds.slew_upper_pct)
         || !(thresholds.slew_upper_pct < 100) || !(thresholds.slew_derate > 0))
@@ -529,7 +577,6 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
                                  + spice::short_number(thresholds.delay_pct) + "%, derate "
                                  + spice::short_number(thresholds.slew_derate));
     const double vdd = thresholds.vdd;
-    const double step = window.step;
 
     // set up probes
     std::vector<Probe> probes;
@@ -545,7 +592,6 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         probe.node = node;
         probe.where = std::move(where);
         probe.initial = initial;
-        probe.values.reserve(steps + 1);
         probe.values.push_back(initial);
         probe.lower.level = lower;
         probe.middle.level = middle;
@@ -608,31 +654,165 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         probes.push_back(std::move(output));
     }
 
-    // build both matrices on one pattern
+    // the nodes that are measured
+    std::vector<bool> measured(network.nodes, false);
+    for (const Probe& probe : probes)
+        measured[probe.node] = true;
+
+    // Nodes held by an ideal source are known at every time, so only the others are solved. Their
+    // matrix, conductance plus scaled capacitance, is then symmetric and positive definite.
     using Matrix = Eigen::SparseMatrix<double>;
-    const int size = network.unknowns;
-    auto combine = [&](double scale) {
-        std::vector<Eigen::Triplet<double>> entries = network.conductance;
-        for (const Eigen::Triplet<double>& entry : network.capacitance)
-            entries.emplace_back(entry.row(), entry.col(), entry.value() * scale);
-        Matrix matrix(size, size);
+    const int size = network.nodes;
+    std::vector<int> solved_index(size, 0);
+    std::vector<int> held;
+    for (const Source& source : network.sources)
+        if (source.branch >= 0)
+            solved_index[source.node] = -1;
+    std::vector<int> solved;
+    for (int node = 0; node < size; ++node)
+        if (solved_index[node] < 0)
+            held.push_back(node);
+        else {
+            solved_index[node] = static_cast<int>(solved.size());
+            solved.push_back(node);
+        }
+    const int count = static_cast<int>(solved.size());
+
+    // order the solved nodes once for little fill, so no factorisation orders them again
+    {
+        std::vector<Eigen::Triplet<double>> pattern;
+        for (const auto* entries : {&network.conductance, &network.capacitance})
+            for (const Eigen::Triplet<double>& entry : *entries)
+                if (entry.row() < size && entry.col() < size && solved_index[entry.row()] >= 0
+                    && solved_index[entry.col()] >= 0)
+                    pattern.emplace_back(solved_index[entry.row()], solved_index[entry.col()], 1.0);
+        for (int index = 0; index < count; ++index)
+            pattern.emplace_back(index, index, 1.0);
+        Eigen::SparseMatrix<double> shape(count, count);
+        shape.setFromTriplets(pattern.begin(), pattern.end());
+        Eigen::PermutationMatrix<Eigen::Dynamic, Eigen::Dynamic, int> inverse;
+        Eigen::AMDOrdering<int>()(shape, inverse);
+        const Eigen::PermutationMatrix<Eigen::Dynamic, Eigen::Dynamic, int> order = inverse.inverse();
+        std::vector<int> ordered(count);
+        for (int index = 0; index < count; ++index)
+            ordered[order.indices()[index]] = solved[index];
+        solved = ordered;
+        for (int index = 0; index < count; ++index)
+            solved_index[solved[index]] = index;
+    }
+    std::vector<Eigen::Triplet<double>> conductance_own, capacitance_own, conductance_held, capacitance_held, all_capacitance;
+    auto split = [&](const std::vector<Eigen::Triplet<double>>& entries, std::vector<Eigen::Triplet<double>>& own,
+                     std::vector<Eigen::Triplet<double>>& other) {
+        for (const Eigen::Triplet<double>& entry : entries) {
+            if (entry.row() >= size || entry.col() >= size || solved_index[entry.row()] < 0)
+                continue;
+            if (solved_index[entry.col()] >= 0)
+                own.emplace_back(solved_index[entry.row()], solved_index[entry.col()], entry.value());
+            else
+                other.emplace_back(solved_index[entry.row()], entry.col(), entry.value());
+        }
+    };
+    split(network.conductance, conductance_own, conductance_held);
+    split(network.capacitance, capacitance_own, capacitance_held);
+    for (const Eigen::Triplet<double>& entry : network.capacitance)
+        if (entry.row() < size && entry.col() < size)
+            all_capacitance.push_back(entry);
+    auto sparse = [](int rows, int columns, const std::vector<Eigen::Triplet<double>>& entries) {
+        Matrix matrix(rows, columns);
         matrix.setFromTriplets(entries.begin(), entries.end());
         matrix.makeCompressed();
         return matrix;
     };
-    Matrix capacitance(size, size);
-    capacitance.setFromTriplets(network.capacitance.begin(), network.capacitance.end());
-    capacitance.makeCompressed();
+    const Matrix capacitance = sparse(size, size, all_capacitance);
+    const Matrix to_held_conductance = sparse(count, size, conductance_held);
+    const Matrix to_held_capacitance = sparse(count, size, capacitance_held);
+    // conductance and capacitance on one pattern, so a step's matrix is a sum of their values
+    std::vector<Eigen::Triplet<double>> pattern_entries;
+    for (const auto* entries : {&conductance_own, &capacitance_own})
+        for (const Eigen::Triplet<double>& entry : *entries)
+            pattern_entries.emplace_back(entry.row(), entry.col(), 0.0);
+    auto on_pattern = [&](const std::vector<Eigen::Triplet<double>>& entries) {
+        std::vector<Eigen::Triplet<double>> all = pattern_entries;
+        all.insert(all.end(), entries.begin(), entries.end());
+        return sparse(count, count, all);
+    };
+    const Matrix conductance_matrix = on_pattern(conductance_own);
+    const Matrix capacitance_matrix = on_pattern(capacitance_own);
+    Matrix combined = conductance_matrix;
+    Eigen::SimplicialLLT<Matrix, Eigen::Lower, Eigen::NaturalOrdering<int>> cholesky;
+    cholesky.analyzePattern(combined);
 
-    Eigen::SparseLU<Matrix, Eigen::COLAMDOrdering<int>> solver;
-    Matrix euler = combine(1 / step);
-    solver.analyzePattern(euler);
-    solver.factorize(euler);
-    if (solver.info() != Eigen::Success)
-        throw std::runtime_error("network matrix is singular: " + solver.lastErrorMessage());
+    // factorise each step size once
+    struct Factored {
+        Matrix lower;             // the Cholesky factor, diagonal first in each column
+        Matrix to_held;
+        TableNewton::Columns columns;
+        mutable Eigen::VectorXd scratch;
+
+        // the solved nodes for a right-hand side at every node; the held nodes keep their values
+        void solve(Eigen::VectorXd& result, const Eigen::VectorXd& right, const std::vector<int>& solved) const
+        {
+            const int count = static_cast<int>(solved.size());
+            Eigen::VectorXd& own = scratch;
+            own.resize(count);
+            for (int index = 0; index < count; ++index)
+                own[index] = right[solved[index]];
+            own.noalias() -= to_held * result;
+
+            // forward and back substitution on the factor's columns
+            const int* starts = lower.outerIndexPtr();
+            const int* rows = lower.innerIndexPtr();
+            const double* values = lower.valuePtr();
+            double* x = own.data();
+            for (int column = 0; column < count; ++column) {
+                const double value = x[column] /= values[starts[column]];
+                for (int at = starts[column] + 1; at < starts[column + 1]; ++at)
+                    x[rows[at]] -= values[at] * value;
+            }
+            for (int column = count - 1; column >= 0; --column) {
+                double sum = x[column];
+                for (int at = starts[column] + 1; at < starts[column + 1]; ++at)
+                    sum -= values[at] * x[rows[at]];
+                x[column] = sum / values[starts[column]];
+            }
+            for (int index = 0; index < count; ++index)
+                result[solved[index]] = own[index];
+        }
+    };
     TableNewton newton(network);
-    if (!newton.empty())
-        newton.prepare(solver, size);
+    std::map<double, std::unique_ptr<Factored>> factored;
+    auto factor = [&](double scale) -> Factored& {
+        std::unique_ptr<Factored>& slot = factored[scale];
+        if (!slot) {
+            slot = std::make_unique<Factored>();
+            const double* conductances = conductance_matrix.valuePtr();
+            const double* capacitances = capacitance_matrix.valuePtr();
+            double* values = combined.valuePtr();
+            for (Eigen::Index at = 0; at < combined.nonZeros(); ++at)
+                values[at] = conductances[at] + scale * capacitances[at];
+            cholesky.factorize(combined);
+            if (cholesky.info() != Eigen::Success)
+                throw std::runtime_error("network matrix is singular: some node has no path to ground");
+            slot->lower = cholesky.matrixL();
+            slot->lower.makeCompressed();
+            slot->to_held = to_held_conductance + scale * to_held_capacitance;
+
+            // the response to a unit current at each table stage's output, with the held nodes at 0
+            struct Unit {
+                const Factored& factored;
+                const std::vector<int>& solved;
+                Eigen::VectorXd solve(const Eigen::VectorXd& right) const
+                {
+                    Eigen::VectorXd result = Eigen::VectorXd::Zero(right.size());
+                    factored.solve(result, right, solved);
+                    return result;
+                }
+            };
+            if (!newton.empty())
+                slot->columns = newton.prepare(Unit{*slot, solved}, size);
+        }
+        return *slot;
+    };
 
     // start from the DC state
     Eigen::VectorXd state = Eigen::VectorXd::Zero(size);
@@ -645,71 +825,232 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
     for (const ReceiverNodes& entry : network.receivers)
         state[entry.output] = entry.plan.initial;
     Eigen::VectorXd current = Eigen::VectorXd::Zero(size);   // capacitor current into each node
-    Eigen::VectorXd right(size), next(size), change(size);
+    Eigen::VectorXd right(size), next(size), change(size), next_current(size);
     Eigen::VectorXd charge = capacitance * state;
 
+    // collect breakpoints: every ramp's corners and the end
+    std::vector<double> breakpoints = {window.end};
+    for (const Source& source : network.sources)
+        for (double corner : {source.ramp->start, source.ramp->start + source.ramp->duration})
+            if (corner > 0 && corner < window.end)
+                breakpoints.push_back(corner);
+    for (const NetNodes& entry : network.nets)
+        if (entry.table)
+            for (double corner : {entry.table->input.start, entry.table->input.start + entry.table->input.duration})
+                if (corner > 0 && corner < window.end)
+                    breakpoints.push_back(corner);
+    std::sort(breakpoints.begin(), breakpoints.end());
+    breakpoints.erase(std::unique(breakpoints.begin(), breakpoints.end()), breakpoints.end());
+
+    // the times at which a table drive's input crosses a row of its table, where the stage's
+    // current bends; a step lands on them, without starting again
+    std::vector<double> kinks = {window.end};
+    for (const NetNodes& entry : network.nets) {
+        if (!entry.table || entry.table->input.from == entry.table->input.to)
+            continue;
+        const Ramp& input = entry.table->input;
+        for (double row : entry.table->stage->input_voltage) {
+            const double share = (row - input.from) / (input.to - input.from);
+            const double at = input.start + share * input.duration;
+            if (share > 1e-6 && share < 1 - 1e-6 && at < window.end)
+                kinks.push_back(at);
+        }
+    }
+    std::sort(kinks.begin(), kinks.end());
+    std::size_t next_kink = 0;
+
+    // steps come in quarter octaves below the largest, so their factorisations are reused
+    auto level_of = [&](double step) {
+        return std::max(0, static_cast<int>(std::ceil(levels_per_octave * std::log2(window.step / step) - 1e-9)));
+    };
+    auto step_of = [&](int level) { return window.step * std::exp2(-level / double(levels_per_octave)); };
+    const int start_level = level_of(window.start);
+
     // prepare the stop rules
-    const long tau_steps = static_cast<long>(std::ceil(window.tau / step));
-    std::vector<SlidingRange> movement(probes.size(), SlidingRange(tau_steps));
+    std::vector<SlidingRange> movement(probes.size(), SlidingRange(window.tau));
     for (std::size_t index = 0; index < probes.size(); ++index)
         movement[index].add(0, probes[index].values[0]);
+    std::vector<double> times = {0};
     double last_crossing = NAN;
     double ready_since = NAN;
     bool stopped = false;
-    bool trapezoidal = false;
     long taken = 0;
+    long rejected = 0;
     double time = 0;
 
-    for (long index = 1; index <= steps; ++index) {
-        time = index * step;
+    // the accepted points since the last breakpoint, for the error estimates
+    struct Point {
+        double time = 0;
+        Eigen::VectorXd values;
+    };
+    std::array<Point, 3> past;
+    for (Point& point : past)
+        point.values.resize(size);
+    past[0].values = state;
+    int kept = 1;
+    // Every node is held to the trapezoidal tolerance, and the measured nodes' truncation error to
+    // the method's own. A fast driver node's transient after a ramp corner dies out within a
+    // picosecond, so its error does not build up as backward Euler's does on a slow edge.
+    const double allowed = vdd * window.tolerance;
+    const double measured_allowed = vdd * (method == Method::BackwardEuler ? window.euler_tolerance : window.tolerance);
+    const int order = method == Method::Trapezoidal ? 2 : 1;   // of the method; its local error goes as step^(order + 1)
+    int level = start_level;
+    bool restart = true;   // a backward Euler step at the start and after every breakpoint
+    std::size_t next_break = 0;
 
-        // switch to trapezoidal after one Euler step
-        if (index == 2 && method == Method::Trapezoidal) {
-            solver.factorize(combine(2 / step));
-            if (solver.info() != Eigen::Success)
-                throw std::runtime_error("network matrix is singular: " + solver.lastErrorMessage());
-            if (!newton.empty())
-                newton.prepare(solver, size);
-            trapezoidal = true;
-        }
+    while (time < window.end) {
+        if (taken + rejected >= max_steps)
+            throw std::runtime_error("window of " + spice::short_number(window.end) + " s took more than "
+                                     + std::to_string(max_steps) + " steps, stopped at " + format_time(time));
+
+        // cut the step to land on the next breakpoint
+        while (breakpoints[next_break] <= time)
+            ++next_break;
+        const double breakpoint = breakpoints[next_break];
+        while (kinks[next_kink] <= time + window.start / 16)
+            ++next_kink;
+        double step = step_of(level);
+        bool landing = time + step >= breakpoint - 1e-6 * step;
+        if (landing)
+            step = breakpoint - time;
+        const double kink = kinks[next_kink];
+        if (!landing && time + step >= kink - 1e-6 * step)
+            step = kink - time;
+        const double after = landing ? breakpoint : time + step;
 
         // solve one step
-        double scale = trapezoidal ? 2 / step : 1 / step;
+        const bool euler = restart || method == Method::BackwardEuler;
+        const double scale = euler ? 1 / step : 2 / step;
+        Factored& factors = factor(scale);
+        if (!newton.empty())
+            newton.use(factors.columns);
         right = scale * charge;
-        if (trapezoidal)
+        if (!euler)
             right += current;
         for (const Source& source : network.sources) {
-            double level = source.ramp->at(time);
+            double level_now = source.ramp->at(after);
             if (source.branch < 0)
-                right[source.node] += source.conductance * level;
+                right[source.node] += source.conductance * level_now;
             else
-                right[source.branch] = level;
+                next[source.node] = level_now;
         }
-        next = solver.solve(right);
+        factors.solve(next, right, solved);
         if (!newton.empty())
-            newton.solve(next, state, time);
+            newton.solve(next, state, after);
+
+        // judge the step by divided differences of the points since the last breakpoint
+        double truncation = 0, interpolation = 0;
+        int worst_node = -1;
+        if (kept >= 2) {
+            const Point& newest = past[kept - 1];
+            const Point& older = past[kept - 2];
+            const double* now = next.data();
+            const double* first = newest.values.data();
+            const double* second = older.values.data();
+            const double* third = kept >= 3 ? past[kept - 3].values.data() : nullptr;
+            const double to_first = 1 / (after - newest.time), to_second = 1 / (newest.time - older.time);
+            const double bend_scale = 2 / (after - older.time);
+            const double earlier_scale = third ? 2 / (newest.time - past[kept - 3].time) : 0;
+            const double to_third = third ? 1 / (older.time - past[kept - 3].time) : 0;
+            const double third_scale = third ? 3 / (after - past[kept - 3].time) : 0;
+            const double bent_weight = step * step / 8 / allowed;
+            const double tighter = allowed / measured_allowed;
+            const double local_weight = method == Method::BackwardEuler ? step * step / 2 / allowed
+                                                                        : step * step * step / 12 / allowed;
+            for (int node = 0; node < size; ++node) {
+                // second derivative from the last three points, third from the last four
+                const double slope = (first[node] - second[node]) * to_second;
+                const double bend = ((now[node] - first[node]) * to_first - slope) * bend_scale;
+                const double bent = std::fabs(bend) * bent_weight;
+                double local = 0;
+                if (method == Method::BackwardEuler)
+                    local = std::fabs(bend) * local_weight;
+                else if (third)
+                    local = std::fabs((bend - (slope - (second[node] - third[node]) * to_third) * earlier_scale)
+                                      * third_scale) * local_weight;
+                if (measured[node])
+                    local *= tighter;
+                if (measured[node] && bent > interpolation) {
+                    interpolation = bent;
+                    if (bent >= truncation)
+                        worst_node = node;
+                }
+                if (local > truncation) {
+                    truncation = local;
+                    if (local >= interpolation)
+                        worst_node = node;
+                }
+
+            }
+            const bool judged = method == Method::BackwardEuler || third;
+            StepVerdict verdict = judge_step({truncation, interpolation}, step, order);
+            if (!verdict.accepted) {
+                ++rejected;
+                level = std::max(level_of(verdict.next), level_of(step) + 1);
+                if (step_of(level) < window.least) {
+                    std::string node = network.names[worst_node];
+                    std::string owner;
+                    for (const NetNodes& entry : network.nets)
+                        if (std::find(entry.nodes.begin(), entry.nodes.end(), worst_node) != entry.nodes.end())
+                            owner = " of net " + entry.net->name;
+                    for (const ReceiverNodes& entry : network.receivers)
+                        if (entry.output == worst_node)
+                            owner = " (output of receiver " + entry.plan.receiver->name + ")";
+                    throw StepTooSmall("step control at " + format_time(after) + ": node " + node + owner
+                                       + " asks for a step below the least of "
+                                       + spice::short_number(window.least) + " s (error "
+                                       + spice::short_number(std::max(truncation, interpolation))
+                                       + " times what is allowed at a step of " + spice::short_number(step)
+                                       + " s)");
+                }
+                continue;
+            }
+            if (judged)
+                level = level_of(verdict.next);
+        }
+
+        // accept the step
         change.noalias() = capacitance * next;
         change -= charge;
         charge += change;
-        if (trapezoidal)
-            current = scale * change - current;
+        if (euler)
+            next_current = scale * change;
         else
-            current = scale * change;
+            next_current = scale * change - current;
+        current.swap(next_current);
+        const double before_time = time;
+        time = after;
         state.swap(next);
-        taken = index;
+        ++taken;
+        restart = false;
+        times.push_back(time);
+        if (landing) {
+            // start again after a corner of a ramp
+            kept = 0;
+            level = std::max(level, start_level);
+            restart = true;
+        } else if (kept == 3) {
+            std::swap(past[0], past[1]);
+            std::swap(past[1], past[2]);
+            kept = 2;
+        }
+        past[kept].time = time;
+        past[kept].values = state;
+        ++kept;
 
         // track probes
+        const double taken_step = time - before_time;
         for (std::size_t which = 0; which < probes.size(); ++which) {
             Probe& probe = probes[which];
             double before = probe.values.back();
-            double after = state[probe.node];
-            probe.values.push_back(after);
-            movement[which].add(index, after);
+            double now = state[probe.node];
+            probe.values.push_back(now);
+            movement[which].add(time, now);
             if (!probe.switching)
                 continue;
-            bool crossed = watch(probe.lower, probe.direction, time, step, before, after);
-            crossed = watch(probe.middle, probe.direction, time, step, before, after) || crossed;
-            crossed = watch(probe.upper, probe.direction, time, step, before, after) || crossed;
+            bool crossed = watch(probe.lower, probe.direction, time, taken_step, before, now);
+            crossed = watch(probe.middle, probe.direction, time, taken_step, before, now) || crossed;
+            crossed = watch(probe.upper, probe.direction, time, taken_step, before, now) || crossed;
             if (crossed && mode == Mode::Switching)
                 last_crossing = std::isnan(last_crossing) ? time : std::max(last_crossing, time);
         }
@@ -718,14 +1059,14 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         bool ready = true;
         for (std::size_t which = 0; which < probes.size() && ready; ++which) {
             const Probe& probe = probes[which];
-            double level = probe.values.back();
+            double now = probe.values.back();
             if (probe.trigger)
-                ready = std::fabs(level - probe.final_level) <= 0.01 * vdd;
+                ready = std::fabs(now - probe.final_level) <= 0.01 * vdd;
             if (mode == Mode::Switching && probe.switching)
                 ready = ready && !std::isnan(probe.lower.last) && !std::isnan(probe.middle.last)
                         && !std::isnan(probe.upper.last);
             if (mode == Mode::Glitch && !probe.switching)
-                ready = ready && index >= tau_steps && movement[which].range() < 0.01 * vdd;
+                ready = ready && time >= window.tau && movement[which].range() < 0.01 * vdd;
         }
         // Hold a glitch run 5 tau past the last ramp. A held victim sits on a plateau that moves
         // less than 1% of VDD during a slow ramp, and it must be seen falling back so that its width
@@ -796,13 +1137,14 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
                     result.last_crossing =
                         std::isnan(result.last_crossing) ? crossing : std::max(result.last_crossing, crossing);
         } else {
-            measure_glitch(result, probe.values, probe.initial, step);
+            measure_glitch(result, probe.values, times, probe.initial);
         }
         return result;
     };
     Result result;
     result.window = window;
     result.steps = taken;
+    result.rejected = rejected;
     result.stopped_at = time;
     result.measured_at = ready_since;
     result.tail_cut = !stopped;

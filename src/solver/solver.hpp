@@ -104,22 +104,57 @@ struct Stimulus {
 enum class Mode { Switching, Glitch };
 
 struct Window {
-    double end = 0;        // seconds
-    double step = 0;
-    double tau = 0;        // the estimated time constant that the stop rules use
+    double end = 0;          // seconds
+    double step = 0;         // the largest step
+    double tau = 0;          // the estimated time constant that the stop rules use
+    double start = 0;        // the first step, and the step after every breakpoint
+    double least = 0;        // a step that the error control would cut below this fails the run
+    double tolerance = 0;         // the error allowed in a step, as a fraction of VDD
+    double euler_tolerance = 0;   // backward Euler's truncation error at a measured node
+};
+
+// the error control's verdict on one step, from the ratios of its estimated errors to what is
+// allowed: the local truncation error and the error of reading the waveform by straight lines
+// between time points. A step is accepted when neither ratio exceeds 1. The next step is the
+// one at which the larger ratio would be 0.8, from the power of the step that each error goes
+// as (the truncation error of a method of order `order` as order + 1, the interpolation error as
+// 2), and at most twice this step.
+struct StepErrors {
+    double local = 0;           // the step's truncation error at any node, over the tolerance
+    double interpolation = 0;   // a straight-line reading between two points at a measured node
+};
+struct StepVerdict {
+    bool accepted = false;
+    double next = 0;
+};
+StepVerdict judge_step(const StepErrors& errors, double step, int order);
+
+// an error control that would cut the step below the window's least; names the node
+struct StepTooSmall : std::runtime_error {
+    using std::runtime_error::runtime_error;
 };
 
 // the architecture's rule: last ramp end plus 4 times the Elmore estimate of the far-end 80%
-// crossing (series resistance as driver resistance, Miller factor 2 on coupling), step the
-// larger of 0.25 ps and end / 200000. A table drive's ramp ends internal_delay later, and its
-// table resistance stands for the series resistance, with the stage's output and Miller
-// capacitance on its driver node. A receiver loads its input node with its input capacitance
-// and twice the Miller capacitance of its output edge, as a coupling capacitor counts, and the
-// end moves later by the slowest receiver's own delay, ln 2 times the table resistance of that
-// edge times its load, output and Miller capacitance. Tau, which the stop rules use, is the
-// larger of the wire's estimate and the slowest receiver's own time constant (table resistance
-// times that capacitance), so a receiver slower than its wire still settles inside the window.
+// crossing (series resistance as driver resistance, Miller factor 2 on coupling). A table
+// drive's ramp ends internal_delay later, and its table resistance stands for the series
+// resistance, with the stage's output and Miller capacitance on its driver node. A receiver
+// loads its input node with its input capacitance and twice the Miller capacitance of its
+// output edge, as a coupling capacitor counts, and the end moves later by the slowest
+// receiver's own delay, ln 2 times the table resistance of that edge times its load, output and
+// Miller capacitance. Tau, which the stop rules use, is the larger of the wire's estimate and
+// the slowest receiver's own time constant (table resistance times that capacitance), so a
+// receiver slower than its wire still settles inside the window. The largest step is end / 200,
+// the first end / 20000, the least 1 fs, and the tolerances step_tolerance and
+// euler_step_tolerance.
 Window window_for(const wire::Spef& network, const Stimulus& stimulus);
+
+// the error allowed in one step at every node, as a fraction of VDD: the truncation error of the
+// integration, and at a measured node the error of reading it by straight lines between time
+// points. Backward Euler is first order, so its error over a slow edge builds up with the step
+// where the trapezoidal rule's goes with its square, and its truncation error at a measured node
+// is held to a much tighter tolerance.
+inline constexpr double step_tolerance = 2e-4;
+inline constexpr double euler_step_tolerance = 4e-7;
 
 struct NetResult {
     std::string net;
@@ -155,17 +190,23 @@ struct Result {
     double stopped_at = 0;
     double measured_at = NAN;     // since then every crossing and settling has been in
     bool tail_cut = false;        // the window ended before the 5-tau tail of a switching run
-    long steps = 0;
+    long steps = 0;               // accepted
+    long rejected = 0;            // taken again at a smaller step
     Window window;
 
     const NetResult& net(const std::string& name) const;
     const ReceiverResult& receiver(const std::string& name) const;
 };
 
-// runs the network as written. Table currents are solved by Newton at every step until every
-// node moves less than 1 uV and every table stage's current balance is within 1 pA, in at most
-// 50 iterations. Throws WindowExceeded, NewtonFailed or liberty::OutsideTable naming the net or
-// receiver and the time, or std::runtime_error on a bad stimulus.
+// runs the network as written, from the DC state, with a step that the error control picks
+// between the window's least and largest. A step never passes a corner of an input ramp, where
+// the run starts again with one backward Euler step at the window's first step, nor the time at
+// which a table drive's input crosses a row of its table. Table currents are solved by Newton at
+// every step until every node moves less than 10 nV (well below the step control's tolerance, so
+// the divided differences do not read Newton's own noise) and every table stage's current
+// balance is within 1 pA, in at most 50 iterations. Throws WindowExceeded, StepTooSmall,
+// NewtonFailed or liberty::OutsideTable naming the net or receiver and the time, or
+// std::runtime_error on a bad stimulus.
 Result simulate(const wire::Spef& network, const Stimulus& stimulus, Mode mode, Method method,
                 const Thresholds& thresholds, std::optional<Window> window = std::nullopt);
 

@@ -2,6 +2,7 @@
 #include "wire/elmore.hpp"
 
 #include <stdexcept>
+#include <unordered_map>
 #include <vector>
 
 namespace epoxy::wire {
@@ -9,57 +10,81 @@ namespace epoxy::wire {
 double elmore_delay(const Net& net, const std::string& node, double driver_resistance, double coupling_factor,
                     const std::map<std::string, double>& extra)
 {
+    // number the nodes
+    std::unordered_map<std::string, int> index;
+    std::vector<const std::string*> names;
+    auto number = [&](const std::string& name) {
+        auto [found, added] = index.emplace(name, static_cast<int>(names.size()));
+        if (added)
+            names.push_back(&found->first);
+        return found->second;
+    };
+    const int root = number(net.driver().node);
+
     // gather node capacitance
-    std::map<std::string, double> capacitance;
+    std::vector<double> capacitance;
+    std::vector<bool> loaded;
+    auto add_capacitance = [&](const std::string& name, double farads) {
+        int at = number(name);
+        if (at >= static_cast<int>(capacitance.size())) {
+            capacitance.resize(at + 1, 0);
+            loaded.resize(at + 1, false);
+        }
+        capacitance[at] += farads;
+        loaded[at] = true;
+    };
     for (const Capacitor& capacitor : net.capacitors)
-        capacitance[capacitor.node] += capacitor.other.empty() ? capacitor.farads : coupling_factor * capacitor.farads;
+        add_capacitance(capacitor.node, capacitor.other.empty() ? capacitor.farads : coupling_factor * capacitor.farads);
     for (const auto& [name, farads] : extra)
-        capacitance[name] += farads;
+        add_capacitance(name, farads);
 
     // walk the tree from the driver
-    std::map<std::string, std::vector<std::pair<std::string, double>>> adjacent;
+    std::vector<std::vector<std::pair<int, double>>> adjacent;
     for (const Resistor& resistor : net.resistors) {
-        adjacent[resistor.from].emplace_back(resistor.to, resistor.ohms);
-        adjacent[resistor.to].emplace_back(resistor.from, resistor.ohms);
+        int from = number(resistor.from), to = number(resistor.to);
+        adjacent.resize(names.size());
+        adjacent[from].emplace_back(to, resistor.ohms);
+        adjacent[to].emplace_back(from, resistor.ohms);
     }
-    const std::string root = net.driver().node;
-    std::map<std::string, std::string> parent;
-    std::map<std::string, double> to_root;   // resistance from the source
-    std::vector<std::string> order{root};
-    parent[root] = "";
+    const int count = static_cast<int>(names.size());
+    adjacent.resize(count);
+    capacitance.resize(count, 0);
+    loaded.resize(count, false);
+    std::vector<int> parent(count, -2);   // -2 unreached, -1 the root
+    std::vector<double> to_root(count, 0);
+    std::vector<int> order{root};
+    parent[root] = -1;
     to_root[root] = driver_resistance;
     for (std::size_t next = 0; next < order.size(); ++next) {
-        const std::string current = order[next];
+        const int current = order[next];
         for (const auto& [other, ohms] : adjacent[current]) {
             if (other == parent[current])
                 continue;
-            if (parent.count(other))
-                throw std::runtime_error("net " + net.name + " is not a tree: a loop closes at " + other);
+            if (parent[other] != -2)
+                throw std::runtime_error("net " + net.name + " is not a tree: a loop closes at " + *names[other]);
             parent[other] = current;
             to_root[other] = to_root[current] + ohms;
             order.push_back(other);
         }
     }
-    if (!parent.count(node))
+    auto target = index.find(node);
+    if (target == index.end() || parent[target->second] == -2)
         throw std::runtime_error("node " + node + " is not reached from the driver of net " + net.name);
-    for (const auto& [name, farads] : capacitance)
-        if (!parent.count(name))
-            throw std::runtime_error("node " + name + " of net " + net.name + " has capacitance but no resistive path "
+    for (int at = 0; at < count; ++at)
+        if (loaded[at] && parent[at] == -2)
+            throw std::runtime_error("node " + *names[at] + " of net " + net.name + " has capacitance but no resistive path "
                                      "to the driver");
 
-    // mark the path to the node
-    std::map<std::string, bool> on_path;
-    for (std::string step = node; !step.empty(); step = parent[step])
-        on_path[step] = true;
+    // sum the capacitance below every node, leaves first
+    std::vector<double> below = capacitance;
+    for (auto step = order.rbegin(); step != order.rend(); ++step)
+        if (parent[*step] >= 0)
+            below[parent[*step]] += below[*step];
 
-    // shared resistance is the root resistance of the deepest common node
-    double delay = 0;
-    for (const auto& [name, farads] : capacitance) {
-        std::string common = name;
-        while (!on_path.count(common))
-            common = parent[common];
-        delay += to_root[common] * farads;
-    }
+    // each resistance on the path to the node carries the capacitance below it
+    double delay = driver_resistance * below[root];
+    for (int step = target->second; step != root; step = parent[step])
+        delay += (to_root[step] - to_root[parent[step]]) * below[step];
     return delay;
 }
 

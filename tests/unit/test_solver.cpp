@@ -17,6 +17,7 @@
 #include "wire/elmore.hpp"
 #include "wire/ladder.hpp"
 #include "wire/route.hpp"
+#include "solver_window.hpp"
 
 using namespace epoxy;
 using namespace epoxy::solver;
@@ -241,15 +242,17 @@ TEST(Solver, WindowEdgeFailsJustPastAndPassesJustInside)
     Stimulus stimulus;
     stimulus.drives.push_back(drive("v", 700, 0, vdd, 0, 100e-12));
     stimulus.drives.push_back(drive("g", 700, vdd, vdd, 0, 0));
-    Result full = simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain());
+    // a fixed step, so that a window cut half a step before a point ends one step earlier
+    const Window fixed = test::fixed_window(window_for(spef, stimulus));
+    Result full = simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), fixed);
     const NetResult& victim = full.net("v");
     std::cout << "  last crossing " << victim.last_crossing * 1e12 << " ps, measured at " << full.measured_at * 1e12
               << " ps, stopped at " << full.stopped_at * 1e12 << " ps" << std::endl;
     ASSERT_FALSE(full.tail_cut);
     ASSERT_LT(victim.last_crossing, full.measured_at);
 
-    Window window = full.window;
-    window.end = victim.last_crossing - window.step / 2;
+    Window window = fixed;
+    window.end = victim.last_crossing - fixed.step / 2;
     std::string message = failure([&] { simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window); });
     std::cout << "  before the crossing: " << message << std::endl;
     EXPECT_EQ(message.rfind("window exceeded: ", 0), 0u);
@@ -257,13 +260,13 @@ TEST(Solver, WindowEdgeFailsJustPastAndPassesJustInside)
     EXPECT_NE(message.find("not crossed"), std::string::npos);
     EXPECT_THROW(simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window), WindowExceeded);
 
-    window.end = full.measured_at - window.step / 2;
+    window.end = full.measured_at - fixed.step;
     message = failure([&] { simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window); });
     std::cout << "  before settling: " << message << std::endl;
     EXPECT_EQ(message.rfind("window exceeded: ", 0), 0u);
     EXPECT_NE(message.find("not settled"), std::string::npos);
 
-    window.end = full.measured_at + window.step / 2;
+    window.end = full.measured_at + fixed.step / 2;
     Result inside = simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window);
     std::cout << "  just inside: stopped at " << inside.stopped_at * 1e12 << " ps, tail cut " << inside.tail_cut
               << std::endl;
@@ -279,7 +282,8 @@ TEST(Solver, GlitchWindowEdge)
     Stimulus stimulus;
     stimulus.drives.push_back(drive("v", 700, 0, 0, 0, 0));
     stimulus.drives.push_back(drive("g", 300, 0, vdd, 0, 50e-12));
-    Result full = simulate(spef, stimulus, Mode::Glitch, Method::Trapezoidal, plain());
+    const Window fixed = test::fixed_window(window_for(spef, stimulus));
+    Result full = simulate(spef, stimulus, Mode::Glitch, Method::Trapezoidal, plain(), fixed);
     const NetResult& victim = full.net("v");
     std::cout << "  glitch " << victim.glitch_height * 1e3 << " mV at " << victim.glitch_time * 1e12 << " ps, width "
               << victim.glitch_width * 1e12 << " ps, stopped at " << full.stopped_at * 1e12 << " ps" << std::endl;
@@ -287,12 +291,12 @@ TEST(Solver, GlitchWindowEdge)
     EXPECT_GT(victim.glitch_width, 0);
     EXPECT_GE(full.stopped_at, 50e-12 + full.window.tau);
 
-    Window window = full.window;
-    window.end = full.stopped_at - window.step / 2;
+    Window window = fixed;
+    window.end = full.stopped_at - fixed.step;
     std::string message = failure([&] { simulate(spef, stimulus, Mode::Glitch, Method::Trapezoidal, plain(), window); });
     std::cout << "  cut: " << message << std::endl;
     EXPECT_EQ(message.rfind("window exceeded: ", 0), 0u);
-    window.end = full.stopped_at + window.step / 2;
+    window.end = full.stopped_at + fixed.step / 2;
     EXPECT_DOUBLE_EQ(simulate(spef, stimulus, Mode::Glitch, Method::Trapezoidal, plain(), window)
                          .net("v")
                          .glitch_height,
@@ -445,14 +449,18 @@ TEST(Solver, WindowPicksLargestEstimateInBothOrders)
             Window window = window_for(*spef, *drives);
             EXPECT_DOUBLE_EQ(window.tau, slow);
             EXPECT_DOUBLE_EQ(window.end, 350e-12 + 4 * std::log(5.0) * slow);
-            EXPECT_DOUBLE_EQ(window.step, 0.25e-12);
+            EXPECT_DOUBLE_EQ(window.step, window.end / 200);
+            EXPECT_DOUBLE_EQ(window.start, window.end / 20000);
+            EXPECT_DOUBLE_EQ(window.least, 1e-15);
+            EXPECT_DOUBLE_EQ(window.tolerance, step_tolerance);
+            EXPECT_DOUBLE_EQ(window.euler_tolerance, euler_step_tolerance);
         }
 
-    // a long window takes the larger step
+    // a later ramp moves the end and the steps with it
     Stimulus late = stimulus;
     late.drives[1].ramp.start = 100e-9;
     Window window = window_for(forward, late);
-    EXPECT_DOUBLE_EQ(window.step, window.end / 200000);
+    EXPECT_DOUBLE_EQ(window.step, window.end / 200);
 
     // loads count towards the estimate
     late.loads["r_fast:A"] = 1e-12;

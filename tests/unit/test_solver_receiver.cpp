@@ -19,6 +19,7 @@
 #include "wire/elmore.hpp"
 #include "wire/ladder.hpp"
 #include "wire/route.hpp"
+#include "solver_window.hpp"
 
 using namespace epoxy;
 using namespace epoxy::solver;
@@ -299,7 +300,7 @@ TEST(SolverReceiver, ReceiverInputCapacitanceIsALoadAtItsPin)
         }
         plain_load.loads["r_v:A"] = stage.input_cap;
         receiving.receivers.push_back({"rv", "r_v:A", &stage, 2e-15});
-        Window window = window_for(spef, plain_load);
+        Window window = test::fixed_window(window_for(spef, plain_load));
         Result expected = simulate(spef, plain_load, Mode::Switching, method, plain(), window);
         Result result = simulate(spef, receiving, Mode::Switching, method, plain(), window);
         std::cout << "  " << method_name(method) << ": load " << expected.net("v").delay * 1e12 << " ps, receiver "
@@ -515,7 +516,7 @@ TEST(SolverReceiver, WindowCountsReceiverCapacitanceAndDelay)
                   << " ps against " << end * 1e12 << " ps" << std::endl;
         EXPECT_NEAR(window.tau, tau, 1e-12 * tau);
         EXPECT_NEAR(window.end, end, 1e-12 * end);
-        EXPECT_DOUBLE_EQ(window.step, std::max(0.25e-12, window.end / 200000));
+        EXPECT_DOUBLE_EQ(window.step, window.end / 200);
         EXPECT_NO_THROW(simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window));
     }
 }
@@ -529,27 +530,29 @@ TEST(SolverReceiver, WindowEndingBeforeTheReceiverOutputFailsByName)
     Stimulus stimulus;
     stimulus.drives.push_back({"a", 100, Ramp{0, vdd, 0, 30e-12}});
     stimulus.receivers.push_back({"slow", "r_a:A", &stage, 40e-15});
-    Window window = window_for(spef, stimulus);
+    // a fixed step, so that a window cut half a step before a point ends one step earlier
+    Window window = test::fixed_window(window_for(spef, stimulus));
     window.end = 5e-9;
+    const double step = window.step;
     Result full = simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window);
     const NetResult& output = full.receiver("slow").output;
     std::cout << "  net settles at far end by " << full.net("a").last_crossing * 1e12 << " ps, receiver output crosses "
               << output.last_crossing * 1e12 << " ps, measured at " << full.measured_at * 1e12 << " ps" << std::endl;
     ASSERT_LT(full.net("a").last_crossing, output.last_crossing);
 
-    window.end = output.last_crossing - window.step / 2;
+    window.end = output.last_crossing - step / 2;
     std::string message =
         failure([&] { simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window); });
     std::cout << "  before the crossing: " << message << std::endl;
     EXPECT_THROW(simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window), WindowExceeded);
     EXPECT_EQ(message.rfind("window exceeded: receiver slow output has not crossed 0.36 V falling", 0), 0u);
 
-    window.end = full.measured_at - window.step / 2;
+    window.end = full.measured_at - step;
     message = failure([&] { simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window); });
     std::cout << "  before settling: " << message << std::endl;
     EXPECT_EQ(message.rfind("window exceeded: receiver slow output has not settled within 1% of VDD of ", 0), 0u);
 
-    window.end = full.measured_at + window.step / 2;
+    window.end = full.measured_at + step / 2;
     Result inside = simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window);
     std::cout << "  just long enough: stopped at " << inside.stopped_at * 1e12 << " ps" << std::endl;
     EXPECT_DOUBLE_EQ(inside.receiver("slow").output.delay, output.delay);
@@ -650,7 +653,7 @@ TEST(SolverReceiver, NewtonThatCyclesNamesTheReceiver)
     Stimulus stimulus;
     stimulus.drives.push_back({"a", 0, Ramp{0, vdd, 0, 0}});
     stimulus.receivers.push_back({"notched", "r_a:A", &stage, 1e-15});
-    Window window{10e-12, 0.25e-12, 1e-12};
+    Window window = test::fixed_window(10e-12, 0.25e-12, 1e-12);
     for (Method method : {Method::BackwardEuler, Method::Trapezoidal}) {
         std::string message = failure([&] { simulate(spef, stimulus, Mode::Switching, method, plain(), window); });
         std::cout << "  " << method_name(method) << ": " << message << std::endl;

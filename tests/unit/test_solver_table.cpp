@@ -13,6 +13,7 @@
 #include "wire/elmore.hpp"
 #include "wire/ladder.hpp"
 #include "wire/route.hpp"
+#include "solver_window.hpp"
 
 using namespace epoxy;
 using namespace epoxy::solver;
@@ -114,14 +115,15 @@ TEST(SolverTable, LinearTableMatchesTheIdealRampThroughItsResistance)
             ideal.drives.push_back({"a", ohms, Ramp{from, to, 10e-12, 40e-12}});
             table.tables.push_back({"a", &stage, Ramp{vdd - from, vdd - to, 10e-12, 40e-12}});
             table.loads["r_a:A"] = ideal.loads["r_a:A"] = 3e-15;
-            Result expected = simulate(spef, ideal, Mode::Switching, method, plain());
-            Result result = simulate(spef, table, Mode::Switching, method, plain());
+            const Window fixed = test::fixed_window(window_for(spef, ideal));
+            Result expected = simulate(spef, ideal, Mode::Switching, method, plain(), fixed);
+            Result result = simulate(spef, table, Mode::Switching, method, plain(), fixed);
+            EXPECT_DOUBLE_EQ(window_for(spef, table).end, fixed.end);
+            EXPECT_DOUBLE_EQ(window_for(spef, table).tau, fixed.tau);
             std::cout << "  " << method_name(method) << (rising ? " rise" : " fall") << ": ideal "
                       << expected.net("a").delay * 1e12 << " ps slew " << expected.net("a").slew * 1e12
                       << " ps, table " << result.net("a").delay * 1e12 << " ps slew " << result.net("a").slew * 1e12
                       << " ps" << std::endl;
-            EXPECT_DOUBLE_EQ(result.window.end, expected.window.end);
-            EXPECT_DOUBLE_EQ(result.window.tau, expected.window.tau);
             EXPECT_NEAR(result.net("a").delay, expected.net("a").delay, 1e-6 * expected.net("a").delay);
             EXPECT_NEAR(result.net("a").slew, expected.net("a").slew, 1e-6 * expected.net("a").slew);
             EXPECT_NEAR(result.net("a").final_level, expected.net("a").final_level, 1e-6);
@@ -235,7 +237,7 @@ TEST(SolverTable, NewtonThatCyclesFailsByName)
     wire::Spef spef = one_line(1000, 1e-15, 1);
     Stimulus stimulus;
     stimulus.tables.push_back({"a", &stage, Ramp{0, vdd, 0, 0}});
-    Window window{10e-12, 0.25e-12, 1e-12};
+    Window window = test::fixed_window(10e-12, 0.25e-12, 1e-12);
     for (Method method : {Method::BackwardEuler, Method::Trapezoidal}) {
         std::string message = failure([&] { simulate(spef, stimulus, Mode::Switching, method, plain(), window); });
         std::cout << "  " << method_name(method) << ": " << message << std::endl;
@@ -407,7 +409,9 @@ TEST(SolverTable, WindowEdgeFailsJustPastAndPassesJustInside)
     Stimulus stimulus;
     stimulus.tables.push_back({"v", &stage, Ramp{vdd, 0, 0, 100e-12}});
     stimulus.tables.push_back({"g", &stage, Ramp{0, 0, 0, 0}});
-    Result full = simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain());
+    // a fixed step, so that a window cut half a step before a point ends one step earlier
+    const Window fixed = test::fixed_window(window_for(spef, stimulus));
+    Result full = simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), fixed);
     const NetResult& victim = full.net("v");
     std::cout << "  delay " << victim.delay * 1e12 << " ps, last crossing " << victim.last_crossing * 1e12
               << " ps, measured at " << full.measured_at * 1e12 << " ps, stopped at " << full.stopped_at * 1e12
@@ -417,8 +421,8 @@ TEST(SolverTable, WindowEdgeFailsJustPastAndPassesJustInside)
     EXPECT_NEAR(victim.final_level, vdd, 0.01 * vdd);
     EXPECT_NEAR(full.net("g").final_level, vdd, 0.01 * vdd);
 
-    Window window = full.window;
-    window.end = victim.last_crossing - window.step / 2;
+    Window window = fixed;
+    window.end = victim.last_crossing - fixed.step / 2;
     std::string message =
         failure([&] { simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window); });
     std::cout << "  before the crossing: " << message << std::endl;
@@ -427,13 +431,13 @@ TEST(SolverTable, WindowEdgeFailsJustPastAndPassesJustInside)
     EXPECT_TRUE(contains(message, "not crossed"));
     EXPECT_THROW(simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window), WindowExceeded);
 
-    window.end = full.measured_at - window.step / 2;
+    window.end = full.measured_at - fixed.step;
     message = failure([&] { simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window); });
     std::cout << "  before settling: " << message << std::endl;
     EXPECT_EQ(message.rfind("window exceeded: ", 0), 0u);
     EXPECT_TRUE(contains(message, "not settled"));
 
-    window.end = full.measured_at + window.step / 2;
+    window.end = full.measured_at + fixed.step / 2;
     Result inside = simulate(spef, stimulus, Mode::Switching, Method::Trapezoidal, plain(), window);
     std::cout << "  just inside: stopped at " << inside.stopped_at * 1e12 << " ps, tail cut " << inside.tail_cut
               << std::endl;
@@ -445,18 +449,19 @@ TEST(SolverTable, WindowEdgeFailsJustPastAndPassesJustInside)
     Stimulus glitch;
     glitch.tables.push_back({"v", &stage, Ramp{vdd, vdd, 0, 0}});
     glitch.tables.push_back({"g", &stage, Ramp{vdd, 0, 0, 50e-12}});
-    Result quiet = simulate(spef, glitch, Mode::Glitch, Method::Trapezoidal, plain());
+    const Window held = test::fixed_window(window_for(spef, glitch));
+    Result quiet = simulate(spef, glitch, Mode::Glitch, Method::Trapezoidal, plain(), held);
     std::cout << "  glitch " << quiet.net("v").glitch_height * 1e3 << " mV, width "
               << quiet.net("v").glitch_width * 1e12 << " ps, stopped at " << quiet.stopped_at * 1e12 << " ps"
               << std::endl;
     EXPECT_GT(quiet.net("v").glitch_height, 0.05 * vdd);
     EXPECT_GT(quiet.net("v").glitch_width, 0);
-    window = quiet.window;
-    window.end = quiet.stopped_at - window.step / 2;
+    window = held;
+    window.end = quiet.stopped_at - held.step;
     message = failure([&] { simulate(spef, glitch, Mode::Glitch, Method::Trapezoidal, plain(), window); });
     std::cout << "  cut: " << message << std::endl;
     EXPECT_EQ(message.rfind("window exceeded: ", 0), 0u);
-    window.end = quiet.stopped_at + window.step / 2;
+    window.end = quiet.stopped_at + held.step / 2;
     EXPECT_DOUBLE_EQ(simulate(spef, glitch, Mode::Glitch, Method::Trapezoidal, plain(), window).net("v").glitch_height,
                      quiet.net("v").glitch_height);
 }

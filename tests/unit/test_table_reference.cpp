@@ -189,57 +189,64 @@ TEST(TableReference, LinearStageDelaysMatchALumpedHandEstimate)
         EXPECT_NEAR(victim.delay, hand, 0.02 * hand);
         EXPECT_GT(std::fabs(swapped - hand), 0.08 * hand);
 
-        // the held aggressor starts and rests at its table's rest level
+        // The held aggressor starts at its table's rest level and comes back towards it. The deck
+        // stops 5 tau after the last ramp, where the glitch has fallen to a few percent.
         const ReferenceNet& aggressor = measured[which][1];
         EXPECT_FALSE(aggressor.switching);
         EXPECT_NEAR(aggressor.initial, rising ? 0 : vdd, 1e-6);
         EXPECT_GT(std::fabs(aggressor.height), 0.01);
-        EXPECT_LT(std::fabs(aggressor.final_level - aggressor.initial), 0.01 * std::fabs(aggressor.height));
+        EXPECT_LT(std::fabs(aggressor.final_level - aggressor.initial), 0.05 * std::fabs(aggressor.height));
     }
 }
 
-TEST(TableReference, InitialLevelsAgreeWithNgspicesOperatingPoint)
+TEST(TableReference, OperatingPointStartAgreesWithRestLevelsAsInitialConditions)
 {
-    std::cout << "rest levels as .ic against ngspice's own operating point" << std::endl;
+    std::cout << "the deck's start from ngspice's operating point against every node set to its rest level by .ic"
+              << std::endl;
     DriverCell cell;
     cell.name = "synthetic";
     cell.stage = test::transistor_like_stage("synthetic", vdd, 1.0e-3, 1.2e-3, 2e-15, 1.5e-15, 3e-15);
     cell.receiver_cap = 2e-15;
-    const DeckNetwork deck = deck_network(hand_network());
+    const SpiceNetwork spice = hand_network();
+    const DeckNetwork deck = deck_network(spice);
     const std::vector<ReferenceCase> cases = hand_cases(cell);
-    const std::string rendered = render_table_deck(deck, cases, plain(), "hand");
-    spice::RunResult with_ic = run_deck(rendered, scratch("ic"), static_cast<int>(cases.size()));
-    ASSERT_EQ(with_ic.exit_code, 0) << with_ic.output;
-
-    // drop the .ic lines and uic, so the transient starts from ngspice's operating point
-    std::string operating = std::regex_replace(rendered, std::regex(R"(\n\.ic [^\n]*)"), "");
-    operating = std::regex_replace(operating, std::regex(R"( uic\n)"), "\n");
-    ASSERT_EQ(operating.find(".ic"), std::string::npos);
-    ASSERT_EQ(operating.find(" uic"), std::string::npos);
-    spice::RunResult with_op = run_deck(operating, scratch("op"), static_cast<int>(cases.size()));
+    spice::RunResult with_op =
+        run_deck(render_table_deck(deck, cases, plain(), "hand"), scratch("op"), static_cast<int>(cases.size()));
     ASSERT_EQ(with_op.exit_code, 0) << with_op.output;
+    auto first = read_table_reference(with_op.output, deck, cases);
 
-    // the operating point prints its solution and gmin stepping notes, so read its measurements alone
-    std::string measured;
-    std::istringstream lines(with_op.output);
-    for (std::string line; std::getline(lines, line);)
-        if (std::regex_search(line, std::regex(R"(^c[0-9]+n[0-9]+[a-z]+\s*=)")))
-            measured += line + "\n";
-    auto first = read_table_reference(with_ic.output, deck, cases);
-    auto second = read_table_reference(measured, deck, cases);
-    for (std::size_t which = 0; which < cases.size(); ++which)
+    for (std::size_t which = 0; which < cases.size(); ++which) {
+        // set every node by .ic and start with uic, one case a deck
+        const std::vector<ReferenceCase> one = {cases[which]};
+        std::string rendered = render_table_deck(deck, one, plain(), "hand");
+        std::string initial;
+        for (std::size_t index = 0; index < spice.nets.size(); ++index) {
+            const std::string& net = spice.nets[index];
+            const solver::TableDrive& table = cases[which].stimulus.tables.at(index);
+            ASSERT_EQ(table.net, net);
+            initial += ".ic v(in" + std::to_string(index) + ")=" + spice::number(table.input.from) + "\n";
+            for (const std::string& node : spice.nodes.at(net))
+                initial += ".ic v(" + node + ")=" + spice::number(table.stage->rest_level(table.input.from)) + "\n";
+        }
+        rendered = std::regex_replace(rendered, std::regex(R"(\n\.options noinit\n)"), "\n" + initial + ".options noinit\n");
+        rendered = std::regex_replace(rendered, std::regex(R"((\ntran [^\n]*))"), "$1 uic");
+        ASSERT_NE(rendered.find(" uic"), std::string::npos);
+        spice::RunResult with_ic = run_deck(rendered, scratch("ic_" + std::to_string(which)), 1);
+        ASSERT_EQ(with_ic.exit_code, 0) << with_ic.output;
+        auto second = read_table_reference(with_ic.output, deck, one);
+
         for (std::size_t index = 0; index < first[which].size(); ++index) {
-            const ReferenceNet& ic = first[which][index];
-            const ReferenceNet& op = second[which][index];
+            const ReferenceNet& op = first[which][index];
+            const ReferenceNet& ic = second[0][index];
             std::cout << "  " << cases[which].name << ", " << ic.net << ": ";
             if (ic.switching) {
-                std::cout << "delay " << ic.delay * 1e12 << " / " << op.delay * 1e12 << " ps, slew " << ic.slew * 1e12
-                          << " / " << op.slew * 1e12 << " ps" << std::endl;
+                std::cout << "delay " << op.delay * 1e12 << " / " << ic.delay * 1e12 << " ps, slew " << op.slew * 1e12
+                          << " / " << ic.slew * 1e12 << " ps" << std::endl;
                 EXPECT_NEAR(ic.delay, op.delay, 0.05e-12);
                 EXPECT_NEAR(ic.slew, op.slew, 0.05e-12);
             } else {
-                std::cout << "height " << ic.height * 1e3 << " / " << op.height * 1e3 << " mV, final "
-                          << ic.final_level << " / " << op.final_level << " V" << std::endl;
+                std::cout << "height " << op.height * 1e3 << " / " << ic.height * 1e3 << " mV, final "
+                          << op.final_level << " / " << ic.final_level << " V" << std::endl;
                 EXPECT_NEAR(ic.height, op.height, 0.5e-3);
                 EXPECT_NEAR(ic.final_level, op.final_level, 0.5e-3);
                 EXPECT_EQ(std::isnan(ic.width), std::isnan(op.width));
@@ -247,6 +254,7 @@ TEST(TableReference, InitialLevelsAgreeWithNgspicesOperatingPoint)
                     EXPECT_NEAR(ic.width, op.width, 0.1e-12);
             }
         }
+    }
 }
 
 TEST(TableReference, DriverNodeOutsideTheTableFails)
@@ -347,7 +355,7 @@ TEST(TableReference, MissingMeasurementFailsNamingCaseAndNet)
 
 TEST(TableReference, CasesThatCannotShareADeck)
 {
-    std::cout << "table deck conflicts: stage, ramp start, loads and ideal drives" << std::endl;
+    std::cout << "table deck conflicts: stage, loads and ideal drives" << std::endl;
     const DriverCell cell = linear_cell();
     DriverCell other = linear_cell();
     const std::vector<ReferenceCase> base = hand_cases(cell);
@@ -356,15 +364,12 @@ TEST(TableReference, CasesThatCannotShareADeck)
 
     solver::Stimulus stage = first;
     stage.tables[1].stage = &other.stage;
-    solver::Stimulus late = first;
-    late.tables[1].input.start = 0.5e-9;
     solver::Stimulus loaded = first;
     loaded.loads.begin()->second *= 2;
     solver::Stimulus ideal = first;
     ideal.drives.push_back({"victim", 100, {0, vdd, 0, 1e-10}});
     for (const auto& [stimulus, says] : std::vector<std::pair<solver::Stimulus, std::string>>{
-             {stage, "another stage"}, {late, "only one of the two starts at zero"}, {loaded, "loads differ"},
-             {ideal, "no ideal drives"}}) {
+             {stage, "another stage"}, {loaded, "loads differ"}, {ideal, "no ideal drives"}}) {
         std::string forward = table_deck_conflict(first, stimulus);
         std::string backward = table_deck_conflict(stimulus, first);
         std::cout << "  " << forward << std::endl;
@@ -373,4 +378,29 @@ TEST(TableReference, CasesThatCannotShareADeck)
         std::vector<ReferenceCase> cases = {base.front(), {"other", stimulus}};
         EXPECT_THROW(render_table_deck(deck_network(hand_network()), cases, plain(), "hand"), std::runtime_error);
     }
+}
+
+TEST(TableReference, LateRampSharesADeckAndKeepsItsFigures)
+{
+    std::cout << "a case whose aggressor starts later, in a deck with a case that starts at zero and alone" << std::endl;
+    const DriverCell cell = linear_cell();
+    const std::vector<ReferenceCase> base = hand_cases(cell);
+    ReferenceCase late = base.front();
+    late.name = "late quiet rise";
+    late.stimulus.tables[1].input.start = 0.3e-9;
+    EXPECT_EQ(table_deck_conflict(base.front().stimulus, late.stimulus), "");
+
+    const DeckNetwork deck = deck_network(hand_network());
+    const std::vector<ReferenceCase> shared = {base.front(), late}, alone = {late};
+    spice::RunResult both = run_deck(render_table_deck(deck, shared, plain(), "hand"), scratch("shared"), 2);
+    spice::RunResult one = run_deck(render_table_deck(deck, alone, plain(), "hand"), scratch("alone"), 1);
+    ASSERT_EQ(both.exit_code, 0) << both.output;
+    ASSERT_EQ(one.exit_code, 0) << one.output;
+    const ReferenceNet shared_victim = read_table_reference(both.output, deck, shared)[1][0];
+    const ReferenceNet alone_victim = read_table_reference(one.output, deck, alone)[0][0];
+    const ReferenceNet early_victim = read_table_reference(both.output, deck, shared)[0][0];
+    std::cout << "  victim delay " << shared_victim.delay * 1e12 << " ps in the shared deck, " << alone_victim.delay * 1e12
+              << " ps alone, " << early_victim.delay * 1e12 << " ps with the aggressor at zero" << std::endl;
+    EXPECT_NEAR(shared_victim.delay, alone_victim.delay, 1e-16);
+    EXPECT_NEAR(shared_victim.slew, alone_victim.slew, 1e-16);
 }

@@ -94,7 +94,7 @@ Each table is refined until bilinear interpolation agrees with ngspice within 2.
 | `src/spice` | deck templates, worker pool, ngspice output readers |
 | `src/characterise` | arcs and side states, grids and refinement, benches, pin capacitance |
 | `src/wire` | route cases, ladder builder, SPEF writer and reader, Elmore delay, Verilog of a route |
-| `src/solver` | the transient solver (modified nodal analysis, backward Euler and trapezoidal) |
+| `src/solver` | the transient solver (modified nodal analysis, backward Euler and trapezoidal, at a step that follows the waveform) |
 | `src/boundary` | switching cases, the ngspice reference of a SPEF, the linear, driver and ladder benches, SPEF totals against OpenSTA, boundary pins with their model and reference views, report and bench |
 | `src/app` | the `epoxy-seam` command, one file a subcommand |
 | `decks` | ngspice deck templates |
