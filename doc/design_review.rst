@@ -990,3 +990,172 @@ It found no fault in a gated row. E1 to E5 were found while building.
      - The bench loads the corner's models from ``$SIGNOFF_HEADER`` and the
        extracted netlists that the configurations name as the library's.
      - The ``boundary`` bench in the CI run
+
+Findings on the plan for the cheaper solver and benches
+-------------------------------------------------------
+
+The plan for a step that follows the waveform and for cheaper references was
+given to a reviewer with no part in it, with the request to break it with
+worked cases at the worst corner. The reviewer prototyped the planned step
+control in a branch of its own and ran it, and the reference rules, at
+ss_n40C_1v44 and ff_100C_1v95 of both kits. The review ran while the step
+control was being built, and every finding below was taken into the built
+version before it was merged. B1 to B7 were found while building. Each change
+of a solver figure is given as a share of its bound (5% or 2 ps, 5% or 1% of
+VDD) against the same bench on the fixed step of the old rule (the larger of
+0.25 ps and the end over 200,000).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 34 24 22
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The planned truncation error per unit step (error times tau over the
+       step) fails runs by name
+     - With tolerances of 1e-4 and 1e-3 of VDD, 386 backward Euler runs of
+       ``bench-linear``, 649 and 256 of the 720 runs of ``bench-drivers`` and
+       46 and 27 of the 48 of ``bench-ladder`` asked for steps below 1 fs
+       (met1_500_two L 50, quiet rise, at 0.12 ps). tau is thousands of times
+       the time constant of a driver node, whose error dies out with its own
+       time constant.
+     - The truncation error of a step is held to a tolerance a step.
+     - ``SolverStep.DefaultStepsMatchAFineFixedStep`` and the three benches
+       at every corner of both kits
+   * - S2
+     - The trapezoidal rule's error builds up on a slow glitch
+     - The width of a glitch on a held victim under a 1.5 ns aggressor,
+       met3_100_two T 50 driven by nand2_4 at hdll ss_n40C_1v44, moved from
+       743.18 ps to 747.12 ps in the prototype at 1e-4 of VDD (0.106). In the
+       built solver it moved by 0.14 at 2e-4 and by 0.056 at 1e-4. Reading the
+       half-height crossings by a parabola through three points in place of
+       a straight line moved it by 0.003 only, so the error is the
+       integration's.
+     - The truncation tolerance is 5e-5 of VDD, and the reading of a
+       measured node between two points keeps 2e-4. The case moved by 0.037.
+     - ``SolverStep.DefaultStepsMatchAFineFixedStep`` (its table slow glitch
+       case) and ``driver_solver`` at hdll ss_n40C_1v44
+   * - S3
+     - Backward Euler does not keep within 0.02 at any saving
+     - met2_1000_three L 50 driven by inv_2 at hd ss_n40C_1v44, slow same
+       fall, aggressor delay 1137.4 ps on the fixed step: 0.265 at 1e-5 of
+       VDD a step, 0.086 at 1e-6, 0.028 at 1e-7, the last at 6,400 steps a
+       run.
+     - Backward Euler's truncation error at a measured node is held to 4e-7
+       of VDD. The case moved by 0.049 (1134.7 ps), within the tenth of a
+       bound that the issue takes as equal accuracy, at 3,800 to 7,400 steps
+       a case.
+     - ``SolverStep.DefaultStepsMatchAFineFixedStep`` and ``driver_solver``
+       at hd ss_n40C_1v44
+   * - S4
+     - The solver is not 20 times faster than ngspice once ngspice runs the
+       cheaper deck
+     - On met2_1000_three pi 50, opposite rise, ngspice took 0.03 to 0.04 s
+       under the new rule against 0.12 to 0.13 s under the old, and the
+       prototype solver 8 ms.
+     - ``bench-linear`` times both on the new deck, the least of five runs
+       each, and ``doc/ci.rst`` gives the ratio against both decks.
+     - ``bench-linear``'s figures ``solver_seconds_50`` and
+       ``ngspice_seconds_50``
+   * - S5
+     - Factorisations take most of the solver's time
+     - Step sizes a quarter octave apart gave 22.6 factorisations a run,
+       3.3 ms of a 5.4 ms run in the prototype.
+     - Step sizes are half an octave apart. A held node is taken out of the
+       solved system, which is then symmetric and positive definite, so the
+       nodes are ordered once a run (AMD) and each size is factored by
+       Cholesky (on met2_1000_three pi 50, 153 unknowns, about 40 us against
+       230 us for the sparse LU with its analysis).
+     - ``bench-linear``'s ``solver_seconds_50``
+   * - S6
+     - The reference step has little margin at ff, and the planned test
+       checks the wrong route
+     - With the step at a 25th of the ramp, met3_100_two pi 50 driven by inv_2
+       at hd ff_100C_1v95, slow opposite fall, read a slew of 56.27 ps
+       against 56.52 ps (0.090). The stage's output edge is far faster than
+       its 167 ps input ramp.
+     - The step is a 50th of the ramp, and in a table deck at most a fifth of
+       the shortest time constant of a switching net. The check runs a strong
+       stage on met3_100_two pi 50 as well (0.011).
+     - ``BenchReference.FastEdgeOnAShortRouteConvergesAtItsStep``
+   * - S7
+     - The log of a shared run puts an error under the wrong network
+     - A warning of a broken deck appeared inside the section of the deck
+       before it, because ngspice buffers its standard output and not its
+       errors.
+     - The whole log of a route is judged first, and any line that a clean
+       run does not print fails the route.
+     - ``BenchShared.DecksRunInOneProcessSplitByDeck``
+   * - S8
+     - One process a route saves little
+     - On met2_1000_three at hd ss (48 decks) one process took 13.55 s
+       against 12.95 s for separate processes.
+     - Kept, since the issue asks for it, and S7 makes its failures honest.
+     - ``BenchShared.DecksRunInOneProcessSplitByDeck``
+   * - S9
+     - A table deck without ``reset`` must drop its ``.ic`` lines
+     - With ``.ic`` kept, every case started from case 0's levels and 26 of
+       176 figures went missing.
+     - A table deck has no ``.ic`` and starts from the operating point.
+     - ``TableReference.OperatingPointStartAgreesWithRestLevelsAsInitialConditions``
+       and ``TableReference.LateRampSharesADeckAndKeepsItsFigures``
+   * - B1
+     - Newton's residue reads as a truncation error
+     - With backward Euler held to 3e-7 of VDD, seven ``bench-drivers`` runs
+       at hd tt asked for steps below 1 fs at the end of a ramp, because
+       Newton stopped at a change of 1 uV.
+     - Newton runs until every node moves less than 10 nV.
+     - ``bench-drivers`` at every corner
+   * - B2
+     - A step over a row of a table bends the current inside the step
+     - Trapezoidal, met2_1000_three L 50 driven by inv_2 at hd tt, slow same
+       fall, aggressor delay: 0.035 with steps across the rows, 0.009 with
+       steps that land on the times at which the input crosses a row.
+     - Those times are breakpoints on which a step lands, without starting
+       again.
+     - ``SolverStep.DefaultStepsMatchAFineFixedStep`` (table slow same)
+   * - B3
+     - A row crossing at the start of a ramp cut a step to nothing
+     - An input ramp that starts at a row crossed it within rounding of its
+       start, and the next step was cut to about 1e-26 s, whose differences
+       asked for steps below 1 fs.
+     - A row crossing within 1e-6 of a ramp's ends, or within a sixteenth of
+       the first step of the current time, is not landed on.
+     - ``SolverStep.DefaultStepsMatchAFineFixedStep`` (every table case
+       starts at a row)
+   * - B4
+     - Backward Euler's tight tolerance at a driver node asks for steps below
+       1 fs
+     - hdll ff_100C_1v95, met3_100_two L 50 driven by inv_2, quiet rise: the
+       driver node settles within a picosecond after the ramp's end, and
+       holding its error to 0.72 uV failed the run.
+     - The tight tolerance holds at measured nodes only, and every node keeps
+       the trapezoidal one.
+     - ``driver_solver`` at hdll ff_100C_1v95
+   * - B5
+     - The table source evaluated every row at every time point
+     - The sum of each row's hat times its pwl cost ngspice 3.17 s on the
+       met2_1000_three L 50 deck of nand2_4 at hd tt.
+     - A tree of comparisons picks the input's cell, and the source
+       interpolates between its two rows, with every measurement the same
+       to the last printed digit in 1.43 s.
+     - ``Stage.NgspiceSourceInterpolatesAsTheTable``
+   * - B6
+     - Tests that compared two formulations to 1e-9, or cut a window half a
+       step before a time point, read the step control instead
+     - ``SolverReceiver.ReceiverInputCapacitanceIsALoadAtItsPin`` and the
+       window-edge tests failed, since two networks take other steps.
+     - Those tests run on a window of one fixed step (``test::fixed_window``),
+       which the error control never rejects.
+     - the tests named
+   * - B7
+     - The operating point of a synthetic stage needs gmin stepping
+     - ngspice printed "Starting dynamic gmin stepping" and "Dynamic gmin
+       stepping completed", which the clean-run check refused.
+     - The two notes are lines of a clean run. A failed operating point
+       still prints an error and fails.
+     - ``BenchDriversRun.SyntheticStageOnOneRoute``

@@ -280,8 +280,11 @@ step's local truncation error, h^3 |v'''| / 12 for the trapezoidal rule and
 h^2 |v''| / 2 for backward Euler. The second, at the nodes that are measured
 (far ends and receiver nodes), is the error of reading the waveform by
 straight lines between points, h^2 |v''| / 8, which is how crossings, glitch
-peaks and widths are read. A step is accepted when neither error exceeds the
-tolerance, else it is taken again at a smaller step. The next step is the one
+peaks and widths are read. A step is accepted when neither error exceeds its
+tolerance, else it is taken again at a smaller step. The truncation tolerance
+is the tighter, because on a slow glitch the error of many steps builds up
+(a parabola through three points in place of the straight line moved the worst
+width by 0.003 of its bound only). The next step is the one
 at which the larger error would be 0.8 of the tolerance, at most twice the
 last.
 
@@ -290,10 +293,10 @@ last.
 
    * - Item
      - Rule
-   * - tolerance
-     - 2e-4 of VDD (0.36 mV at 1.8 V) for both errors at every node. The
-       truncation error of backward Euler at a measured node is held to 4e-7
-       of VDD (0.72 uV at 1.8 V)
+   * - tolerances
+     - the truncation error 5e-5 of VDD (90 uV at 1.8 V) at every node, and
+       for backward Euler 4e-7 of VDD (0.72 uV) at a measured node. The
+       reading between two points 2e-4 of VDD (0.36 mV) at a measured node
    * - step sizes
      - the largest step divided by a power of the square root of 2, so that
        each size is factorised once a run. A step is cut short to land on a
@@ -443,13 +446,17 @@ ends 5 tau after its last ramp, where tau is the largest net's lumped
 resistance (drive or table resistance and the wire) times its capacitance
 (ground, twice the coupling, the loads, and a table stage's output and Miller
 capacitance), and its step is the smaller of the end over 500 and the
-fastest switching ramp over 50; ngspice's own error control takes shorter
-steps where it needs them. ``BenchReference.LinearDeckConvergesAtItsStep``
+fastest switching ramp over 50. In a table deck the step is also at most a
+fifth of the shortest such time constant of a switching net, because a strong
+stage on a short route makes an output edge far faster than its input ramp.
+ngspice's own error control takes shorter steps where it needs them. ``BenchReference.LinearDeckConvergesAtItsStep``
 and ``BenchReference.TableDeckConvergesAtItsStepAndFailsWhenCoarse`` run
 decks of met2_1000_three at that step and at a quarter of it, and no figure
 may move by more than 0.1 of its bound (at most 0.005 was measured). The
 second test also runs the deck at 8 times the step, where the check fails
-(0.18).
+(0.18). ``BenchReference.FastEdgeOnAShortRouteConvergesAtItsStep`` does the
+same for a strong stage on met3_100_two pi 50 (0.011, and 0.083 without the
+time-constant limit).
 
 All decks of a route and corner run in one ngspice process, which sources
 each network's deck in turn with an echoed line before it, and the log is

@@ -109,9 +109,22 @@ std::vector<std::string> run_shared(spice::Pool& pool, const fs::path& folder, c
     if (seconds)
         *seconds += ran.seconds;
     check_exit(ran);
-    std::vector<std::string> problems = spice::errors(ran.output);
-    if (!problems.empty())
-        throw spice::RunFailed("ngspice reports in the shared run of " + folder.string() + ": " + problems.front());
+
+    // judge the whole log first, since ngspice buffers its output and not its errors, so a line
+    // can land in another deck's part
+    std::string unmarked;
+    {
+        std::istringstream lines(ran.output);
+        std::string line;
+        while (std::getline(lines, line))
+            if (line.rfind(marker, 0) != 0)
+                unmarked += line + "\n";
+    }
+    try {
+        check_clean_run(unmarked);
+    } catch (const spice::RunFailed& failure) {
+        throw spice::RunFailed("the shared run of " + folder.string() + ": " + failure.what());
+    }
 
     // split the log at the echoed lines
     std::vector<std::string> parts(decks.size());

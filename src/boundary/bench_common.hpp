@@ -71,7 +71,8 @@ struct SharedDeck {
 // writes each deck as FOLDER/deck.sp and runs them all in one ngspice process in `folder`,
 // whose own deck sources them in turn with an echoed line before each; returns each deck's part
 // of the log and adds the process's core-seconds to `seconds` when it is given. Throws
-// spice::RunFailed on a nonzero exit, an error line or a missing part.
+// spice::RunFailed on a nonzero exit, a missing part, or a line anywhere in the log that a clean
+// run does not print.
 std::vector<std::string> run_shared(spice::Pool& pool, const std::filesystem::path& folder,
                                     const std::vector<SharedDeck>& decks, double* seconds = nullptr);
 

@@ -199,14 +199,14 @@ std::string table_deck_conflict(const solver::Stimulus& first, const solver::Sti
     return "";
 }
 
-double table_reference_stop(const DeckNetwork& network, const solver::Stimulus& stimulus)
-{
-    const Nets nets = nets_of(network);
-    double last_ramp = 0;
-    for (const solver::TableDrive& table : stimulus.tables)
-        last_ramp = std::max(last_ramp, table.input.start + table.input.duration);
+namespace {
 
-    double tau = 0;
+// each net's lumped time constant: its table resistance and wire resistance times its ground
+// capacitance, twice its coupling, its loads and its stage's output and Miller capacitance
+std::map<std::string, double> time_constants(const DeckNetwork& network, const Nets& nets,
+                                             const solver::Stimulus& stimulus)
+{
+    std::map<std::string, double> found;
     for (const std::string& net : network.nets) {
         double resistance = nets.resistance.at(net);
         double capacitance = nets.ground.at(net) + 2 * nets.coupling.at(net);
@@ -218,9 +218,34 @@ double table_reference_stop(const DeckNetwork& network, const solver::Stimulus& 
         for (const auto& [node, farads] : stimulus.loads)
             if (nets.net_of.at(load_node(network, nets, node)) == net)
                 capacitance += farads;
-        tau = std::max(tau, resistance * capacitance);
+        found[net] = resistance * capacitance;
     }
+    return found;
+}
+
+}
+
+double table_reference_stop(const DeckNetwork& network, const solver::Stimulus& stimulus)
+{
+    const Nets nets = nets_of(network);
+    double last_ramp = 0;
+    for (const solver::TableDrive& table : stimulus.tables)
+        last_ramp = std::max(last_ramp, table.input.start + table.input.duration);
+    double tau = 0;
+    for (const auto& [net, constant] : time_constants(network, nets, stimulus))
+        tau = std::max(tau, constant);
     return last_ramp + 5 * tau;
+}
+
+double table_reference_step(const DeckNetwork& network, const solver::Stimulus& stimulus)
+{
+    const Nets nets = nets_of(network);
+    double step = bench_step(table_reference_stop(network, stimulus), shortest_ramp(stimulus));
+    const std::map<std::string, double> constants = time_constants(network, nets, stimulus);
+    for (const solver::TableDrive& table : stimulus.tables)
+        if (is_switching(&table))
+            step = std::min(step, constants.at(table.net) / 5);
+    return step;
 }
 
 std::string render_table_deck(const DeckNetwork& network, const std::vector<ReferenceCase>& cases,
@@ -346,7 +371,7 @@ std::string render_table_deck(const DeckNetwork& network, const std::vector<Refe
 
         // start from the operating point with the inputs at their first level
         const double stop = table_reference_stop(network, entry.stimulus);
-        const double step = bench_step(stop, shortest_ramp(entry.stimulus));
+        const double step = table_reference_step(network, entry.stimulus);
         runs += millers + "save" + probes + "\ntran " + spice::number(step) + " " + spice::number(stop) + "\n"
                 + measures;
     }

@@ -32,6 +32,11 @@ std::string table_deck_conflict(const solver::Stimulus& first, const solver::Sti
 // loads + the stage's output and Miller capacitance)
 double table_reference_stop(const DeckNetwork& network, const solver::Stimulus& stimulus);
 
+// the step of a case's transient: the benches' step (bench_step), or a fifth of the shortest
+// time constant of a switching net where that is finer, since a strong stage on a short route
+// makes an output edge far faster than its input ramp
+double table_reference_step(const DeckNetwork& network, const solver::Stimulus& stimulus);
+
 // one deck for cases that share their table drivers (the same stage on the same nets) and
 // loads; every case's stimulus has table drives only (no ideal drives). Each case alters its
 // input ramps and Miller capacitors, runs one transient from the operating point with the

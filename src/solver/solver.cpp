@@ -516,6 +516,7 @@ Window window_for(const wire::Spef& network, const Stimulus& stimulus)
     window.least = 1e-15;
     window.tolerance = step_tolerance;
     window.euler_tolerance = euler_step_tolerance;
+    window.interpolation_tolerance = interpolation_tolerance;
     return window;
 }
 
@@ -562,7 +563,8 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
     Window window = chosen ? *chosen : window_for(spef, stimulus);
     if (!(window.end > 0) || !std::isfinite(window.end) || !(window.step > 0) || !(window.start > 0)
         || !(window.start <= window.step) || !(window.least > 0) || !(window.least <= window.start)
-        || !(window.tau >= 0) || !(window.tolerance > 0) || !(window.euler_tolerance > 0))
+        || !(window.tau >= 0) || !(window.tolerance > 0) || !(window.euler_tolerance > 0)
+        || !(window.interpolation_tolerance > 0))
         throw std::runtime_error("window ends at " + spice::short_number(window.end) + " s with steps from "
                                  + spice::short_number(window.least) + " s (least) and "
                                  + spice::short_number(window.start) + " s (first) to "
@@ -888,10 +890,11 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
         point.values.resize(size);
     past[0].values = state;
     int kept = 1;
-    // Every node is held to the trapezoidal tolerance, and the measured nodes' truncation error to
+    // Every node's truncation error is held to the trapezoidal tolerance, and a measured node's to
     // the method's own. A fast driver node's transient after a ramp corner dies out within a
     // picosecond, so its error does not build up as backward Euler's does on a slow edge.
     const double allowed = vdd * window.tolerance;
+    const double reading_allowed = vdd * window.interpolation_tolerance;
     const double measured_allowed = vdd * (method == Method::BackwardEuler ? window.euler_tolerance : window.tolerance);
     const int order = method == Method::Trapezoidal ? 2 : 1;   // of the method; its local error goes as step^(order + 1)
     int level = start_level;
@@ -953,7 +956,7 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
             const double earlier_scale = third ? 2 / (newest.time - past[kept - 3].time) : 0;
             const double to_third = third ? 1 / (older.time - past[kept - 3].time) : 0;
             const double third_scale = third ? 3 / (after - past[kept - 3].time) : 0;
-            const double bent_weight = step * step / 8 / allowed;
+            const double bent_weight = step * step / 8 / reading_allowed;
             const double tighter = allowed / measured_allowed;
             const double local_weight = method == Method::BackwardEuler ? step * step / 2 / allowed
                                                                         : step * step * step / 12 / allowed;

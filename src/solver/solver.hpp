@@ -109,8 +109,9 @@ struct Window {
     double tau = 0;          // the estimated time constant that the stop rules use
     double start = 0;        // the first step, and the step after every breakpoint
     double least = 0;        // a step that the error control would cut below this fails the run
-    double tolerance = 0;         // the error allowed in a step, as a fraction of VDD
-    double euler_tolerance = 0;   // backward Euler's truncation error at a measured node
+    double tolerance = 0;         // truncation error allowed in a step, as a fraction of VDD
+    double euler_tolerance = 0;   // the same for backward Euler at a measured node
+    double interpolation_tolerance = 0;   // reading a measured node between two time points
 };
 
 // the error control's verdict on one step, from the ratios of its estimated errors to what is
@@ -144,16 +145,17 @@ struct StepTooSmall : std::runtime_error {
 // Miller capacitance. Tau, which the stop rules use, is the larger of the wire's estimate and
 // the slowest receiver's own time constant (table resistance times that capacitance), so a
 // receiver slower than its wire still settles inside the window. The largest step is end / 200,
-// the first end / 20000, the least 1 fs, and the tolerances step_tolerance and
-// euler_step_tolerance.
+// the first end / 20000, the least 1 fs, and the tolerances below.
 Window window_for(const wire::Spef& network, const Stimulus& stimulus);
 
-// the error allowed in one step at every node, as a fraction of VDD: the truncation error of the
-// integration, and at a measured node the error of reading it by straight lines between time
-// points. Backward Euler is first order, so its error over a slow edge builds up with the step
-// where the trapezoidal rule's goes with its square, and its truncation error at a measured node
-// is held to a much tighter tolerance.
-inline constexpr double step_tolerance = 2e-4;
+// the errors allowed in one step, as fractions of VDD: the truncation error of the integration
+// at every node, and the error of reading a measured node by a straight line between two time
+// points. Errors on a slow edge build up over many steps, so the truncation tolerance is the
+// tighter. Backward Euler is first order, so its error there builds up with the step where the
+// trapezoidal rule's goes with its square, and its truncation error at a measured node is held
+// to a much tighter tolerance still.
+inline constexpr double step_tolerance = 5e-5;
+inline constexpr double interpolation_tolerance = 2e-4;
 inline constexpr double euler_step_tolerance = 4e-7;
 
 struct NetResult {

@@ -15,7 +15,7 @@ inline solver::Window fixed_window(double end, double step, double tau)
     window.end = end;
     window.tau = tau;
     window.step = window.start = window.least = step;
-    window.tolerance = window.euler_tolerance = INFINITY;
+    window.tolerance = window.euler_tolerance = window.interpolation_tolerance = INFINITY;
     return window;
 }
 

@@ -31,10 +31,11 @@ fs::path scratch(const std::string& name)
     return test::scratch_folder("epoxy-bench-reference", name);
 }
 
-// met2_1000_three, where the figures move most with the step, as a ladder of `segments`
-WrittenNetwork route_network(wire::Segment segment, int segments, const std::string& name)
+// a route case as a ladder of `segments`
+WrittenNetwork route_network(wire::Segment segment, int segments, const std::string& name,
+                             const std::string& route_name = "met2_1000_three")
 {
-    wire::Route route = wire::read_route(test::case_file("routes/met2_1000_three.toml"));
+    wire::Route route = wire::read_route(test::case_file("routes/" + route_name + ".toml"));
     return write_network(route, segment, segments, {}, scratch(name));
 }
 
@@ -85,11 +86,11 @@ std::vector<ReferenceCase> table_cases(const wire::Spef& spef, const DriverCell&
     return cases;
 }
 
-DriverCell synthetic_cell()
+DriverCell synthetic_cell(double pull_up = 1.5e-3, double pull_down = 1.8e-3)
 {
     DriverCell cell;
     cell.name = "synthetic";
-    cell.stage = test::transistor_like_stage("synthetic", vdd, 1.5e-3, 1.8e-3, 2e-15, 1.5e-15, 3e-15);
+    cell.stage = test::transistor_like_stage("synthetic", vdd, pull_up, pull_down, 2e-15, 1.5e-15, 3e-15);
     cell.receiver_cap = 2e-15;
     return cell;
 }
@@ -148,6 +149,24 @@ TEST(BenchReference, TableDeckConvergesAtItsStepAndFailsWhenCoarse)
     std::cout << "  8 times the step: worst " << failing.worst_share << " of its bound at " << failing.worst
               << std::endl;
     EXPECT_FALSE(converged(failing));
+}
+
+TEST(BenchReference, FastEdgeOnAShortRouteConvergesAtItsStep)
+{
+    std::cout << "met3_100_two pi 50 with a strong table stage, whose output edge is far faster than its input "
+                 "ramp: the deck's step against a quarter of it"
+              << std::endl;
+    WrittenNetwork written = route_network(wire::Segment::Pi, 50, "short_network", "met3_100_two");
+    const DeckNetwork network = deck_network(written.spice);
+    const DriverCell cell = synthetic_cell(4e-3, 5e-3);
+    const std::vector<ReferenceCase> cases = table_cases(written.spef, cell);
+    const std::string deck = render_table_deck(network, cases, plain(), "convergence");
+    auto own = run_table(deck, network, cases, "short_own");
+    auto fine = run_table(scale_steps(deck, 1 / convergence_refinement), network, cases, "short_fine");
+    Convergence convergence = compare_readings(own, fine, cases, vdd);
+    std::cout << "  " << convergence.figures << " figures, worst " << convergence.worst_share << " of its bound at "
+              << convergence.worst << std::endl;
+    EXPECT_TRUE(converged(convergence));
 }
 
 TEST(BenchReference, LimitJustInsideAndPast)

@@ -180,6 +180,7 @@ TEST(SolverStep, DefaultStepsMatchAFineFixedStep)
     table("table opposite", 100e-12, true, Mode::Switching, false);
     table("table slow same", 1.5e-9, false, Mode::Switching, false);
     table("table glitch", 100e-12, false, Mode::Glitch, false);
+    table("table slow glitch", 1.5e-9, false, Mode::Glitch, false);
     table("table opposite with receivers", 100e-12, true, Mode::Switching, true);
 
     for (const Case& entry : cases)
