@@ -168,6 +168,38 @@ std::vector<std::string> run_shared(spice::Pool& pool, const fs::path& folder, c
     return parts;
 }
 
+void run_route(spice::Pool& pool, const fs::path& folder, const std::string& route, const std::vector<RouteDeck>& decks,
+               BenchLog& log, double* seconds)
+{
+    if (decks.empty())
+        return;
+    std::vector<SharedDeck> shared;
+    for (const RouteDeck& deck : decks)
+        shared.push_back({deck.folder, deck.text, static_cast<int>(deck.cases.size())});
+    std::vector<std::string> logs;
+    double spent = 0;
+    try {
+        logs = run_shared(pool, folder, shared, &spent);
+    } catch (const std::exception& error) {
+        log.fail("route " + route + ", ngspice: " + error.what());
+        return;
+    }
+    if (seconds)
+        log.spent(*seconds, spent);
+
+    // file each deck's measurements
+    for (std::size_t index = 0; index < decks.size(); ++index) {
+        const RouteDeck& deck = decks[index];
+        try {
+            std::vector<std::vector<ReferenceNet>> measured = deck.read(logs[index]);
+            for (std::size_t which = 0; which < deck.chosen.size(); ++which)
+                (*deck.reference)[deck.chosen[which]] = std::move(measured[which]);
+        } catch (const std::exception& error) {
+            log.fail(deck.title + ", ngspice: " + error.what());
+        }
+    }
+}
+
 void run_steps(const std::vector<std::pair<std::string, std::function<void()>>>& steps, int workers)
 {
     std::vector<std::string> failures(steps.size());

@@ -76,6 +76,23 @@ struct SharedDeck {
 std::vector<std::string> run_shared(spice::Pool& pool, const std::filesystem::path& folder,
                                     const std::vector<SharedDeck>& decks, double* seconds = nullptr);
 
+// one deck of a route's shared run: its cases, where their measurements go, and how its part of
+// the log is read
+struct RouteDeck {
+    std::string title;                                   // names it in failures
+    std::filesystem::path folder;
+    std::string text;
+    std::vector<ReferenceCase> cases;
+    std::vector<std::size_t> chosen;                     // the cases' places in `reference`
+    std::vector<std::vector<ReferenceNet>>* reference = nullptr;
+    std::function<std::vector<std::vector<ReferenceNet>>(const std::string&)> read;
+};
+
+// runs a route's decks in one process (run_shared) and files each deck's measurements; a deck
+// that fails, or the run as a whole, goes to the log as a failure
+void run_route(spice::Pool& pool, const std::filesystem::path& folder, const std::string& route,
+               const std::vector<RouteDeck>& decks, BenchLog& log, double* seconds = nullptr);
+
 // runs every labelled step on `workers` threads, then throws the first failure in the steps'
 // order as "LABEL: reason"
 void run_steps(const std::vector<std::pair<std::string, std::function<void()>>>& steps, int workers);

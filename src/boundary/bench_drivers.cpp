@@ -233,53 +233,31 @@ DriverBenchResult run_driver_bench(const DriverBenchSettings& settings, std::ost
     std::vector<std::function<void()>> tasks;
     for (const wire::Route& route : routes) {
         tasks.push_back([&route, &runs, &pool, &settings, &log, &ngspice_seconds] {
-            struct Slot {
-                CellRun* run;
-                std::vector<std::size_t> chosen;
-                std::vector<ReferenceCase> cases;
-            };
-            std::vector<Slot> slots;
-            std::vector<SharedDeck> decks;
+            std::vector<RouteDeck> decks;
             for (auto& owned : runs) {
                 CellRun* run = owned.get();
                 if (run->network->route.name != route.name)
                     continue;
                 const std::vector<std::vector<std::size_t>> groups = group_decks(run->cases, table_deck_conflict);
                 for (std::size_t number = 0; number < groups.size(); ++number) {
-                    Slot slot{run, groups[number], deck_cases(run->cases, groups[number])};
-                    const std::string title = run->label() + ", deck of " + slot.cases.front().name;
+                    RouteDeck deck;
+                    deck.cases = deck_cases(run->cases, groups[number]);
+                    deck.chosen = groups[number];
+                    deck.title = run->label() + ", deck of " + deck.cases.front().name;
+                    deck.folder = run->network->folder / ("ngspice_" + run->cell->name + "_" + std::to_string(number));
+                    deck.reference = &run->reference;
+                    deck.read = [run, cases = deck.cases](const std::string& part) {
+                        return read_table_reference(part, run->network->deck, cases);
+                    };
                     try {
-                        decks.push_back({run->network->folder / ("ngspice_" + run->cell->name + "_" + std::to_string(number)),
-                                         render_table_deck(run->network->deck, slot.cases, settings.thresholds, title),
-                                         static_cast<int>(slot.cases.size())});
-                        slots.push_back(std::move(slot));
+                        deck.text = render_table_deck(run->network->deck, deck.cases, settings.thresholds, deck.title);
+                        decks.push_back(std::move(deck));
                     } catch (const std::exception& error) {
-                        log.fail(title + ", ngspice: " + error.what());
+                        log.fail(deck.title + ", ngspice: " + error.what());
                     }
                 }
             }
-            if (decks.empty())
-                return;
-            std::vector<std::string> logs;
-            double seconds = 0;
-            try {
-                logs = run_shared(pool, settings.folder / route.name / "ngspice", decks, &seconds);
-                log.spent(ngspice_seconds, seconds);
-            } catch (const std::exception& error) {
-                log.fail("route " + route.name + ", ngspice: " + error.what());
-                return;
-            }
-            for (std::size_t index = 0; index < slots.size(); ++index) {
-                Slot& slot = slots[index];
-                try {
-                    std::vector<std::vector<ReferenceNet>> measured =
-                        read_table_reference(logs[index], slot.run->network->deck, slot.cases);
-                    for (std::size_t which = 0; which < slot.chosen.size(); ++which)
-                        slot.run->reference[slot.chosen[which]] = std::move(measured[which]);
-                } catch (const std::exception& error) {
-                    log.fail(slot.run->label() + ", deck of " + slot.cases.front().name + ", ngspice: " + error.what());
-                }
-            }
+            run_route(pool, settings.folder / route.name / "ngspice", route.name, decks, log, &ngspice_seconds);
         });
     }
     for (auto& owned : runs) {

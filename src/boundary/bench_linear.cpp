@@ -381,49 +381,30 @@ LinearBenchResult run_linear_bench(const LinearBenchSettings& settings, std::ost
     std::vector<std::function<void()>> tasks;
     for (const wire::Route& route : routes) {
         tasks.push_back([&route, &order, &pool, &settings, &log] {
-            struct Slot {
-                NetworkRun* run;
-                std::vector<std::size_t> chosen;
-                std::vector<ReferenceCase> cases;
-            };
-            std::vector<Slot> slots;
-            std::vector<SharedDeck> decks;
+            std::vector<RouteDeck> decks;
             for (NetworkRun* run : order) {
                 if (run->route.name != route.name)
                     continue;
                 run->reference.resize(run->cases.size());
                 for (const std::vector<std::size_t>& chosen : group_decks(run->cases, deck_conflict)) {
-                    Slot slot{run, chosen, deck_cases(run->cases, chosen)};
-                    const std::string title = run->label() + ", deck of " + slot.cases.front().name;
+                    RouteDeck deck;
+                    deck.cases = deck_cases(run->cases, chosen);
+                    deck.chosen = chosen;
+                    deck.title = run->label() + ", deck of " + deck.cases.front().name;
+                    deck.folder = run->folder / ("ngspice_" + folder_word(deck.cases.front().name));
+                    deck.reference = &run->reference;
+                    deck.read = [run, cases = deck.cases](const std::string& part) {
+                        return read_reference(part, run->spice, cases);
+                    };
                     try {
-                        decks.push_back({run->folder / ("ngspice_" + folder_word(slot.cases.front().name)),
-                                         render_reference_deck(run->spice, slot.cases, settings.thresholds, title),
-                                         static_cast<int>(slot.cases.size())});
-                        slots.push_back(std::move(slot));
+                        deck.text = render_reference_deck(run->spice, deck.cases, settings.thresholds, deck.title);
+                        decks.push_back(std::move(deck));
                     } catch (const std::exception& error) {
-                        log.fail(title + ", ngspice: " + error.what());
+                        log.fail(deck.title + ", ngspice: " + error.what());
                     }
                 }
             }
-            if (decks.empty())
-                return;
-            std::vector<std::string> logs;
-            try {
-                logs = run_shared(pool, settings.folder / route.name / "ngspice", decks);
-            } catch (const std::exception& error) {
-                log.fail("route " + route.name + ", ngspice: " + error.what());
-                return;
-            }
-            for (std::size_t index = 0; index < slots.size(); ++index) {
-                Slot& slot = slots[index];
-                try {
-                    std::vector<std::vector<ReferenceNet>> measured = read_reference(logs[index], slot.run->spice, slot.cases);
-                    for (std::size_t which = 0; which < slot.chosen.size(); ++which)
-                        slot.run->reference[slot.chosen[which]] = std::move(measured[which]);
-                } catch (const std::exception& error) {
-                    log.fail(slot.run->label() + ", deck of " + slot.cases.front().name + ", ngspice: " + error.what());
-                }
-            }
+            run_route(pool, settings.folder / route.name / "ngspice", route.name, decks, log);
         });
     }
     for (NetworkRun* run : order)
