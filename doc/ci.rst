@@ -471,3 +471,118 @@ at ss_n40C_1v44, 14.9 s in the solver (437,538 steps over eight cases) and 21.2
 core-seconds in ngspice, and the quickest met3_100_two at tt_025C_1v80, 1.3 s
 and 4.7 core-seconds. The solver benches stay past their budget rows, as
 before, until the repair of their cost that comes next.
+
+The solver and its benches made cheaper
+---------------------------------------
+
+The solver now takes a step that follows the waveform (``doc/wire_and_solver.rst``,
+Time step), and the references of the three solver rows stop 5 tau after
+their last ramp, at a step that a convergence check shows to be safe, with
+every deck of a route and corner in one ngspice process.
+
+Side by side with commit 7ccc4f2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 7ccc4f2 and commit 8fd6568 (the code of this change) were built in two
+trees, each with its own characterised cells, and their benches were run at
+the same time on 2026-12-23 at ss_n40C_1v44, the slowest corner, of both kits:
+7ccc4f2 with ``taskset -c 4,5`` and 8fd6568 with ``taskset -c 6,7``, each as
+``SIGNOFF_CORNER=ss_n40C_1v44 build/bin/epoxy-seam bench-ROW --kit KIT -j 2``.
+Other runs used the remaining cores meanwhile.
+
+.. list-table:: Wall time of the solver rows' benches on 2 cores each
+   :header-rows: 1
+
+   * - Kit
+     - Bench
+     - 7ccc4f2
+     - 8fd6568
+   * - sky130_fd_sc_hd
+     - ``bench-linear``
+     - 30.6 s
+     - 9.2 s
+   * - sky130_fd_sc_hd
+     - ``bench-drivers``
+     - 195.5 s
+     - 23.7 s
+   * - sky130_fd_sc_hd
+     - ``bench-ladder``
+     - 36.0 s
+     - 12.6 s
+   * - sky130_fd_sc_hdll
+     - ``bench-linear``
+     - 32.2 s
+     - 11.4 s
+   * - sky130_fd_sc_hdll
+     - ``bench-drivers``
+     - 264.0 s
+     - 33.3 s
+   * - sky130_fd_sc_hdll
+     - ``bench-ladder``
+     - 56.5 s
+     - 18.0 s
+   * - both
+     - all three
+     - 614.8 s
+     - 108.2 s
+
+The benches take 17.6% of their time at 7ccc4f2. Over all three corners of
+both kits, in runs of the same two trees that overlapped only in part
+(7ccc4f2 on cores 2 and 3, 8fd6568 on cores 0 and 1), they took 244.9 s
+against 1,148.5 s (21.3%).
+
+``bench-linear`` times the solver and ngspice on met2_1000_three as 50 pi
+segments a line, opposite switching with the victim rising, each on the one
+worker left after the bench's other runs, and keeps the least of five runs of
+each. In the side-by-side runs above the solver took 2.29 ms (hd) and 2.68 ms
+(hdll), and ngspice on the deck of the new rule 64.0 ms and 85.9 ms, including
+its start, so the solver is 28 and 32 times faster. 7ccc4f2 timed one run of
+each: the solver took 93.2 ms and 99.4 ms, and ngspice on the deck of the old
+rule 139.5 ms and 183.5 ms. Against that deck the new solver is 61 and 69 times
+faster.
+
+CI with the cheaper solver benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The CI run of commit 8fd6568 on a clean clone (``CI=true taskset -c 0,1 bash
+.ci/run``, 2026-12-23, empty ccache, no apt installs) passed in 975 s, with
+both configurations SIGNOFF OPEN and every spec row and fault passing. The
+side-by-side runs above used other cores at the same time.
+
+.. list-table:: Step times of the run of commit 8fd6568 on 2 cores
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - Budget on 2 cores
+   * - apt and build (ccache cold)
+     - 190 s
+     - 4 min
+   * - unit tests (340 tests)
+     - 37 s
+     - 1 min
+   * - extraction, NLDM library and driver stages (20,194 analyses in 170
+       decks)
+     - 123 s
+     - 1 min, 14 min and 2 min
+   * - stages at ss_n40C_1v60 and the kit comparison
+     - 8 s
+     - none
+   * - own checks, ``check-lod`` and ``check-boundary`` among them
+     - 90 s
+     - 2 min
+   * - ``signoff run`` on both configurations, with three faults
+     - 527 s
+     - 5 min for the solver rows, 3 min for the boundary rows and 8 min for
+       the faults
+   * - total
+     - 975 s
+     - 50 min
+
+The spec rows took 170 s for sky130_fd_sc_hd and 234 s for sky130_fd_sc_hdll
+(621 s and 687 s in the run of 6e4104e), and the three faults 119 s. ``signoff``
+runs the benches of a configuration side by side, so their times overlap:
+from the start and end of each bench's log, ``solver_linear`` ran for 64 s
+and 76 s over the three corners, ``driver_solver`` for 119 s and 171 s,
+``ladder_fine`` for 52 s and 65 s, and ``boundary`` for 100 s and 138 s
+(sky130_fd_sc_hd and sky130_fd_sc_hdll).

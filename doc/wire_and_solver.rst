@@ -330,17 +330,39 @@ inv_2). That error dies out with the node's own time constant instead of
 building up. The trapezoidal rule, which the boundary command uses, takes about
 200 to 300 steps a case in the test below, and backward Euler 3,800 to 7,400.
 
-The tolerances were chosen on the benches of the three solver rows at
-sky130_fd_sc_hd tt_025C_1v80 (``epoxy-seam bench-linear``, ``bench-drivers``
-and ``bench-ladder`` with ``SIGNOFF_CORNER=tt_025C_1v80``, 2026-12-23),
-comparing every solver figure with the same bench on the fixed step of the old
-rule (the larger of 0.25 ps and the end over 200,000). At the chosen
-tolerances the largest change of a solver figure was 0.012 of its bound
-(trapezoidal) and 0.020 (backward Euler) in ``bench-linear``, 0.037 and 0.038
-in ``bench-drivers``, and 0.016 in ``bench-ladder``, which runs the
-trapezoidal rule only. Without the table-row breakpoints the trapezoidal
-aggressor delay of met2_1000_three L 50 driven by inv_2, slow same fall, moved
-by 0.035 of its bound, and with them by 0.009.
+The tolerances were chosen on the benches of the three solver rows, comparing
+every solver figure with the same bench at commit 8af606e, whose solver takes
+the fixed step of the old rule (the larger of 0.25 ps and the end over
+200,000), on the same characterised cells. Both ran as ``SIGNOFF_CORNER=CORNER
+build/bin/epoxy-seam bench-ROW --kit KIT -j 2`` on 2026-12-23. The
+trapezoidal rule at a truncation tolerance of 2e-4 of VDD moved the glitch
+width of met3_100_two driven by nand2_4 under a slow aggressor at hdll
+ss_n40C_1v44 by 0.14 of its bound, at 1e-4 by 0.056, and at 5e-5 by 0.037.
+
+.. list-table:: Largest change of a solver figure against the fixed step, as a share of its bound
+   :header-rows: 1
+
+   * - Bench
+     - Trapezoidal
+     - Backward Euler
+     - Where (the larger)
+   * - ``bench-linear``, all six kit-corners
+     - 0.009
+     - 0.026
+     - met2_1000_three L 1, slow same rise, aggressor delay, hdll tt and ff
+   * - ``bench-drivers``, all six kit-corners
+     - 0.037
+     - 0.053
+     - met2_1000_three pi 50 driven by nand2_4, slow same fall, aggressor
+       delay, hdll ss
+   * - ``bench-ladder``, all six kit-corners
+     - 0.020
+     - not run
+     - met2_1000_three, quiet fall, aggressor glitch width, hd ss
+
+Without the table-row breakpoints, at the trapezoidal tolerance of 2e-4, the
+aggressor delay of met2_1000_three L 50 driven by inv_2 at hd tt, slow same
+fall, moved by 0.035 of its bound, and with them by 0.009.
 
 ``SolverStep.DefaultStepsMatchAFineFixedStep`` holds ideal, table and receiver
 cases (opposite switching, a 1.5 ns aggressor, a glitch) to a fixed step of
@@ -676,3 +698,51 @@ the ``single_segment`` fault was caught by ``ladder_fine`` with shares of
 faulty bench at hd tt in a scratch clone (2026-12-22), 88 of the 224 figures
 were past their bound. On met2_1000_three the victim delay became 10.4 to 10.9% shorter and its
 slews 10 to 37% longer.
+
+With the step that follows the waveform
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The worst share of each solver row, from the benches of commit 7ccc4f2 and of
+commit 8fd6568 at every corner of both kits (``SIGNOFF_CORNER=CORNER
+build/bin/epoxy-seam bench-ROW --kit KIT -j 2`` on 2 cores each, 2026-12-23),
+each tree with its own characterised cells. No row moved by more than 0.03.
+The CI run of 8fd6568 in ``doc/ci.rst`` gave the same values for 8fd6568.
+
+.. list-table:: Worst share of the bound, 7ccc4f2 and 8fd6568
+   :header-rows: 1
+
+   * - Kit
+     - Corner
+     - ``solver_linear``
+     - ``driver_solver``
+     - ``ladder_fine``
+   * - sky130_fd_sc_hd
+     - tt_025C_1v80
+     - 0.025, 0.026
+     - 0.045, 0.044
+     - 0.272, 0.292
+   * - sky130_fd_sc_hd
+     - ss_n40C_1v44
+     - 0.025, 0.016
+     - 0.026, 0.048
+     - 0.269, 0.270
+   * - sky130_fd_sc_hd
+     - ff_100C_1v95
+     - 0.025, 0.026
+     - 0.048, 0.031
+     - 0.456, 0.455
+   * - sky130_fd_sc_hdll
+     - tt_025C_1v80
+     - 0.030, 0.036
+     - 0.045, 0.060
+     - 0.153, 0.174
+   * - sky130_fd_sc_hdll
+     - ss_n40C_1v44
+     - 0.031, 0.016
+     - 0.030, 0.051
+     - 0.141, 0.164
+   * - sky130_fd_sc_hdll
+     - ff_100C_1v95
+     - 0.030, 0.036
+     - 0.051, 0.055
+     - 0.536, 0.508

@@ -17,6 +17,7 @@ std::string table_source(const liberty::Stage& stage, const std::string& prefix,
                                     + spice::short_number(highest) + " V");
     const std::vector<double>& rows = stage.input_voltage;
     const std::vector<double>& columns = stage.output_voltage;
+
     // keep the rows whose cells reach into the input's range
     std::size_t first = 0, last = rows.size() - 1;
     while (first + 1 < rows.size() && rows[first + 1] <= lowest)
@@ -43,7 +44,7 @@ std::string table_source(const liberty::Stage& stage, const std::string& prefix,
         if (high == low + 1) {
             const std::string below = spice::number(rows[low]), above = spice::number(rows[high]);
             return "((" + above + " - " + in + ") * " + row(low) + "\n+ + (" + in + " - " + below + ") * " + row(high)
-                   + ") / " + spice::number(rows[high] - rows[low]);
+                   + ") / (" + above + " - " + below + ")";
         }
         std::size_t middle = (low + high) / 2;
         return "(" + in + " < " + spice::number(rows[middle]) + "\n+ ? " + cells(low, middle) + "\n+ : "

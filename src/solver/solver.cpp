@@ -861,7 +861,7 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
     std::sort(kinks.begin(), kinks.end());
     std::size_t next_kink = 0;
 
-    // steps come in quarter octaves below the largest, so their factorisations are reused
+    // steps come in half octaves below the largest, so their factorisations are reused
     auto level_of = [&](double step) {
         return std::max(0, static_cast<int>(std::ceil(levels_per_octave * std::log2(window.step / step) - 1e-9)));
     };
@@ -983,7 +983,6 @@ Result simulate(const wire::Spef& spef, const Stimulus& stimulus, Mode mode, Met
                     if (local >= interpolation)
                         worst_node = node;
                 }
-
             }
             const bool judged = method == Method::BackwardEuler || third;
             StepVerdict verdict = judge_step({truncation, interpolation}, step, order);
