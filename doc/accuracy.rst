@@ -395,8 +395,11 @@ within 2.5% or 1 ps at the midpoints of its intervals.
 Pin capacitance
 ---------------
 
-Pin capacitance is the charge that the input source delivers over the swing,
-divided by the swing. ``epoxy-seam check-capacitance`` compares each written
+Pin capacitance is the charge that the input source delivers from the start of
+its ramp until the cell has settled, divided by the swing. It therefore holds
+the Miller charge drawn after the input edge, so a cell that drives several
+nand2_4 A inputs from a fast edge is timed more than 10% slow
+(``epoxy:paths:timed``). ``epoxy-seam check-capacitance`` compares each written
 input pin with a hand estimate from the extracted netlist, the gate area on the
 pin times the oxide capacitance of a 4.148 nm oxide, and fails outside 0.75 to
 1.5 times the estimate, so a factor of 2 fails. In the CI run of commit 25b6233
